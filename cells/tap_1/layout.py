@@ -1,0 +1,42 @@
+"""tap_1: an N+ tie in the NWell to VDD and a P+ tie in pSD to VSS."""
+import sys
+
+from eddy_rows.draw import Cell
+from tech import template as t
+from tech.template import rule
+
+SITES = 2
+
+
+def build():
+    cell = Cell("tap_1", SITES)
+    cell.frame(psd=False)
+    x = cell.width // 2
+    cont, enclose, cap = rule("Cnt.a"), rule("Cnt.c"), rule("M1.c1")
+
+    # the substrate tie's pSD box stays half of pSD.b inside the side, so two taps may abut
+    box_side = rule("pSD.b") // 2 + rule("pSD.b") % 2
+    left, right = box_side + rule("pSD.c1"), cell.width - box_side - rule("pSD.c1")
+
+    # P+ tie to VSS on track 1
+    y = t.track_y(1)
+    ring = rule("pSD.c1")
+    box_width = right - left + 2 * ring
+    box_height = max(cont + 2 * enclose + 2 * ring, -(-rule("pSD.k") * 1000 // box_width))
+    box_height += -box_height % (2 * t.GRID)
+    bottom, top = y - box_height // 2 + ring, y + box_height // 2 - ring
+    cell.box("Activ", left, bottom, right, top)
+    cell.box("pSD", left - ring, bottom - ring, right + ring, top + ring)
+    cell.contact(x, y)
+    cell.m1(x - cont // 2 - cap, 0, x + cont // 2 + cap, y + cont // 2 + cap)
+
+    # N+ tie to VDD on track 6
+    y = t.track_y(6)
+    cell.box("Activ", left, y - cont // 2 - enclose, right, y + cont // 2 + enclose)
+    cell.contact(x, y)
+    cell.m1(x - cont // 2 - cap, y - cont // 2 - cap, x + cont // 2 + cap, t.HEIGHT)
+    return cell
+
+
+if __name__ == "__main__":
+    build().write(sys.argv[1])

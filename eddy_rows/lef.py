@@ -1,0 +1,117 @@
+"""Write a cell's LEF abstract from its GDS: size from prBoundary, pins from Metal1 labels, OBS for the rest."""
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from eddy_rows.draw import LAYERS
+
+CLASSES = {"tap_1": "CORE WELLTAP", "fill_1": "CORE SPACER"}
+USES = {"VDD": "POWER", "VSS": "GROUND"}
+DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+
+
+class LefError(Exception):
+    pass
+
+
+def pin_info(cdl_text, cell):
+    """{port: direction letter} from the *.PININFO line of the cell's subcircuit."""
+    block = re.search(rf"^\.SUBCKT\s+{cell}\s+(.*?)$(.*?)^\.ENDS", cdl_text, re.M | re.S | re.I)
+    if not block:
+        raise LefError(f"no subcircuit {cell} in the schematic")
+    ports = block[1].split()
+    info = dict(re.findall(r"(\w+):([IOB])", " ".join(re.findall(r"^\*\.PININFO(.*)$", block[2], re.M))))
+    if set(info) != set(ports):
+        raise LefError(f"{cell}: PININFO names {sorted(info)} but the ports are {sorted(ports)}")
+    return {port: info[port] for port in ports}
+
+
+def rects(region):
+    boxes = []
+    for polygon in region.merged().decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
+        if not polygon.is_box():
+            raise LefError(f"shape {polygon} is not a rectangle")
+        boxes.append(polygon.bbox())
+    return sorted(boxes, key=lambda box: (box.bottom, box.left))
+
+
+def um(value):
+    return f"{value / 1000:.3f}"
+
+
+def rect_lines(boxes, indent):
+    return [f"{indent}RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;" for b in boxes]
+
+
+def abstract(gds, cdl_text, site="eddy_site"):
+    layout = db.Layout()
+    layout.read(str(gds))
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise LefError(f"{gds}: expected one top cell")
+    cell = tops[0]
+
+    def region(key):
+        return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[key]))).merged()
+
+    boundary = region("prBoundary").bbox()
+    if boundary.empty() or boundary.left != 0 or boundary.bottom != 0:
+        raise LefError(f"{cell.name}: prBoundary must start at the origin")
+    metal1, metal2 = region("Metal1"), region("Metal2")
+    directions = pin_info(cdl_text, cell.name)
+
+    texts = {}
+    for shape in cell.shapes(layout.layer(*LAYERS["Metal1.text"])).each():
+        texts.setdefault(shape.text_string, []).append(shape.text.trans.disp)
+    pins, used = {}, db.Region()
+    for port in directions:
+        if port not in texts:
+            raise LefError(f"{cell.name}: port {port} has no Metal1 label")
+        shapes = db.Region()
+        for point in texts[port]:
+            touched = [polygon for polygon in metal1.each() if polygon.inside(point)]
+            if not touched:
+                raise LefError(f"{cell.name}: label {port} is on no Metal1")
+            shapes.insert(touched)
+        if not (shapes.merged() & used).is_empty():
+            raise LefError(f"{cell.name}: port {port} shares Metal1 with another port")
+        used += shapes
+        pins[port] = shapes.merged()
+    for extra in set(texts) - set(directions):
+        raise LefError(f"{cell.name}: label {extra} is no port of the schematic")
+
+    lines = [f"MACRO {cell.name}", f"  CLASS {CLASSES.get(cell.name, 'CORE')} ;", "  ORIGIN 0 0 ;",
+             f"  FOREIGN {cell.name} 0 0 ;", f"  SIZE {um(boundary.width())} BY {um(boundary.height())} ;",
+             "  SYMMETRY X Y ;", f"  SITE {site} ;"]
+    for port, letter in directions.items():
+        lines += [f"  PIN {port}", f"    DIRECTION {DIRECTIONS[letter]} ;", f"    USE {USES.get(port, 'SIGNAL')} ;"]
+        if port in USES:
+            lines.append("    SHAPE ABUTMENT ;")
+        lines += ["    PORT", "      LAYER Metal1 ;", *rect_lines(rects(pins[port]), "        "), "    END", f"  END {port}"]
+    obstruction = metal1 - used
+    if not obstruction.is_empty() or not metal2.is_empty():
+        lines.append("  OBS")
+        if not obstruction.is_empty():
+            lines += ["    LAYER Metal1 ;", *rect_lines(rects(obstruction), "      ")]
+        if not metal2.is_empty():
+            lines += ["    LAYER Metal2 ;", *rect_lines(rects(metal2), "      ")]
+        lines.append("  END")
+    lines.append(f"END {cell.name}")
+    return "\n".join(lines) + "\n"
+
+
+def write(gds, cdl, out):
+    text = "\n".join(["# Written by eddy_rows/lef.py from the cell's GDS and CDL. Do not edit.", "VERSION 5.8 ;",
+                      'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", abstract(gds, Path(cdl).read_text()),
+                      "END LIBRARY", ""])
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text(text)
+
+
+if __name__ == "__main__":
+    try:
+        write(*sys.argv[1:4])
+    except LefError as error:
+        sys.exit(f"lef: {error}")
