@@ -1,8 +1,10 @@
 """Write tech/sg13g2_rules.toml from the rule values that the kit's KLayout DRC deck reads."""
 import json
+import math
 import os
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 DRC = Path("ihp-sg13g2/libs.tech/klayout/tech/drc")
@@ -71,13 +73,18 @@ def sections(deck_folder):
     return found
 
 
+def layer_pitch(lef_text, layer):
+    block = re.search(rf"LAYER {layer}\b(.*?)END {layer}", lef_text, re.S)
+    pitch = block and re.search(r"\bPITCH\s+([0-9.]+)", block[1])
+    return float(pitch[1]) if pitch else None
+
+
 def pitches(lef_text):
     found = {}
     for layer in ROUTING_LAYERS:
-        block = re.search(rf"LAYER {layer}\b(.*?)END {layer}", lef_text, re.S)
-        if not block or not (pitch := re.search(r"\bPITCH\s+([0-9.]+)", block[1])):
+        if (pitch := layer_pitch(lef_text, layer)) is None:
             raise SystemExit(f"no PITCH for {layer} in the technology LEF")
-        found[layer] = float(pitch[1])
+        found[layer] = pitch
     return found
 
 
@@ -112,6 +119,101 @@ def render(data):
             lines.append(f'key = "{key}"')
         lines += [f'section = "{data["sections"][GROUPS[group]]}"', f'about = "{about}"']
     return "\n".join(lines) + "\n"
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def mismatch(label, found, expected):
+    """One difference line, or None when the table's value equals the kit's."""
+    if not is_number(found):
+        return f"{label}: {found!r} is not a number"
+    if not is_number(expected):
+        return f"{label}: the kit gives {expected!r}, not a number"
+    if not math.isclose(found, expected, rel_tol=0, abs_tol=1e-9):
+        return f"{label}: table {found}, kit {expected}"
+    return None
+
+
+def read_kit(root):
+    """(values, deck outputs, technology LEF text, problems); a source that cannot be read is None."""
+    problems = []
+    sources = {}
+    readers = {"values": (VALUES, lambda text: json.loads(text)["drc_rules"]),
+               "deck": (MAXIMAL, deck_outputs),
+               "tech_lef": (TECH_LEF, lambda text: text)}
+    for name, (path, parse) in readers.items():
+        try:
+            sources[name] = parse((root / path).read_text())
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            problems.append(f"cannot read {root / path}: {error!r}")
+            sources[name] = None
+    return sources["values"], sources["deck"], sources["tech_lef"], problems
+
+
+def entry_differences(name, entry, values, deck):
+    label = f"rule {name}"
+    found = []
+    group = name.split(".")[0]
+    if group not in GROUPS:
+        found.append(f"{label}: no known rule group {group!r}")
+    if not re.fullmatch(r"[0-9]+\.[0-9]+ \S.*", str(entry.get("section", ""))):
+        found.append(f"{label}: section {entry.get('section')!r} is not like '5.14 Cont'")
+    if not str(entry.get("about", "")).strip():
+        found.append(f"{label}: empty about")
+
+    source = entry.get("source")
+    if source == "values":
+        key = entry.get("key")
+        if group in GROUPS and key != values_key(name):
+            found.append(f"{label}: key {key!r}, expected {values_key(name)!r}")
+        if values is not None:
+            if key not in values:
+                found.append(f"{label}: the values file has no key {key!r}")
+            else:
+                found.append(mismatch(label, entry.get("value"), values[key]))
+    elif source == "maximal deck":
+        if deck is not None:
+            if name not in deck:
+                found.append(f"{label}: the maximal deck has no output {name!r} with a value")
+            else:
+                found.append(mismatch(label, entry.get("value"), deck[name][1]))
+    else:
+        found.append(f"{label}: unknown source {source!r}")
+    return [line for line in found if line]
+
+
+def compare(table_text, root):
+    """Differences between a rule table's text and the kit under root, one line each; empty when they agree."""
+    try:
+        data = tomllib.loads(table_text)
+    except tomllib.TOMLDecodeError as error:
+        return [f"the table is not valid TOML: {error}"]
+    root = Path(root)
+    values, deck, lef_text, differences = read_kit(root)
+
+    # header
+    for name, path in (("values", VALUES), ("deck", MAXIMAL), ("tech_lef", TECH_LEF)):
+        if data.get(name) != str(path):
+            differences.append(f"{name} is {data.get(name)!r}, expected {str(path)!r}")
+    if values is not None:
+        differences.append(mismatch("grid", data.get("grid"), values.get("grid")))
+
+    # pitches
+    table_pitch = data.get("pitch", {})
+    for layer in ROUTING_LAYERS:
+        if layer not in table_pitch:
+            differences.append(f"pitch {layer} is missing")
+        elif lef_text is not None:
+            differences.append(mismatch(f"pitch {layer}", table_pitch[layer], layer_pitch(lef_text, layer)))
+
+    # rules
+    rules = data.get("rule", {})
+    differences += [f"rule {name} is missing" for name in RULES if name not in rules]
+    for name, entry in rules.items():
+        differences += entry_differences(name, entry, values, deck)
+    return [line for line in differences if line]
 
 
 if __name__ == "__main__":

@@ -10,7 +10,8 @@ RULES_FILE = Path(__file__).with_name("sg13g2_rules.toml")
 def load(path=RULES_FILE):
     data = tomllib.loads(Path(path).read_text())
     for name, entry in data["rule"].items():
-        if not isinstance(entry.get("value"), (int, float)):
+        value = entry.get("value")
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise ValueError(f"rule {name} has no numeric value")
     return data
 

@@ -1,0 +1,152 @@
+import importlib.util
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from eddy_rows import lef
+from eddy_rows.draw import LAYERS
+from tech import template as t
+
+ROOT = Path(__file__).resolve().parents[1]
+CDL = """.SUBCKT probe A B
+*.PININFO A:I B:O
+.ENDS
+"""
+
+
+def write_gds(path, metal1=(), labels=(), boundary=(0, 0, 960, 2940)):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("probe")
+    for box in metal1:
+        cell.shapes(layout.layer(*LAYERS["Metal1"])).insert(db.Box(*box))
+    for name, x, y in labels:
+        cell.shapes(layout.layer(*LAYERS["Metal1.text"])).insert(db.Text(name, db.Trans(x, y)))
+    if boundary:
+        cell.shapes(layout.layer(*LAYERS["prBoundary"])).insert(db.Box(*boundary))
+    layout.write(str(path))
+    return path
+
+
+A_BOX, B_BOX = (160, 800, 320, 2200), (640, 800, 800, 2200)
+GOOD = {"metal1": [A_BOX, B_BOX], "labels": [("A", 240, 1500), ("B", 720, 1500)]}
+
+
+def parse(text):
+    """{(owner, layer): [box in nm]} where owner is a pin name or OBS."""
+    found, owner, layer, port = {}, None, None, False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["PIN"]:
+            owner = words[1]
+        elif words == ["PORT"]:
+            port = True
+        elif words == ["OBS"]:
+            owner = "OBS"
+        elif words[:1] == ["LAYER"]:
+            layer = words[1]
+        elif words[:1] == ["RECT"]:
+            assert owner and layer, line
+            box = db.Box(*(round(float(word) * 1000) for word in words[1:5]))
+            found.setdefault((owner, layer), []).append(box)
+        elif words == ["END"]:
+            owner, port = (owner, False) if port else (None, False)
+        elif words[:1] == ["END"] and words[1:] == [owner]:
+            owner = None
+    return found
+
+
+def region(boxes):
+    return db.Region(boxes).merged()
+
+
+# small cases
+
+def test_good_case(tmp_path):
+    shapes = parse(lef.abstract(write_gds(tmp_path / "probe.gds", **GOOD), CDL))
+    assert shapes == {("A", "Metal1"): [db.Box(*A_BOX)], ("B", "Metal1"): [db.Box(*B_BOX)]}
+
+
+def test_label_on_no_metal1(tmp_path):
+    gds = write_gds(tmp_path / "probe.gds", [A_BOX, B_BOX], [("A", 240, 1500), ("B", 480, 1500)])
+    with pytest.raises(lef.LefError, match="on no Metal1"):
+        lef.abstract(gds, CDL)
+
+
+def test_port_without_label(tmp_path):
+    gds = write_gds(tmp_path / "probe.gds", [A_BOX, B_BOX], [("A", 240, 1500)])
+    with pytest.raises(lef.LefError, match="port B has no Metal1 label"):
+        lef.abstract(gds, CDL)
+
+
+def test_label_that_is_no_port(tmp_path):
+    gds = write_gds(tmp_path / "probe.gds", [A_BOX, B_BOX, (400, 800, 560, 2200)],
+                    GOOD["labels"] + [("C", 480, 1500)])
+    with pytest.raises(lef.LefError, match="label C is no port"):
+        lef.abstract(gds, CDL)
+
+
+def test_ports_sharing_metal1(tmp_path):
+    gds = write_gds(tmp_path / "probe.gds", [A_BOX, B_BOX, (160, 800, 800, 960)], GOOD["labels"])
+    with pytest.raises(lef.LefError, match="shares Metal1"):
+        lef.abstract(gds, CDL)
+
+
+def test_cdl_without_pininfo(tmp_path):
+    gds = write_gds(tmp_path / "probe.gds", **GOOD)
+    with pytest.raises(lef.LefError, match="PININFO"):
+        lef.abstract(gds, ".SUBCKT probe A B\n.ENDS\n")
+
+
+def test_cdl_without_subcircuit(tmp_path):
+    gds = write_gds(tmp_path / "probe.gds", **GOOD)
+    with pytest.raises(lef.LefError, match="no subcircuit"):
+        lef.abstract(gds, CDL.replace("probe", "other"))
+
+
+@pytest.mark.parametrize("boundary", [(5, 0, 965, 2940), (0, 5, 960, 2945), (-5, 0, 955, 2940), None])
+def test_boundary_off_the_origin(tmp_path, boundary):
+    gds = write_gds(tmp_path / "probe.gds", **GOOD, boundary=boundary)
+    with pytest.raises(lef.LefError, match="prBoundary"):
+        lef.abstract(gds, CDL)
+
+
+# inv_1
+
+@pytest.fixture(scope="module")
+def inv_1(tmp_path_factory):
+    spec = importlib.util.spec_from_file_location("inv_1_layout", ROOT / "cells/inv_1/layout.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    gds = tmp_path_factory.mktemp("inv_1") / "inv_1.gds"
+    module.build().write(gds)
+    text = lef.abstract(gds, (ROOT / "cells/inv_1/inv_1.cdl").read_text())
+    layout = db.Layout()
+    layout.read(str(gds))
+    metal1 = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*LAYERS["Metal1"]))).merged()
+    return text, parse(text), metal1
+
+
+def test_inv_1_size(inv_1):
+    text, _, _ = inv_1
+    assert "  SIZE 1.440 BY 2.940 ;" in text.splitlines()
+
+
+@pytest.mark.parametrize("pin", ["A", "Y"])
+def test_inv_1_pin_access(inv_1, pin):
+    _, shapes, _ = inv_1
+    boxes = shapes[(pin, "Metal1")]
+    # inner columns of a three-site cell
+    points = [db.Point(t.column_x(i), t.track_y(j)) for i in range(1, 3) for j in t.PIN_TRACKS]
+    assert any(box.contains(point) for box in boxes for point in points)
+
+
+def test_inv_1_metal1_covered(inv_1):
+    _, shapes, metal1 = inv_1
+    pins = region([box for (owner, layer), boxes in shapes.items() if owner != "OBS" and layer == "Metal1"
+                   for box in boxes])
+    obstruction = region(shapes.get(("OBS", "Metal1"), []))
+    assert set(owner for owner, _ in shapes) >= {"A", "Y", "VDD", "VSS"}
+    assert (metal1 ^ (pins + obstruction)).is_empty()
+    assert (pins & obstruction).is_empty()
