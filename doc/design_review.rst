@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed once before any issue was filed, and a second reading of the plan and the
+specification added three cases. The table keeps every finding with the fix that was taken and the
+test or run that covers it. A finding whose part is not built yet names the step of the plan that
+will cover it, and its figure stands in ``signoff/pending`` until then.
+
+Severity is the reviewer's (high, medium). Steps are those of the plan's order of work.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Cells drawn narrower than the rules allow (a contacted transistor needs 0.81 um of active, so
+       inv_1 cannot be 2 sites; csa_sum_dr needs about 17 sites)
+     - high
+     - Widths are budgets counted from gate pitches in ``tech/template.py`` (contacted 0.51 um,
+       uncontacted 0.31 um, strip end 0.34 um, break 0.21 um). inv_1, tiehi and tielo take 3 sites,
+       buf_2 5.
+     - ``tests/test_template.py`` (hand counts: inv_1 1.02 um and 3 sites, the csa_sum_dr nMOS row
+       8.16 um and 17 sites); drawn widths in ``doc/cells.rst`` from the sign-off's lef check
+   * - Router vias on tracks 1 and 6 break M1.b against 0.28 um rails
+     - high
+     - Rail width derived from a Via1 landing on track 1 (bound 0.27 um, drawn 0.26 um). Every pin
+       covers an access point on tracks 2 to 5. Power straps go on Metal4 and Metal5.
+     - ``tests/test_template.py`` (rail bound and width), ``tests/test_lef.py`` (inv_1 pins reach an
+       access point), sign-off drc and abutment; the router itself from step 2 (routed block)
+   * - STA setup slack at the output latches is not the delay-matching margin
+     - medium
+     - pgen_1 outputs are modelled as pulses, and the cascade margin is compared with data checks
+       between each PE and the previous stage's outputs.
+     - step 5 and 6; pending (``tap_margin``)
+   * - The CI budget adds up to more than its own total
+     - medium
+     - The budget lists every step and is replaced by the first measured CI run.
+     - ``doc/cells.rst`` (measured CI time of this step)
+   * - First cells of every row are out of latch-up reach; small blocks get rows without taps
+     - high
+     - tap_1 is also the end cap (its LEF has SYMMETRY X Y), taps at most 36 um apart, tie distance
+       read from the placed database before routing.
+     - ``lef/tap_1.lef``; the placed database from step 2 (pending: routed block)
+   * - PE0 can overtake the input latches and fire both rails of a partial product
+     - high
+     - The cascade table gets a PE0 row with its own floor and a mismatch run; a fault moves PE0 one
+       tap earlier.
+     - step 4 and 6; pending (``pe0_margin``, early PE0 fault)
+   * - Charge sharing flips csa_sum_dr after a code that discharged the inner nodes
+     - high
+     - PE-gated precharge pMOS on all four inner nodes of the XOR3 tree (x0, x1, c0, c1), counted in
+       the cell's devices.
+     - ``cells/csa_sum_dr/csa_sum_dr.cdl``; the charge bench (pending: ``charge_glitch``)
+   * - Paths between two pulses of one REQ edge get a full period in STA
+     - medium
+     - pgen_1 is timed as a pulse, with a zero-cycle path from input to output latches; the
+       short-chain patch must also make the STA slack negative.
+     - step 5 and 6; pending (short-chain fault)
+   * - The cut pulse node is no reliable catch in simulation
+     - medium
+     - The cut keeps a pull-down on the gate side, and the pulse bench bounds the width from both
+       sides.
+     - step 5; pending (cut-node fault, ``pulse_width_low``, ``pulse_width_high``)
+   * - Domino cells cannot reach their width budget; datapath area about 62 um2 per bit against the
+       static 59.9 um2
+     - high
+     - The template counts each cell's least width; the area row stays open until a layout beats the
+       static cells. A merged sum-and-carry cell is the planned way to recover area.
+     - ``tests/test_template.py``; pending (``area_per_bit``)
+   * - Small cells do not fit their site counts
+     - high
+     - Counts replaced: inv_1 3, tiehi and tielo 4, buf_2 5, pgen_1 8, plat_1 9 sites.
+     - inv_1 is drawn on 3 sites (sign-off lef check); the others with their steps
+   * - Stage and element delays are about half of the kit's
+     - medium
+     - Budgets taken from the kit's tables (145 ps a stage, 80 ps an element) until our own runs
+       replace them.
+     - step 3 and 4 (characterisation, cascade bench)
+
+Second review
+-------------
+
+The three cases below were found by reading the plan and the specification. Each held when
+counted, so each is kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Release 1 cannot meet the area row with separate cells: 17 + 17 + 10 sites give 62.1 um2 per
+       bit against 59.9 um2 (ratio 1.04), and the merged cell is planned for the next release
+     - high
+     - Not fixed in step 1. The count holds (44 sites of 1.41 um2). The merged sum-and-carry cell has
+       to come into release 1 for the row to pass, which changes the plan's order of work and gets
+       its own review before it is built.
+     - pending (``area_per_bit``), with this reason
+   * - No bench holds ACK to the end of the output pulse or of precharge; a bench that waits after
+       each ACK edge hides both
+     - high
+     - The block bench samples the outputs at the rising edge of ACK, drops REQ at once and raises it
+       with new data as ACK falls. It also measures ACK against latch closing plus hold and against
+       the 75 % precharge point (``doc/benches.rst``).
+     - step 7 (block bench); pending (``block_errors``)
+   * - The area row does not say which static reference it divides by; free synthesis turns the
+       three constant-input bits into half adders (about 54.8 um2 a bit on average)
+     - medium
+     - ``area.ratio`` divides by the smaller datapath area of the two static references, each the
+       whole slice over the same 16 bits (``doc/benches.rst``).
+     - step 7 (area report); pending (``area_per_bit``)

@@ -1,0 +1,83 @@
+/* Written by eddy_rows/liberty.py from the cells' LEF and ngspice runs on their extracted netlists. Do not edit. */
+library (eddy_rows_slow_1p08V_125C) {
+  comment : "eddy-rows dual-rail domino row library for IHP SG13G2";
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  nom_process : 1;
+  nom_temperature : 125;
+  nom_voltage : 1.08;
+  voltage_map (VDD, 1.08);
+  voltage_map (VSS, 0);
+  operating_conditions (eddy_rows_slow_1p08V_125C) {
+    process : 1;
+    temperature : 125;
+    voltage : 1.08;
+  }
+  default_operating_conditions : eddy_rows_slow_1p08V_125C;
+  cell (tap_1) {
+    area : 2.8224;
+    dont_use : true;
+    dont_touch : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+  }
+  cell (fill_1) {
+    area : 1.4112;
+    dont_use : true;
+    dont_touch : true;
+    is_filler_cell : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+  }
+  cell (inv_1) {
+    area : 4.2336;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00247056;
+      rise_capacitance : 0.00247048;
+      fall_capacitance : 0.00247056;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!A";
+    }
+  }
+}

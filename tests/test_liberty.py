@@ -1,0 +1,338 @@
+import itertools
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from eddy_rows import capacitance, liberty
+from eddy_rows.capacitance import CapacitanceError
+from eddy_rows.library import CELLS, LibraryError, cell, corners
+from eddy_rows.liberty import LibertyError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+WRITTEN_CELLS = ["tap_1", "fill_1", "inv_1"]
+
+
+def run(command, **options):
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600, **options)
+
+
+def corner(name):
+    return next(entry for entry in corners() if entry.name == name)
+
+
+@pytest.fixture(scope="session")
+def extracted(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("extracted")
+    python = os.environ.get("PYTHON_EXE", sys.executable)
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    layout = run([python, "cells/inv_1/layout.py", "build/gds/inv_1.gds"], env=environment)
+    assert layout.returncode == 0, layout.stderr
+    extraction = run(["signoff", "extract", "signoff/eddy_rows.toml", "inv_1", "--to", str(folder),
+                      "--out", str(folder / "log")])
+    assert extraction.returncode == 0, extraction.stdout + extraction.stderr
+    return folder
+
+
+@pytest.fixture(scope="session")
+def written(extracted, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lib")
+    paths = liberty.write(folder / "lib", WRITTEN_CELLS, extracted=extracted, runs=folder / "char")
+    return {path.name: path for path in paths}
+
+
+def pin_group(text, cell_name, pin):
+    group = re.search(rf"cell \({cell_name}\) \{{.*?pin \({pin}\) \{{(.*?)\}}", text, re.S)
+    assert group, f"no pin {pin} of {cell_name}"
+    return group[1]
+
+
+def attribute(group, name):
+    found = re.search(rf"^\s*{name} : (.+);$", group, re.M)
+    assert found, f"no {name}"
+    return found[1]
+
+
+# reading by the tools
+
+def test_files_per_corner(written):
+    assert sorted(written) == ["eddy_rows_slow_1p08V_125C.lib", "eddy_rows_typ_1p20V_25C.lib"]
+
+
+def read_with_opensta(path, tmp_path):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\n"
+                      "foreach lib_cell [get_lib_cells */*] { puts \"cell [get_name $lib_cell]\" }\n"
+                      "exit\n")
+    result = run(["sta", "-no_init", "-no_splash", "-exit", str(script)])
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert not re.search(r"warning|error", output, re.I), output
+    return sorted(re.findall(r"^cell (\S+)$", output, re.M))
+
+
+def read_with_yosys(path):
+    result = run(["yosys", "-p", f"read_liberty -lib {path}"])
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "warning" not in output.lower(), output
+    found = re.search(r"Imported (\d+) cell types", output)
+    assert found, output
+    return int(found[1])
+
+
+@pytest.mark.parametrize("name", ["eddy_rows_typ_1p20V_25C.lib", "eddy_rows_slow_1p08V_125C.lib"])
+def test_opensta_reads_without_warning(written, name, tmp_path):
+    assert read_with_opensta(written[name], tmp_path) == sorted(WRITTEN_CELLS)
+
+
+@pytest.mark.parametrize("name", ["eddy_rows_typ_1p20V_25C.lib", "eddy_rows_slow_1p08V_125C.lib"])
+def test_yosys_reads_without_warning(written, name):
+    assert read_with_yosys(written[name]) == len(WRITTEN_CELLS)
+
+
+# contents
+
+@pytest.mark.parametrize("name,vdd,temp", [("typ_1p20V_25C", "1.2", "25"), ("slow_1p08V_125C", "1.08", "125")])
+def test_header_follows_the_kit(written, name, vdd, temp):
+    text = written[f"eddy_rows_{name}.lib"].read_text()
+    assert text.startswith("/* Written by eddy_rows/liberty.py")
+    for line in ["capacitive_load_unit (1,pf);", 'time_unit : "1ns";', 'current_unit : "1uA";',
+                 'voltage_unit : "1V";', 'leakage_power_unit : "1pW";', "input_threshold_pct_rise : 50;",
+                 "slew_lower_threshold_pct_fall : 20;", "slew_upper_threshold_pct_rise : 80;",
+                 f"nom_voltage : {vdd};", f"nom_temperature : {temp};", f"voltage_map (VDD, {vdd});",
+                 "voltage_map (VSS, 0);", f"operating_conditions (eddy_rows_{name})"]:
+        assert line in text
+
+
+def test_cells_pins_and_functions(written):
+    text = written["eddy_rows_typ_1p20V_25C.lib"].read_text()
+    assert re.search(r"cell \(inv_1\) \{\s*area : 4.2336;", text)
+    assert re.search(r"cell \(tap_1\) \{\s*area : 2.8224;\s*dont_use : true;\s*dont_touch : true;\s*pg_pin", text)
+    assert re.search(r"cell \(fill_1\) \{\s*area : 1.4112;\s*dont_use : true;\s*dont_touch : true;"
+                     r"\s*is_filler_cell : true;", text)
+    assert attribute(pin_group(text, "inv_1", "Y"), "function") == '"!A"'
+    assert attribute(pin_group(text, "inv_1", "A"), "direction") == "input"
+    assert "csa_sum_dr" not in text
+
+
+# inv_1 A against a hand calculation
+#
+# Gate area times Cox plus the overlap on both sides, with toxo and lov of
+# sg13g2_moslv_parm.lib at pre_layout=0 (as in the extracted netlist):
+#   nMOS W 0.60 um, L 0.13 um, toxo 2.2404 nm, lov 29.423 - 9.0 = 20.42 nm
+#   pMOS W 0.89 um, L 0.13 um, toxo 1.9704 nm, lov 25.254 - 8.85 = 16.40 nm
+#   Cox = 3.9 e0 / toxo: nMOS 15.41 fF/um2, pMOS 17.52 fF/um2
+#   gate 1.202 + 2.027 fF, overlap 0.377 + 0.511 fF, sum 4.12 fF
+# mos_ss makes both oxides 4 % thicker (3.96 fF). The sum overstates the
+# charge, because each channel is inverted only above its threshold and the
+# inversion capacitance is below Cox. We measure about 0.6 of it, and accept
+# 0.5 to 0.9 of it. A factor of two either way falls outside that band.
+EPSILON_OX = 3.9 * 8.854e-12
+
+
+def hand_capacitance_pf(oxide_scale):
+    total = 0.0
+    for width, length, toxo, lov in [(0.60e-6, 0.13e-6, 2.2404e-9, 20.42e-9), (0.89e-6, 0.13e-6, 1.9704e-9, 16.40e-9)]:
+        cox = EPSILON_OX / (toxo * oxide_scale)
+        total += cox * width * (length + 2 * lov)
+    return total * 1e12
+
+
+def test_hand_calculation_numbers():
+    assert hand_capacitance_pf(1.0) == pytest.approx(4.12e-3, rel=0.005)
+
+
+@pytest.mark.parametrize("name,oxide_scale", [("typ_1p20V_25C", 1.0), ("slow_1p08V_125C", 1.04)])
+def test_inv_1_input_against_hand_calculation(written, name, oxide_scale):
+    group = pin_group(written[f"eddy_rows_{name}.lib"].read_text(), "inv_1", "A")
+    measured = float(attribute(group, "capacitance"))
+    rise, fall = float(attribute(group, "rise_capacitance")), float(attribute(group, "fall_capacitance"))
+    assert measured == max(rise, fall)
+    hand = hand_capacitance_pf(oxide_scale)
+    assert 0.5 * hand <= measured <= 0.9 * hand, f"{measured * 1e3:.3f} fF against {hand * 1e3:.3f} fF"
+
+
+# LEF area
+
+def test_area_from_lef():
+    assert liberty.cell_area(ROOT / "lef" / "inv_1.lef", "inv_1") == pytest.approx(1.44 * 2.94)
+    assert liberty.cell_area(CASES / "inv_1_narrowest.lef", "inv_1") == pytest.approx(0.001 * 2.94)
+
+
+@pytest.mark.parametrize("lef,message", [("missing.lef", "no LEF"), ("inv_1_garbled_size.lef", "cannot read"),
+                                         ("inv_1_no_size.lef", "0 SIZE lines"),
+                                         ("inv_1_zero_width.lef", "empty SIZE")])
+def test_bad_lef_raises(lef, message):
+    with pytest.raises(LibertyError, match=message):
+        liberty.cell_area(CASES / lef, "inv_1")
+
+
+def test_lef_of_another_macro_raises():
+    with pytest.raises(LibertyError, match="no MACRO tap_1"):
+        liberty.cell_area(ROOT / "lef" / "inv_1.lef", "tap_1")
+
+
+# missing netlists
+
+def test_missing_netlist_raises(tmp_path):
+    with pytest.raises(CapacitanceError, match="no extracted netlist .*inv_1.spice"):
+        liberty.write(tmp_path / "lib", WRITTEN_CELLS, extracted=tmp_path, runs=tmp_path / "char")
+    assert not (tmp_path / "lib").exists()
+
+
+def test_csa_sum_dr_without_netlist_raises(tmp_path):
+    with pytest.raises(CapacitanceError, match="csa_sum_dr.spice"):
+        liberty.write(tmp_path / "lib", ["csa_sum_dr"], lef=CASES / "csa_sum_dr_lef", extracted=tmp_path,
+                      runs=tmp_path / "char")
+
+
+def test_command_names_the_missing_netlist(tmp_path):
+    result = run([sys.executable, "-m", "eddy_rows.liberty", str(tmp_path / "lib"), "--cells", "csa_sum_dr",
+                  "--lef", str(CASES / "csa_sum_dr_lef"), "--extracted", str(tmp_path)],
+                 env=dict(os.environ, PYTHONPATH=str(ROOT)))
+    assert result.returncode != 0
+    assert re.search(r"^liberty: no extracted netlist \S*/csa_sum_dr.spice for csa_sum_dr", result.stderr, re.M)
+    assert not (tmp_path / "lib").exists()
+
+
+def test_unknown_cell_raises():
+    with pytest.raises(LibraryError, match="nand9_1"):
+        cell("nand9_1")
+
+
+def test_netlist_ports_must_match():
+    with pytest.raises(CapacitanceError, match="differ"):
+        capacitance.subckt_ports(CASES / "inv_1_missing_port" / "inv_1.spice", cell("inv_1"))
+    with pytest.raises(CapacitanceError, match="no subcircuit inv_1"):
+        capacitance.subckt_ports(CASES / "csa_sum_dr_schematic" / "csa_sum_dr.spice", cell("inv_1"))
+
+
+# ngspice runs that give no capacitance
+
+@pytest.mark.parametrize("case,message", [("inv_1_broken", "exited with status"), ("inv_1_open", "not positive")])
+def test_failed_run_raises(tmp_path, case, message):
+    with pytest.raises(CapacitanceError, match=message):
+        capacitance.measure(["inv_1"], [corner("typ_1p20V_25C")], extracted=CASES / case, runs=tmp_path, workers=1)
+
+
+def test_failed_measurement_raises():
+    with pytest.raises(CapacitanceError, match="out of interval"):
+        capacitance.charges((CASES / "ngspice_failed_measure.log").read_text(), "case")
+    with pytest.raises(CapacitanceError, match="no rise_charge"):
+        capacitance.charges("fall_charge = 3.1e-15 from= 5e-09 to= 7.5e-09\n", "case")
+
+
+def test_charge_must_be_positive():
+    assert capacitance.charges("rise_charge = -1e-21 from=1\nfall_charge = 1e-21 from=1\n", "case") == (1e-21, 1e-21)
+    with pytest.raises(CapacitanceError, match="not positive"):
+        capacitance.charges("rise_charge = 0 from=1\nfall_charge = 1e-21 from=1\n", "case")
+    with pytest.raises(CapacitanceError, match="not positive"):
+        capacitance.charges("rise_charge = -1e-21 from=1\nfall_charge = -1e-21 from=1\n", "case")
+
+
+def test_worst_over_side_states():
+    first, second = (1.2e-15, 2.4e-15), (3.6e-15, 1.2e-15)
+    for order in ([first, second], [second, first]):
+        rise, fall = capacitance.worst(order, 1.2)
+        assert rise == pytest.approx(3.0e-3) and fall == pytest.approx(2.0e-3)
+    with pytest.raises(CapacitanceError):
+        capacitance.worst([], 1.2)
+
+
+# domino stimulus
+
+def test_side_states_are_legal():
+    sum_cell = cell("csa_sum_dr")
+    states = [dict(state) for state in capacitance.side_states(sum_cell, "A_T")]
+    assert len(states) == 4 and len({tuple(sorted(state.items())) for state in states}) == 4
+    for state in states:
+        assert set(state) == {"A_F", "B_T", "B_F", "C_T", "C_F"}
+        assert state["A_F"] == 0 and state["B_T"] + state["B_F"] == 1 and state["C_T"] + state["C_F"] == 1
+    pe_states = [dict(state) for state in capacitance.side_states(sum_cell, "PE")]
+    assert len(pe_states) == 8
+    assert all(sum(state[true] for true, _ in sum_cell.rails) + sum(state[false] for _, false in sum_cell.rails) == 3
+               for state in pe_states)
+    assert capacitance.side_states(cell("inv_1"), "A") == [()]
+
+
+def test_domino_deck_evaluates_before_the_rail_rises():
+    job = capacitance.jobs(["csa_sum_dr"], [corner("typ_1p20V_25C")], extracted=CASES / "csa_sum_dr_schematic")[0]
+    text = capacitance.deck(job)
+    assert job.pin == "A_T"
+    assert f"VPE PE 0 {capacitance.ramp(capacitance.PE_RISE, capacitance.PE_FALL, 1.2)}" in text
+    assert "VA_F A_F 0 0\n" in text
+    assert capacitance.PE_RISE + capacitance.RAMP < capacitance.PIN_RISE
+    assert capacitance.PIN_RISE + capacitance.SETTLE < capacitance.PE_FALL
+    assert capacitance.PE_FALL + capacitance.RAMP < capacitance.PIN_FALL
+
+
+def test_csa_sum_dr_on_schematic(tmp_path):
+    paths = liberty.write(tmp_path / "lib", ["csa_sum_dr"], lef=CASES / "csa_sum_dr_lef",
+                          extracted=CASES / "csa_sum_dr_schematic", runs=tmp_path / "char",
+                          corners=[corner("typ_1p20V_25C")])
+    assert read_with_opensta(paths[0], tmp_path) == ["csa_sum_dr"]
+    assert read_with_yosys(paths[0]) == 1
+
+    text = paths[0].read_text()
+    sum_cell = cell("csa_sum_dr")
+    for port in sum_cell.outputs():
+        assert attribute(pin_group(text, "csa_sum_dr", port.name), "function") == f'"{port.function}"'
+    rise = {pin: float(attribute(pin_group(text, "csa_sum_dr", pin), "rise_capacitance"))
+            for pin in sum_cell.inputs()}
+    for true, false in sum_cell.rails:
+        assert rise[true] == pytest.approx(rise[false], rel=0.01)
+
+    # two A devices against one C device
+    assert rise["A_T"] > 1.3 * rise["C_T"]
+
+
+# functions
+
+def evaluate(expression, levels):
+    python = expression.replace("!", " not ").replace("~", " not ").replace("&", " and ").replace("|", " or ")
+    return bool(eval(python, {}, dict(levels)))
+
+
+def test_verilog_matches_liberty_functions():
+    for name in ("inv_1", "csa_sum_dr"):
+        text = (ROOT / "cells" / name / f"{name}.v").read_text()
+        assigns = dict(re.findall(r"assign\s+(\w+)\s*=\s*(.*?);", text))
+        library_cell = cell(name)
+        assert sorted(assigns) == sorted(port.name for port in library_cell.outputs())
+        for bits in itertools.product((0, 1), repeat=len(library_cell.inputs())):
+            levels = dict(zip(library_cell.inputs(), bits))
+            for port in library_cell.outputs():
+                assert evaluate(assigns[port.name], levels) == evaluate(port.function, levels), (name, levels)
+
+
+def test_csa_sum_dr_is_dual_rail_xor3():
+    outputs = {port.name: port.function for port in cell("csa_sum_dr").outputs()}
+    for a, b, c, pe in itertools.product((0, 1), repeat=4):
+        levels = {"A_T": a, "A_F": 1 - a, "B_T": b, "B_F": 1 - b, "C_T": c, "C_F": 1 - c, "PE": pe}
+        assert evaluate(outputs["S_T"], levels) == bool(pe and a ^ b ^ c)
+        assert evaluate(outputs["S_F"], levels) == bool(pe and not a ^ b ^ c)
+    spacer = {name: 0 for name in cell("csa_sum_dr").inputs()} | {"PE": 1}
+    assert not evaluate(outputs["S_T"], spacer) and not evaluate(outputs["S_F"], spacer)
+
+
+# library description
+
+def test_library_cells():
+    assert list(CELLS) == ["tap_1", "fill_1", "inv_1", "csa_sum_dr"]
+    assert [port.name for port in cell("csa_sum_dr").ports] == \
+        ["A_T", "A_F", "B_T", "B_F", "C_T", "C_F", "PE", "S_T", "S_F", "VDD", "VSS"]
+    assert cell("tap_1").inputs() == [] and cell("tap_1").supplies() == ["VDD", "VSS"]
+
+
+def test_corners_from_the_specification():
+    assert [(entry.name, entry.models, entry.vdd, entry.temp) for entry in corners()] == \
+        [("typ_1p20V_25C", "mos_tt", 1.2, 25.0), ("slow_1p08V_125C", "mos_ss", 1.08, 125.0)]
+    with pytest.raises(LibraryError, match="lacks"):
+        corners(CASES / "limits_corner_without_vdd.toml")
+    with pytest.raises(LibraryError, match="cannot read"):
+        corners(CASES / "missing.toml")

@@ -1,0 +1,42 @@
+# eddy-rows
+
+eddy-rows is a row library of dual-rail domino carry-save cells for IHP SG13G2 at 1.2 V, drawn on a
+2.94 um row of 0.48 um sites with sg13_lv_nmos and sg13_lv_pmos only, and a self-timed multiplier
+slice built from it. It is meant for datapath designers on open shuttles who need multiplier arrays
+in less silicon than the kit's static cells take.
+
+## Set-up and use
+
+    make        # builds the cell GDS, LEF, extracted netlists and Liberty under build/
+    make test   # runs the unit tests and the sign-off
+
+The machine must have the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, KLayout, Magic, Netgen, ngspice,
+OpenSTA, Yosys and the sign-off command `signoff` on the PATH. `signoff` is the project's sign-off
+tool: `make test` runs `signoff run signoff/eddy_rows.toml`, and only a run whose last line reads
+SIGNOFF PASS is signed off. Items that are not met yet are listed, each with its reason, in
+`signoff/pending` (`make pending` prints them).
+
+`make views` copies the freshly built LEF and Liberty over the committed files in `lef/` and `lib/`.
+
+## Cells
+
+| Cell | Sites | Function |
+|---|---|---|
+| tap_1 | 2 | N+ tie to VDD in the NWell, P+ tie to VSS, also the row end cap |
+| fill_1 | 1 | rails and wells |
+| inv_1 | 3 | Y = !A |
+| csa_sum_dr | | dual-rail XOR3 sum, footed domino, both rails low while PE is low |
+
+The row template, the rule table and the drawn widths are described in `doc/cells.rst`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| tech/ | rule table and its generator, row template, SITE LEF, OpenROAD tracks file |
+| cells/CELL/ | layout generator, CDL and Verilog model of each cell |
+| eddy_rows/ | drawing helpers, LEF writer, Liberty writer and pin capacitance runs |
+| lef/, lib/ | committed views, written by `make views` |
+| signoff/ | sign-off configuration, locked specification, pending list |
+| tests/ | unit tests; tests/cases holds our own inputs, tests/faults the planted bugs |
+| doc/ | cell notes, design review, bench rules |
