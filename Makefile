@@ -13,6 +13,8 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 CORNERS = typ_1p20V_25C slow_1p08V_125C
 LIB := $(CORNERS:%=build/lib/eddy_rows_%.lib)
 
+.SECONDEXPANSION:
+
 .PHONY: all cells lef extract lib views test pytest signoff pending clean
 
 all: cells lef extract lib
@@ -26,12 +28,12 @@ build/gds/%.gds: cells/%/layout.py eddy_rows/draw.py tech/template.py tech/sg13g
 	@mkdir -p $(@D)
 	$(PYTHON) $< $@
 
-build/lef/%.lef: build/gds/%.gds cells/%/%.cdl eddy_rows/lef.py
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl eddy_rows/lef.py
 	@mkdir -p $(@D)
 	$(PYTHON) eddy_rows/lef.py $< cells/$*/$*.cdl $@
 
 # signoff's own extraction is the netlist that its checks simulate, so we characterise that one
-build/extracted/%.spice: build/gds/%.gds build/lef/%.lef cells/%/%.cdl
+build/extracted/%.spice: build/gds/%.gds build/lef/%.lef cells/$$*/$$*.cdl
 	$(SIGNOFF) extract $(CONFIG) $*
 
 $(LIB) &: $(EXTRACTED) $(LEF) eddy_rows/liberty.py eddy_rows/capacitance.py eddy_rows/library.py

@@ -113,7 +113,7 @@ def cell_group(cell, area, pin_capacitance):
 def write(outdir, cells, lef=LEF, extracted=capacitance.EXTRACTED, runs=capacitance.RUNS, workers=None,
           corners=None):
     """Write one Liberty file per corner for `cells` and return their paths."""
-    cells = [library_cell(name) for name in dict.fromkeys(cells)]
+    cells = sorted((library_cell(name) for name in dict.fromkeys(cells)), key=lambda cell: list(CELLS).index(cell.name))
     if not cells:
         raise LibertyError("no cells to write")
     corners = corners or library_corners()
