@@ -48,6 +48,11 @@ Row template
 Diffusion contacts on a net other than a rail stay between y = 0.44 and 2.50 um, so that their
 Metal1 end cap clears the rail by M1.b.
 
+A gate that is narrower than the contacted nodes on either side of it leaves its poly end cap in
+a notch of the active, and the deck flags that as Gat.d even where the notch is wider than Act.b
+(as beside a keeper with L = 0.26 um). Such nodes must neck down to the gate's width next to the
+gate (a dog-bone) before they widen to hold a contact.
+
 tap_1 holds one P+ tie to VSS on track 1 inside its own pSD box, and one N+ tie to VDD on track 6.
 The pSD box stays half of pSD.b inside each side, so two taps may abut, and its height is set by
 pSD.k (0.39 um).
@@ -93,3 +98,10 @@ By count alone the three datapath cells take 17 + 17 + 10 = 44 sites, or 62.1 um
 bit, against 59.9 um2 for the kit's two xor2_1, one a21o_1 and two and2_1. The area row of the
 specification (at most 1.0 of the static bit) therefore needs a merged sum-and-carry cell or two
 stacked nMOS rows, as the design review found.
+
+Build and sign-off time
+-----------------------
+
+On a clean clone with 8 cores, ``.ci/run`` took 36 s (pip install, cell generation, extraction, the
+pin capacitance runs, 98 unit tests and the whole sign-off run). The plan's CI budget assumed far
+more, because the block flow, the reference and the block simulation do not exist yet.

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed once before any issue was filed, and a second reading of the plan and the
-specification added three cases. The table keeps every finding with the fix that was taken and the
-test or run that covers it. A finding whose part is not built yet names the step of the plan that
-will cover it, and its figure stands in ``signoff/pending`` until then.
+The first table holds the findings of the design review that preceded the first issue, the
+second three cases from a later reading of the plan and the specification. Each row gives the fix
+that was taken and the test or run that covers it. A finding whose part is not built yet names the
+step of the plan that will cover it, and its figure stands in ``signoff/pending`` until then.
 
 Severity is the reviewer's (high, medium). Steps are those of the plan's order of work.
 
@@ -86,8 +86,8 @@ First review
 Second review
 -------------
 
-The three cases below were found by reading the plan and the specification. Each held when
-counted, so each is kept.
+Each of the three cases held when its numbers were counted again from the kit's LEF (no simulation
+is needed for an area count), so each is kept.
 
 .. list-table::
    :header-rows: 1
