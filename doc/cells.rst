@@ -99,6 +99,49 @@ bit, against 59.9 um2 for the kit's two xor2_1, one a21o_1 and two and2_1. The a
 specification (at most 1.0 of the static bit) therefore needs a merged sum-and-carry cell or two
 stacked nMOS rows, as the design review found.
 
+csa_sum_dr floorplan
+--------------------
+
+csa_sum_dr is not drawn yet. Its 23 devices fit on 21 sites, but no wiring has been found that
+holds against the rules, so the cell has no generator in the tree and every check of it is pending.
+The floorplan tried last, left to right:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - nMOS strip
+     - pMOS strip
+   * - T output
+     - S_T NT VSS
+     - S_T IT VDD KT dyn_t PT VDD
+   * - A level
+     - x1 A_F dyn_t A_T x0 A_F dyn_f A_T x1
+     - x0 PX0 VDD PX1 x1, drains above the nMOS x0 and x1
+   * - B and C level
+     - c0 B_F x0 B_T c1 B_F x1 B_T c0 C_F foot C_T c1
+     - c0 PC0 VDD PC1 c1
+   * - F output
+     - foot PE VSS, VSS NF S_F
+     - VDD PF dyn_f KF VDD IF S_F
+
+The six precharge gates share a poly bar along the top of the pMOS band, and the foot shares its
+gate column with PF. Three rules box the wiring in:
+
+* Every gate of the A and B strips has its contact in the one row at y = 1.45 um on a 0.51 um
+  pitch, so no Metal1 can rise through that row there, and every link from the nMOS tree to the
+  pMOS side must be Metal2, which then blocks the Metal2 rows.
+* A contact with a Via1 on it has about 0.061 um2 of Metal1, below M1.d (0.09 um2), and cannot grow
+  where Metal1 rows of other nets pass above and below it.
+* A poly bar below the tree, which would join A_F with A_F and B_F with B_F, misses Gat.b to the
+  next row by 20 nm.
+
+The ways out that are left: join the true-rail inputs (A_T, B_T) with poly bars at y = 1.85 to
+1.98 um, between the gate contacts and the precharge end caps, which frees one Metal1 row; run x1
+on the bottom Metal2 row; move the inner precharge strips over the empty pMOS area above the B
+strip; or give the cell a routing column between the strips (23 sites). The two stacked nMOS rows
+that the plan names for area also remove the interleaved input pairs, at W = 0.30 um a device.
+
 Build and sign-off time
 -----------------------
 
