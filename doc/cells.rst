@@ -53,9 +53,11 @@ a notch of the active, and the deck flags that as Gat.d even where the notch is 
 (as beside a keeper with L = 0.26 um). Such nodes must neck down to the gate's width next to the
 gate (a dog-bone) before they widen to hold a contact.
 
-tap_1 holds one P+ tie to VSS on track 1 inside its own pSD box, and one N+ tie to VDD on track 6.
-The pSD box stays half of pSD.b inside each side, so two taps may abut, and its height is set by
-pSD.k (0.39 um).
+tap_1 holds one P+ tie to VSS on track 1 inside its own pSD box, and one N+ tie to VDD below a pSD
+band along its top edge. The pSD box stays half of pSD.b inside each side, so two taps may abut,
+and its height is set by pSD.k (0.39 um). The band is there because every cell's pSD reaches
+0.03 um past the top edge (pSD.i around the pMOS gates): without it, a tap below a cell of the
+flipped row leaves a pSD neck 0.06 um wide at the corner, which fails pSD.a.
 
 Widths
 ------
@@ -91,56 +93,88 @@ sign-off's lef check (``signoff run signoff/eddy_rows.toml``, figure ``CELL.area
    * - csa_sum_dr
      - 8.16 um, 17 sites (nMOS row: strips of 8, 3 and 2 gates)
      - 17 sites
-     - not drawn yet
-     -
+     - 24 sites, 11.52 um
+     - 33.87 um2
 
 By count alone the three datapath cells take 17 + 17 + 10 = 44 sites, or 62.1 um2 a carry-save
-bit, against 59.9 um2 for the kit's two xor2_1, one a21o_1 and two and2_1. The area row of the
+bit, against 59.9 um2 for the kit's two xor2_1, one a21o_1 and two and2_1. The drawn csa_sum_dr
+alone is 24 sites, so the wired cells are further from that mark than the count. The area row of the
 specification (at most 1.0 of the static bit) therefore needs a merged sum-and-carry cell or two
 stacked nMOS rows, as the design review found.
 
 csa_sum_dr floorplan
 --------------------
 
-csa_sum_dr is not drawn yet. Its 23 devices fit on 21 sites, but no wiring has been found that
-holds against the rules, so the cell has no generator in the tree and every check of it is pending.
-The floorplan tried last, left to right:
+csa_sum_dr is drawn on 24 sites (11.52 um, 33.87 um2), against a budget of 17 sites from the
+device count alone. The extra seven sites buy the wiring: with one Metal1 row of gate contacts
+between the bands, the cell could not be wired at the counted width.
+
+The nMOS tree is split into three strips so that the two gates of each input are neighbours that
+do not interleave with another input's pair:
 
 .. list-table::
    :header-rows: 1
 
-   * - Block
-     - nMOS strip
-     - pMOS strip
-   * - T output
-     - S_T NT VSS
-     - S_T IT VDD KT dyn_t PT VDD
+   * - Strip
+     - nMOS (left to right)
+     - pMOS above it, every gate on PE
    * - A level
-     - x1 A_F dyn_t A_T x0 A_F dyn_f A_T x1
-     - x0 PX0 VDD PX1 x1, drains above the nMOS x0 and x1
-   * - B and C level
-     - c0 B_F x0 B_T c1 B_F x1 B_T c0 C_F foot C_T c1
-     - c0 PC0 VDD PC1 c1
-   * - F output
-     - foot PE VSS, VSS NF S_F
-     - VDD PF dyn_f KF VDD IF S_F
+     - x0 A_T dyn_t A_F x1 A_T dyn_f A_F x0
+     - VDD PT dyn_t PT VDD PF dyn_f PF VDD
+   * - B level
+     - x0 B_T c1 B_F x1 B_T c0 B_F x0
+     - x0 PX0 VDD PX1 x1 PX1 VDD PX0 x0
+   * - C level
+     - c1 C_T ft C_F c0
+     - c1 PC1 VDD PC0 c0
+   * - foot
+     - ft PE VSS
+     -
 
-The six precharge gates share a poly bar along the top of the pMOS band, and the foot shares its
-gate column with PF. Three rules box the wiring in:
+Each pMOS node that is not VDD sits straight above the nMOS node of the same net, so a Metal2
+riser joins them. The precharge devices are drawn as two fingers where the alternating pattern
+needs it, which makes PT, PF, PX0 and PX1 0.60 um wide. The six precharge gates and the foot share
+one poly bar along the top of the pMOS band, so PE is a single poly net with its contact on the foot's
+column.
 
-* Every gate of the A and B strips has its contact in the one row at y = 1.45 um on a 0.51 um
-  pitch, so no Metal1 can rise through that row there, and every link from the nMOS tree to the
-  pMOS side must be Metal2, which then blocks the Metal2 rows.
-* A contact with a Via1 on it has about 0.061 um2 of Metal1, below M1.d (0.09 um2), and cannot grow
-  where Metal1 rows of other nets pass above and below it.
-* A poly bar below the tree, which would join A_F with A_F and B_F with B_F, misses Gat.b to the
-  next row by 20 nm.
+The true rails (A_T, B_T) join their two gate columns with a poly bar below the tree, which is why
+the tree devices are 0.56 um wide and start at y = 0.60 um. The false rails join their gate
+contacts on a Metal1 row above the contact row. Below the tree, a Metal1 row carries x0 and the
+foot node, and a Metal2 row carries x1, c0 and dyn_t. A Metal1 row between the contacts and the
+precharge strips carries dyn_f and c1.
 
-The ways out that are left: join the true-rail inputs (A_T, B_T) with poly bars at y = 1.85 to
-1.98 um, between the gate contacts and the precharge end caps, which frees one Metal1 row; run x1
-on the bottom Metal2 row; move the inner precharge strips over the empty pMOS area above the B
-strip; or give the cell a routing column between the strips (23 sites). The two stacked nMOS rows
-that the plan names for area also remove the interleaved input pairs, at W = 0.30 um a device.
+The output inverters and keepers stand at the left end, each as one pMOS strip
+(dyn_t KT VDD IT S_T and its mirror for the false rail) over its inverter nMOS. The keeper's
+source node necks down to the keeper's 0.15 um width next to its gate (a dog-bone), because a gate
+narrower than the contacted node beside it leaves its poly end cap in a notch of the active, which
+the deck flags as Gat.d even where the notch is wider than Act.b.
+
+The sizes that differ from the plan's first cut are listed below. All of them are set again by the
+cascade and charge benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Plan
+     - Drawn
+     - Reason
+   * - tree (A, B, C levels)
+     - 0.60 um
+     - 0.56 um
+     - the poly bars below the tree
+   * - PT, PF
+     - 0.40 um
+     - 0.60 um (two fingers)
+     - the alternating precharge strip
+   * - PX0, PX1
+     - small
+     - 0.60 um (two fingers)
+     - the alternating precharge strip
+   * - PC0, PC1
+     - small
+     - 0.30 um
+     - a contacted node is 0.30 um tall
 
 Build and sign-off time
 -----------------------

@@ -27,6 +27,7 @@ First review
        buf_2 5.
      - ``tests/test_template.py`` (hand counts: inv_1 1.02 um and 3 sites, the csa_sum_dr nMOS row
        8.16 um and 17 sites); drawn widths in ``doc/cells.rst`` from the sign-off's lef check
+       (csa_sum_dr came out at 24 sites, because of its wiring)
    * - Router vias on tracks 1 and 6 break M1.b against 0.28 um rails
      - high
      - Rail width derived from a Via1 landing on track 1 (bound 0.27 um, drawn 0.26 um). Every pin
@@ -117,3 +118,29 @@ is needed for an area count), so each is kept.
      - ``area.ratio`` divides by the smaller datapath area of the two static references, each the
        whole slice over the same 16 bits (``doc/benches.rst``).
      - step 7 (area report); pending (``area_per_bit``)
+
+Found while building step 1
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A tap below a cell of the flipped row leaves a pSD neck 0.06 um wide, because every cell's
+       pSD reaches 0.03 um past its top edge
+     - high
+     - tap_1 carries a pSD band along its top edge, with its N+ tie moved below it (pSD.d1).
+     - sign-off abutment (every pair and flip)
+   * - A keeper gate (0.15 um) between taller contacted nodes fails Gat.d, even with L = 0.26 um
+     - medium
+     - The nodes neck down to the keeper's width next to its gate (dog-bone).
+     - sign-off drc of csa_sum_dr
+   * - csa_sum_dr cannot be wired at its counted 17 sites with one row of gate contacts
+     - high
+     - Drawn on 24 sites with the tree in three strips and precharge strips aligned above it; the
+       area row stays open.
+     - ``doc/cells.rst``; pending (``area_per_bit``)

@@ -16,7 +16,7 @@ MACRO tap_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.350 2.390 0.610 2.810 ;
+        RECT 0.350 2.350 0.610 2.810 ;
         RECT 0.000 2.810 0.960 3.070 ;
     END
   END VDD

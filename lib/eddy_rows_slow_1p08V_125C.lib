@@ -80,4 +80,84 @@ library (eddy_rows_slow_1p08V_125C) {
       function : "!A";
     }
   }
+  cell (csa_sum_dr) {
+    area : 33.8688;
+    dont_use : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00205082;
+      rise_capacitance : 0.00205082;
+      fall_capacitance : 0.001608;
+    }
+    pin (A_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00234619;
+      rise_capacitance : 0.00234619;
+      fall_capacitance : 0.00172886;
+    }
+    pin (B_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00201131;
+      rise_capacitance : 0.00201131;
+      fall_capacitance : 0.00157273;
+    }
+    pin (B_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00227554;
+      rise_capacitance : 0.00227554;
+      fall_capacitance : 0.00176951;
+    }
+    pin (C_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00128431;
+      rise_capacitance : 0.00128431;
+      fall_capacitance : 0.000793808;
+    }
+    pin (C_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.001217;
+      rise_capacitance : 0.001217;
+      fall_capacitance : 0.000764427;
+    }
+    pin (PE) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00605573;
+      rise_capacitance : 0.00605573;
+      fall_capacitance : 0.00598596;
+    }
+    pin (S_T) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "PE & (A_T&B_F&C_F | A_F&B_T&C_F | A_F&B_F&C_T | A_T&B_T&C_T)";
+    }
+    pin (S_F) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "PE & (A_F&B_F&C_F | A_T&B_T&C_F | A_T&B_F&C_T | A_F&B_T&C_T)";
+    }
+  }
 }

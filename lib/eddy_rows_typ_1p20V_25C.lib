@@ -80,4 +80,84 @@ library (eddy_rows_typ_1p20V_25C) {
       function : "!A";
     }
   }
+  cell (csa_sum_dr) {
+    area : 33.8688;
+    dont_use : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0021053;
+      rise_capacitance : 0.0021053;
+      fall_capacitance : 0.00162369;
+    }
+    pin (A_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00240099;
+      rise_capacitance : 0.00240099;
+      fall_capacitance : 0.00174455;
+    }
+    pin (B_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00206277;
+      rise_capacitance : 0.00206277;
+      fall_capacitance : 0.0015883;
+    }
+    pin (B_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00232761;
+      rise_capacitance : 0.00232761;
+      fall_capacitance : 0.001785;
+    }
+    pin (C_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00132803;
+      rise_capacitance : 0.00132803;
+      fall_capacitance : 0.000801484;
+    }
+    pin (C_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00126081;
+      rise_capacitance : 0.00126081;
+      fall_capacitance : 0.000771783;
+    }
+    pin (PE) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00628843;
+      rise_capacitance : 0.00628843;
+      fall_capacitance : 0.00621751;
+    }
+    pin (S_T) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "PE & (A_T&B_F&C_F | A_F&B_T&C_F | A_F&B_F&C_T | A_T&B_T&C_T)";
+    }
+    pin (S_F) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "PE & (A_F&B_F&C_F | A_T&B_T&C_F | A_T&B_F&C_T | A_F&B_T&C_T)";
+    }
+  }
 }

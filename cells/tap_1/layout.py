@@ -30,9 +30,13 @@ def build():
     cell.contact(x, y)
     cell.m1(x - cont // 2 - cap, 0, x + cont // 2 + cap, y + cont // 2 + cap)
 
-    # N+ tie to VDD on track 6
-    y = t.track_y(6)
-    cell.box("Activ", left, y - cont // 2 - enclose, right, y + cont // 2 + enclose)
+    # N+ tie to VDD under a pSD band along the top edge. Every other cell's pSD reaches past
+    # that edge, so without the band a tap would leave a pSD sliver between two rows.
+    band = t.PSD_TOP - rule("pSD.a")
+    top = band - rule("pSD.d1")
+    y = top - enclose - cont // 2
+    cell.box("Activ", left, top - cont - 2 * enclose, right, top)
+    cell.box("pSD", -t.PSD_OVER, band, cell.width + t.PSD_OVER, t.PSD_TOP)
     cell.contact(x, y)
     cell.m1(x - cont // 2 - cap, y - cont // 2 - cap, x + cont // 2 + cap, t.HEIGHT)
     return cell
