@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from eddy_rows.draw import LAYERS
+from tech.template import PIN_TRACKS, SITE, column_x, track_y
 
 CLASSES = {"tap_1": "CORE WELLTAP", "fill_1": "CORE SPACER"}
 USES = {"VDD": "POWER", "VSS": "GROUND"}
@@ -100,6 +101,34 @@ def abstract(gds, cdl_text, site="eddy_site"):
         lines.append("  END")
     lines.append(f"END {cell.name}")
     return "\n".join(lines) + "\n"
+
+
+def unreachable_pins(text, macro):
+    """Signal pins of the macro whose Metal1 covers no inner access point (x = site pitch i, y on a pin track)."""
+    block = re.search(rf"^MACRO {macro}\n(.*?)^END {macro}$", text, re.M | re.S)
+    if not block:
+        raise LefError(f"no MACRO {macro}")
+    size = re.search(r"^\s*SIZE ([0-9.]+) BY ([0-9.]+) ;$", block[1], re.M)
+    if not size:
+        raise LefError(f"{macro}: no SIZE")
+    width = round(float(size[1]) * 1000)
+    points = [(column_x(i), track_y(j)) for i in range(1, width // SITE + 1) if column_x(i) < width
+              for j in PIN_TRACKS]
+    missed = []
+    for name, body in re.findall(r"^  PIN (\S+)\n(.*?)^  END \1$", block[1], re.M | re.S):
+        if re.search(r"USE (POWER|GROUND) ;", body):
+            continue
+        boxes = []
+        for line in re.findall(r"^\s*RECT (.*) ;$", body, re.M):
+            numbers = line.split()
+            if len(numbers) != 4:
+                raise LefError(f"{macro}/{name}: cannot read RECT {line}")
+            boxes.append([round(float(number) * 1000) for number in numbers])
+        if not boxes:
+            raise LefError(f"{macro}/{name}: no RECT")
+        if not any(x1 <= px <= x2 and y1 <= py <= y2 for x1, y1, x2, y2 in boxes for px, py in points):
+            missed.append(name)
+    return missed
 
 
 def write(gds, cdl, out):

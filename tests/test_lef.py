@@ -150,3 +150,29 @@ def test_inv_1_metal1_covered(inv_1):
     assert set(owner for owner, _ in shapes) >= {"A", "Y", "VDD", "VSS"}
     assert (metal1 ^ (pins + obstruction)).is_empty()
     assert (pins & obstruction).is_empty()
+
+
+# pin access of the committed views
+
+CELLS = sorted(path.stem for path in (ROOT / "lef").glob("*.lef"))
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_pins_reach_access_points(cell):
+    assert lef.unreachable_pins((ROOT / "lef" / f"{cell}.lef").read_text(), cell) == []
+
+
+@pytest.mark.parametrize("case", ["inv_1_pin_off_track", "inv_1_pin_off_column"])
+def test_pin_just_off_access_points(case):
+    # the A pin stops 5 nm short of track 3 and track 4, or starts 5 nm right of column 1
+    assert lef.unreachable_pins((ROOT / "tests/cases" / f"{case}.lef").read_text(), "inv_1") == ["A"]
+
+
+def test_pin_check_needs_size_and_rects():
+    text = (ROOT / "lef/inv_1.lef").read_text()
+    with pytest.raises(lef.LefError, match="SIZE"):
+        lef.unreachable_pins(text.replace("  SIZE 1.440 BY 2.940 ;\n", ""), "inv_1")
+    with pytest.raises(lef.LefError, match="RECT"):
+        lef.unreachable_pins(text.replace("RECT 0.400 1.180 0.560 1.760 ;", "RECT 0.400 1.180 0.560 ;"), "inv_1")
+    with pytest.raises(lef.LefError, match="MACRO"):
+        lef.unreachable_pins(text, "missing_cell")
