@@ -179,6 +179,7 @@ cascade and charge benches.
 Build and sign-off time
 -----------------------
 
-On a clean clone with 8 cores, ``.ci/run`` took 36 s (pip install, cell generation, extraction, the
-pin capacitance runs, 98 unit tests and the whole sign-off run). The plan's CI budget assumed far
-more, because the block flow, the reference and the block simulation do not exist yet.
+On a clean clone with 8 cores, ``.ci/run`` took 1 min 44 s (pip install, cell generation,
+extraction, the pin capacitance runs, the unit tests and the whole sign-off run with its two planted
+faults). The plan's CI budget assumed far more, because the block flow, the reference and the block
+simulation do not exist yet.
