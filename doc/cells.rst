@@ -93,88 +93,63 @@ sign-off's lef check (``signoff run signoff/eddy_rows.toml``, figure ``CELL.area
    * - csa_sum_dr
      - 8.16 um, 17 sites (nMOS row: strips of 8, 3 and 2 gates)
      - 17 sites
-     - 24 sites, 11.52 um
-     - 33.87 um2
+     - 21 sites, 10.08 um
+     - 29.64 um2
 
 By count alone the three datapath cells take 17 + 17 + 10 = 44 sites, or 62.1 um2 a carry-save
 bit, against 59.9 um2 for the kit's two xor2_1, one a21o_1 and two and2_1. The drawn csa_sum_dr
-alone is 24 sites, so the wired cells are further from that mark than the count. The area row of the
+alone is 21 sites, so the wired cells are further from that mark than the count. The area row of the
 specification (at most 1.0 of the static bit) therefore needs a merged sum-and-carry cell or two
 stacked nMOS rows, as the design review found.
 
 csa_sum_dr floorplan
 --------------------
 
-csa_sum_dr is drawn on 24 sites (11.52 um, 33.87 um2), against a budget of 17 sites from the
-device count alone. The extra seven sites buy the wiring: with one Metal1 row of gate contacts
-between the bands, the cell could not be wired at the counted width.
-
-The nMOS tree is split into three strips so that the two gates of each input are neighbours that
-do not interleave with another input's pair:
+csa_sum_dr is drawn on 21 sites (10.08 um, 29.64 um2), against a budget of 17 sites from the
+device count alone. The extra four sites buy the wiring. Every device has the size of the plan's
+first cut.
 
 .. list-table::
    :header-rows: 1
 
-   * - Strip
+   * - Block
      - nMOS (left to right)
-     - pMOS above it, every gate on PE
+     - pMOS above it
+   * - true output
+     - S_T NT VSS
+     - S_T IT VDD KT dyn_t PT VDD
    * - A level
-     - x0 A_T dyn_t A_F x1 A_T dyn_f A_F x0
-     - VDD PT dyn_t PT VDD PF dyn_f PF VDD
-   * - B level
-     - x0 B_T c1 B_F x1 B_T c0 B_F x0
-     - x0 PX0 VDD PX1 x1 PX1 VDD PX0 x0
-   * - C level
-     - c1 C_T ft C_F c0
-     - c1 PC1 VDD PC0 c0
-   * - foot
-     - ft PE VSS
-     -
+     - x1 A_F dyn_t A_T x0 A_F dyn_f A_T x1
+     - x0 PX0 VDD PX1 x1
+   * - B and C levels
+     - c0 B_F x0 B_T c1 B_F x1 B_T c0 C_F foot C_T c1
+     - c0 PC0 VDD PC1 c1
+   * - false output
+     - foot PE VSS, VSS NF S_F
+     - VDD PF dyn_f KF VDD IF S_F
 
-Each pMOS node that is not VDD sits straight above the nMOS node of the same net, so a Metal2
-riser joins them. The precharge devices are drawn as two fingers where the alternating pattern
-needs it, which makes PT, PF, PX0 and PX1 0.60 um wide. The six precharge gates and the foot share
-one poly bar along the top of the pMOS band, so PE is a single poly net with its contact on the foot's
-column.
+The tree sits from y = 0.44 to 1.04 um with its contacts at 0.86 um, which leaves room for two rows
+of gate contacts above it. The false rails take the lower row (y = 1.26 um) and the true rails the
+upper one (1.68 um). Neighbouring gates alternate rows, so the two gates of each input are joined
+by one straight Metal1 bar on their own row, and that bar is the pin.
 
-The true rails (A_T, B_T) join their two gate columns with a poly bar below the tree, which is why
-the tree devices are 0.56 um wide and start at y = 0.60 um. The false rails join their gate
-contacts on a Metal1 row above the contact row. Below the tree, a Metal1 row carries x0 and the
-foot node, and a Metal2 row carries x1, c0 and dyn_t. A Metal1 row between the contacts and the
-precharge strips carries dyn_f and c1.
+The precharge drains of x0, x1, c0 and c1 sit straight above an nMOS node of the same net, so a
+Metal2 riser joins them. Below the tree, a Metal1 track at y = 0.42 um carries x1, c0 and the foot
+node, and a Metal2 track at 0.205 um carries x0 and c1 under the risers. dyn_f crosses the cell on
+a Metal1 track at 2.08 um, and dyn_t reaches its inverter gate over a short Metal2 jumper. S_T and
+S_F run on Metal1 at 1.68 um to the keeper gates. The six precharge gates share a poly bar along
+the top of the pMOS band, and the foot shares its gate column with PF, so PE is one poly net with
+its pin on the foot's column.
 
-The output inverters and keepers stand at the left end, each as one pMOS strip
-(dyn_t KT VDD IT S_T and its mirror for the false rail) over its inverter nMOS. The keeper's
-source node necks down to the keeper's 0.15 um width next to its gate (a dog-bone), because a gate
-narrower than the contacted node beside it leaves its poly end cap in a notch of the active, which
-the deck flags as Gat.d even where the notch is wider than Act.b.
+The nodes beside the keepers and the narrow precharge devices neck down to the gate's width next
+to the gate (a dog-bone), because a gate narrower than the contacted node beside it leaves its
+poly end cap in a notch of the active, which the deck flags as Gat.d even where the notch is wider
+than Act.b. Metal1 under a Via1 on a diffusion contact is 330 x 280 nm to meet M1.d.
 
-The sizes that differ from the plan's first cut are listed below. All of them are set again by the
-cascade and charge benches.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Devices
-     - Plan
-     - Drawn
-     - Reason
-   * - tree (A, B, C levels)
-     - 0.60 um
-     - 0.56 um
-     - the poly bars below the tree
-   * - PT, PF
-     - 0.40 um
-     - 0.60 um (two fingers)
-     - the alternating precharge strip
-   * - PX0, PX1
-     - small
-     - 0.60 um (two fingers)
-     - the alternating precharge strip
-   * - PC0, PC1
-     - small
-     - 0.30 um
-     - a contacted node is 0.30 um tall
+Every signal pin covers an access point, but A_F, B_F, C_F and C_T cover them only beside Metal2
+of the cell, where a router's Via1 does not fit. ``tests/test_lef.py`` lists them as a known miss.
+The routed block of step 2 will show whether the router reaches them on Metal1 or the cell must
+change.
 
 Build and sign-off time
 -----------------------

@@ -27,7 +27,7 @@ First review
        buf_2 5.
      - ``tests/test_template.py`` (hand counts: inv_1 1.02 um and 3 sites, the csa_sum_dr nMOS row
        8.16 um and 17 sites); drawn widths in ``doc/cells.rst`` from the sign-off's lef check
-       (csa_sum_dr came out at 24 sites, because of its wiring)
+       (csa_sum_dr came out at 21 sites, because of its wiring)
    * - Router vias on tracks 1 and 6 break M1.b against 0.28 um rails
      - high
      - Rail width derived from a Via1 landing on track 1 (bound 0.27 um, drawn 0.26 um). Every pin
@@ -137,10 +137,15 @@ Found while building step 1
      - sign-off abutment (every pair and flip)
    * - A keeper gate (0.15 um) between taller contacted nodes fails Gat.d, even with L = 0.26 um
      - medium
-     - The nodes neck down to the keeper's width next to its gate (dog-bone).
+     - The nodes neck down to the gate's width next to it (dog-bone).
      - sign-off drc of csa_sum_dr
    * - csa_sum_dr cannot be wired at its counted 17 sites with one row of gate contacts
      - high
-     - Drawn on 24 sites with the tree in three strips and precharge strips aligned above it; the
-       area row stays open.
+     - Drawn on 21 sites with two rows of gate contacts over a lowered tree; the area row stays
+       open.
      - ``doc/cells.rst``; pending (``area_per_bit``)
+   * - Four input pins of csa_sum_dr reach access points only beside in-cell Metal2, where a
+       router's Via1 does not fit
+     - medium
+     - None yet: the routed block of step 2 shows whether Metal1 access suffices.
+     - ``tests/test_lef.py`` (listed miss)

@@ -125,9 +125,10 @@ class Cell:
             self.box("Metal1", x - h - cap, y - h, x + h + cap, y + h)
 
     # transistors
-    def strip(self, left, items, psd=False):
+    def strip(self, left, items, along="y"):
         """A diffusion strip from x = left: Node, Gate, Node, ... Places each item's x and draws active,
-        gate poly (end caps only) and the diffusion contacts; returns the right edge of the active."""
+        gate poly (end caps only) and the diffusion contacts, whose Metal1 end caps lie along `along`;
+        returns the right edge of the active."""
         if len(items) % 2 == 0 or not all(isinstance(item, Node if k % 2 == 0 else Gate)
                                           for k, item in enumerate(items)):
             raise ValueError("a strip alternates Node, Gate, ..., Node")
@@ -158,7 +159,7 @@ class Cell:
             x2 = right if k == len(items) // 2 else near[-1].left
             self.box("Activ", x1, bottom, x2, top)
             for y in node.contacts:
-                self.contact_m1(node.x, y)
+                self.contact_m1(node.x, y, along)
         for gate in gates:
             self.box("Activ", gate.left, gate.bottom, gate.right, gate.top)
             cap = rule("Gat.c")

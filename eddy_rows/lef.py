@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from eddy_rows.draw import LAYERS
-from tech.template import PIN_TRACKS, SITE, column_x, track_y
+from tech.template import PIN_TRACKS, SITE, column_x, rule, track_y
 
 CLASSES = {"tap_1": "CORE WELLTAP", "fill_1": "CORE SPACER"}
 USES = {"VDD": "POWER", "VSS": "GROUND"}
@@ -103,8 +103,13 @@ def abstract(gds, cdl_text, site="eddy_site"):
     return "\n".join(lines) + "\n"
 
 
-def unreachable_pins(text, macro):
-    """Signal pins of the macro whose Metal1 covers no inner access point (x = site pitch i, y on a pin track)."""
+# Metal2 landings of the kit's Via1 (Via1_XY and Via1_XX), half sizes in nm
+VIA1_LANDINGS = ((100, 145), (145, 100))
+
+
+def pin_access(text, macro):
+    """{signal pin: (access points its Metal1 covers, those of them where a Via1 fits clear of the
+    macro's Metal2 OBS)}. Access points are x = site pitch i and y on a pin track, inside the cell."""
     block = re.search(rf"^MACRO {macro}\n(.*?)^END {macro}$", text, re.M | re.S)
     if not block:
         raise LefError(f"no MACRO {macro}")
@@ -114,21 +119,46 @@ def unreachable_pins(text, macro):
     width = round(float(size[1]) * 1000)
     points = [(column_x(i), track_y(j)) for i in range(1, width // SITE + 1) if column_x(i) < width
               for j in PIN_TRACKS]
-    missed = []
+    metal2 = []
+    obs = re.search(r"^  OBS\n(.*?)^  END$", block[1], re.M | re.S)
+    if obs:
+        for layer, body in re.findall(r"LAYER (\S+) ;\n((?:\s*RECT .*\n)*)", obs[1]):
+            if layer == "Metal2":
+                metal2 += [rect(line, macro, "OBS") for line in re.findall(r"RECT (.*) ;", body)]
+    space = rule("M2.b")
+
+    def clear(px, py):
+        return any(all(px - half_x - space >= x2 or px + half_x + space <= x1 or
+                       py - half_y - space >= y2 or py + half_y + space <= y1 for x1, y1, x2, y2 in metal2)
+                   for half_x, half_y in VIA1_LANDINGS)
+
+    found = {}
     for name, body in re.findall(r"^  PIN (\S+)\n(.*?)^  END \1$", block[1], re.M | re.S):
         if re.search(r"USE (POWER|GROUND) ;", body):
             continue
-        boxes = []
-        for line in re.findall(r"^\s*RECT (.*) ;$", body, re.M):
-            numbers = line.split()
-            if len(numbers) != 4:
-                raise LefError(f"{macro}/{name}: cannot read RECT {line}")
-            boxes.append([round(float(number) * 1000) for number in numbers])
+        boxes = [rect(line, macro, name) for line in re.findall(r"^\s*RECT (.*) ;$", body, re.M)]
         if not boxes:
             raise LefError(f"{macro}/{name}: no RECT")
-        if not any(x1 <= px <= x2 and y1 <= py <= y2 for x1, y1, x2, y2 in boxes for px, py in points):
-            missed.append(name)
-    return missed
+        covered = [(px, py) for px, py in points if any(x1 <= px <= x2 and y1 <= py <= y2 for x1, y1, x2, y2 in boxes)]
+        found[name] = (covered, [point for point in covered if clear(*point)])
+    return found
+
+
+def rect(line, macro, owner):
+    numbers = line.split()
+    if len(numbers) != 4:
+        raise LefError(f"{macro}/{owner}: cannot read RECT {line}")
+    return [round(float(number) * 1000) for number in numbers]
+
+
+def unreachable_pins(text, macro):
+    """Signal pins whose Metal1 covers no access point."""
+    return [name for name, (covered, _) in pin_access(text, macro).items() if not covered]
+
+
+def blocked_pins(text, macro):
+    """Signal pins with no access point where the router's Via1 fits clear of the cell's Metal2."""
+    return [name for name, (_, clear) in pin_access(text, macro).items() if not clear]
 
 
 def write(gds, cdl, out):

@@ -7,7 +7,7 @@ MACRO csa_sum_dr
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN csa_sum_dr 0 0 ;
-  SIZE 11.520 BY 2.940 ;
+  SIZE 10.080 BY 2.940 ;
   SYMMETRY X Y ;
   SITE eddy_site ;
   PIN A_T
@@ -15,8 +15,7 @@ MACRO csa_sum_dr
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.120 1.345 4.380 1.505 ;
-        RECT 4.170 1.505 4.330 1.845 ;
+        RECT 2.125 1.600 4.420 1.760 ;
     END
   END A_T
   PIN A_F
@@ -24,11 +23,7 @@ MACRO csa_sum_dr
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.610 1.345 4.870 1.505 ;
-        RECT 5.560 1.345 5.820 1.505 ;
-        RECT 4.660 1.505 4.820 1.685 ;
-        RECT 5.610 1.505 5.770 1.845 ;
-        RECT 4.660 1.685 5.610 1.845 ;
+        RECT 1.615 1.180 2.895 1.340 ;
     END
   END A_F
   PIN B_T
@@ -36,8 +31,7 @@ MACRO csa_sum_dr
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.560 1.345 6.820 1.505 ;
-        RECT 6.610 1.505 6.770 1.845 ;
+        RECT 4.675 1.600 5.955 1.760 ;
     END
   END B_T
   PIN B_F
@@ -45,11 +39,7 @@ MACRO csa_sum_dr
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.070 1.345 7.330 1.505 ;
-        RECT 8.090 1.345 8.350 1.505 ;
-        RECT 7.120 1.505 7.280 1.685 ;
-        RECT 8.140 1.505 8.300 1.845 ;
-        RECT 7.120 1.685 8.140 1.845 ;
+        RECT 4.165 1.180 5.445 1.340 ;
     END
   END B_F
   PIN C_T
@@ -57,8 +47,7 @@ MACRO csa_sum_dr
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 9.060 1.345 9.320 1.505 ;
-        RECT 9.110 1.505 9.270 1.845 ;
+        RECT 6.715 1.600 7.300 1.760 ;
     END
   END C_T
   PIN C_F
@@ -66,8 +55,7 @@ MACRO csa_sum_dr
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 9.540 1.345 9.800 1.505 ;
-        RECT 9.590 1.505 9.750 1.845 ;
+        RECT 5.700 1.180 6.465 1.340 ;
     END
   END C_F
   PIN PE
@@ -75,8 +63,7 @@ MACRO csa_sum_dr
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 10.840 1.345 11.100 1.505 ;
-        RECT 10.890 1.505 11.050 1.845 ;
+        RECT 8.065 1.420 8.325 1.800 ;
     END
   END PE
   PIN S_T
@@ -84,9 +71,11 @@ MACRO csa_sum_dr
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.410 0.880 1.570 2.625 ;
-        RECT 0.550 1.295 0.710 1.750 ;
-        RECT 0.550 1.750 1.410 1.910 ;
+        RECT 0.210 0.665 0.470 0.825 ;
+        RECT 0.260 0.825 0.420 1.600 ;
+        RECT 1.040 1.480 1.300 1.760 ;
+        RECT 0.210 1.600 1.040 1.760 ;
+        RECT 0.210 1.760 0.470 2.575 ;
     END
   END S_T
   PIN S_F
@@ -94,10 +83,11 @@ MACRO csa_sum_dr
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.920 0.880 2.080 1.555 ;
-        RECT 1.840 1.180 1.920 1.340 ;
-        RECT 1.895 1.555 2.105 1.845 ;
-        RECT 1.920 1.845 2.080 2.625 ;
+        RECT 9.470 0.665 9.730 0.825 ;
+        RECT 9.520 0.825 9.680 1.600 ;
+        RECT 8.640 1.480 8.900 1.600 ;
+        RECT 8.640 1.600 9.730 1.760 ;
+        RECT 9.470 1.760 9.730 2.575 ;
     END
   END S_F
   PIN VDD
@@ -106,15 +96,19 @@ MACRO csa_sum_dr
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.850 2.415 1.110 2.810 ;
-        RECT 2.380 2.415 2.640 2.810 ;
-        RECT 3.755 2.415 4.015 2.810 ;
-        RECT 4.775 2.415 5.035 2.810 ;
-        RECT 5.795 2.415 6.055 2.810 ;
-        RECT 6.815 2.415 7.075 2.810 ;
-        RECT 7.835 2.415 8.095 2.810 ;
-        RECT 9.395 2.415 9.655 2.810 ;
-        RECT 0.000 2.810 11.520 3.070 ;
+        RECT 0.720 2.415 0.980 2.575 ;
+        RECT 1.870 2.415 2.130 2.575 ;
+        RECT 2.890 2.415 3.150 2.575 ;
+        RECT 6.460 2.415 6.720 2.575 ;
+        RECT 7.810 2.415 8.070 2.575 ;
+        RECT 8.960 2.415 9.220 2.575 ;
+        RECT 0.770 2.575 0.930 2.810 ;
+        RECT 1.920 2.575 2.080 2.810 ;
+        RECT 2.940 2.575 3.100 2.810 ;
+        RECT 6.510 2.575 6.670 2.810 ;
+        RECT 7.860 2.575 8.020 2.810 ;
+        RECT 9.010 2.575 9.170 2.810 ;
+        RECT 0.000 2.810 10.080 3.070 ;
     END
   END VDD
   PIN VSS
@@ -123,84 +117,68 @@ MACRO csa_sum_dr
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.130 11.520 0.130 ;
-        RECT 0.850 0.130 1.110 1.090 ;
-        RECT 2.380 0.130 2.640 1.090 ;
-        RECT 11.025 0.130 11.285 1.090 ;
+        RECT 0.000 -0.130 10.080 0.130 ;
+        RECT 0.770 0.130 0.930 0.665 ;
+        RECT 8.370 0.130 8.530 0.665 ;
+        RECT 9.010 0.130 9.170 0.665 ;
+        RECT 0.720 0.665 0.980 0.825 ;
+        RECT 8.320 0.665 8.580 0.825 ;
+        RECT 8.960 0.665 9.220 0.825 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 3.805 0.310 8.395 0.470 ;
-      RECT 8.395 0.310 8.555 0.870 ;
-      RECT 9.445 0.310 10.565 0.470 ;
-      RECT 10.565 0.310 10.725 1.140 ;
-      RECT 3.805 0.470 3.965 1.140 ;
-      RECT 5.845 0.470 6.005 1.140 ;
-      RECT 6.355 0.470 6.515 0.870 ;
-      RECT 9.445 0.470 9.605 1.140 ;
-      RECT 4.230 0.870 4.560 1.150 ;
-      RECT 4.740 0.870 5.070 1.150 ;
-      RECT 5.250 0.870 5.580 1.150 ;
-      RECT 6.270 0.870 6.600 1.150 ;
-      RECT 6.780 0.870 7.110 1.150 ;
-      RECT 7.290 0.870 7.620 1.150 ;
-      RECT 7.800 0.870 8.130 1.150 ;
-      RECT 8.310 0.870 8.640 1.150 ;
-      RECT 8.850 0.870 9.180 1.150 ;
-      RECT 9.870 0.870 10.200 1.150 ;
-      RECT 0.890 1.270 1.230 1.570 ;
-      RECT 2.715 1.270 3.005 1.590 ;
-      RECT 2.290 1.295 2.450 2.050 ;
-      RECT 5.270 2.025 5.560 2.390 ;
-      RECT 6.800 2.025 7.090 2.050 ;
-      RECT 8.870 2.025 9.160 2.630 ;
-      RECT 2.290 2.050 5.270 2.210 ;
-      RECT 6.800 2.050 8.870 2.210 ;
-      RECT 3.130 2.210 3.290 2.625 ;
-      RECT 6.800 2.210 7.090 2.235 ;
-      RECT 0.090 2.390 0.470 2.630 ;
-      RECT 4.205 2.390 4.585 2.630 ;
-      RECT 5.225 2.390 5.605 2.630 ;
-      RECT 6.245 2.390 6.625 2.630 ;
-      RECT 7.265 2.390 7.645 2.630 ;
-      RECT 8.285 2.390 8.665 2.630 ;
-      RECT 9.845 2.390 10.225 2.630 ;
+      RECT 1.360 0.340 3.400 0.500 ;
+      RECT 3.400 0.340 3.660 0.720 ;
+      RECT 3.910 0.340 5.950 0.500 ;
+      RECT 5.950 0.340 6.210 0.720 ;
+      RECT 6.460 0.340 7.810 0.500 ;
+      RECT 7.810 0.340 8.070 0.825 ;
+      RECT 1.360 0.500 1.620 0.940 ;
+      RECT 3.910 0.500 4.170 0.940 ;
+      RECT 6.460 0.500 6.720 0.940 ;
+      RECT 1.835 0.720 2.165 1.000 ;
+      RECT 2.345 0.720 2.675 1.000 ;
+      RECT 2.855 0.720 3.185 1.000 ;
+      RECT 3.365 0.720 3.695 1.000 ;
+      RECT 4.385 0.720 4.715 1.000 ;
+      RECT 4.895 0.720 5.225 1.000 ;
+      RECT 5.405 0.720 5.735 1.000 ;
+      RECT 5.915 0.720 6.245 1.000 ;
+      RECT 6.935 0.720 7.265 1.000 ;
+      RECT 0.905 1.035 1.195 1.245 ;
+      RECT 0.600 1.060 0.905 1.220 ;
+      RECT 7.520 1.060 7.680 2.000 ;
+      RECT 7.680 1.060 9.340 1.220 ;
+      RECT 2.875 1.975 3.165 2.000 ;
+      RECT 2.875 2.000 8.370 2.160 ;
+      RECT 8.370 2.000 8.530 2.415 ;
+      RECT 2.875 2.160 3.165 2.185 ;
+      RECT 1.325 2.350 1.655 2.630 ;
+      RECT 2.345 2.350 2.675 2.630 ;
+      RECT 3.365 2.350 3.695 2.415 ;
+      RECT 5.915 2.350 6.245 2.630 ;
+      RECT 6.935 2.350 7.265 2.630 ;
+      RECT 5.425 2.390 5.715 2.600 ;
+      RECT 3.365 2.415 5.425 2.575 ;
+      RECT 8.320 2.415 8.580 2.575 ;
+      RECT 3.365 2.575 3.695 2.630 ;
     LAYER Metal2 ;
-      RECT 0.180 0.500 4.295 0.700 ;
-      RECT 4.295 0.500 4.495 0.910 ;
-      RECT 4.805 0.500 7.355 0.700 ;
-      RECT 7.355 0.500 7.555 0.910 ;
-      RECT 7.865 0.500 9.935 0.700 ;
-      RECT 9.935 0.500 10.135 0.910 ;
-      RECT 0.180 0.700 0.380 2.640 ;
-      RECT 1.020 0.700 1.220 1.570 ;
-      RECT 4.805 0.700 5.005 0.910 ;
-      RECT 7.865 0.700 8.065 0.910 ;
-      RECT 4.250 0.910 4.540 1.110 ;
-      RECT 4.760 0.910 5.050 1.110 ;
-      RECT 5.270 0.910 5.560 1.110 ;
-      RECT 6.290 0.910 6.580 1.110 ;
-      RECT 6.800 0.910 7.090 1.110 ;
-      RECT 7.310 0.910 7.600 1.110 ;
-      RECT 7.820 0.910 8.110 1.110 ;
-      RECT 8.330 0.910 8.620 1.110 ;
-      RECT 8.870 0.910 9.160 1.110 ;
-      RECT 9.890 0.910 10.180 1.110 ;
-      RECT 4.295 1.110 4.495 2.640 ;
-      RECT 4.805 1.110 5.005 1.155 ;
-      RECT 5.315 1.110 5.515 2.640 ;
-      RECT 6.335 1.110 6.535 2.640 ;
-      RECT 6.845 1.110 7.045 2.275 ;
-      RECT 7.355 1.110 7.555 2.640 ;
-      RECT 7.865 1.110 8.065 1.155 ;
-      RECT 8.375 1.110 8.575 2.640 ;
-      RECT 8.915 1.110 9.115 2.640 ;
-      RECT 9.935 1.110 10.135 2.640 ;
-      RECT 2.760 1.280 2.960 1.800 ;
-      RECT 1.900 1.555 2.100 1.600 ;
-      RECT 1.900 1.600 2.100 1.845 ;
-      RECT 2.100 1.600 2.760 1.800 ;
+      RECT 2.410 0.105 4.450 0.305 ;
+      RECT 4.450 0.105 4.650 1.005 ;
+      RECT 4.960 0.105 7.200 0.305 ;
+      RECT 2.410 0.305 2.610 2.640 ;
+      RECT 4.960 0.305 5.160 1.005 ;
+      RECT 7.000 0.305 7.200 2.640 ;
+      RECT 1.900 0.715 2.100 2.640 ;
+      RECT 2.920 0.715 3.120 2.225 ;
+      RECT 3.430 0.715 3.630 2.640 ;
+      RECT 5.470 0.715 5.670 2.640 ;
+      RECT 5.980 0.715 6.180 2.640 ;
+      RECT 0.905 1.040 1.900 1.240 ;
+      RECT 1.390 2.350 1.590 2.395 ;
+      RECT 1.390 2.395 1.900 2.595 ;
+      RECT 1.390 2.595 1.590 2.640 ;
   END
 END csa_sum_dr
 

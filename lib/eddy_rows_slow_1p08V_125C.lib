@@ -81,7 +81,7 @@ library (eddy_rows_slow_1p08V_125C) {
     }
   }
   cell (csa_sum_dr) {
-    area : 33.8688;
+    area : 29.6352;
     dont_use : true;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -95,57 +95,57 @@ library (eddy_rows_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00205082;
-      rise_capacitance : 0.00205082;
-      fall_capacitance : 0.001608;
+      capacitance : 0.00272902;
+      rise_capacitance : 0.00272902;
+      fall_capacitance : 0.00204156;
     }
     pin (A_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00234619;
-      rise_capacitance : 0.00234619;
-      fall_capacitance : 0.00172886;
+      capacitance : 0.00227664;
+      rise_capacitance : 0.00227664;
+      fall_capacitance : 0.00175136;
     }
     pin (B_T) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00201131;
-      rise_capacitance : 0.00201131;
-      fall_capacitance : 0.00157273;
+      capacitance : 0.00253904;
+      rise_capacitance : 0.00253904;
+      fall_capacitance : 0.00188362;
     }
     pin (B_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00227554;
-      rise_capacitance : 0.00227554;
-      fall_capacitance : 0.00176951;
+      capacitance : 0.00232817;
+      rise_capacitance : 0.00232817;
+      fall_capacitance : 0.00177931;
     }
     pin (C_T) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00128431;
-      rise_capacitance : 0.00128431;
-      fall_capacitance : 0.000793808;
+      capacitance : 0.00149467;
+      rise_capacitance : 0.00149467;
+      fall_capacitance : 0.000873855;
     }
     pin (C_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.001217;
-      rise_capacitance : 0.001217;
-      fall_capacitance : 0.000764427;
+      capacitance : 0.00149185;
+      rise_capacitance : 0.00149185;
+      fall_capacitance : 0.00088869;
     }
     pin (PE) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00605573;
-      rise_capacitance : 0.00605573;
-      fall_capacitance : 0.00598596;
+      capacitance : 0.00504568;
+      rise_capacitance : 0.00504568;
+      fall_capacitance : 0.00497593;
     }
     pin (S_T) {
       direction : output;

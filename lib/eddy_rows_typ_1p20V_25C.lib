@@ -81,7 +81,7 @@ library (eddy_rows_typ_1p20V_25C) {
     }
   }
   cell (csa_sum_dr) {
-    area : 33.8688;
+    area : 29.6352;
     dont_use : true;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -95,57 +95,57 @@ library (eddy_rows_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0021053;
-      rise_capacitance : 0.0021053;
-      fall_capacitance : 0.00162369;
+      capacitance : 0.00279543;
+      rise_capacitance : 0.00279543;
+      fall_capacitance : 0.00205838;
     }
     pin (A_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00240099;
-      rise_capacitance : 0.00240099;
-      fall_capacitance : 0.00174455;
+      capacitance : 0.00233871;
+      rise_capacitance : 0.00233871;
+      fall_capacitance : 0.00176818;
     }
     pin (B_T) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00206277;
-      rise_capacitance : 0.00206277;
-      fall_capacitance : 0.0015883;
+      capacitance : 0.0025958;
+      rise_capacitance : 0.0025958;
+      fall_capacitance : 0.0019003;
     }
     pin (B_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00232761;
-      rise_capacitance : 0.00232761;
-      fall_capacitance : 0.001785;
+      capacitance : 0.00238534;
+      rise_capacitance : 0.00238534;
+      fall_capacitance : 0.00179598;
     }
     pin (C_T) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00132803;
-      rise_capacitance : 0.00132803;
-      fall_capacitance : 0.000801484;
+      capacitance : 0.0015412;
+      rise_capacitance : 0.0015412;
+      fall_capacitance : 0.000881892;
     }
     pin (C_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00126081;
-      rise_capacitance : 0.00126081;
-      fall_capacitance : 0.000771783;
+      capacitance : 0.00153862;
+      rise_capacitance : 0.00153862;
+      fall_capacitance : 0.00089685;
     }
     pin (PE) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00628843;
-      rise_capacitance : 0.00628843;
-      fall_capacitance : 0.00621751;
+      capacitance : 0.00522563;
+      rise_capacitance : 0.00522563;
+      fall_capacitance : 0.00515464;
     }
     pin (S_T) {
       direction : output;

@@ -176,3 +176,48 @@ def test_pin_check_needs_size_and_rects():
         lef.unreachable_pins(text.replace("RECT 0.400 1.180 0.560 1.760 ;", "RECT 0.400 1.180 0.560 ;"), "inv_1")
     with pytest.raises(lef.LefError, match="MACRO"):
         lef.unreachable_pins(text, "missing_cell")
+
+
+# Via1 room on the access points
+
+BLOCKED = {"csa_sum_dr": ["A_F", "B_F", "C_F", "C_T"]}
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_pins_take_a_via(cell):
+    if cell in BLOCKED:
+        pytest.xfail(f"listed miss: {', '.join(BLOCKED[cell])} of {cell} reach access points only beside "
+                     "in-cell Metal2")
+    assert lef.blocked_pins((ROOT / "lef" / f"{cell}.lef").read_text(), cell) == []
+
+
+def test_listed_misses_are_the_blocked_pins():
+    for cell, pins in BLOCKED.items():
+        assert sorted(lef.blocked_pins((ROOT / "lef" / f"{cell}.lef").read_text(), cell)) == pins
+
+
+def with_metal2(*rects):
+    text = (ROOT / "lef/inv_1.lef").read_text()
+    lines = "".join(f"      RECT {x1:.3f} {y1:.3f} {x2:.3f} {y2:.3f} ;\n" for x1, y1, x2, y2 in rects)
+    return text.replace("END inv_1\n", f"  OBS\n    LAYER Metal2 ;\n{lines}  END\nEND inv_1\n")
+
+
+@pytest.mark.parametrize("left, blocked", [(0.790, False), (0.785, True)])
+def test_metal2_beside_the_pin(left, blocked):
+    # A covers (0.48, 1.26) and (0.48, 1.68); Via1_XY fits when the Metal2 starts 0.10 + 0.21 to
+    # the right of 0.48, Via1_XX only from 0.835
+    assert ("A" in lef.blocked_pins(with_metal2((left, 0.0, left + 0.2, 2.94)), "inv_1")) == blocked
+
+
+@pytest.mark.parametrize("bottom, blocked", [(1.990, False), (1.985, True)])
+def test_metal2_above_the_pin(bottom, blocked):
+    # Metal2 up to 1.00 leaves (0.48, 1.68) alone; above it Via1_XX fits when the Metal2 starts
+    # 0.10 + 0.21 above 1.68, Via1_XY only from 2.035
+    text = with_metal2((0.0, 0.0, 1.44, 1.0), (0.0, bottom, 1.44, bottom + 0.2))
+    assert ("A" in lef.blocked_pins(text, "inv_1")) == blocked
+
+
+def test_via_check_reads_only_whole_rects():
+    text = with_metal2((0.79, 0.0, 0.99, 2.94)).replace("RECT 0.790 0.000 0.990 2.940 ;", "RECT 0.790 0.000 0.990 ;")
+    with pytest.raises(lef.LefError, match="RECT"):
+        lef.blocked_pins(text, "inv_1")

@@ -1,280 +1,223 @@
-"""csa_sum_dr: footed dual-rail domino XOR3 with precharged inner nodes."""
+"""csa_sum_dr: footed dual-rail domino XOR3 on 21 sites."""
 import sys
 
-from eddy_rows.draw import Cell
+import klayout.db as db
+
+from eddy_rows.draw import Cell, Gate, Node
 from tech import template as t
 from tech.template import rule
 
-SITES = 24
-
-# main contact grid of the evaluation tree
-PITCH = t.CONTACTED_GAP + t.L_MIN
-ORIGIN = 3885
-C_SHIFT = 30
-F_SHIFT = 130
-
-# rows, in nm
-TREE = (600, t.NMOS_TOP)
-FOOT = (t.NMOS_BOTTOM, t.NMOS_TOP)
-INV_N = (860, t.NMOS_TOP)
-N_CONTACT = 1010
-LOW_M1 = 390
-LOW_M2 = 600
-BAR = (90, 220)
-PAD = 1425
-INPUT_ROW = 1765
-KEEPER_ROW = 1830
-KEEPER_M2 = 1700
-P_ROW = 2130
-P_CONTACT = 2495
-P_STRIP = (2345, 2645)
-PE_BAR = (2715, 2850)
-KEEP_P = (2520, 2670)
-FULL_P = (t.PMOS_BOTTOM, t.PMOS_TOP)
-
+SITES = 21
 CONT = rule("Cnt.a")
-HALF = CONT // 2
 CAP = rule("M1.c1")
-VIA_HALF = rule("V1.a") // 2
-PAD_HALF = t.GATE_PAD // 2
-GATE_HALF = t.L_MIN // 2
-ENDCAP = rule("Gat.c")
-NECK = rule("Gat.d")
+HALF = t.PIN_WIDTH // 2
+COVER = CONT // 2 + CAP
+
+# rows in y
+N_CONTACT = 745
+TREE_CONTACT = 860
+P_CONTACT = 2495
+LOW_PAD = 1260
+HIGH_PAD = 1680
+KEEPER_PAD = 1560
+INVERTER_PAD = 1140
+LOW_TRACK = 420
+DYN_TRACK = 2080
+OUT_TRACK = 1680
+M2_LOW = 205
+
+# vertical extents of the devices; the tree ends 120 below the band top, so that a gate
+# contact at LOW_PAD keeps Cnt.e to it
+N_TREE = (440, 1040)
+N_FOOT = (t.NMOS_TOP - 890, t.NMOS_TOP)
+N_INV = (N_CONTACT - 150, N_CONTACT + 150)
+P_FULL = (t.PMOS_BOTTOM, t.PMOS_TOP)
+BAR = (2715, 2850)
+P_PRE = (BAR[0] - 70 - 300, BAR[0] - 70)
+P_DYN = (BAR[0] - 70 - 400, BAR[0] - 70)
+P_KEEP = (t.PMOS_BOTTOM, t.PMOS_BOTTOM + 150)
 KEEPER_L = 260
 
-# inverter and keeper units, left to right from the cell's edge
-UNIT_LEFT = 130
+# Metal1 under a Via1 on a diffusion contact; the plain cover is below M1.d
+LANDING = (330, 280)
+M2_WIDTH = rule("M2.a")
 
 
-def x(k):
-    return ORIGIN + round(PITCH * k)
+def n_strip(cell, left, nets, gates, heights, contact=N_CONTACT):
+    items = []
+    for k, net in enumerate(nets):
+        items.append(Node(net, [contact]))
+        if k < len(gates):
+            items.append(Gate(gates[k], *heights[k]))
+    cell.strip(left, items, along="x")
+    return items
 
 
-def xc(k):
-    """Contact column k, with the C and foot strips moved right to clear the B strip's last via."""
-    if k >= 13:
-        return x(k) + F_SHIFT
-    if k >= 10:
-        return x(k) + C_SHIFT
-    return x(k)
+def p_strip(cell, left, nets, gates, heights, contacts):
+    items = []
+    for k, net in enumerate(nets):
+        items.append(Node(net, contacts[k]))
+        if k < len(gates):
+            bottom, top, *length = heights[k]
+            items.append(Gate(gates[k], bottom, top, length[0] if length else t.L_MIN))
+    cell.strip(left, items, along="x")
+    return items
 
 
-class Sum(Cell):
-    def m1_box(self, centre_x, centre_y, half_x, half_y):
-        self.m1(centre_x - half_x, centre_y - half_y, centre_x + half_x, centre_y + half_y)
+def neck(cell, gates, columns):
+    """Cut the active back from poly that runs past a shorter gate, so the nodes beside it are dog-bones."""
+    space, cap = rule("Gat.d"), rule("Gat.c")
+    cuts = db.Region()
+    for gate in gates:
+        cuts.insert(db.Box(gate.left - space, gate.top, gate.right + space, gate.top + cap + space))
+        cuts.insert(db.Box(gate.left - space, gate.bottom - cap - space, gate.right + space, gate.bottom))
+    for low, high in columns:
+        cuts.insert(db.Box(low.left - space, low.top, low.right + space, high.bottom))
+    active = cell.region("Activ").merged() - cuts
+    shapes = cell.top.shapes(cell.index["Activ"])
+    shapes.clear()
+    shapes.insert(active)
 
-    def via(self, px, py, m2_along="y"):
-        """Via1 with a Metal2 landing; the Metal1 under it is drawn by the caller."""
-        self.box("Via1", px - VIA_HALF, py - VIA_HALF, px + VIA_HALF, py + VIA_HALF)
-        side, cap = VIA_HALF + rule("M2.c"), VIA_HALF + rule("M2.c1")
-        half_x, half_y = (side, cap) if m2_along == "y" else (cap, side)
-        self.m2(px - half_x, py - half_y, px + half_x, py + half_y)
 
-    def pad(self, gate_x, pad_x, top):
-        """Gate contact in the gap row; `top` is the top of the gate column below it."""
-        self.poly(pad_x - PAD_HALF, PAD - PAD_HALF, pad_x + PAD_HALF, PAD + PAD_HALF)
-        if top < PAD:
-            self.poly(gate_x - GATE_HALF, top, gate_x + GATE_HALF, PAD)
-        self.contact(pad_x, PAD)
+def pad(cell, gate, x, y):
+    """Gate contact at (x, y), joined to its gate column by poly."""
+    half = t.GATE_PAD // 2
+    cell.gate_contact(x, y, m1_along="x")
+    cell.poly(min(gate.left, x - half), y - half, max(gate.right, x + half), y + half)
+    if y - half > gate.top:
+        cell.poly(gate.left, gate.top, gate.right, y - half)
 
-    def n_contact(self, px):
-        self.contact(px, N_CONTACT)
 
-    def p_contact(self, px):
-        self.contact(px, P_CONTACT)
+def landing(cell, x, y, lift=0):
+    width, height = LANDING
+    cell.m1(x - width // 2, y + lift - height // 2, x + width // 2, y + lift + height // 2)
+    cell.via1(x, y, m1_along="x", m2_along="y")
+
+
+def riser(cell, x, y1, y2, bottom_cap=True):
+    """Metal2 column between two Via1, with end caps past both (or only the top one)."""
+    cap = rule("V1.a") // 2 + rule("M2.c1")
+    cell.vline(x, y1 - (cap if bottom_cap else 0), y2 + cap, width=M2_WIDTH, layer="Metal2")
 
 
 def build():
-    cell = Sum("csa_sum_dr", SITES)
+    cell = Cell("csa_sum_dr", SITES)
     cell.frame()
 
-    # evaluation tree: A cycle, B cycle, C level, foot
-    tree_strips = [(0, 4), (5, 9), (10, 12)]
-    for first, last in tree_strips:
-        cell.box("Activ", xc(first) - 150, TREE[0], xc(last) + 150, TREE[1])
-    cell.box("Activ", xc(13) - 150, FOOT[0], xc(14) + 150, FOOT[1])
-    for k in range(0, 15):
-        cell.n_contact(xc(k))
+    # T output block: inverter, keeper and dyn_t precharge
+    n1 = n_strip(cell, 190, ["S_T", "VSS"], ["dyn_t"], [N_INV])
+    p1 = p_strip(cell, 190, ["S_T", "VDD", "dyn_t", "VDD"], ["dyn_t", "S_T", "PE"],
+                 [P_FULL, (*P_KEEP, KEEPER_L), P_DYN], [[1960, P_CONTACT], [P_CONTACT], [P_CONTACT], [P_CONTACT]])
 
-    # tree gate columns; true-rail inputs go down to their bars
-    true_rails = {0.5, 2.5, 5.5, 7.5}
-    columns = [0.5, 1.5, 2.5, 3.5, 5.5, 6.5, 7.5, 8.5, 10.5, 11.5]
-    # Gate contacts jog sideways (at most 115 nm, which keeps Gat.b to the next column) so that
-    # one contact of every input lands on an x = 0.48 i access column.
-    pads = {0.5: 110, 1.5: 90, 3.5: 20, 5.5: 0, 6.5: 0, 8.5: 0, 10.5: -80, 11.5: -110}
-    for k in columns:
-        gate_x = xc(k - 0.5) + (PITCH // 2)
-        bottom = BAR[0] if k in true_rails else TREE[0] - ENDCAP
-        cell.poly(gate_x - GATE_HALF, bottom, gate_x + GATE_HALF, TREE[1] + ENDCAP)
-        if k in pads:
-            cell.pad(gate_x, gate_x + pads[k], TREE[1] + ENDCAP)
-    for first, last in ((0.5, 2.5), (5.5, 7.5)):
-        cell.poly(x(first) - GATE_HALF, BAR[0], x(last) + GATE_HALF, BAR[1])
+    # A level, then B and C levels
+    a = n_strip(cell, 1340, ["x1", "dyn_t", "x0", "dyn_f", "x1"], ["A_F", "A_T", "A_F", "A_T"], [N_TREE] * 4,
+                TREE_CONTACT)
+    p2a = p_strip(cell, a[4].x - 150, ["x0", "VDD", "x1"], ["PE", "PE"], [P_PRE] * 2, [[P_CONTACT]] * 3)
+    b = n_strip(cell, 3890, ["c0", "x0", "c1", "x1", "c0", "foot", "c1"],
+                ["B_F", "B_T", "B_F", "B_T", "C_F", "C_T"], [N_TREE] * 6, TREE_CONTACT)
+    p2b = p_strip(cell, b[8].x - 150, ["c0", "VDD", "c1"], ["PE", "PE"], [P_PRE] * 2, [[P_CONTACT]] * 3)
 
-    # foot, its gate column runs up to the precharge bar
-    foot_x = xc(13) + PITCH // 2
-    cell.poly(foot_x - GATE_HALF, FOOT[0] - ENDCAP, foot_x + GATE_HALF, PE_BAR[1])
-    cell.pad(foot_x, foot_x + 70, FOOT[1])
+    # F output block with the foot under the dyn_f precharge
+    n2 = n_strip(cell, 7790, ["foot", "VSS"], ["PE"], [N_FOOT])
+    n3 = n_strip(cell, 8940, ["VSS", "S_F"], ["dyn_f"], [N_INV])
+    p3 = p_strip(cell, 7790, ["VDD", "dyn_f", "VDD", "S_F"], ["PE", "S_F", "dyn_f"],
+                 [P_DYN, (*P_KEEP, KEEPER_L), P_FULL], [[P_CONTACT], [P_CONTACT], [P_CONTACT], [1960, P_CONTACT]])
 
-    # precharge strips above the tree, every gate on PE
-    for first, last in tree_strips:
-        cell.box("Activ", xc(first) - 150, P_STRIP[0], xc(last) + 150, P_STRIP[1])
-        for k in range(first, last + 1):
-            cell.p_contact(xc(k))
-        for k in range(first, last):
-            gate_x = xc(k) + PITCH // 2
-            cell.poly(gate_x - GATE_HALF, P_STRIP[0] - ENDCAP, gate_x + GATE_HALF, PE_BAR[1])
-    cell.poly(x(0.5) - GATE_HALF, PE_BAR[0], foot_x + GATE_HALF, PE_BAR[1])
+    # shared gate columns and the PE bar
+    columns = ((n1[1], p1[1]), (n3[1], p3[5]), (n2[1], p3[1]))
+    for low, high in columns:
+        cell.poly(low.left, low.top, low.right, high.bottom)
+    cell.poly(p1[5].left, BAR[0], p3[1].right, BAR[1])
+    neck(cell, [item for row in (p1, p2a, p2b, p3) for item in row[1::2]], columns)
 
-    # inverter and keeper units
-    left = UNIT_LEFT
-    keep_t = dict(node=left + 150, gate=(left + 370, left + 370 + KEEPER_L))
-    vdd_t = keep_t["gate"][1] + 220
-    inv_t = (vdd_t + 190, vdd_t + 190 + t.L_MIN)
-    out_t = inv_t[1] + 190
-    right_t = out_t + 150
-    left_f = right_t + rule("Act.b")
-    out_f = left_f + 150
-    inv_f = (out_f + 190, out_f + 190 + t.L_MIN)
-    vdd_f = inv_f[1] + 190
-    keep_f = dict(gate=(vdd_f + 220, vdd_f + 220 + KEEPER_L))
-    keep_f["node"] = keep_f["gate"][1] + 220
-    right_f = keep_f["node"] + 150
+    # x1, c0 and foot on a Metal1 track under the tree
+    for first, last in ((a[0], a[8]), (b[0], b[8]), (b[10], n2[0])):
+        cell.hline(LOW_TRACK, first.x - HALF, last.x + HALF)
+        for node in (first, last):
+            cell.vline(node.x, LOW_TRACK - HALF, node.contacts[0] + HALF, width=2 * COVER)
 
-    # unit T: dyn_t KT VDD IT S_T over VSS NT S_T
-    cell.box("Activ", left, 2345, keep_t["gate"][0] - NECK, KEEP_P[1])
-    cell.box("Activ", keep_t["gate"][0] - NECK, KEEP_P[0], keep_t["gate"][1] + NECK, KEEP_P[1])
-    cell.box("Activ", keep_t["gate"][1] + NECK, FULL_P[0], right_t, FULL_P[1])
-    cell.box("Activ", vdd_t - 150, INV_N[0], right_t, INV_N[1])
-    # unit F: S_F IF VDD KF dyn_f over S_F NF VSS
-    cell.box("Activ", left_f, FULL_P[0], keep_f["gate"][0] - NECK, FULL_P[1])
-    cell.box("Activ", keep_f["gate"][0] - NECK, KEEP_P[0], keep_f["gate"][1] + NECK, KEEP_P[1])
-    cell.box("Activ", keep_f["gate"][1] + NECK, 2345, right_f, KEEP_P[1])
-    cell.box("Activ", left_f, INV_N[0], vdd_f + 150, INV_N[1])
+    # Via1 landings on the tree and on the precharge drains
+    for node in (a[2], a[4], a[6], a[8], b[2], b[4], b[6], b[8], b[12]):
+        landing(cell, node.x, TREE_CONTACT)
+    # lifted 5 nm down so that the landing clears the VDD rail by M1.b
+    for node in (p1[4], p2a[0], p2a[4], p2b[0], p2b[4]):
+        landing(cell, node.x, P_CONTACT, lift=-5)
 
-    for px in (keep_t["node"], vdd_t, out_t, out_f, vdd_f, keep_f["node"]):
-        cell.p_contact(px)
-    for px in (vdd_t, out_t, out_f, vdd_f):
-        cell.n_contact(px)
+    # x0 and c1 on Metal2 below the tree, under the other risers
+    low = M2_LOW - M2_WIDTH // 2
+    for first, last, top in ((a[4], b[2], TREE_CONTACT), (b[4], b[12], P_CONTACT)):
+        cell.hline(M2_LOW, first.x - M2_WIDTH // 2, last.x + M2_WIDTH // 2, width=M2_WIDTH, layer="Metal2")
+        riser(cell, first.x, low, P_CONTACT if first is a[4] else TREE_CONTACT, bottom_cap=False)
+        riser(cell, last.x, low, top, bottom_cap=False)
 
-    inv_t_x = sum(inv_t) // 2
-    inv_f_x = sum(inv_f) // 2
-    keep_t_x = sum(keep_t["gate"]) // 2
-    keep_f_x = sum(keep_f["gate"]) // 2
-    pad_it, pad_if = inv_t_x - 115, inv_f_x + 115
-    for gate_x, pad_x in ((inv_t_x, pad_it), (inv_f_x, pad_if)):
-        cell.poly(gate_x - GATE_HALF, INV_N[0] - ENDCAP, gate_x + GATE_HALF, FULL_P[1] + ENDCAP)
-        cell.pad(gate_x, pad_x, PAD)
-    for gate in (keep_t["gate"], keep_f["gate"]):
-        gate_x = sum(gate) // 2
-        cell.poly(gate[0], PAD, gate[1], KEEP_P[1] + ENDCAP)
-        cell.pad(gate_x, gate_x, PAD)
+    # x1 and c0 up to their precharge drains, x1 on along the pMOS contact row
+    for node in (a[8], b[6], b[8]):
+        riser(cell, node.x, TREE_CONTACT, P_CONTACT)
+    cell.hline(P_CONTACT, a[8].x, b[6].x)
+    cell.via1(b[6].x, P_CONTACT)
 
-    # Metal1 in the nMOS band
-    def via_n(contact_x):
-        cell.m1_box(contact_x, N_CONTACT, 165, 140)
+    # dyn_t to its precharge drain and over Metal2 to the inverter gate
+    riser(cell, a[2].x, TREE_CONTACT, P_CONTACT)
+    cell.hline(P_CONTACT, p1[4].x, a[2].x, width=M2_WIDTH, layer="Metal2")
+    via_x = 1050
+    pad(cell, n1[1], 730, INVERTER_PAD)
+    cell.hline(INVERTER_PAD, 730, via_x)
+    cell.via1(via_x, INVERTER_PAD, m1_along="x", m2_along="x")
+    cell.hline(INVERTER_PAD, via_x, a[2].x, width=M2_WIDTH, layer="Metal2")
 
-    def stub_low(contact_x):
-        cell.m1(contact_x - 80, LOW_M1 - 80, contact_x + 80, N_CONTACT + HALF + CAP)
+    # dyn_f on a Metal1 track over the tree, down beside the foot to the inverter gate
+    riser(cell, a[6].x, TREE_CONTACT, DYN_TRACK)
+    cell.via1(a[6].x, DYN_TRACK)
+    cell.hline(DYN_TRACK, a[6].x, p3[2].x + HALF)
+    cell.vline(p3[2].x, DYN_TRACK - HALF, P_CONTACT)
+    drop_x = 7600
+    cell.vline(drop_x, INVERTER_PAD - HALF, DYN_TRACK + HALF)
+    pad(cell, n3[1], 9210, INVERTER_PAD)
+    cell.hline(INVERTER_PAD, drop_x - HALF, 9210)
 
-    for k in (0, 4, 5, 9):
-        stub_low(xc(k))
-    cell.m1(xc(0) - 80, LOW_M1 - 80, xc(9) + 80, LOW_M1 + 80)
-    for k in (11, 13):
-        stub_low(xc(k))
-    cell.m1(xc(11) - 80, LOW_M1 - 80, xc(13) + 80, LOW_M1 + 80)
-    for k in (1, 2, 3, 5, 6, 7, 8, 9, 10, 12):
-        via_n(xc(k))
+    # Tree inputs: false rails on the lower pad row, true rails on the upper one. Neighbouring gates
+    # alternate rows, so each input pair is joined by a straight bar on its own row.
+    rows = {"A_F": LOW_PAD, "B_F": LOW_PAD, "C_F": LOW_PAD, "A_T": HIGH_PAD, "B_T": HIGH_PAD, "C_T": HIGH_PAD}
+    gates = {}
+    for gate in a[1::2] + b[1::2]:
+        pad(cell, gate, gate.x, rows[gate.net])
+        gates.setdefault(gate.net, []).append(gate.x)
+    # Bars run past the outer pads where there is room: the lone C gates need the length for M1.d,
+    # and A_T reaches x = 4.32 um, an access column that no Metal2 riser blocks.
+    reach = {"C_F": (5700, None), "C_T": (None, 7300), "A_T": (None, 4420)}
+    for net, xs in gates.items():
+        left, right = reach.get(net, (None, None))
+        box = (min(xs) - COVER if left is None else left, rows[net] - HALF,
+               max(xs) + COVER if right is None else right, rows[net] + HALF)
+        cell.m1(*box)
+        cell.label(net, *box)
 
-    # rail straps
-    for px in (xc(14), vdd_t, vdd_f):
-        cell.m1(px - 130, 0, px + 130, N_CONTACT + HALF)
-    p_vdd = [xc(k) for k in (0, 2, 4, 6, 8, 11)] + [vdd_t, vdd_f]
-    for px in p_vdd:
-        cell.m1(px - 130, P_CONTACT - HALF, px + 130, t.HEIGHT)
+    # S_T: inverter drains and the keeper gate
+    pad(cell, p1[3], p1[3].x, KEEPER_PAD)
+    cell.vline(p1[0].x, N_CONTACT - HALF, P_CONTACT + HALF)
+    cell.vline(p1[0].x, OUT_TRACK - HALF, P_CONTACT + HALF, width=2 * COVER)
+    out = (p1[0].x - HALF, OUT_TRACK - HALF, p1[3].x + COVER, OUT_TRACK + HALF)
+    cell.m1(*out)
+    cell.label("S_T", *out)
 
-    # precharge drains that take a riser
-    for k in (1, 3, 5, 7, 9, 12):
-        cell.m1(xc(k) - 190, 2390, xc(k) + 190, 2630)
-    cell.m1(keep_t["node"] - 190, 2390, keep_t["node"] + 190, 2630)
-    cell.m1(xc(10) - 145, P_ROW - 105, xc(10) + 145, 2630)
-    cell.m1_box(xc(6), P_ROW, 145, 105)
-    cell.m1(xc(3) - 145, P_ROW - 105, xc(3) + 145, 2390)
+    # S_F: the same on the right
+    pad(cell, p3[3], p3[3].x, KEEPER_PAD)
+    cell.vline(p3[6].x, N_CONTACT - HALF, P_CONTACT + HALF)
+    cell.vline(p3[6].x, OUT_TRACK - HALF, P_CONTACT + HALF, width=2 * COVER)
+    cell.hline(OUT_TRACK, p3[3].x - COVER, p3[6].x + HALF)
+    cell.label("S_F", p3[6].x - HALF, N_CONTACT - HALF, p3[6].x + HALF, P_CONTACT + HALF)
 
-    # pMOS-level row: dyn_f west to its inverter and keeper, c1 east to the C strip
-    cell.m1(pad_if - 80, P_ROW - 80, xc(3), P_ROW + 80)
-    cell.m1(xc(6), P_ROW - 80, xc(10), P_ROW + 80)
-    cell.m1(pad_if - 80, PAD - HALF - CAP, pad_if + 80, P_ROW)
-    cell.m1(keep_f["node"] - 80, P_ROW, keep_f["node"] + 80, P_CONTACT + HALF + CAP)
+    # PE on the foot column, tall enough for M1.d
+    pad(cell, n2[1], n2[1].x, KEEPER_PAD)
+    pin = (n2[1].x - COVER, 1420, n2[1].x + COVER, 1800)
+    cell.m1(*pin)
+    cell.label("PE", *pin)
 
-    # outputs, each from its nMOS drain to its pMOS drain
-    for px in (out_t, out_f):
-        cell.m1(px - 80, N_CONTACT - HALF - CAP, px + 80, P_CONTACT + HALF + CAP)
-    cell.m1(out_f - 160, 1180, out_f + 80, 1340)
-
-    # input pads
-    pad_x = {k: xc(k - 0.5) + PITCH // 2 + d for k, d in pads.items()}
-    pad_x["PE"] = foot_x + 70
-    for key, px in pad_x.items():
-        cell.m1(px - 130, PAD - HALF, px + 130, PAD + HALF)
-        cell.m1(px - 80, PAD - HALF, px + 80, INPUT_ROW + 80)
-    for first, last in ((1.5, 3.5), (6.5, 8.5)):
-        cell.m1(pad_x[first] - 80, INPUT_ROW - 80, pad_x[last] + 80, INPUT_ROW + 80)
-
-    # keeper gates: KT by Metal1 above its pad, KF by Metal2
-    cell.m1(keep_t_x - 80, PAD - HALF - CAP, keep_t_x + 80, KEEPER_ROW + 80)
-    cell.m1(keep_t_x - 80, KEEPER_ROW - 80, out_t + 80, KEEPER_ROW + 80)
-    # landings sized for M1.d, between the keeper's Metal1 and the output
-    cell.m1(pad_it - 230, 1270, pad_it + 110, 1570)
-    cell.m1(keep_f_x - 145, 1270, keep_f_x + 145, 1590)
-    cell.m1(out_f - 105, KEEPER_M2 - 145, out_f + 105, KEEPER_M2 + 145)
-
-    # Metal2 and vias
-    def riser(px, bottom, top):
-        cell.m2(px - 100, bottom, px + 100, top)
-
-    low_top = LOW_M2 + 100
-    riser(xc(1), LOW_M2 - 100, P_CONTACT + 145)
-    riser(xc(2), LOW_M2 - 100, N_CONTACT + 145)
-    riser(xc(3), N_CONTACT - 100, P_CONTACT + 145)
-    riser(xc(5), N_CONTACT - 100, P_CONTACT + 145)
-    riser(xc(6), N_CONTACT - 100, P_ROW + 145)
-    riser(xc(7), LOW_M2 - 100, P_CONTACT + 145)
-    riser(xc(8), LOW_M2 - 100, N_CONTACT + 145)
-    riser(xc(9), N_CONTACT - 100, P_CONTACT + 145)
-    riser(xc(10), N_CONTACT - 100, P_CONTACT + 145)
-    riser(xc(12), LOW_M2 - 100, P_CONTACT + 145)
-    cell.m2(keep_t["node"] - 100, LOW_M2 - 100, xc(1) + 100, low_top)
-    cell.m2(xc(2) - 100, LOW_M2 - 100, xc(7) + 100, low_top)
-    cell.m2(xc(8) - 100, LOW_M2 - 100, xc(12) + 100, low_top)
-    riser(keep_t["node"], LOW_M2 - 100, P_CONTACT + 145)
-    riser(pad_it, LOW_M2 - 100, PAD + 145)
-    riser(keep_f_x, PAD - 145, KEEPER_M2 + 100)
-    cell.m2(out_f - 100, KEEPER_M2 - 100, keep_f_x + 100, KEEPER_M2 + 100)
-
-    for k in (1, 2, 3, 5, 6, 7, 8, 9, 10, 12):
-        cell.via(xc(k), N_CONTACT, m2_along="x")
-    for k in (1, 3, 5, 7, 9, 10, 12):
-        cell.via(xc(k), P_CONTACT)
-    cell.via(xc(6), P_ROW)
-    cell.via(keep_t["node"], P_CONTACT)
-    cell.via(pad_it, PAD)
-    cell.via(keep_f_x, PAD)
-    cell.via(out_f, KEEPER_M2)
-
-    # pins
-    def pin(name, px, y1, y2):
-        cell.label(name, px - 80, y1, px + 80, y2)
-
-    pin("A_T", pad_x[0.5], PAD - HALF, INPUT_ROW + 80)
-    pin("A_F", pad_x[3.5], PAD - HALF, INPUT_ROW + 80)
-    pin("B_T", pad_x[5.5], PAD - HALF, INPUT_ROW + 80)
-    pin("B_F", pad_x[6.5], PAD - HALF, INPUT_ROW + 80)
-    pin("C_T", pad_x[10.5], PAD - HALF, INPUT_ROW + 80)
-    pin("C_F", pad_x[11.5], PAD - HALF, INPUT_ROW + 80)
-    pin("PE", pad_x["PE"], PAD - HALF, INPUT_ROW + 80)
-    pin("S_T", out_t, N_CONTACT, P_CONTACT)
-    pin("S_F", out_f, N_CONTACT, P_CONTACT)
+    # rails
+    for node in (n1[2], n2[2], n3[0]):
+        cell.vline(node.x, 0, N_CONTACT)
+    for node in (p1[2], p1[6], p2a[2], p2b[2], p3[0], p3[4]):
+        cell.vline(node.x, P_CONTACT, t.HEIGHT)
     return cell
 
 

@@ -25,7 +25,7 @@ SIGNOFF PASS is signed off. Items that are not met yet are listed, each with its
 | tap_1 | 2 | N+ tie to VDD in the NWell, P+ tie to VSS, also the row end cap |
 | fill_1 | 1 | rails and wells |
 | inv_1 | 3 | Y = !A |
-| csa_sum_dr | 24 | dual-rail XOR3 sum, footed domino, both rails low while PE is low |
+| csa_sum_dr | 21 | dual-rail XOR3 sum, footed domino, both rails low while PE is low |
 
 The row template, the rule table and the drawn widths are described in `doc/cells.rst`.
 
