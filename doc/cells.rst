@@ -154,7 +154,7 @@ change.
 Build and sign-off time
 -----------------------
 
-On a clean clone with 8 cores, ``.ci/run`` took 1 min 44 s (pip install, cell generation,
+On a clean clone with 8 cores, ``.ci/run`` took 1 min 25 s (pip install, cell generation,
 extraction, the pin capacitance runs, the unit tests and the whole sign-off run with its two planted
 faults). The plan's CI budget assumed far more, because the block flow, the reference and the block
 simulation do not exist yet.
