@@ -36,7 +36,8 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl eddy_rows/lef.py
 build/extracted/%.spice: build/gds/%.gds build/lef/%.lef cells/$$*/$$*.cdl
 	$(SIGNOFF) extract $(CONFIG) $*
 
-$(LIB) &: $(EXTRACTED) $(LEF) eddy_rows/liberty.py eddy_rows/capacitance.py eddy_rows/library.py
+$(LIB) &: $(EXTRACTED) $(LEF) eddy_rows/liberty.py eddy_rows/capacitance.py eddy_rows/library.py \
+		signoff/eddy_rows.limits.toml
 	$(PYTHON) -m eddy_rows.liberty build/lib --lef build/lef --cells $(CELLS)
 
 # copy the built views over the committed ones

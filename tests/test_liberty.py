@@ -187,13 +187,13 @@ def test_missing_netlist_raises(tmp_path):
 
 def test_csa_sum_dr_without_netlist_raises(tmp_path):
     with pytest.raises(CapacitanceError, match="csa_sum_dr.spice"):
-        liberty.write(tmp_path / "lib", ["csa_sum_dr"], lef=CASES / "csa_sum_dr_lef", extracted=tmp_path,
+        liberty.write(tmp_path / "lib", ["csa_sum_dr"], lef=ROOT / "lef", extracted=tmp_path,
                       runs=tmp_path / "char")
 
 
 def test_command_names_the_missing_netlist(tmp_path):
     result = run([sys.executable, "-m", "eddy_rows.liberty", str(tmp_path / "lib"), "--cells", "csa_sum_dr",
-                  "--lef", str(CASES / "csa_sum_dr_lef"), "--extracted", str(tmp_path)],
+                  "--lef", str(ROOT / "lef"), "--extracted", str(tmp_path)],
                  env=dict(os.environ, PYTHONPATH=str(ROOT)))
     assert result.returncode != 0
     assert re.search(r"^liberty: no extracted netlist \S*/csa_sum_dr.spice for csa_sum_dr", result.stderr, re.M)
@@ -272,7 +272,7 @@ def test_domino_deck_evaluates_before_the_rail_rises():
 
 
 def test_csa_sum_dr_on_schematic(tmp_path):
-    paths = liberty.write(tmp_path / "lib", ["csa_sum_dr"], lef=CASES / "csa_sum_dr_lef",
+    paths = liberty.write(tmp_path / "lib", ["csa_sum_dr"], lef=ROOT / "lef",
                           extracted=CASES / "csa_sum_dr_schematic", runs=tmp_path / "char",
                           corners=[corner("typ_1p20V_25C")])
     assert read_with_opensta(paths[0], tmp_path) == ["csa_sum_dr"]

@@ -1,4 +1,4 @@
-* csa_sum_dr at schematic level, a stand-in for the extracted cell until its layout exists
+* csa_sum_dr at schematic level, for the tests that need no extraction
 .subckt csa_sum_dr A_T A_F B_T B_F C_T C_F PE S_T S_F VDD VSS
 * foot and C level
 XF foot PE VSS VSS sg13_lv_nmos w=0.89u l=0.13u
