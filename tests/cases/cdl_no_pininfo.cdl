@@ -1,0 +1,5 @@
+* inverter without its PININFO line
+.SUBCKT inv_1 A Y VDD VSS
+MN Y A VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+MP Y A VDD VDD sg13_lv_pmos w=0.89u l=0.13u ng=1
+.ENDS
