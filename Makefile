@@ -10,7 +10,12 @@ CELLS := $(sort $(notdir $(patsubst %/layout.py,%,$(wildcard cells/*/layout.py))
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
-CORNERS = typ_1p20V_25C slow_1p08V_125C
+
+# corners of the locked specification
+CORNERS := $(shell PYTHONPATH=$(CURDIR) $(PYTHON) -m eddy_rows.library corners)
+ifeq ($(strip $(CORNERS)),)
+$(error no corners: $(PYTHON) -m eddy_rows.library corners printed none)
+endif
 LIB := $(CORNERS:%=build/lib/eddy_rows_%.lib)
 
 .SECONDEXPANSION:
@@ -28,7 +33,8 @@ build/gds/%.gds: cells/%/layout.py eddy_rows/draw.py tech/template.py tech/sg13g
 	@mkdir -p $(@D)
 	$(PYTHON) $< $@
 
-build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl eddy_rows/lef.py
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl cells/$$*/cell.toml eddy_rows/lef.py eddy_rows/library.py \
+		eddy_rows/cdl.py
 	@mkdir -p $(@D)
 	$(PYTHON) eddy_rows/lef.py $< cells/$*/$*.cdl $@
 
@@ -36,8 +42,8 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl eddy_rows/lef.py
 build/extracted/%.spice: build/gds/%.gds build/lef/%.lef cells/$$*/$$*.cdl
 	$(SIGNOFF) extract $(CONFIG) $*
 
-$(LIB) &: $(EXTRACTED) $(LEF) eddy_rows/liberty.py eddy_rows/capacitance.py eddy_rows/library.py \
-		signoff/eddy_rows.limits.toml
+$(LIB) &: $(EXTRACTED) $(LEF) $(CELLS:%=cells/%/cell.toml) eddy_rows/liberty.py eddy_rows/capacitance.py \
+		eddy_rows/library.py eddy_rows/cdl.py signoff/eddy_rows.limits.toml
 	$(PYTHON) -m eddy_rows.liberty build/lib --lef build/lef --cells $(CELLS)
 
 # copy the built views over the committed ones

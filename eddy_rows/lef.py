@@ -5,10 +5,11 @@ from pathlib import Path
 
 import klayout.db as db
 
+from eddy_rows import cdl, library
 from eddy_rows.draw import LAYERS
 from tech.template import PIN_TRACKS, SITE, column_x, rule, track_y
 
-CLASSES = {"tap_1": "CORE WELLTAP", "fill_1": "CORE SPACER"}
+CLASSES = {"tap": "CORE WELLTAP", "filler": "CORE SPACER", "logic": "CORE", "domino": "CORE"}
 USES = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 
@@ -19,14 +20,13 @@ class LefError(Exception):
 
 def pin_info(cdl_text, cell):
     """{port: direction letter} from the *.PININFO line of the cell's subcircuit."""
-    block = re.search(rf"^\.SUBCKT\s+{cell}\s+(.*?)$(.*?)^\.ENDS", cdl_text, re.M | re.S | re.I)
-    if not block:
+    try:
+        found = cdl.parse(cdl_text, "schematic")
+    except cdl.CdlError as error:
+        raise LefError(str(error)) from error
+    if cell not in found:
         raise LefError(f"no subcircuit {cell} in the schematic")
-    ports = block[1].split()
-    info = dict(re.findall(r"(\w+):([IOB])", " ".join(re.findall(r"^\*\.PININFO(.*)$", block[2], re.M))))
-    if set(info) != set(ports):
-        raise LefError(f"{cell}: PININFO names {sorted(info)} but the ports are {sorted(ports)}")
-    return {port: info[port] for port in ports}
+    return found[cell].directions
 
 
 def rects(region):
@@ -46,7 +46,7 @@ def rect_lines(boxes, indent):
     return [f"{indent}RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;" for b in boxes]
 
 
-def abstract(gds, cdl_text, site="eddy_site"):
+def abstract(gds, cdl_text, site="eddy_site", role="logic"):
     layout = db.Layout()
     layout.read(str(gds))
     tops = layout.top_cells()
@@ -83,7 +83,7 @@ def abstract(gds, cdl_text, site="eddy_site"):
     for extra in set(texts) - set(directions):
         raise LefError(f"{cell.name}: label {extra} is no port of the schematic")
 
-    lines = [f"MACRO {cell.name}", f"  CLASS {CLASSES.get(cell.name, 'CORE')} ;", "  ORIGIN 0 0 ;",
+    lines = [f"MACRO {cell.name}", f"  CLASS {CLASSES[role]} ;", "  ORIGIN 0 0 ;",
              f"  FOREIGN {cell.name} 0 0 ;", f"  SIZE {um(boundary.width())} BY {um(boundary.height())} ;",
              "  SYMMETRY X Y ;", f"  SITE {site} ;"]
     for port, letter in directions.items():
@@ -161,10 +161,12 @@ def blocked_pins(text, macro):
     return [name for name, (_, clear) in pin_access(text, macro).items() if not clear]
 
 
-def write(gds, cdl, out):
+def write(gds, schematic, out):
+    """Write the LEF of the cell whose folder holds `schematic` and its description."""
+    role = library.read_cell(Path(schematic).parent).role
     text = "\n".join(["# Written by eddy_rows/lef.py from the cell's GDS and CDL. Do not edit.", "VERSION 5.8 ;",
-                      'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", abstract(gds, Path(cdl).read_text()),
-                      "END LIBRARY", ""])
+                      'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+                      abstract(gds, Path(schematic).read_text(), role=role), "END LIBRARY", ""])
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text)
 
@@ -172,5 +174,5 @@ def write(gds, cdl, out):
 if __name__ == "__main__":
     try:
         write(*sys.argv[1:4])
-    except LefError as error:
+    except (LefError, library.LibraryError) as error:
         sys.exit(f"lef: {error}")

@@ -6,7 +6,8 @@ from pathlib import Path
 
 from eddy_rows import capacitance
 from eddy_rows.capacitance import CapacitanceError
-from eddy_rows.library import CELLS, ROOT, LibraryError, cell as library_cell, corners as library_corners
+from eddy_rows.library import (ROOT, LibraryError, cell as library_cell, cells as library_cells,
+                               corners as library_corners)
 
 LEF = ROOT / "lef"
 SIZE = re.compile(r"SIZE\s+(\d+(?:\.\d+)?)\s+BY\s+(\d+(?:\.\d+)?)\s*;")
@@ -84,11 +85,11 @@ def cell_group(cell, area, pin_capacitance):
 
     # Domino cells need the precharge sequence of the block, so synthesis and
     # resizing must never pick them.
-    if cell.role in ("tap", "fill") or cell.precharge:
+    if cell.role in ("tap", "filler", "domino"):
         lines.append("    dont_use : true;")
-    if cell.role in ("tap", "fill"):
+    if cell.role in ("tap", "filler"):
         lines.append("    dont_touch : true;")
-    if cell.role == "fill":
+    if cell.role == "filler":
         lines.append("    is_filler_cell : true;")
 
     for supply in cell.supplies():
@@ -113,7 +114,8 @@ def cell_group(cell, area, pin_capacitance):
 def write(outdir, cells, lef=LEF, extracted=capacitance.EXTRACTED, runs=capacitance.RUNS, workers=None,
           corners=None):
     """Write one Liberty file per corner for `cells` and return their paths."""
-    cells = sorted((library_cell(name) for name in dict.fromkeys(cells)), key=lambda cell: list(CELLS).index(cell.name))
+    order = list(library_cells())
+    cells = sorted((library_cell(name) for name in dict.fromkeys(cells)), key=lambda cell: order.index(cell.name))
     if not cells:
         raise LibertyError("no cells to write")
     corners = corners or library_corners()
@@ -138,15 +140,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m eddy_rows.liberty",
                                      description="Write the Liberty files of the library, one per corner.")
     parser.add_argument("outdir")
-    parser.add_argument("--cells", nargs="+", default=list(CELLS),
-                        help="cells to write (default: every cell of eddy_rows/library.py)")
+    parser.add_argument("--cells", nargs="+", help="cells to write (default: every cell under cells/)")
     parser.add_argument("--lef", type=Path, default=LEF, help="folder of CELL.lef (default: lef)")
     parser.add_argument("--extracted", type=Path, default=capacitance.EXTRACTED,
                         help="folder of CELL.spice (default: build/extracted)")
     parser.add_argument("-j", "--jobs", type=int, help="ngspice runs at a time (default: every core)")
     args = parser.parse_args(argv)
     try:
-        for path in write(args.outdir, args.cells, lef=args.lef, extracted=args.extracted, workers=args.jobs):
+        cells = args.cells or list(library_cells())
+        for path in write(args.outdir, cells, lef=args.lef, extracted=args.extracted, workers=args.jobs):
             print(f"wrote {path}")
     except (LibertyError, LibraryError, CapacitanceError) as error:
         sys.exit(f"liberty: {error}")

@@ -1,10 +1,25 @@
-"""The cells of the eddy-rows library and its corners, as the characteriser and the Liberty writer see them."""
+"""The cells of the eddy-rows library, read from cells/CELL/cell.toml and CELL.cdl, and its corners."""
+import argparse
+import functools
+import re
+import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from eddy_rows import cdl
+
 ROOT = Path(__file__).resolve().parents[1]
+CELLS_DIR = ROOT / "cells"
 LIMITS_FILE = ROOT / "signoff" / "eddy_rows.limits.toml"
+SIGNOFF_FILE = ROOT / "signoff" / "eddy_rows.toml"
+DESCRIPTION = "cell.toml"
+
+# cells are listed by role in this order, then by name
+ROLES = ("tap", "filler", "logic", "domino")
+KEYS = {"role", "function", "precharge", "legal"}
+NAME = re.compile(r"[A-Za-z_]\w*")
+RAIL_PAIR = re.compile(r"!\(\s*(\w+)\s*&\s*(\w+)\s*\)")
 
 
 class LibraryError(Exception):
@@ -20,11 +35,15 @@ class Port:
 
 @dataclass(frozen=True)
 class Cell:
+    """A domino cell evaluates while its `precharge` pin is high. Its `rails` are the (true, false)
+    input pairs, each of which holds a valid code or the spacer."""
     name: str
     ports: tuple
     role: str = "logic"
     precharge: str = ""
     rails: tuple = ()
+    precharge_expression: str = ""
+    legal: str = ""
 
     def inputs(self):
         return [port.name for port in self.ports if port.direction == "input"]
@@ -44,36 +63,103 @@ class Corner:
     temp: float
 
 
-def inputs(*names):
-    return tuple(Port(name, "input") for name in names)
+def names_in(expression):
+    return set(NAME.findall(expression))
 
 
-SUPPLIES = (Port("VDD", "inout"), Port("VSS", "inout"))
+def precharge_pin(expression, inputs, where):
+    found = re.fullmatch(r"\s*!\s*(\w+)\s*", expression)
+    if not found or found[1] not in inputs:
+        raise LibraryError(f"{where}: precharge must read !PIN for an input PIN, not {expression!r}")
+    return found[1]
 
-# A domino cell names the pin that evaluates while high as `precharge`, and
-# its (true, false) input pairs, which hold a valid code or the spacer, as
-# `rails`.
-XOR3_TRUE = "A_T&B_F&C_F | A_F&B_T&C_F | A_F&B_F&C_T | A_T&B_T&C_T"
-XOR3_FALSE = "A_F&B_F&C_F | A_T&B_T&C_F | A_T&B_F&C_T | A_F&B_T&C_T"
 
-CELLS = {cell.name: cell for cell in (
-    Cell("tap_1", SUPPLIES, role="tap"),
-    Cell("fill_1", SUPPLIES, role="fill"),
-    Cell("inv_1", (*inputs("A"), Port("Y", "output", "!A"), *SUPPLIES)),
-    Cell("csa_sum_dr",
-         (*inputs("A_T", "A_F", "B_T", "B_F", "C_T", "C_F", "PE"),
-          Port("S_T", "output", f"PE & ({XOR3_TRUE})"),
-          Port("S_F", "output", f"PE & ({XOR3_FALSE})"),
-          *SUPPLIES),
-         precharge="PE",
-         rails=(("A_T", "A_F"), ("B_T", "B_F"), ("C_T", "C_F"))),
-)}
+def rail_pairs(expression, inputs, where):
+    """(true, false) pairs of a legal expression written as !(X_T & X_F) & !(Y_T & Y_F) ..."""
+    terms = [term.strip() for term in re.split(r"&(?![^()]*\))", expression)]
+    pairs = []
+    for term in terms:
+        found = RAIL_PAIR.fullmatch(term)
+        if not found:
+            raise LibraryError(f"{where}: cannot read {term!r} of legal as !(TRUE & FALSE)")
+        pairs.append((found[1], found[2]))
+    used = [name for pair in pairs for name in pair]
+    if len(set(used)) != len(used) or not set(used) <= set(inputs):
+        raise LibraryError(f"{where}: legal must pair distinct inputs, not {expression!r}")
+    return tuple(pairs)
+
+
+def read_cell(folder):
+    """One cell from its folder: the description and the subcircuit of the same name."""
+    folder = Path(folder)
+    name, path = folder.name, folder / DESCRIPTION
+    try:
+        description = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise LibraryError(f"cannot read {path}: {error}") from error
+    try:
+        schematic = cdl.cell(name, folder.parent)
+    except cdl.CdlError as error:
+        raise LibraryError(str(error)) from error
+
+    unknown = set(description) - KEYS
+    if unknown:
+        raise LibraryError(f"{path}: unknown keys {' '.join(sorted(unknown))}")
+    role = description.get("role")
+    if role not in ROLES:
+        raise LibraryError(f"{path}: role must be one of {', '.join(ROLES)}, not {role!r}")
+
+    # ports from the PININFO, functions from the description
+    directions = {port: cdl.DIRECTIONS[letter] for port, letter in schematic.directions.items()}
+    inputs = [port for port, direction in directions.items() if direction == "input"]
+    functions = description.get("function", {})
+    outputs = [port for port, direction in directions.items() if direction == "output"]
+    if not isinstance(functions, dict) or sorted(functions) != sorted(outputs):
+        raise LibraryError(f"{path}: [function] must give exactly the outputs {' '.join(outputs) or '(none)'}")
+    for output, function in functions.items():
+        if not isinstance(function, str) or not names_in(function) <= set(inputs):
+            raise LibraryError(f"{path}: function of {output} must be a string over the inputs")
+    ports = tuple(Port(port, direction, functions.get(port, "")) for port, direction in directions.items())
+
+    # precharge and legal belong to domino cells only
+    precharge, legal = description.get("precharge", ""), description.get("legal", "")
+    domino = role == "domino"
+    if not isinstance(precharge, str) or not isinstance(legal, str):
+        raise LibraryError(f"{path}: precharge and legal must be strings")
+    if domino and not (precharge and legal) or not domino and (precharge or legal):
+        raise LibraryError(f"{path}: a domino cell needs precharge and legal, and other cells take neither")
+    if not domino:
+        return Cell(name, ports, role)
+    return Cell(name, ports, role, precharge_pin(precharge, inputs, path), rail_pairs(legal, inputs, path),
+                precharge, legal)
+
+
+def read_cells(cells=CELLS_DIR):
+    """{name: Cell} for every folder of `cells` that holds cell.toml and CELL.cdl, by role, then name."""
+    if not Path(cells).is_dir():
+        raise LibraryError(f"no folder {cells}")
+    found = []
+    for folder in sorted(Path(cells).iterdir()):
+        has = [(folder / DESCRIPTION).is_file(), (folder / f"{folder.name}.cdl").is_file()]
+        if all(has):
+            found.append(read_cell(folder))
+        elif any(has):
+            raise LibraryError(f"{folder} needs both {DESCRIPTION} and {folder.name}.cdl")
+    if not found:
+        raise LibraryError(f"no cells in {cells}")
+    found.sort(key=lambda cell: (ROLES.index(cell.role), cell.name))
+    return {cell.name: cell for cell in found}
+
+
+@functools.cache
+def cells():
+    return read_cells()
 
 
 def cell(name):
-    if name not in CELLS:
-        raise LibraryError(f"{name} is no cell of eddy_rows/library.py")
-    return CELLS[name]
+    if name not in cells():
+        raise LibraryError(f"{name} is no cell of {CELLS_DIR}")
+    return cells()[name]
 
 
 def corners(path=LIMITS_FILE):
@@ -91,3 +177,49 @@ def corners(path=LIMITS_FILE):
     if not found:
         raise LibraryError(f"{path} names no corner")
     return found
+
+
+def signoff_differences(config, library):
+    """Where a sign-off configuration (parsed TOML) disagrees with the cell descriptions."""
+    problems = []
+    listed = config.get("library", {}).get("cells", [])
+    for name in library:
+        if name not in listed:
+            problems.append(f"{name} has a cell folder but is not in [library] cells")
+    for name in listed:
+        if name not in library:
+            problems.append(f"{name} is in [library] cells but has no cell folder")
+    if len(set(listed)) != len(listed):
+        problems.append("[library] cells names a cell twice")
+
+    entries = {}
+    for entry in config.get("cell", []):
+        if entry.get("name") in entries:
+            problems.append(f"[[cell]] {entry.get('name')} is given twice")
+        entries[entry.get("name")] = entry
+    for name, described in library.items():
+        entry = entries.pop(name, {})
+        for key, value in (("precharge", described.precharge_expression), ("legal", described.legal)):
+            if entry.get(key, "") != value:
+                problems.append(f"{name}: {key} is {entry.get(key, '')!r} in the sign-off but {value!r} "
+                                f"in its {DESCRIPTION}")
+    for name in entries:
+        problems.append(f"[[cell]] {name} is no cell of the library")
+    return problems
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m eddy_rows.library",
+                                     description="Print the corner names of the specification, one a line.")
+    parser.add_argument("what", choices=["corners"])
+    parser.add_argument("--limits", type=Path, default=LIMITS_FILE, help="specification with the corners")
+    args = parser.parse_args(argv)
+    try:
+        names = [corner.name for corner in corners(args.limits)]
+    except LibraryError as error:
+        sys.exit(f"library: {error}")
+    print("\n".join(names))
+
+
+if __name__ == "__main__":
+    main()

@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from eddy_rows import lef
+from eddy_rows import lef, library
 from eddy_rows.draw import LAYERS
 from tech import template as t
 
@@ -105,6 +105,13 @@ def test_cdl_without_subcircuit(tmp_path):
         lef.abstract(gds, CDL.replace("probe", "other"))
 
 
+@pytest.mark.parametrize("role, line", [("logic", "CLASS CORE ;"), ("domino", "CLASS CORE ;"),
+                                        ("tap", "CLASS CORE WELLTAP ;"), ("filler", "CLASS CORE SPACER ;")])
+def test_class_from_role(tmp_path, role, line):
+    text = lef.abstract(write_gds(tmp_path / "probe.gds", **GOOD), CDL, role=role)
+    assert f"  {line}" in text.splitlines()
+
+
 @pytest.mark.parametrize("boundary", [(5, 0, 965, 2940), (0, 5, 960, 2945), (-5, 0, 955, 2940), None])
 def test_boundary_off_the_origin(tmp_path, boundary):
     gds = write_gds(tmp_path / "probe.gds", **GOOD, boundary=boundary)
@@ -154,7 +161,7 @@ def test_inv_1_metal1_covered(inv_1):
 
 # pin access of the committed views
 
-CELLS = sorted(path.stem for path in (ROOT / "lef").glob("*.lef"))
+CELLS = list(library.cells())
 
 
 @pytest.mark.parametrize("cell", CELLS)

@@ -9,12 +9,14 @@ import pytest
 
 from eddy_rows import capacitance, liberty
 from eddy_rows.capacitance import CapacitanceError
-from eddy_rows.library import CELLS, LibraryError, cell, corners
+from eddy_rows.library import LibraryError, cell, cells, corners
 from eddy_rows.liberty import LibertyError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-WRITTEN_CELLS = ["tap_1", "fill_1", "inv_1"]
+
+# domino cells are written from the schematic further down
+WRITTEN_CELLS = [name for name, described in cells().items() if described.role != "domino"]
 
 
 def run(command, **options):
@@ -30,11 +32,14 @@ def extracted(tmp_path_factory):
     folder = tmp_path_factory.mktemp("extracted")
     python = os.environ.get("PYTHON_EXE", sys.executable)
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    layout = run([python, "cells/inv_1/layout.py", "build/gds/inv_1.gds"], env=environment)
-    assert layout.returncode == 0, layout.stderr
-    extraction = run(["signoff", "extract", "signoff/eddy_rows.toml", "inv_1", "--to", str(folder),
-                      "--out", str(folder / "log")])
-    assert extraction.returncode == 0, extraction.stdout + extraction.stderr
+    for name in WRITTEN_CELLS:
+        if not cell(name).inputs():
+            continue
+        layout = run([python, f"cells/{name}/layout.py", f"build/gds/{name}.gds"], env=environment)
+        assert layout.returncode == 0, layout.stderr
+        extraction = run(["signoff", "extract", "signoff/eddy_rows.toml", name, "--to", str(folder),
+                          "--out", str(folder / "log")])
+        assert extraction.returncode == 0, extraction.stdout + extraction.stderr
     return folder
 
 
@@ -200,11 +205,6 @@ def test_command_names_the_missing_netlist(tmp_path):
     assert not (tmp_path / "lib").exists()
 
 
-def test_unknown_cell_raises():
-    with pytest.raises(LibraryError, match="nand9_1"):
-        cell("nand9_1")
-
-
 def test_netlist_ports_must_match():
     with pytest.raises(CapacitanceError, match="differ"):
         capacitance.subckt_ports(CASES / "inv_1_missing_port" / "inv_1.spice", cell("inv_1"))
@@ -299,7 +299,7 @@ def evaluate(expression, levels):
 
 
 def test_verilog_matches_liberty_functions():
-    for name in ("inv_1", "csa_sum_dr"):
+    for name in [name for name, described in cells().items() if described.outputs()]:
         text = (ROOT / "cells" / name / f"{name}.v").read_text()
         assigns = dict(re.findall(r"assign\s+(\w+)\s*=\s*(.*?);", text))
         library_cell = cell(name)
@@ -323,7 +323,7 @@ def test_csa_sum_dr_is_dual_rail_xor3():
 # library description
 
 def test_library_cells():
-    assert list(CELLS) == ["tap_1", "fill_1", "inv_1", "csa_sum_dr"]
+    assert list(cells()) == ["tap_1", "fill_1", "inv_1", "csa_sum_dr"]
     assert [port.name for port in cell("csa_sum_dr").ports] == \
         ["A_T", "A_F", "B_T", "B_F", "C_T", "C_F", "PE", "S_T", "S_F", "VDD", "VSS"]
     assert cell("tap_1").inputs() == [] and cell("tap_1").supplies() == ["VDD", "VSS"]

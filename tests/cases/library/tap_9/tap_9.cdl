@@ -1,0 +1,4 @@
+* tap_9: ports only
+.SUBCKT tap_9 VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS

@@ -29,12 +29,24 @@ SIGNOFF PASS is signed off. Items that are not met yet are listed, each with its
 
 The row template, the rule table and the drawn widths are described in `doc/cells.rst`.
 
+A folder `cells/CELL/` with a `cell.toml` and a `CELL.cdl` is a cell of the library. The description
+gives the role (tap, filler, logic or domino) and the Liberty function of each output. A domino cell
+also gives its precharge and legal expressions, as the sign-off configuration repeats them, and the
+`!(X_T & X_F)` terms of legal name its dual-rail input pairs. Ports, directions and device sizes are
+read from the CDL, so they are not repeated in the description. For example, csa_sum_dr has:
+
+    role = "domino"
+    precharge = "!PE"
+    legal = "!(A_T & A_F) & !(B_T & B_F) & !(C_T & C_F)"
+
+The cells are listed by role in that order and then by name.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | tech/ | rule table and its generator, row template, SITE LEF, OpenROAD tracks file |
-| cells/CELL/ | layout generator, CDL and Verilog model of each cell |
+| cells/CELL/ | layout generator, CDL, Verilog model and description (cell.toml) of each cell |
 | eddy_rows/ | drawing helpers, LEF writer, Liberty writer and pin capacitance runs |
 | lef/, lib/ | committed views, written by `make views` |
 | signoff/ | sign-off configuration, locked specification, pending list |
