@@ -75,26 +75,96 @@ def test_rail():
 
 
 def test_bands():
-    assert (t.NMOS_BOTTOM, t.NMOS_TOP) == (270, 1160)
-    assert (t.PMOS_BOTTOM, t.PMOS_TOP) == (1780, 2670)
-    assert t.PMOS_BOTTOM - t.NMOS_TOP == 620
-    assert t.WELL_EDGE == 1470
+    assert (t.NMOS_BOTTOM, t.NMOS_TOP) == (270, 1340)
+    assert (t.PMOS_BOTTOM, t.PMOS_TOP) == (1960, 2670)
+    assert t.GAP == 620
+    assert t.WELL_EDGE == 1650
+    assert (t.NWELL_TOP, t.PSD_TOP) == (2980, 2970)
+
+
+def test_two_strip_rows():
+    # rail top 130 + M1.b 180 = 310; a landing on track 4 (1680 - 105) keeps M1.b: pads end by 1395;
+    # two pads, M1.b twice and one M1.a wire between: (1395 - 310 - 360 - 160) / 2 = 282.5, so 280 on the grid
+    assert t.PAD_HEIGHT == 280
+    assert (t.LOWER_PAD, t.WIRE, t.UPPER_PAD) == ((310, 590), (770, 930), (1110, 1390))
+    assert t.GATE_ROW_CONTACT == (1570, 1730)
+    assert (t.LOWER_STRIP, t.UPPER_STRIP) == ((270, 670), (940, 1340))
+    assert t.STRIP_LIMIT == 410
+    assert (t.LOWER_CONTACT, t.UPPER_CONTACT) == ((430, 590), (1110, 1270))
+
+
+def test_area_rules_are_areas():
+    assert t.rule("M1.d") == 90000
+    assert t.rule("pSD.k") == 250000
+    assert t.rule("M1.b") == 180
 
 
 @pytest.mark.parametrize("step, bottom, top", [(1, 275, 2665), (-1, 265, 2675)])
 def test_end_cap_moves_bands(tmp_path, step, bottom, top):
     moved = template_with(tmp_path, "Gat.c", step)
     assert (moved.NMOS_BOTTOM, moved.PMOS_TOP) == (bottom, top)
-    assert moved.NMOS_TOP == moved.NMOS_BOTTOM + moved.BAND
-    assert moved.PMOS_BOTTOM - moved.NMOS_TOP == 620
-    assert moved.WELL_EDGE == 1470
+    assert (moved.NMOS_TOP, moved.PMOS_BOTTOM) == (1340, 1960)
 
 
-@pytest.mark.parametrize("rule, step, gap", [("NW.d", 1, 625), ("NW.d", -1, 615), ("Cnt.e", 18, 620), ("Cnt.e", 19, 630)])
-def test_gap_takes_the_largest_need(tmp_path, rule, step, gap):
-    # the gate contact row (2 Cnt.e + Cnt.a = 440 nm) overtakes NW.d + NW.c = 620 nm only past 18 grid steps
+@pytest.mark.parametrize("rule, step", [("Gat.c", 2), ("Gat.d", 4)])
+def test_strips_fit_up_to_the_limit(tmp_path, rule, step):
+    # 410 nm are left for each strip; the end cap counts twice (it also lifts the band), the poly space once
     moved = template_with(tmp_path, rule, step)
-    assert moved.GAP == gap
+    assert moved.STRIP_LIMIT == 400
+
+
+@pytest.mark.parametrize("rule, step", [("Gat.c", 3), ("Gat.d", 5)])
+def test_strips_past_the_limit(tmp_path, rule, step):
+    with pytest.raises(Exception, match="strip width"):
+        template_with(tmp_path, rule, step)
+
+
+def test_metal1_space_sets_the_pads(tmp_path):
+    # 175 nm: (1400 - 305 - 350 - 160) / 2 = 292.5, so 290
+    assert template_with(tmp_path, "M1.b", -1).PAD_HEIGHT == 290
+
+
+def test_metal1_space_past_the_pad_area(tmp_path):
+    # 185 nm leaves pads of 275 x (510 - 185) nm, under M1.d
+    with pytest.raises(Exception, match=r"M1\.d"):
+        template_with(tmp_path, "M1.b", 1)
+
+
+def test_pads_past_the_area_rule(tmp_path):
+    # 280 x (510 - 180) = 92400 nm2 holds M1.d at 0.090 um2 and would hold it at 0.0920, not at 0.095
+    with pytest.raises(Exception, match="M1.d"):
+        template_with(tmp_path, "M1.d", 1)
+
+
+@pytest.mark.parametrize("step", [18, 19])
+def test_gate_contact_to_the_bands(tmp_path, step):
+    # the gate contacts are 230 nm from either band, so Cnt.e may grow by 18 grid steps and no more
+    if step == 18:
+        assert template_with(tmp_path, "Cnt.e", step).GAP == 620
+    else:
+        with pytest.raises(Exception, match="Cnt.e"):
+            template_with(tmp_path, "Cnt.e", step)
+
+
+@pytest.mark.parametrize("step", [0, 1])
+def test_upper_contact_in_its_strip(tmp_path, step):
+    # the upper contact ends 70 nm under the strip top, exactly Cnt.c
+    if step == 0:
+        assert template_with(tmp_path, "Cnt.c", step).UPPER_CONTACT == (1110, 1270)
+    else:
+        with pytest.raises(Exception, match="upper contact"):
+            template_with(tmp_path, "Cnt.c", step)
+
+
+def test_well_space_past_the_upper_contact(tmp_path):
+    # NW.d lowers the top of the nMOS band, and the upper contacts sit exactly Cnt.c under it
+    with pytest.raises(Exception, match="upper contact"):
+        template_with(tmp_path, "NW.d", 1)
+
+
+def test_well_space_lower(tmp_path):
+    moved = template_with(tmp_path, "NW.d", -1)
+    assert (moved.WELL_EDGE, moved.NMOS_TOP, moved.UPPER_STRIP) == (1650, 1345, (945, 1345))
 
 
 def test_copy_without_change_matches(tmp_path):
@@ -129,3 +199,96 @@ def test_load_rejects_garbled_value(tmp_path, value):
 def test_load_missing_file(tmp_path):
     with pytest.raises(FileNotFoundError):
         t.load(tmp_path / "rules.toml")
+
+
+# tree spans, counted by hand
+
+def test_span_in_one_strip_matches_a_strip():
+    span = t.Span([(130,), (130,)], ["c", "c", "c"])
+    assert span.length() == Strip([130, 130]).length() == 340 + 130 + 380 + 130 + 340
+
+
+def test_span_with_columns_shared_by_both_strips():
+    # 340 + (130 + 380) + (130 + 340): a shared column is as wide as it is in either strip
+    span = t.Span([(130, 130), (130, 130)], ["cc", "cc", "cc"])
+    assert span.length() == 1320
+
+
+def test_span_with_a_column_in_one_strip_only():
+    # the middle gate is in the upper strip only, and the lower node runs on under it uncontacted:
+    # 340 + (130 + 380) + (130 + 380) + (130 + 340)
+    span = t.Span([(130, 130), (130, 0), (130, 130)], ["cc", "cc", "cp", "cc"])
+    assert span.length() == 1830
+
+
+def test_gate_in_the_lower_strip_needs_one_above():
+    with pytest.raises(ValueError, match="strip 1 needs one above"):
+        t.Span([(130, 130), (0, 130)], ["cc", "cc", "cc"])
+
+
+def test_gate_in_the_lower_strip_under_bare_upper_strip():
+    span = t.Span([(0, 130)], ["-c", "-c"])
+    assert span.length() == 340 + 130 + 340
+
+
+def test_escapes_in_both_strips():
+    # two Metal2 risers (M2.a + M2.b = 410 nm each) widen the middle column from 510 to 820 nm
+    span = t.Span([(130, 130), (130, 130)], ["cc", "cc", "cc"], risers=[0, 2, 0])
+    assert t.M2_SLOT == 410
+    assert span.length() == 340 + 820 + 470
+
+
+def test_one_escape_fits_a_contacted_column():
+    span = t.Span([(130, 130), (130, 130)], ["cc", "cc", "cc"], risers=[0, 1, 0])
+    assert span.length() == 1320
+
+
+def test_access_column_beside_an_escape():
+    # the router's Via1 over the first gate takes a slot of its own next to the riser of the node after it
+    lone = t.Span([(130, 130), (130, 130)], ["cc", "cc", "cc"], access=[True, False])
+    beside = t.Span([(130, 130), (130, 130)], ["cc", "cc", "cc"], risers=[0, 1, 0], access=[True, False])
+    crowded = t.Span([(130, 130), (130, 130)], ["cc", "cc", "cc"], risers=[0, 2, 0], access=[True, False])
+    assert lone.length() == 1320
+    assert beside.length() == 340 + 820 + 470
+    assert crowded.length() == 340 + 1230 + 470
+
+
+@pytest.mark.parametrize("length, pair", [(440, 820), (445, 825)])
+def test_slots_or_devices_whichever_is_wider(length, pair):
+    span = t.Span([(length,), (130,)], ["c", "c", "c"], risers=[0, 2, 0])
+    assert span.length() == 340 + pair + 470
+
+
+def test_active_break_in_one_strip():
+    # a break is two contacted ends and Act.b: 340 + 210 + 340
+    span = t.Span([(130, 130), (130, 130)], ["cc", "cb", "cc"])
+    assert span.length() == 340 + 130 + 890 + 130 + 340
+
+
+def test_contacted_pmos_beside_the_tree():
+    # tree part: the span and the precharge strip above it, both 1320 nm
+    # beside part: inverter and keeper pMOS, 340 + 130 + 380 + 260 + 340 = 1450 nm, over one inverter nMOS
+    # 1320 + Act.b 210 + 1450 + two side keep-outs of 105 nm = 3190 nm
+    tree = [[t.Span([(130, 130), (130, 130)], ["cc", "cc", "cc"])], [Strip([130, 130])]]
+    beside = [[Strip([130, 260])], [Strip([130])]]
+    assert t.least_width_parts([tree, beside]) == 3190
+    assert t.least_width_parts([beside, tree]) == 3190
+
+
+@pytest.mark.parametrize("gates, nodes", [
+    ([(130, 130)], ["cc"]),
+    ([(130, 130)], ["cc", "c"]),
+    ([(130, 130)], ["cc", "cx"]),
+    ([(130, 130)], ["cb", "cc"]),
+    ([(130,)], ["cc", "cc"]),
+    ([(0, 0)], ["cc", "cc"]),
+    ([(130, 130)], ["c-", "cc"]),
+])
+def test_span_rejects_garbled_shapes(gates, nodes):
+    with pytest.raises(ValueError):
+        t.Span(gates, nodes)
+
+
+def test_span_rejects_riser_list_of_wrong_length():
+    with pytest.raises(ValueError):
+        t.Span([(130,)], ["c", "c"], risers=[1])

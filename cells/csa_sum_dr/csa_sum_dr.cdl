@@ -26,8 +26,8 @@ MPC0 c0 PE VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 MKT dyn_t S_T VDD VDD sg13_lv_pmos w=0.15u l=0.26u ng=1
 MKF dyn_f S_F VDD VDD sg13_lv_pmos w=0.15u l=0.26u ng=1
 * output inverters, skewed toward the rising output
-MIT S_T dyn_t VDD VDD sg13_lv_pmos w=0.89u l=0.13u ng=1
+MIT S_T dyn_t VDD VDD sg13_lv_pmos w=0.71u l=0.13u ng=1
 MNT S_T dyn_t VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-MIF S_F dyn_f VDD VDD sg13_lv_pmos w=0.89u l=0.13u ng=1
+MIF S_F dyn_f VDD VDD sg13_lv_pmos w=0.71u l=0.13u ng=1
 MNF S_F dyn_f VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 .ENDS
