@@ -1,6 +1,7 @@
 """Write a cell's LEF abstract from its GDS: size from prBoundary, pins from Metal1 labels, OBS for the rest."""
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -103,13 +104,57 @@ def abstract(gds, cdl_text, site="eddy_site", role="logic"):
     return "\n".join(lines) + "\n"
 
 
-# Metal2 landings of the kit's Via1 (Via1_XY and Via1_XX), half sizes in nm
-VIA1_LANDINGS = ((100, 145), (145, 100))
+# The kit's Via1 (sg13g2_tech.lef) as (Metal1, Metal2) landing half sizes in nm. Via1_XY has its
+# Metal1 landing long in x and its Metal2 landing long in y, and the kit has all four pairings.
+CUT_HALF = rule("V1.a") // 2
+M1_LONG, M1_SHORT = CUT_HALF + rule("V1.c1"), CUT_HALF + rule("V1.c")
+M2_LONG, M2_SHORT = CUT_HALF + rule("M2.c1"), CUT_HALF + rule("M2.c")
+VIA1 = {"Via1_XX": ((M1_LONG, M1_SHORT), (M2_LONG, M2_SHORT)),
+        "Via1_XY": ((M1_LONG, M1_SHORT), (M2_SHORT, M2_LONG)),
+        "Via1_YX": ((M1_SHORT, M1_LONG), (M2_LONG, M2_SHORT)),
+        "Via1_YY": ((M1_SHORT, M1_LONG), (M2_SHORT, M2_LONG))}
+
+
+@dataclass
+class Access:
+    """Access points a pin covers, those where some Via1 keeps M2.b to the cell's Metal2, and those where
+    some Via1 keeps M1.b to Metal1 of other nets."""
+    covered: list
+    metal2_clear: list
+    metal1_clear: list
+
+
+def layer_rects(body, macro, owner):
+    """{layer: [[x1, y1, x2, y2] in nm]} of a PIN PORT or OBS body."""
+    found = {}
+    for layer, lines in re.findall(r"LAYER (\S+) ;\n((?:\s*RECT .*\n)*)", body):
+        found.setdefault(layer, []).extend(rect(line, macro, owner) for line in re.findall(r"RECT (.*) ;", lines))
+    return found
+
+
+def landing(px, py, half):
+    return px - half[0], py - half[1], px + half[0], py + half[1]
+
+
+def projected_clear(box, rects, space):
+    """True when every rect is at least `space` from box in x or in y, which is stricter at corners."""
+    x1, y1, x2, y2 = box
+    return all(left - x2 >= space or x1 - right >= space or bottom - y2 >= space or y1 - top >= space
+               for left, bottom, right, top in rects)
+
+
+def euclidean_clear(box, rects, space):
+    """True when every rect is at least `space` from box, measured euclidean as the kit's deck does."""
+    x1, y1, x2, y2 = box
+    for left, bottom, right, top in rects:
+        dx, dy = max(left - x2, x1 - right, 0), max(bottom - y2, y1 - top, 0)
+        if dx * dx + dy * dy < space * space:
+            return False
+    return True
 
 
 def pin_access(text, macro):
-    """{signal pin: (access points its Metal1 covers, those of them where a Via1 fits clear of the
-    macro's Metal2 OBS)}. Access points are x = site pitch i and y on a pin track, inside the cell."""
+    """{signal pin: Access}. Access points are x = site pitch i and y on a pin track, inside the cell."""
     block = re.search(rf"^MACRO {macro}\n(.*?)^END {macro}$", text, re.M | re.S)
     if not block:
         raise LefError(f"no MACRO {macro}")
@@ -119,28 +164,31 @@ def pin_access(text, macro):
     width = round(float(size[1]) * 1000)
     points = [(column_x(i), track_y(j)) for i in range(1, width // SITE + 1) if column_x(i) < width
               for j in PIN_TRACKS]
-    metal2 = []
-    obs = re.search(r"^  OBS\n(.*?)^  END$", block[1], re.M | re.S)
-    if obs:
-        for layer, body in re.findall(r"LAYER (\S+) ;\n((?:\s*RECT .*\n)*)", obs[1]):
-            if layer == "Metal2":
-                metal2 += [rect(line, macro, "OBS") for line in re.findall(r"RECT (.*) ;", body)]
-    space = rule("M2.b")
 
-    def clear(px, py):
-        return any(all(px - half_x - space >= x2 or px + half_x + space <= x1 or
-                       py - half_y - space >= y2 or py + half_y + space <= y1 for x1, y1, x2, y2 in metal2)
-                   for half_x, half_y in VIA1_LANDINGS)
+    # shapes of the cell
+    obs = re.search(r"^  OBS\n(.*?)^  END$", block[1], re.M | re.S)
+    obstruction = layer_rects(obs[1], macro, "OBS") if obs else {}
+    metal1, supplies = {}, set()
+    for name, body in re.findall(r"^  PIN (\S+)\n(.*?)^  END \1$", block[1], re.M | re.S):
+        metal1[name] = layer_rects(body, macro, name).get("Metal1", [])
+        if not metal1[name]:
+            raise LefError(f"{macro}/{name}: no Metal1 RECT")
+        if re.search(r"USE (POWER|GROUND) ;", body):
+            supplies.add(name)
+    metal2 = obstruction.get("Metal2", [])
 
     found = {}
-    for name, body in re.findall(r"^  PIN (\S+)\n(.*?)^  END \1$", block[1], re.M | re.S):
-        if re.search(r"USE (POWER|GROUND) ;", body):
+    for name, boxes in metal1.items():
+        if name in supplies:
             continue
-        boxes = [rect(line, macro, name) for line in re.findall(r"^\s*RECT (.*) ;$", body, re.M)]
-        if not boxes:
-            raise LefError(f"{macro}/{name}: no RECT")
+        others = obstruction.get("Metal1", []) + [box for other in metal1 if other != name for box in metal1[other]]
         covered = [(px, py) for px, py in points if any(x1 <= px <= x2 and y1 <= py <= y2 for x1, y1, x2, y2 in boxes)]
-        found[name] = (covered, [point for point in covered if clear(*point)])
+        found[name] = Access(
+            covered,
+            [point for point in covered
+             if any(projected_clear(landing(*point, m2), metal2, rule("M2.b")) for _, m2 in VIA1.values())],
+            [point for point in covered
+             if any(euclidean_clear(landing(*point, m1), others, rule("M1.b")) for m1, _ in VIA1.values())])
     return found
 
 
@@ -153,12 +201,24 @@ def rect(line, macro, owner):
 
 def unreachable_pins(text, macro):
     """Signal pins whose Metal1 covers no access point."""
-    return [name for name, (covered, _) in pin_access(text, macro).items() if not covered]
+    return [name for name, access in pin_access(text, macro).items() if not access.covered]
 
 
 def blocked_pins(text, macro):
     """Signal pins with no access point where the router's Via1 fits clear of the cell's Metal2."""
-    return [name for name, (_, clear) in pin_access(text, macro).items() if not clear]
+    return [name for name, access in pin_access(text, macro).items() if not access.metal2_clear]
+
+
+def crowded_pins(text, macro):
+    """Signal pins with no access point where the router's Via1 keeps M1.b to Metal1 of other nets."""
+    return [name for name, access in pin_access(text, macro).items() if not access.metal1_clear]
+
+
+def unusable_pins(text, macro):
+    """Signal pins with no access point that is clear on both Metal1 and Metal2. Any Metal1 landing of
+    the kit's Via1 pairs with any Metal2 landing, so the two layers are checked apart."""
+    return [name for name, access in pin_access(text, macro).items()
+            if not set(access.metal1_clear) & set(access.metal2_clear)]
 
 
 def write(gds, schematic, out):

@@ -203,6 +203,31 @@ def test_listed_misses_are_the_blocked_pins():
         assert sorted(lef.blocked_pins((ROOT / "lef" / f"{cell}.lef").read_text(), cell)) == pins
 
 
+# The false rails reach access points only on their pad row at y = 1.26 um, where a Via1 landing
+# comes 0.155 um (Via1_X*) or 0.115 um (Via1_Y*) from the Metal1 under the tree's Via1.
+CROWDED = {"csa_sum_dr": ["A_F", "B_F", "C_F"]}
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_pins_keep_metal1_space(cell):
+    if cell in CROWDED:
+        pytest.xfail(f"listed miss: a Via1 on {', '.join(CROWDED[cell])} of {cell} breaks M1.b to the Metal1 "
+                     "of the tree's Via1 below the pad row")
+    assert lef.crowded_pins((ROOT / "lef" / f"{cell}.lef").read_text(), cell) == []
+
+
+def test_listed_misses_are_the_crowded_pins():
+    for cell, pins in CROWDED.items():
+        assert sorted(lef.crowded_pins((ROOT / "lef" / f"{cell}.lef").read_text(), cell)) == pins
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_pins_fail_only_as_listed(cell):
+    # no pin is clear on each layer at some point but on both at none
+    expected = sorted(set(BLOCKED.get(cell, [])) | set(CROWDED.get(cell, [])))
+    assert sorted(lef.unusable_pins((ROOT / "lef" / f"{cell}.lef").read_text(), cell)) == expected
+
+
 def with_metal2(*rects):
     text = (ROOT / "lef/inv_1.lef").read_text()
     lines = "".join(f"      RECT {x1:.3f} {y1:.3f} {x2:.3f} {y2:.3f} ;\n" for x1, y1, x2, y2 in rects)
@@ -228,3 +253,52 @@ def test_via_check_reads_only_whole_rects():
     text = with_metal2((0.79, 0.0, 0.99, 2.94)).replace("RECT 0.790 0.000 0.990 2.940 ;", "RECT 0.790 0.000 0.990 ;")
     with pytest.raises(lef.LefError, match="RECT"):
         lef.blocked_pins(text, "inv_1")
+
+
+# Via1 landing on Metal1 of other nets
+
+def case(name):
+    return (ROOT / "tests/cases" / f"inv_1_metal1_{name}.lef").read_text()
+
+
+@pytest.mark.parametrize("name, clear", [("beside_at_space", [(480, 1260), (480, 1680)]),
+                                         ("beside_too_close", []),
+                                         ("above_at_space", [(480, 1680)]),
+                                         ("above_too_close", [])])
+def test_metal1_beside_the_landing(name, clear):
+    # OBS Metal1 ends 0.18 um left of the Via1_Y* landing (0.375 um) and 0.14 um left of the Via1_X*
+    # one, and the VDD stub starts 0.18 um above the Via1_X* landing at 1.68 and 0.14 um above the
+    # Via1_Y* one, so each case at the limit passes by one orientation only
+    assert lef.pin_access(case(name), "inv_1")["A"].metal1_clear == clear
+    assert lef.crowded_pins(case(name), "inv_1") == ([] if clear else ["A"])
+
+
+def test_own_metal1_does_not_crowd():
+    text = (ROOT / "lef/inv_1.lef").read_text()
+    assert lef.crowded_pins(text, "inv_1") == []
+
+    # the same rect as OBS is another net
+    wide = text.replace("END inv_1\n", "  OBS\n    LAYER Metal1 ;\n      RECT 0.400 1.180 0.560 1.760 ;\n"
+                                        "  END\nEND inv_1\n")
+    assert lef.crowded_pins(wide, "inv_1") == ["A"]
+
+
+@pytest.mark.parametrize("gap, clear", [(128, True), (127, False)])
+def test_metal1_space_is_euclidean(gap, clear):
+    # corner to corner, 0.128 um in x and y is 0.181 um apart, 0.127 um is 0.1796 um
+    assert lef.euclidean_clear((0, 0, 100, 100), [(100 + gap, 100 + gap, 400, 400)], t.rule("M1.b")) == clear
+
+
+def test_landings_follow_the_kit():
+    # Via1_XY of sg13g2_tech.lef: Metal1 -0.145 -0.105 0.145 0.105, Metal2 -0.1 -0.145 0.1 0.145
+    assert lef.VIA1["Via1_XY"] == ((145, 105), (100, 145))
+    assert lef.VIA1["Via1_YX"] == ((105, 145), (145, 100))
+    assert lef.M1_SHORT == t.LANDING_HALF
+
+
+def test_clear_on_each_layer_but_not_both():
+    # Metal1 leaves A only the access point at 1.68, this Metal2 only the one at 1.26
+    text = case("above_at_space").replace("  END\nEND inv_1\n",
+                                          "    LAYER Metal2 ;\n      RECT 0.000 1.820 1.440 2.020 ;\n  END\nEND inv_1\n")
+    assert lef.crowded_pins(text, "inv_1") == [] and lef.blocked_pins(text, "inv_1") == []
+    assert lef.unusable_pins(text, "inv_1") == ["A"]

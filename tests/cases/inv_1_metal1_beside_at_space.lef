@@ -1,0 +1,55 @@
+# inv_1 with OBS Metal1 left of A, exactly M1.b from a Via1_Y* landing on either access point
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO inv_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN inv_1 0 0 ;
+  SIZE 1.440 BY 2.940 ;
+  SYMMETRY X Y ;
+  SITE eddy_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.400 1.180 0.560 1.760 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.895 0.310 1.055 2.630 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.385 2.030 0.545 2.810 ;
+        RECT 0.000 2.810 1.440 3.070 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.130 1.440 0.130 ;
+        RECT 0.385 0.130 0.545 0.570 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.035 0.310 0.195 2.630 ;
+  END
+END inv_1
+
+END LIBRARY
