@@ -22,7 +22,7 @@ def build():
     y = t.track_y(1)
     ring = rule("pSD.c1")
     box_width = right - left + 2 * ring
-    box_height = max(cont + 2 * enclose + 2 * ring, -(-rule("pSD.k") * 1000 // box_width))
+    box_height = max(cont + 2 * enclose + 2 * ring, -(-rule("pSD.k") // box_width))
     box_height += -box_height % (2 * t.GRID)
     bottom, top = y - box_height // 2 + ring, y + box_height // 2 - ring
     cell.box("Activ", left, bottom, right, top)
