@@ -52,3 +52,7 @@ The cells are listed by role in that order and then by name.
 | signoff/ | sign-off configuration, locked specification, pending list |
 | tests/ | unit tests; tests/cases holds our own inputs, tests/faults the planted bugs |
 | doc/ | cell notes, design review, bench rules |
+
+## License
+
+eddy-rows is released under the Apache License 2.0, as the kit's own libraries are (see `LICENSE`).
