@@ -179,9 +179,17 @@ def corners(path=LIMITS_FILE):
     return found
 
 
-def signoff_differences(config, library):
-    """Where a sign-off configuration (parsed TOML) disagrees with the cell descriptions."""
+def signoff_differences(config, library, corner_names=None):
+    """Where a sign-off configuration (parsed TOML) disagrees with the cell descriptions and corners."""
     problems = []
+    if corner_names is not None:
+        given = [entry.get("name") for entry in config.get("corner", [])]
+        for name in corner_names:
+            if name not in given:
+                problems.append(f"corner {name} of the specification has no [[corner]] with its Liberty")
+        for name in given:
+            if name not in corner_names:
+                problems.append(f"[[corner]] {name} is no corner of the specification")
     listed = config.get("library", {}).get("cells", [])
     for name in library:
         if name not in listed:

@@ -140,9 +140,20 @@ def test_signoff_entries_missing_or_extra():
         ["[[cell]] or2_dr is no cell of the library"]
 
 
+@pytest.mark.parametrize("given, expected", [
+    (["typ", "slow"], []),
+    (["typ"], ["corner slow of the specification has no [[corner]] with its Liberty"]),
+    (["typ", "slow", "fast"], ["[[corner]] fast is no corner of the specification"]),
+])
+def test_signoff_corners(given, expected):
+    config = {"library": {"cells": []}, "corner": [{"name": name} for name in given]}
+    assert library.signoff_differences(config, {}, ["typ", "slow"]) == expected
+
+
 def test_committed_signoff_matches_the_cells():
     config = tomllib.loads(library.SIGNOFF_FILE.read_text())
-    assert library.signoff_differences(config, library.read_cells()) == []
+    names = [corner.name for corner in library.corners()]
+    assert library.signoff_differences(config, library.read_cells(), names) == []
 
 
 # corners for the Makefile
