@@ -3,6 +3,7 @@ import sys
 
 import klayout.db as db
 
+from eddy_rows import cdl
 from eddy_rows.draw import Cell, Gate, Node
 from tech import template as t
 from tech.template import rule
@@ -12,66 +13,93 @@ CONT = rule("Cnt.a")
 CAP = rule("M1.c1")
 HALF = t.PIN_WIDTH // 2
 COVER = CONT // 2 + CAP
-
-# rows in y
-N_CONTACT = 745
-TREE_CONTACT = 860
-P_CONTACT = 2495
-LOW_PAD = 1260
-HIGH_PAD = 1680
-KEEPER_PAD = 1560
-INVERTER_PAD = 1140
-LOW_TRACK = 420
-DYN_TRACK = 2080
-OUT_TRACK = 1680
-M2_LOW = 205
-
-# vertical extents of the devices; the tree ends 120 below the band top, so that a gate
-# contact at LOW_PAD keeps Cnt.e to it
-N_TREE = (440, 1040)
-N_FOOT = (t.NMOS_TOP - 890, t.NMOS_TOP)
-N_INV = (N_CONTACT - 150, N_CONTACT + 150)
-P_FULL = (t.PMOS_BOTTOM, t.PMOS_TOP)
-BAR = (2715, 2850)
-P_TOP = BAR[0] - rule("Gat.d")
-P_PRE = (P_TOP - 300, P_TOP)
-P_DYN = (P_TOP - 400, P_TOP)
-P_KEEP = (t.PMOS_BOTTOM, t.PMOS_BOTTOM + 150)
-KEEPER_L = 260
+M2_WIDTH = rule("M2.a")
 
 # Metal1 under a Via1 on a diffusion contact; the plain cover is below M1.d
 LANDING = (330, 280)
-M2_WIDTH = rule("M2.a")
+
+# device sizes from the schematic
+SCHEMATIC = cdl.cell("csa_sum_dr")
 
 
-def n_strip(cell, left, nets, gates, heights, contact=N_CONTACT):
-    items = []
-    for k, net in enumerate(nets):
-        items.append(Node(net, [contact]))
-        if k < len(gates):
-            items.append(Gate(gates[k], *heights[k]))
-    cell.strip(left, items, along="x")
-    return items
+def size(*names):
+    """Width and length shared by devices that are drawn alike."""
+    sizes = {(SCHEMATIC.device(name).w, SCHEMATIC.device(name).l) for name in names}
+    if len(sizes) != 1:
+        raise ValueError(f"{', '.join(names)} are drawn alike but differ in size: {sorted(sizes)}")
+    return sizes.pop()
 
 
-def p_strip(cell, left, nets, gates, heights, contacts):
+TREE_W, TREE_L = size("MA1", "MA2", "MA3", "MA4", "MB1", "MB2", "MB3", "MB4", "MC0", "MC1")
+FOOT_W, FOOT_L = size("MF")
+INV_N_W, INV_N_L = size("MNT", "MNF")
+INV_P_W, INV_P_L = size("MIT", "MIF")
+DYN_W, DYN_L = size("MPT", "MPF")
+INNER_W, INNER_L = size("MPX0", "MPX1", "MPC0", "MPC1")
+KEEPER_W, KEEPER_L = size("MKT", "MKF")
+
+# Metal1 rows
+LOW_TRACK = t.track_y(1)
+LOW_PAD = t.track_y(3)
+HIGH_PAD = t.track_y(4)
+OUT_TRACK = t.track_y(4)
+
+# nMOS: the tree ends Cnt.e below the false-rail pads, and its Via1 landings keep M1.b to them
+TREE_TOP = LOW_PAD - CONT // 2 - rule("Cnt.e")
+TREE_CONTACT = LOW_PAD - CONT // 2 - rule("M1.b") - LANDING[1] // 2
+N_TREE = (TREE_TOP - TREE_W, TREE_TOP, TREE_L)
+N_FOOT = (t.NMOS_TOP - FOOT_W, t.NMOS_TOP, FOOT_L)
+# inverter and foot contacts, a layout choice
+N_CONTACT = 745
+N_INV = (N_CONTACT - INV_N_W // 2, N_CONTACT + INV_N_W // 2, INV_N_L)
+
+# gate pads just clear of the nMOS below them
+INVERTER_PAD = N_INV[1] + rule("Cnt.e") + CONT // 2
+PE_PAD = N_FOOT[1] + rule("Cnt.e") + CONT // 2
+
+# pMOS: contacts on the highest row that clears the VDD rail, the PE bar Gat.d above their active
+P_CONTACT = t.CONTACT_HIGH
+P_CONTACT_LOW = P_CONTACT - CONT - rule("Cnt.b")
+P_TOP = P_CONTACT + CONT // 2 + rule("Cnt.c")
+BAR = (P_TOP + rule("Gat.d"), t.HEIGHT - rule("Gat.b") // 2)
+P_FULL = (t.PMOS_TOP - INV_P_W, t.PMOS_TOP, INV_P_L)
+P_PRE = (P_TOP - INNER_W, P_TOP, INNER_L)
+P_DYN = (P_TOP - DYN_W, P_TOP, DYN_L)
+P_KEEP = (t.PMOS_BOTTOM, t.PMOS_BOTTOM + KEEPER_W, KEEPER_L)
+
+# Via1 landings on the pMOS contacts sit lower, to keep M1.b to the VDD rail; dyn_f crosses the
+# cell M1.b under them
+P_LIFT = t.HEIGHT - t.RAIL_WIDTH // 2 - rule("M1.b") - LANDING[1] // 2 - P_CONTACT
+DYN_TRACK = P_CONTACT + P_LIFT - LANDING[1] // 2 - rule("M1.b") - HALF
+M2_LOW = t.M2_SIDE + M2_WIDTH // 2
+# half length of a Via1's Metal1 landing with end caps
+VIA1_HALF = rule("V1.a") // 2 + rule("V1.c1")
+
+# x of a strip's first contact from its left edge
+INSET = rule("Cnt.c") + CONT // 2
+
+
+def strip(cell, left, nets, gates, rows, contacts):
     items = []
     for k, net in enumerate(nets):
         items.append(Node(net, contacts[k]))
         if k < len(gates):
-            bottom, top, *length = heights[k]
-            items.append(Gate(gates[k], bottom, top, length[0] if length else t.L_MIN))
+            items.append(Gate(gates[k], *rows[k]))
     cell.strip(left, items, along="x")
     return items
 
 
 def neck(cell, gates, columns):
-    """Cut the active back from poly that runs past a shorter gate, so the nodes beside it are dog-bones."""
+    """Cut the pMOS active back from poly that runs past a shorter gate, so the nodes beside it are dog-bones."""
     space, cap = rule("Gat.d"), rule("Gat.c")
     cuts = db.Region()
     for gate in gates:
         cuts.insert(db.Box(gate.left - space, gate.top, gate.right + space, gate.top + cap + space))
-        cuts.insert(db.Box(gate.left - space, gate.bottom - cap - space, gate.right + space, gate.bottom))
+        # a cut that would leave a sliver under Act.a at the band edge takes the sliver too
+        bottom = gate.bottom - cap - space
+        if bottom - t.PMOS_BOTTOM < rule("Act.a"):
+            bottom = min(bottom, t.PMOS_BOTTOM)
+        cuts.insert(db.Box(gate.left - space, bottom, gate.right + space, gate.bottom))
     for low, high in columns:
         cuts.insert(db.Box(low.left - space, low.top, low.right + space, high.bottom))
     active = cell.region("Activ").merged() - cuts
@@ -87,6 +115,8 @@ def pad(cell, gate, x, y):
     cell.poly(min(gate.left, x - half), y - half, max(gate.right, x + half), y + half)
     if y - half > gate.top:
         cell.poly(gate.left, gate.top, gate.right, y - half)
+    if y + half < gate.bottom:
+        cell.poly(gate.left, y + half, gate.right, gate.bottom)
 
 
 def landing(cell, x, y, lift=0):
@@ -104,25 +134,26 @@ def riser(cell, x, y1, y2, bottom_cap=True):
 def build():
     cell = Cell("csa_sum_dr", SITES)
     cell.frame()
+    one = [[N_CONTACT]]
 
     # T output block: inverter, keeper and dyn_t precharge
-    n1 = n_strip(cell, 190, ["S_T", "VSS"], ["dyn_t"], [N_INV])
-    p1 = p_strip(cell, 190, ["S_T", "VDD", "dyn_t", "VDD"], ["dyn_t", "S_T", "PE"],
-                 [P_FULL, (*P_KEEP, KEEPER_L), P_DYN], [[1960, P_CONTACT], [P_CONTACT], [P_CONTACT], [P_CONTACT]])
+    n1 = strip(cell, 190, ["S_T", "VSS"], ["dyn_t"], [N_INV], one * 2)
+    p1 = strip(cell, 190, ["S_T", "VDD", "dyn_t", "VDD"], ["dyn_t", "S_T", "PE"], [P_FULL, P_KEEP, P_DYN],
+               [[P_CONTACT_LOW, P_CONTACT]] + [[P_CONTACT]] * 3)
 
-    # A level, then B and C levels
-    a = n_strip(cell, 1340, ["x1", "dyn_t", "x0", "dyn_f", "x1"], ["A_F", "A_T", "A_F", "A_T"], [N_TREE] * 4,
-                TREE_CONTACT)
-    p2a = p_strip(cell, a[4].x - 150, ["x0", "VDD", "x1"], ["PE", "PE"], [P_PRE] * 2, [[P_CONTACT]] * 3)
-    b = n_strip(cell, 3890, ["c0", "x0", "c1", "x1", "c0", "foot", "c1"],
-                ["B_F", "B_T", "B_F", "B_T", "C_F", "C_T"], [N_TREE] * 6, TREE_CONTACT)
-    p2b = p_strip(cell, b[8].x - 150, ["c0", "VDD", "c1"], ["PE", "PE"], [P_PRE] * 2, [[P_CONTACT]] * 3)
+    # A level, then B and C levels, each inner node under its precharge drain
+    tree = [[TREE_CONTACT]]
+    a = strip(cell, 1340, ["x1", "dyn_t", "x0", "dyn_f", "x1"], ["A_F", "A_T", "A_F", "A_T"], [N_TREE] * 4, tree * 5)
+    p2a = strip(cell, a[4].x - INSET, ["x0", "VDD", "x1"], ["PE", "PE"], [P_PRE] * 2, [[P_CONTACT]] * 3)
+    b = strip(cell, 3890, ["c0", "x0", "c1", "x1", "c0", "foot", "c1"], ["B_F", "B_T", "B_F", "B_T", "C_F", "C_T"],
+              [N_TREE] * 6, tree * 7)
+    p2b = strip(cell, b[8].x - INSET, ["c0", "VDD", "c1"], ["PE", "PE"], [P_PRE] * 2, [[P_CONTACT]] * 3)
 
     # F output block with the foot under the dyn_f precharge
-    n2 = n_strip(cell, 7790, ["foot", "VSS"], ["PE"], [N_FOOT])
-    n3 = n_strip(cell, 8940, ["VSS", "S_F"], ["dyn_f"], [N_INV])
-    p3 = p_strip(cell, 7790, ["VDD", "dyn_f", "VDD", "S_F"], ["PE", "S_F", "dyn_f"],
-                 [P_DYN, (*P_KEEP, KEEPER_L), P_FULL], [[P_CONTACT], [P_CONTACT], [P_CONTACT], [1960, P_CONTACT]])
+    n2 = strip(cell, 7790, ["foot", "VSS"], ["PE"], [N_FOOT], one * 2)
+    n3 = strip(cell, 8940, ["VSS", "S_F"], ["dyn_f"], [N_INV], one * 2)
+    p3 = strip(cell, 7790, ["VDD", "dyn_f", "VDD", "S_F"], ["PE", "S_F", "dyn_f"], [P_DYN, P_KEEP, P_FULL],
+               [[P_CONTACT]] * 3 + [[P_CONTACT_LOW, P_CONTACT]])
 
     # shared gate columns and the PE bar
     columns = ((n1[1], p1[1]), (n3[1], p3[5]), (n2[1], p3[1]))
@@ -140,9 +171,8 @@ def build():
     # Via1 landings on the tree and on the precharge drains
     for node in (a[2], a[4], a[6], a[8], b[2], b[4], b[6], b[8], b[12]):
         landing(cell, node.x, TREE_CONTACT)
-    # lifted 5 nm down so that the landing clears the VDD rail by M1.b
     for node in (p1[4], p2a[0], p2a[4], p2b[0], p2b[4]):
-        landing(cell, node.x, P_CONTACT, lift=-5)
+        landing(cell, node.x, P_CONTACT, lift=P_LIFT)
 
     # x0 and c1 on Metal2 below the tree, under the other risers
     low = M2_LOW - M2_WIDTH // 2
@@ -160,7 +190,7 @@ def build():
     # dyn_t to its precharge drain and over Metal2 to the inverter gate
     riser(cell, a[2].x, TREE_CONTACT, P_CONTACT)
     cell.hline(P_CONTACT, p1[4].x, a[2].x, width=M2_WIDTH, layer="Metal2")
-    via_x = 1050
+    via_x = a[0].x - COVER - rule("M1.b") - VIA1_HALF
     pad(cell, n1[1], 730, INVERTER_PAD)
     cell.hline(INVERTER_PAD, 730, via_x)
     cell.via1(via_x, INVERTER_PAD, m1_along="x", m2_along="x")
@@ -194,7 +224,7 @@ def build():
         cell.label(net, *box)
 
     # S_T: inverter drains and the keeper gate
-    pad(cell, p1[3], p1[3].x, KEEPER_PAD)
+    pad(cell, p1[3], p1[3].x, t.GATE_ROW)
     cell.vline(p1[0].x, N_CONTACT - HALF, P_CONTACT + HALF)
     cell.vline(p1[0].x, OUT_TRACK - HALF, P_CONTACT + HALF, width=2 * COVER)
     out = (p1[0].x - HALF, OUT_TRACK - HALF, p1[3].x + COVER, OUT_TRACK + HALF)
@@ -202,15 +232,15 @@ def build():
     cell.label("S_T", *out)
 
     # S_F: the same on the right
-    pad(cell, p3[3], p3[3].x, KEEPER_PAD)
+    pad(cell, p3[3], p3[3].x, t.GATE_ROW)
     cell.vline(p3[6].x, N_CONTACT - HALF, P_CONTACT + HALF)
     cell.vline(p3[6].x, OUT_TRACK - HALF, P_CONTACT + HALF, width=2 * COVER)
     cell.hline(OUT_TRACK, p3[3].x - COVER, p3[6].x + HALF)
     cell.label("S_F", p3[6].x - HALF, N_CONTACT - HALF, p3[6].x + HALF, P_CONTACT + HALF)
 
-    # PE on the foot column, tall enough for M1.d
-    pad(cell, n2[1], n2[1].x, KEEPER_PAD)
-    pin = (n2[1].x - COVER, 1420, n2[1].x + COVER, 1800)
+    # PE on the foot column, from M1.b above the dyn_f wire to track 4
+    pad(cell, n2[1], n2[1].x, PE_PAD)
+    pin = (n2[1].x - COVER, INVERTER_PAD + HALF + rule("M1.b"), n2[1].x + COVER, t.track_y(4) + HALF)
     cell.m1(*pin)
     cell.label("PE", *pin)
 
