@@ -63,7 +63,7 @@ MACRO csa_sum_dr
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 8.065 1.420 8.325 1.800 ;
+        RECT 8.065 1.375 8.325 1.760 ;
     END
   END PE
   PIN S_T
@@ -73,9 +73,9 @@ MACRO csa_sum_dr
       LAYER Metal1 ;
         RECT 0.210 0.665 0.470 0.825 ;
         RECT 0.260 0.825 0.420 1.600 ;
-        RECT 1.040 1.480 1.300 1.760 ;
+        RECT 1.040 1.570 1.300 1.760 ;
         RECT 0.210 1.600 1.040 1.760 ;
-        RECT 0.210 1.760 0.470 2.575 ;
+        RECT 0.210 1.760 0.470 2.580 ;
     END
   END S_T
   PIN S_F
@@ -85,9 +85,9 @@ MACRO csa_sum_dr
       LAYER Metal1 ;
         RECT 9.470 0.665 9.730 0.825 ;
         RECT 9.520 0.825 9.680 1.600 ;
-        RECT 8.640 1.480 8.900 1.600 ;
+        RECT 8.640 1.570 8.900 1.600 ;
         RECT 8.640 1.600 9.730 1.760 ;
-        RECT 9.470 1.760 9.730 2.575 ;
+        RECT 9.470 1.760 9.730 2.580 ;
     END
   END S_F
   PIN VDD
@@ -96,18 +96,18 @@ MACRO csa_sum_dr
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.720 2.415 0.980 2.575 ;
-        RECT 1.870 2.415 2.130 2.575 ;
-        RECT 2.890 2.415 3.150 2.575 ;
-        RECT 6.460 2.415 6.720 2.575 ;
-        RECT 7.810 2.415 8.070 2.575 ;
-        RECT 8.960 2.415 9.220 2.575 ;
-        RECT 0.770 2.575 0.930 2.810 ;
-        RECT 1.920 2.575 2.080 2.810 ;
-        RECT 2.940 2.575 3.100 2.810 ;
-        RECT 6.510 2.575 6.670 2.810 ;
-        RECT 7.860 2.575 8.020 2.810 ;
-        RECT 9.010 2.575 9.170 2.810 ;
+        RECT 0.720 2.420 0.980 2.580 ;
+        RECT 1.870 2.420 2.130 2.580 ;
+        RECT 2.890 2.420 3.150 2.580 ;
+        RECT 6.460 2.420 6.720 2.580 ;
+        RECT 7.810 2.420 8.070 2.580 ;
+        RECT 8.960 2.420 9.220 2.580 ;
+        RECT 0.770 2.580 0.930 2.810 ;
+        RECT 1.920 2.580 2.080 2.810 ;
+        RECT 2.940 2.580 3.100 2.810 ;
+        RECT 6.510 2.580 6.670 2.810 ;
+        RECT 7.860 2.580 8.020 2.810 ;
+        RECT 9.010 2.580 9.170 2.810 ;
         RECT 0.000 2.810 10.080 3.070 ;
     END
   END VDD
@@ -146,39 +146,39 @@ MACRO csa_sum_dr
       RECT 5.405 0.720 5.735 1.000 ;
       RECT 5.915 0.720 6.245 1.000 ;
       RECT 6.935 0.720 7.265 1.000 ;
-      RECT 0.905 1.035 1.195 1.245 ;
-      RECT 0.600 1.060 0.905 1.220 ;
-      RECT 7.520 1.060 7.680 2.000 ;
-      RECT 7.680 1.060 9.340 1.220 ;
-      RECT 2.875 1.975 3.165 2.000 ;
-      RECT 2.875 2.000 8.370 2.160 ;
-      RECT 8.370 2.000 8.530 2.415 ;
-      RECT 2.875 2.160 3.165 2.185 ;
+      RECT 0.890 1.010 1.180 1.220 ;
+      RECT 0.600 1.035 0.890 1.195 ;
+      RECT 7.520 1.035 7.680 2.010 ;
+      RECT 7.680 1.035 9.340 1.195 ;
+      RECT 2.875 1.985 3.165 2.010 ;
+      RECT 2.875 2.010 8.370 2.170 ;
+      RECT 8.370 2.010 8.530 2.420 ;
+      RECT 2.875 2.170 3.165 2.195 ;
       RECT 1.325 2.350 1.655 2.630 ;
       RECT 2.345 2.350 2.675 2.630 ;
-      RECT 3.365 2.350 3.695 2.415 ;
+      RECT 3.365 2.350 3.695 2.420 ;
       RECT 5.915 2.350 6.245 2.630 ;
       RECT 6.935 2.350 7.265 2.630 ;
-      RECT 5.425 2.390 5.715 2.600 ;
-      RECT 3.365 2.415 5.425 2.575 ;
-      RECT 8.320 2.415 8.580 2.575 ;
-      RECT 3.365 2.575 3.695 2.630 ;
+      RECT 5.425 2.395 5.715 2.605 ;
+      RECT 3.365 2.420 5.425 2.580 ;
+      RECT 8.320 2.420 8.580 2.580 ;
+      RECT 3.365 2.580 3.695 2.630 ;
     LAYER Metal2 ;
       RECT 2.410 0.105 4.450 0.305 ;
       RECT 4.450 0.105 4.650 1.005 ;
       RECT 4.960 0.105 7.200 0.305 ;
-      RECT 2.410 0.305 2.610 2.640 ;
+      RECT 2.410 0.305 2.610 2.645 ;
       RECT 4.960 0.305 5.160 1.005 ;
-      RECT 7.000 0.305 7.200 2.640 ;
-      RECT 1.900 0.715 2.100 2.640 ;
-      RECT 2.920 0.715 3.120 2.225 ;
-      RECT 3.430 0.715 3.630 2.640 ;
-      RECT 5.470 0.715 5.670 2.640 ;
-      RECT 5.980 0.715 6.180 2.640 ;
-      RECT 0.905 1.040 1.900 1.240 ;
-      RECT 1.390 2.350 1.590 2.395 ;
-      RECT 1.390 2.395 1.900 2.595 ;
-      RECT 1.390 2.595 1.590 2.640 ;
+      RECT 7.000 0.305 7.200 2.645 ;
+      RECT 1.900 0.715 2.100 2.645 ;
+      RECT 2.920 0.715 3.120 2.235 ;
+      RECT 3.430 0.715 3.630 2.645 ;
+      RECT 5.470 0.715 5.670 2.645 ;
+      RECT 5.980 0.715 6.180 2.645 ;
+      RECT 0.890 1.015 1.900 1.215 ;
+      RECT 1.390 2.355 1.590 2.400 ;
+      RECT 1.390 2.400 1.900 2.600 ;
+      RECT 1.390 2.600 1.590 2.645 ;
   END
 END csa_sum_dr
 

@@ -69,9 +69,9 @@ library (eddy_rows_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00247056;
-      rise_capacitance : 0.00247048;
-      fall_capacitance : 0.00247056;
+      capacitance : 0.00227416;
+      rise_capacitance : 0.00227408;
+      fall_capacitance : 0.00227416;
     }
     pin (Y) {
       direction : output;
@@ -95,57 +95,57 @@ library (eddy_rows_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00272902;
-      rise_capacitance : 0.00272902;
-      fall_capacitance : 0.00204156;
+      capacitance : 0.00270471;
+      rise_capacitance : 0.00270471;
+      fall_capacitance : 0.00202935;
     }
     pin (A_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00227664;
-      rise_capacitance : 0.00227664;
-      fall_capacitance : 0.00175136;
+      capacitance : 0.00227248;
+      rise_capacitance : 0.00227248;
+      fall_capacitance : 0.00175;
     }
     pin (B_T) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00253904;
-      rise_capacitance : 0.00253904;
-      fall_capacitance : 0.00188362;
+      capacitance : 0.00252051;
+      rise_capacitance : 0.00252051;
+      fall_capacitance : 0.0018735;
     }
     pin (B_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00232817;
-      rise_capacitance : 0.00232817;
-      fall_capacitance : 0.00177931;
+      capacitance : 0.00232919;
+      rise_capacitance : 0.00232919;
+      fall_capacitance : 0.00177916;
     }
     pin (C_T) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00149467;
-      rise_capacitance : 0.00149467;
-      fall_capacitance : 0.000873855;
+      capacitance : 0.00148556;
+      rise_capacitance : 0.00148556;
+      fall_capacitance : 0.00086942;
     }
     pin (C_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00149185;
-      rise_capacitance : 0.00149185;
-      fall_capacitance : 0.00088869;
+      capacitance : 0.00149119;
+      rise_capacitance : 0.00149119;
+      fall_capacitance : 0.000888627;
     }
     pin (PE) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00504568;
-      rise_capacitance : 0.00504568;
-      fall_capacitance : 0.00497593;
+      capacitance : 0.00500429;
+      rise_capacitance : 0.00500429;
+      fall_capacitance : 0.00493412;
     }
     pin (S_T) {
       direction : output;

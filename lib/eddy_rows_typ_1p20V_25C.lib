@@ -69,9 +69,9 @@ library (eddy_rows_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00256585;
-      rise_capacitance : 0.00256567;
-      fall_capacitance : 0.00256585;
+      capacitance : 0.00235973;
+      rise_capacitance : 0.00235953;
+      fall_capacitance : 0.00235973;
     }
     pin (Y) {
       direction : output;
@@ -95,57 +95,57 @@ library (eddy_rows_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00279543;
-      rise_capacitance : 0.00279543;
-      fall_capacitance : 0.00205838;
+      capacitance : 0.00277118;
+      rise_capacitance : 0.00277118;
+      fall_capacitance : 0.00204615;
     }
     pin (A_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00233871;
-      rise_capacitance : 0.00233871;
-      fall_capacitance : 0.00176818;
+      capacitance : 0.00233468;
+      rise_capacitance : 0.00233468;
+      fall_capacitance : 0.00176681;
     }
     pin (B_T) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0025958;
-      rise_capacitance : 0.0025958;
-      fall_capacitance : 0.0019003;
+      capacitance : 0.00257743;
+      rise_capacitance : 0.00257743;
+      fall_capacitance : 0.00189018;
     }
     pin (B_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00238534;
-      rise_capacitance : 0.00238534;
-      fall_capacitance : 0.00179598;
+      capacitance : 0.00238648;
+      rise_capacitance : 0.00238648;
+      fall_capacitance : 0.00179583;
     }
     pin (C_T) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0015412;
-      rise_capacitance : 0.0015412;
-      fall_capacitance : 0.000881892;
+      capacitance : 0.00153215;
+      rise_capacitance : 0.00153215;
+      fall_capacitance : 0.000877475;
     }
     pin (C_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00153862;
-      rise_capacitance : 0.00153862;
-      fall_capacitance : 0.00089685;
+      capacitance : 0.00153797;
+      rise_capacitance : 0.00153797;
+      fall_capacitance : 0.000896808;
     }
     pin (PE) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00522563;
-      rise_capacitance : 0.00522563;
-      fall_capacitance : 0.00515464;
+      capacitance : 0.00518428;
+      rise_capacitance : 0.00518428;
+      fall_capacitance : 0.00511288;
     }
     pin (S_T) {
       direction : output;
