@@ -57,7 +57,9 @@ N_INV = (N_CONTACT - INV_N_W // 2, N_CONTACT + INV_N_W // 2, INV_N_L)
 INVERTER_PAD = N_INV[1] + rule("Cnt.e") + CONT // 2
 PE_PAD = N_FOOT[1] + rule("Cnt.e") + CONT // 2
 
-# pMOS: contacts on the highest row that clears the VDD rail, the PE bar Gat.d above their active
+# pMOS: contacts on the highest row that clears the VDD rail, the PE bar Gat.d above their active.
+# The row cannot go lower: beside a keeper the contact is only 40 nm from the neck in x, so it needs
+# 60 nm above the neck top for Cnt.c, which the deck measures Euclidean.
 P_CONTACT = t.CONTACT_HIGH
 P_CONTACT_LOW = P_CONTACT - CONT - rule("Cnt.b")
 P_TOP = P_CONTACT + CONT // 2 + rule("Cnt.c")
