@@ -15,7 +15,7 @@ MACRO inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.400 1.180 0.560 1.760 ;
+        RECT 0.400 1.180 0.560 1.780 ;
     END
   END A
   PIN Y

@@ -69,9 +69,9 @@ library (eddy_rows_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00227416;
-      rise_capacitance : 0.00227408;
-      fall_capacitance : 0.00227416;
+      capacitance : 0.00228119;
+      rise_capacitance : 0.00228111;
+      fall_capacitance : 0.00228119;
     }
     pin (Y) {
       direction : output;

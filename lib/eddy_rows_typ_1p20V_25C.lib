@@ -69,9 +69,9 @@ library (eddy_rows_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00235973;
-      rise_capacitance : 0.00235953;
-      fall_capacitance : 0.00235973;
+      capacitance : 0.00236676;
+      rise_capacitance : 0.00236657;
+      fall_capacitance : 0.00236676;
     }
     pin (Y) {
       direction : output;

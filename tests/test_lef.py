@@ -1,4 +1,5 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -175,12 +176,16 @@ def test_pin_just_off_access_points(case):
     assert lef.unreachable_pins((ROOT / "tests/cases" / f"{case}.lef").read_text(), "inv_1") == ["A"]
 
 
+def pin_rect(text, pin):
+    return re.search(rf"PIN {pin}\n.*?(RECT [0-9. ]+;)", text, re.S)[1]
+
+
 def test_pin_check_needs_size_and_rects():
     text = (ROOT / "lef/inv_1.lef").read_text()
     with pytest.raises(lef.LefError, match="SIZE"):
         lef.unreachable_pins(text.replace("  SIZE 1.440 BY 2.940 ;\n", ""), "inv_1")
     with pytest.raises(lef.LefError, match="RECT"):
-        lef.unreachable_pins(text.replace("RECT 0.400 1.180 0.560 1.760 ;", "RECT 0.400 1.180 0.560 ;"), "inv_1")
+        lef.unreachable_pins(text.replace(pin_rect(text, "A"), pin_rect(text, "A").rsplit(" ", 2)[0] + " ;"), "inv_1")
     with pytest.raises(lef.LefError, match="MACRO"):
         lef.unreachable_pins(text, "missing_cell")
 
@@ -278,8 +283,7 @@ def test_own_metal1_does_not_crowd():
     assert lef.crowded_pins(text, "inv_1") == []
 
     # the same rect as OBS is another net
-    wide = text.replace("END inv_1\n", "  OBS\n    LAYER Metal1 ;\n      RECT 0.400 1.180 0.560 1.760 ;\n"
-                                        "  END\nEND inv_1\n")
+    wide = text.replace("END inv_1\n", f"  OBS\n    LAYER Metal1 ;\n      {pin_rect(text, 'A')}\n  END\nEND inv_1\n")
     assert lef.crowded_pins(wide, "inv_1") == ["A"]
 
 

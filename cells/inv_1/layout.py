@@ -26,15 +26,14 @@ def build():
     cell.strip(left, [Node("VDD", [p_low, p_high]), p_gate, Node("Y", [p_low, p_high])])
     cell.poly(n_gate.left, n_gate.top, n_gate.right, p_gate.bottom)
 
-    # Gate contact jogged to the pin column. It sits at the top of the pin rather than on the
-    # template's gate row, so that its Metal1 end cap stays inside the straight pin bar.
+    # gate contact jogged to the pin column, the pin running up over its end cap
     pin_x = t.column_x(1)
     half = t.PIN_WIDTH // 2
-    pin = (pin_x - half, t.track_y(3) - half, pin_x + half, t.track_y(4) + half)
-    pad_y = pin[3] - rule("M1.c1") - rule("Cnt.a") // 2
+    cap_top = t.GATE_ROW + rule("Cnt.a") // 2 + rule("M1.c1")
+    pin = (pin_x - half, t.track_y(3) - half, pin_x + half, max(t.track_y(4) + half, cap_top))
     pad = t.GATE_PAD // 2
-    cell.gate_contact(pin_x, pad_y)
-    cell.poly(pin_x, pad_y - pad, n_gate.right, pad_y + pad)
+    cell.gate_contact(pin_x, t.GATE_ROW)
+    cell.poly(pin_x, t.GATE_ROW - pad, n_gate.right, t.GATE_ROW + pad)
 
     # wiring
     source_x = n_gate.left - rule("Cnt.f") - rule("Cnt.a") // 2
