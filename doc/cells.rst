@@ -27,14 +27,24 @@ Row template
      - a Via1 landing on track 1 must keep M1.b: half width at most 0.42 - 0.105 - 0.18 = 0.135 um,
        drawn one grid step below that on each side
    * - nMOS band
-     - y = 0.27 to 1.16 um
-     - Gat.c end cap plus half of Gat.b below, NW.d to the well edge
-   * - pMOS band
-     - y = 1.78 to 2.67 um
-     - NW.c above the well edge, mirror of the nMOS band
+     - y = 0.27 to 1.34 um
+     - Gat.c end cap plus half of Gat.b below, NW.d under the well edge
+   * - Two nMOS strips
+     - 0.27 to 0.67 um and 0.94 to 1.34 um (W = 0.40 um, at most 0.41 um)
+     - Gat.c and Gat.d between the strips
+   * - Metal1 pads of the strips
+     - 0.31 to 0.59 um and 1.11 to 1.39 um, with one free wire at 0.77 to 0.93 um
+     - M1.b to the rail and between the rows; the upper pads end where a Via1 landing on track 4
+       keeps M1.b, and the pads take what is left (0.28 um, which meets M1.d at the contacted pitch)
+   * - Gate-contact row
+     - contact at 1.57 to 1.73 um, its Metal1 covering track 4
+     - M1.b above the upper pads
    * - NWell and pSD lower edge
-     - y = 1.47 um
-     - NW.d above the nMOS band
+     - y = 1.65 um
+     - the middle of the gate-contact row
+   * - pMOS band
+     - y = 1.96 to 2.67 um (W at most 0.71 um)
+     - NW.c above the well edge, and the same end cap as the nMOS band below the top edge
    * - Side keep-outs
      - active 0.105, poly 0.09, Metal1 0.09, Metal2 0.105 um
      - half of Act.b, Gat.b, M1.b and M2.b
@@ -42,22 +52,13 @@ Row template
      - NWell 0.205, pSD 0.075 um
      - NW.c and pSD.c less the active keep-out, so that a lone cell encloses its own devices
    * - Pins
-     - Metal1, 0.16 um wide, each on an access point (0.48 i, 0.42 j), j = 2 to 5
-     - router access without Metal2
+     - Metal1, 0.16 um wide, each on an access point (0.48 i, 0.42 j), j = 2 to 5, and j = 4 or 5
+       over a two-strip span
+     - router access without Metal2; a Via1 on track 2 breaks M1.b to both pad rows
 
 Diffusion contacts on a net other than a rail stay between y = 0.44 and 2.50 um, so that their
-Metal1 end cap clears the rail by M1.b.
-
-A gate that is narrower than the contacted nodes on either side of it leaves its poly end cap in
-a notch of the active, and the deck flags that as Gat.d even where the notch is wider than Act.b
-(as beside a keeper with L = 0.26 um). Such nodes must neck down to the gate's width next to the
-gate (a dog-bone) before they widen to hold a contact.
-
-tap_1 holds one P+ tie to VSS on track 1 inside its own pSD box, and one N+ tie to VDD below a pSD
-band along its top edge. The pSD box stays half of pSD.b inside each side, so two taps may abut,
-and its height is set by pSD.k (0.39 um). The band is there because every cell's pSD reaches
-0.03 um past the top edge (pSD.i around the pMOS gates): without it, a tap below a cell of the
-flipped row leaves a pSD neck 0.06 um wide at the corner, which fails pSD.a.
+Metal1 end cap clears the rail by M1.b. The gate-contact row keeps 0.23 um to both bands (Cnt.e is
+0.14 um), and its poly pad keeps 0.16 um to them (Gat.d is 0.07 um).
 
 Widths
 ------
@@ -96,18 +97,81 @@ sign-off's lef check (``signoff run signoff/eddy_rows.toml``, figure ``CELL.area
      - 21 sites, 10.08 um
      - 29.64 um2
 
-By count alone the three datapath cells take 17 + 17 + 10 = 44 sites, or 62.1 um2 a carry-save
-bit, against 59.9 um2 for the kit's two xor2_1, one a21o_1 and two and2_1. The drawn csa_sum_dr
-alone is 21 sites, so the wired cells are further from that mark than the count. The area row of the
-specification (at most 1.0 of the static bit) therefore needs a merged sum-and-carry cell or two
-stacked nMOS rows, as the design review found.
+The widths above are from the sign-off run on the redrawn cells at the 1.65 um edge
+(``signoff run signoff/eddy_rows.toml``). tap_1, fill_1, inv_1 and csa_sum_dr kept their widths.
+
+By count alone the three separate datapath cells take 17 + 17 + 10 = 44 sites, or 62.1 um2 a
+carry-save bit, against 59.9 um2 for the kit's two xor2_1, one a21o_1 and two and2_1, and the drawn
+csa_sum_dr is four sites over its count. The area row of the specification therefore rests on the
+merged cell csa_bit_dr, counted below.
+
+csa_bit_dr count and the well edge
+----------------------------------
+
+Before csa_bit_dr is drawn, its width was counted in both arrangements of the plan by one rule,
+``Span`` and ``least_width_parts`` in ``tech/template.py``. A tree span is a row of gate columns.
+A column is a gate and the node to its right, 0.51 um with a contacted node, 0.31 um with a plain
+one and 0.89 um across an active break, and two strips share their columns. Every Metal2 escape that
+leaves a node takes a Metal2 slot of M2.a + M2.b = 0.41 um, and so does the access point of an input
+(a router's Via1 over its gate contact). A column is as wide as its devices or its slots, whichever is
+more, so a column with escapes in both strips grows to 0.82 um. The keepers and the output inverters
+have contacted gates, which cannot share the gate-contact row over the tree, so they form a part of
+the cell beside the tree. The PE-gated precharges sit over the tree on one poly bar.
+
+``tech/count_csa_bit.py`` builds the three trees of the plan (the sum tree with its P level, and the
+two carry trees A.B in parallel with P.(A + B)), each with its own inner nodes and only the foot
+shared, in every series order (128 netlists). ``tests/test_count.py`` checks that every one of them
+computes S and CO for all 16 codes. For each netlist and arrangement the script searches gate orders
+(Euler trails with at most two breaks, a shuffled depth-first search with a fixed seed and a fixed
+number of tries) and assigns escapes by one rule. Every net other than VSS and a foot that lies in
+one place leaves once from each column where it lies, a net in both strips of one column leaves once,
+and the net that saves the most is joined instead on the free Metal1 wire (between the pad rows, or
+below a single strip). VSS in the upper strip needs an escape unless the lower strip has VSS in the
+same column. Every inner node and both dynamic nodes of each tree are precharged, so 14 precharge
+pMOS (10.5 um in pairs) sit over the tree, and the beside part holds four output inverters and four
+keepers (6.43 um of pMOS over 2.85 um of nMOS).
+
+The run ``build/venv/bin/python tech/count_csa_bit.py --limit 150 --seed 1`` wrote
+``tech/csa_bit_dr_count.txt``, which lists both orders in full:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arrangement
+     - Tree span
+     - Cell
+     - Gate order (left to right; upper strip first)
+   * - one strip, W = 0.60 um
+     - 14.46 um (0.41 + 21 x 0.51 + 2 x 0.82 + 1.23 + 0.47, the 1.23 um column at the break holding
+       two escapes and an access slot)
+     - 21.31 um, 45 sites
+     - A_T B_T A_T X_T Y_T B_T Y_F B_T A_T A_F A_T A_F B_F B_T B_F X_F Y_T X_T, break,
+       X_F Y_F A_F B_F B_F A_F PE
+   * - two strips, W = 0.40 um
+     - 13.12 um (0.41 + 5 x 1.23 + 8 x 0.82)
+     - 19.97 um, 42 sites
+     - Y_T X_T B_T A_T A_F B_F A_T B_T PE Y_F X_F B_F A_F, with the carry trees in the upper strip, the
+       sum tree in the lower one, and the foot (PE) in the upper strip only
+
+Both totals add the tree part, Act.b (0.21 um), the beside part (6.43 um) and two side keep-outs
+(0.105 um each). Two strips win by 1.34 um, which is three whole sites, so the NWell and pSD edge
+moves to 1.65 um in every cell and csa_bit_dr will be drawn in two strips of W = 0.40 um. The margin
+sits exactly on the plan's threshold of three sites. The template study counted 43 and 38 sites. Our
+count finds the one-strip cell two sites wider and the two-strip cell four sites wider, because every
+inner node is precharged here, so almost every two-strip column needs escapes in both strips.
+
+The count charges no room for the horizontal joins of escaped nets above the tree, nor for the
+Metal1 that joins the keepers and inverters to the dynamic nodes, so a drawn cell will be wider. The
+budget of 38 sites and the target of 35 stand, and ``release1:csa_bit_dr`` holds the counted width
+until the cell is drawn.
 
 csa_sum_dr floorplan
 --------------------
 
 csa_sum_dr is drawn on 21 sites (10.08 um, 29.64 um2), against a budget of 17 sites from the
-device count alone. The extra four sites buy the wiring. Every device has the size of the plan's
-first cut.
+device count alone. The extra four sites buy the wiring. The generator reads every device size from
+the CDL (tree W = 0.60 um, foot 0.89 um, output inverters 0.30 um nMOS and 0.71 um pMOS, precharges
+0.40 and 0.30 um, keepers 0.15 um with L = 0.26 um).
 
 .. list-table::
    :header-rows: 1
@@ -128,28 +192,35 @@ first cut.
      - foot PE VSS, VSS NF S_F
      - VDD PF dyn_f KF VDD IF S_F
 
-The tree sits from y = 0.44 to 1.04 um with its contacts at 0.86 um, which leaves room for two rows
-of gate contacts above it. The false rails take the lower row (y = 1.26 um) and the true rails the
-upper one (1.68 um). Neighbouring gates alternate rows, so the two gates of each input are joined
-by one straight Metal1 bar on their own row, and that bar is the pin.
+The cell keeps its tree in one strip of W = 0.60 um, lowered to y = 0.44 to 1.04 um with its
+contacts at 0.86 um, so that two rows of gate contacts fit above it. The false rails take the lower
+row on track 3 (1.26 um), whose contacts keep exactly Cnt.e to the tree and lie inside the nMOS band,
+which is legal only because no active is near them. The true rails take the upper row on track 4
+(1.68 um). Neighbouring gates alternate rows, so the two gates of each input are joined by one
+straight Metal1 bar on their own row, and that bar is the pin.
 
 The precharge drains of x0, x1, c0 and c1 sit straight above an nMOS node of the same net, so a
 Metal2 riser joins them. Below the tree, a Metal1 track at y = 0.42 um carries x1, c0 and the foot
 node, and a Metal2 track at 0.205 um carries x0 and c1 under the risers. dyn_f crosses the cell on
-a Metal1 track at 2.08 um, and dyn_t reaches its inverter gate over a short Metal2 jumper. S_T and
-S_F run on Metal1 at 1.68 um to the keeper gates. The six precharge gates share a poly bar along
-the top of the pMOS band, and the foot shares its gate column with PF, so PE is one poly net with
-its pin on the foot's column.
+Metal1 at 2.09 um, and dyn_t reaches its inverter gate over a short Metal2 jumper. S_T and S_F run
+on track 4 to the keeper gates. The six precharge gates share a poly bar along the top of the pMOS
+band (2.72 to 2.85 um), and the foot (0.45 to 1.34 um) shares its gate column with PF, so PE is one
+poly net with its pin on the foot's column.
 
-The nodes beside the keepers and the narrow precharge devices neck down to the gate's width next
-to the gate (a dog-bone), because a gate narrower than the contacted node beside it leaves its
-poly end cap in a notch of the active, which the deck flags as Gat.d even where the notch is wider
-than Act.b. Metal1 under a Via1 on a diffusion contact is 330 x 280 nm to meet M1.d.
+At the 1.65 um edge the keepers sit at the bottom of the pMOS band (1.96 to 2.11 um), with their gate
+contacts below them on the template's gate row. The nodes beside the keepers and the narrow
+precharge devices neck down to the gate's width next to the gate (a dog-bone), because a gate
+narrower than the contacted node beside it leaves its poly end cap in a notch of the active, which
+the deck flags as Gat.d even where the notch is wider than Act.b. The pMOS contacts stay on the
+highest row (2.50 um): beside a keeper the contact is 40 nm from the neck, and the deck measures
+Cnt.c corner to corner, which leaves 72 nm against 70 nm. Metal1 under a Via1 on a diffusion
+contact is 330 x 280 nm to meet M1.d.
 
-Every signal pin covers an access point, but A_F, B_F, C_F and C_T cover them only beside Metal2
-of the cell, where a router's Via1 does not fit. ``tests/test_lef.py`` lists them as a known miss.
-The routed block of step 2 will show whether the router reaches them on Metal1 or the cell must
-change.
+Every signal pin covers an access point, but four of them have no point where a router's Via1 fits.
+C_T is blocked by the Metal2 riser of c1, and A_F, B_F and C_F on track 3 are blocked by Metal2 and
+also come closer than M1.b to the Metal1 under the tree's Via1 landings (0.155 um for a landing long
+in x). ``tests/test_lef.py`` lists them as known misses. The routed block of step 3 will show
+whether the router reaches them or the cell must change.
 
 Build and sign-off time
 -----------------------

@@ -6,7 +6,8 @@ second three cases from a later reading of the plan and the specification. Each 
 that was taken and the test or run that covers it. A finding whose part is not built yet names the
 step of the plan that will cover it, and its figure stands in ``signoff/pending`` until then.
 
-Severity is the reviewer's (high, medium). Steps are those of the plan's order of work.
+Severity is the reviewer's (high, medium). Steps are those of the plan's order of work as it
+stands after the template-edge review (step 3 is the first routed block, step 4 csa_bit_dr).
 
 First review
 ------------
@@ -33,12 +34,12 @@ First review
      - Rail width derived from a Via1 landing on track 1 (bound 0.27 um, drawn 0.26 um). Every pin
        covers an access point on tracks 2 to 5. Power straps go on Metal4 and Metal5.
      - ``tests/test_template.py`` (rail bound and width), ``tests/test_lef.py`` (inv_1 pins reach an
-       access point), sign-off drc and abutment; the router itself from step 2 (routed block)
+       access point), sign-off drc and abutment; the router itself from step 3 (routed block)
    * - STA setup slack at the output latches is not the delay-matching margin
      - medium
      - pgen_1 outputs are modelled as pulses, and the cascade margin is compared with data checks
        between each PE and the previous stage's outputs.
-     - step 5 and 6; pending (``tap_margin``)
+     - step 8 (pgen_1, plat_1) and step 9 (block STA); pending (``tap_margin``)
    * - The CI budget adds up to more than its own total
      - medium
      - The budget lists every step and is replaced by the first measured CI run.
@@ -47,12 +48,12 @@ First review
      - high
      - tap_1 is also the end cap (its LEF has SYMMETRY X Y), taps at most 36 um apart, tie distance
        read from the placed database before routing.
-     - ``lef/tap_1.lef``; the placed database from step 2 (pending: routed block)
+     - ``lef/tap_1.lef``; the placed database from step 3 (pending: routed block)
    * - PE0 can overtake the input latches and fire both rails of a partial product
      - high
      - The cascade table gets a PE0 row with its own floor and a mismatch run; a fault moves PE0 one
        tap earlier.
-     - step 4 and 6; pending (``pe0_margin``, early PE0 fault)
+     - step 7 (cascade bench) and step 9 (control path); pending (``pe0_margin``, early PE0 fault)
    * - Charge sharing flips csa_sum_dr after a code that discharged the inner nodes
      - high
      - PE-gated precharge pMOS on all four inner nodes of the XOR3 tree (x0, x1, c0, c1), counted in
@@ -62,12 +63,12 @@ First review
      - medium
      - pgen_1 is timed as a pulse, with a zero-cycle path from input to output latches; the
        short-chain patch must also make the STA slack negative.
-     - step 5 and 6; pending (short-chain fault)
+     - step 7 (short-chain fault) and step 9 (block STA); pending
    * - The cut pulse node is no reliable catch in simulation
      - medium
      - The cut keeps a pull-down on the gate side, and the pulse bench bounds the width from both
        sides.
-     - step 5; pending (cut-node fault, ``pulse_width_low``, ``pulse_width_high``)
+     - step 8; pending (cut-node fault, ``pulse_width_low``, ``pulse_width_high``)
    * - Domino cells cannot reach their width budget; datapath area about 62 um2 per bit against the
        static 59.9 um2
      - high
@@ -82,7 +83,7 @@ First review
      - medium
      - Budgets taken from the kit's tables (145 ps a stage, 80 ps an element) until our own runs
        replace them.
-     - step 3 and 4 (characterisation, cascade bench)
+     - step 6 (characterisation) and step 7 (cascade bench)
 
 Second review
 -------------
@@ -111,13 +112,13 @@ is needed for an area count), so each is kept.
      - The block bench samples the outputs at the rising edge of ACK, drops REQ at once and raises it
        with new data as ACK falls. It also measures ACK against latch closing plus hold and against
        the 75 % precharge point (``doc/benches.rst``).
-     - step 7 (block bench); pending (``block_errors``)
+     - step 10 (block bench); pending (``block_errors``)
    * - The area row does not say which static reference it divides by; free synthesis turns the
        three constant-input bits into half adders (about 54.8 um2 a bit on average)
      - medium
      - ``area.ratio`` divides by the smaller datapath area of the two static references, each the
        whole slice over the same 16 bits (``doc/benches.rst``).
-     - step 7 (area report); pending (``area_per_bit``)
+     - step 5 (area read from the routed datapath) and step 10 (reference); pending (``area_per_bit``)
 
 Found while building step 1
 ---------------------------
@@ -145,7 +146,84 @@ Found while building step 1
        open.
      - ``doc/cells.rst``; pending (``area_per_bit``)
    * - Four input pins of csa_sum_dr reach access points only beside in-cell Metal2, where a
-       router's Via1 does not fit
+       router's Via1 does not fit; three of them (A_F, B_F, C_F) also break M1.b to the tree's Via1
+       landings
      - medium
-     - None yet: the routed block of step 2 shows whether Metal1 access suffices.
-     - ``tests/test_lef.py`` (listed miss)
+     - None yet: the routed block of step 3 shows whether the router reaches them.
+     - ``tests/test_lef.py`` (listed misses, Metal2 and Metal1)
+
+Review of the csa_bit_dr change
+-------------------------------
+
+The reviewer also found sound the logic of all 16 codes and 256 code-to-code transitions, the shared
+foot, charge sharing (1.5 % droop), the front-end rules of the two strips, a gate order common to
+both strips, the area arithmetic, PE0 serving only stage 1, and routing a first block before the
+merged cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The two-strip count leaves out the wiring: most columns need Via1 and Metal2 escapes in both
+       strips (0.82 um instead of 0.51 um), so 26 sites become about 31 before any net is joined
+     - high
+     - The span count in ``tech/template.py`` charges Metal2 escapes (M2.a + M2.b = 0.41 um each)
+       and an access slot per input, and ``tech/count_csa_bit.py`` assigns the escapes by one rule
+       in both arrangements.
+     - ``tests/test_template.py`` (hand counts of each kind of column), ``tests/test_count.py``;
+       the count in ``doc/cells.rst``
+   * - The 30-site fallback keeps a failing one-strip cell over a passing two-strip cell
+     - high
+     - Both arrangements are counted by the same rule and the smaller is drawn. A drawn cell up to
+       38 sites is kept (target 35), and a wider one is kept and listed.
+     - the count in ``doc/cells.rst`` (this step); the drawn cell in step 4
+   * - The tree width is fixed by the band, so sizing cannot meet the stage budget
+     - medium
+     - Tree devices are 0.40 um in two strips (limit 0.41 um). The foot is sized by a pre-layout
+       run before drawing, and the stage and chain budgets are restated.
+     - ``tests/test_template.py`` (strip limit, one grid step past); step 4 (pre-layout run);
+       pending (``release1:csa_bit_dr``)
+   * - Contacted pMOS gates (keepers, output inverters) cannot sit over the tree span
+     - medium
+     - The count places them in a part beside the tree. Only the PE-gated precharges, joined by one
+       poly bar, sit over the tree.
+     - ``tests/test_template.py`` (pMOS beside the tree), ``tech/count_csa_bit.py``
+
+Review of the template edge
+---------------------------
+
+The reviewer found the edge rules at 1.65 um sound for lone cells, abutted cells in alternating flips
+and three-row stacks of tap_1, fill_1 and inv_1, as well as tap_1's ties, latch-up reach with
+tapcell's checkerboard and the 0.71 um pMOS band.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The csa_bit_dr budget (33 sites) sat below the only count that includes wiring (38)
+     - high
+     - Budget 38 sites, target 35. The area row is expected to stay open until the half-adder cell
+       and two-strip stage-1 cells are taken.
+     - pending (``area_per_bit``, ``release1:csa_bit_dr``); step 4
+   * - The edge moved before the count that decides it
+     - high
+     - Both arrangements are counted first, and the edge moves only if two strips win by three sites
+       or more. They won by three sites (45 against 42), so the edge is at 1.65 um in every cell.
+     - ``tech/count_csa_bit.py`` run in ``doc/cells.rst``; ``tests/test_template.py`` (edge, bands
+       and two-strip rows); sign-off drc, abutment and lvs of the redrawn cells
+   * - The free Metal1 wire between the strips is no router track: a Via1 on track 2 breaks M1.b to
+       both pad rows, and track 3 lies in the upper pads
+     - medium
+     - Over a two-strip span pins are reached on tracks 4 and 5 only. The upper pads end where a
+       Via1 landing on track 4 keeps M1.b, and the LEF check rejects a pin whose every landing
+       breaks M1.b.
+     - ``tests/test_template.py`` (pad rows), ``tests/test_lef.py`` (planted landings at M1.b and
+       one grid step closer); the count's access slots
