@@ -170,8 +170,7 @@ csa_sum_dr floorplan
 
 csa_sum_dr is drawn on 21 sites (10.08 um, 29.64 um2), against a budget of 17 sites from the
 device count alone. The extra four sites buy the wiring. The generator reads every device size from
-the CDL (tree W = 0.60 um, foot 0.89 um, output inverters 0.30 um nMOS and 0.71 um pMOS, precharges
-0.40 and 0.30 um, keepers 0.15 um with L = 0.26 um).
+the CDL.
 
 .. list-table::
    :header-rows: 1

@@ -10,6 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from eddy_rows import cdl  # noqa: E402
 from tech import template as t  # noqa: E402
 
 L = t.L_MIN
@@ -299,7 +300,8 @@ def best_of(job):
     return arrangement, best
 
 
-KEEPER = 260
+# keepers as csa_sum_dr draws them
+KEEPER = cdl.device("csa_sum_dr", "MKT").l
 
 
 def describe(result):
