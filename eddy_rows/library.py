@@ -181,22 +181,17 @@ def corners(path=LIMITS_FILE):
 
 def signoff_differences(config, library, corner_names=None):
     """Where a sign-off configuration (parsed TOML) disagrees with the cell descriptions and corners."""
+    def unmatched(names, among, message):
+        return [message.format(name) for name in names if name not in among]
+
     problems = []
     if corner_names is not None:
         given = [entry.get("name") for entry in config.get("corner", [])]
-        for name in corner_names:
-            if name not in given:
-                problems.append(f"corner {name} of the specification has no [[corner]] with its Liberty")
-        for name in given:
-            if name not in corner_names:
-                problems.append(f"[[corner]] {name} is no corner of the specification")
+        problems += unmatched(corner_names, given, "corner {} of the specification has no [[corner]] with its Liberty")
+        problems += unmatched(given, corner_names, "[[corner]] {} is no corner of the specification")
     listed = config.get("library", {}).get("cells", [])
-    for name in library:
-        if name not in listed:
-            problems.append(f"{name} has a cell folder but is not in [library] cells")
-    for name in listed:
-        if name not in library:
-            problems.append(f"{name} is in [library] cells but has no cell folder")
+    problems += unmatched(library, listed, "{} has a cell folder but is not in [library] cells")
+    problems += unmatched(listed, library, "{} is in [library] cells but has no cell folder")
     if len(set(listed)) != len(listed):
         problems.append("[library] cells names a cell twice")
 

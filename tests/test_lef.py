@@ -194,36 +194,30 @@ def test_pin_check_needs_size_and_rects():
 
 BLOCKED = {"csa_sum_dr": ["A_F", "B_F", "C_F", "C_T"]}
 
-
-@pytest.mark.parametrize("cell", CELLS)
-def test_committed_pins_take_a_via(cell):
-    if cell in BLOCKED:
-        pytest.xfail(f"listed miss: {', '.join(BLOCKED[cell])} of {cell} reach access points only beside "
-                     "in-cell Metal2")
-    assert lef.blocked_pins((ROOT / "lef" / f"{cell}.lef").read_text(), cell) == []
-
-
-def test_listed_misses_are_the_blocked_pins():
-    for cell, pins in BLOCKED.items():
-        assert sorted(lef.blocked_pins((ROOT / "lef" / f"{cell}.lef").read_text(), cell)) == pins
-
-
 # The false rails reach access points only on their pad row at y = 1.26 um, where a Via1 landing
 # comes 0.155 um (Via1_X*) or 0.115 um (Via1_Y*) from the Metal1 under the tree's Via1.
 CROWDED = {"csa_sum_dr": ["A_F", "B_F", "C_F"]}
 
+ROOM = {
+    "metal2": (lef.blocked_pins, BLOCKED, "reach access points only beside in-cell Metal2"),
+    "metal1": (lef.crowded_pins, CROWDED, "take a Via1 only where it breaks M1.b to the Metal1 of the tree's Via1"),
+}
 
+
+@pytest.mark.parametrize("layer", ROOM)
 @pytest.mark.parametrize("cell", CELLS)
-def test_committed_pins_keep_metal1_space(cell):
-    if cell in CROWDED:
-        pytest.xfail(f"listed miss: a Via1 on {', '.join(CROWDED[cell])} of {cell} breaks M1.b to the Metal1 "
-                     "of the tree's Via1 below the pad row")
-    assert lef.crowded_pins((ROOT / "lef" / f"{cell}.lef").read_text(), cell) == []
+def test_committed_pins_take_a_via(cell, layer):
+    check, listed, reason = ROOM[layer]
+    if cell in listed:
+        pytest.xfail(f"listed miss: {', '.join(listed[cell])} of {cell} {reason}")
+    assert check((ROOT / "lef" / f"{cell}.lef").read_text(), cell) == []
 
 
-def test_listed_misses_are_the_crowded_pins():
-    for cell, pins in CROWDED.items():
-        assert sorted(lef.crowded_pins((ROOT / "lef" / f"{cell}.lef").read_text(), cell)) == pins
+@pytest.mark.parametrize("layer", ROOM)
+def test_listed_misses_are_the_failing_pins(layer):
+    check, listed, _ = ROOM[layer]
+    for cell, pins in listed.items():
+        assert sorted(check((ROOT / "lef" / f"{cell}.lef").read_text(), cell)) == pins
 
 
 @pytest.mark.parametrize("cell", CELLS)
