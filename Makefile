@@ -29,7 +29,8 @@ lef: $(LEF)
 extract: $(EXTRACTED)
 lib: $(LIB)
 
-build/gds/%.gds: cells/%/layout.py eddy_rows/draw.py tech/template.py tech/sg13g2_rules.toml
+build/gds/%.gds: cells/%/layout.py cells/$$*/$$*.cdl eddy_rows/cdl.py eddy_rows/draw.py tech/template.py \
+		tech/sg13g2_rules.toml
 	@mkdir -p $(@D)
 	$(PYTHON) $< $@
 

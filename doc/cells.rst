@@ -224,7 +224,7 @@ whether the router reaches them or the cell must change.
 Build and sign-off time
 -----------------------
 
-On a clean clone with 8 cores, ``.ci/run`` took 1 min 25 s (pip install, cell generation,
+On a clean clone with 8 cores, ``.ci/run`` took 51 s at the 1.65 um edge (pip install, cell generation,
 extraction, the pin capacitance runs, the unit tests and the whole sign-off run with its two planted
 faults). The plan's CI budget assumed far more, because the block flow, the reference and the block
 simulation do not exist yet.
