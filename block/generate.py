@@ -58,6 +58,8 @@ def read(path):
 
 
 def unknown_keys(table, allowed, where):
+    if not isinstance(table, dict):
+        raise BlockError(f"{where} must be a table, not {table!r}")
     extra = set(table) - allowed
     if extra:
         raise BlockError(f"{where}: unknown keys {' '.join(sorted(extra))}")
@@ -113,6 +115,8 @@ def read_entries(description, depth):
     found = []
     for index, table in enumerate(entries, 1):
         where = f"[[stage]] {index}"
+        if not isinstance(table, dict):
+            raise BlockError(f"{where} must be a table, not {table!r}")
         stages = numbers(table.get("stages"), f"{where} stages")
         for stage in stages:
             if not 1 <= stage <= depth:
@@ -183,7 +187,7 @@ class Builder:
     def source(self, wire, stage, entry_index, where):
         """The entry and output pins that `from` names, in the stage `back` stages earlier."""
         back = wire.get("back", 1)
-        if back not in (0, 1):
+        if isinstance(back, bool) or back not in (0, 1):
             raise BlockError(f"{where}: back must be 0 (same stage) or 1 (previous stage), not {back!r}")
         reference = wire.get("from")
         if not isinstance(reference, str):
