@@ -1,0 +1,186 @@
+import os
+import random
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from block import generate
+from block.generate import BlockError
+from eddy_rows import library
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+CHAIN = ROOT / "block" / "chain.toml"
+ENVIRONMENT = dict(os.environ, PYTHONPATH=str(ROOT))
+INSTANCE = re.compile(r"^\s*(\w+)\s+(\w+)\s*\((.*?)\);", re.S | re.M)
+CONNECTION = re.compile(r"\.(\w+)\s*\(\s*(\w+)\s*\)")
+HEADER = re.compile(r"\bmodule\s+(\w+)\s*\((.*?)\);", re.S)
+DECLARATION = re.compile(r"^\s*(input|output|wire)\s+(\w+)\s*;", re.M)
+SEED = 7
+CODES = 10
+
+
+def run(command):
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120, env=ENVIRONMENT)
+
+
+def write(description, tmp_path, name="block.v"):
+    path = tmp_path / name
+    generate.generate(description, path)
+    return path
+
+
+def edited(tmp_path, old, new):
+    text = CHAIN.read_text()
+    assert old in text
+    path = tmp_path / "chain.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+# reading the written netlist
+
+def parse(text):
+    """Module name, {port: direction}, {instance: (cell, {pin: net})} of one structural module."""
+    header = HEADER.search(text)
+    assert header, "no module header"
+    body = text[header.end():text.index("endmodule")]
+    declared = {name: kind for kind, name in DECLARATION.findall(body)}
+    ports = {name.strip(): declared[name.strip()] for name in header[2].split(",")}
+    instances = {}
+    for cell, name, connections in INSTANCE.findall(body):
+        assert name not in instances, f"instance {name} twice"
+        pins = dict(CONNECTION.findall(connections))
+        assert len(pins) == connections.count("."), f"{name}: unreadable connections"
+        instances[name] = (cell, pins)
+    return header[1], ports, instances
+
+
+def drivers(ports, instances):
+    """{(instance, input pin): source} where a source is ("port", name) or the (instance, output pin) driving
+    the net; also {output port: source}. Every net must have exactly one driver."""
+    driven_by = {name: ("port", name) for name, kind in ports.items() if kind == "input"}
+    for name, (cell, pins) in instances.items():
+        for port in library.cell(cell).outputs():
+            net = pins[port.name]
+            assert net not in driven_by, f"{net} has two drivers"
+            driven_by[net] = (name, port.name)
+    inputs = {}
+    for name, (cell, pins) in instances.items():
+        for pin in library.cell(cell).inputs():
+            inputs[(name, pin)] = driven_by[pins[pin]]
+    outputs = {name: driven_by[name] for name, kind in ports.items() if kind == "output"}
+    return inputs, outputs
+
+
+# the chain, wired from its rule
+
+def chain_model(width, depth):
+    """What drives each input pin and output port of the csa_sum_dr chain. Stage 1 takes A, B and C of
+    every bit from ports. Later stages take A from the previous sum one bit up (a port at the top bit),
+    B from the previous sum of the same bit and C from a port. PE comes through two inverters."""
+    inputs, outputs = {}, {}
+    for stage in range(1, depth + 1):
+        inputs[(f"pe{stage}_buf0", "A")] = ("port", f"pe{stage}")
+        inputs[(f"pe{stage}_buf1", "A")] = (f"pe{stage}_buf0", "Y")
+        for bit in range(width):
+            instance = f"s{stage}_b{bit}"
+
+            def port(pair):
+                return {rail: ("port", f"{instance}_{pair}_{rail.lower()}") for rail in "TF"}
+
+            def previous_sum(source_bit):
+                return {rail: (f"s{stage - 1}_b{source_bit}", f"S_{rail}") for rail in "TF"}
+
+            if stage == 1:
+                sources = {"A": port("a"), "B": port("b"), "C": port("c")}
+            else:
+                upper = previous_sum(bit + 1) if bit + 1 < width else port("a")
+                sources = {"A": upper, "B": previous_sum(bit), "C": port("c")}
+            for pair, rails in sources.items():
+                for rail, source in rails.items():
+                    inputs[(instance, f"{pair}_{rail}")] = source
+            inputs[(instance, "PE")] = (f"pe{stage}_buf1", "Y")
+
+            if bit == 0 or stage == depth:
+                for rail in "TF":
+                    outputs[f"{instance}_s_{rail.lower()}"] = (instance, f"S_{rail}")
+    return inputs, outputs
+
+
+def differences(model, found):
+    return sorted(f"{key}: {found.get(key)} instead of {source}" for key, source in model.items()
+                  if found.get(key) != source) + sorted(f"{key} is not in the model" for key in set(found) - set(model))
+
+
+def model_differences(path, width, depth):
+    _, ports, instances = parse(path.read_text())
+    inputs, outputs = drivers(ports, instances)
+    model_inputs, model_outputs = chain_model(width, depth)
+    return differences(model_inputs, inputs) + differences(model_outputs, outputs)
+
+
+def test_chain_command_writes_the_netlist(tmp_path):
+    path = tmp_path / "block" / "csa_chain.v"
+    result = run([sys.executable, "-m", "block.generate", str(CHAIN), str(path)])
+    assert result.returncode == 0, result.stderr
+    module, ports, instances = parse(path.read_text())
+
+    assert module == "csa_chain"
+    assert sorted(name for name, (cell, _) in instances.items() if cell == "inv_1") == \
+        [f"pe{stage}_buf{index}" for stage in range(1, 5) for index in range(2)]
+    assert sorted(name for name, (cell, _) in instances.items() if cell == "csa_sum_dr") == \
+        [f"s{stage}_b{bit}" for stage in range(1, 5) for bit in range(4)]
+    assert not [pin for _, pins in instances.values() for pin in pins if pin in ("VDD", "VSS")]
+    assert sum(kind == "input" for kind in ports.values()) == 4 + 4 * 6 + 3 * (4 * 2 + 2)
+    assert model_differences(path, 4, 4) == []
+
+
+@pytest.mark.parametrize("width, depth", [(1, 1), (1, 3), (2, 1), (5, 2)])
+def test_other_sizes_match_the_model(tmp_path, width, depth):
+    # A depth of 1 leaves only the first stage, so the later-stage entry must shrink with it.
+    path = edited(tmp_path, "width = 4\ndepth = 4", f"width = {width}\ndepth = {depth}")
+    text = path.read_text().replace("stages = [2, 3, 4]", f"stages = {list(range(2, depth + 1))}")
+    text = text.replace("stages = [1, 2, 3, 4]", f"stages = {list(range(1, depth + 1))}")
+    text = text.replace("stages = [4]", f"stages = [{depth}]")
+    if depth == 1:
+        text = text[:text.index("# the top bit")] + text[text.index("# bit 0 of"):]
+    path.write_text(text)
+    assert model_differences(write(path, tmp_path), width, depth) == []
+
+
+def test_wrong_offset_is_caught_by_the_model(tmp_path):
+    found = model_differences(write(CASES / "block_wrong_offset.toml", tmp_path), 4, 4)
+    assert len(found) == 3 * 4 * 2
+    assert all(re.match(r"\('s[234]_b[0-3]', 'A_[TF]'\)", line) for line in found)
+    assert "('s2_b0', 'A_T'): ('s1_b0', 'S_T') instead of ('s1_b1', 'S_T')" in found
+
+
+def test_model_catches_a_swapped_rail(tmp_path):
+    path = write(CHAIN, tmp_path)
+    text = path.read_text()
+    swapped = text.replace(".B_T(s1_b2_s_t),\n    .B_F(s1_b2_s_f)", ".B_T(s1_b2_s_f),\n    .B_F(s1_b2_s_t)")
+    assert swapped != text
+    path.write_text(swapped)
+    assert [line[:17] for line in model_differences(path, 4, 4)] == ["('s2_b2', 'B_F'):", "('s2_b2', 'B_T'):"]
+
+
+def test_two_named_cells_a_bit(tmp_path):
+    _, ports, instances = parse(write(CASES / "block_two_cells.toml", tmp_path).read_text())
+    inputs, outputs = drivers(ports, instances)
+
+    assert sorted(name for name, (cell, _) in instances.items() if cell == "csa_sum_dr") == \
+        ["s1_b0_lower", "s1_b0_upper", "s1_b1_lower", "s1_b1_upper", "s2_b0", "s2_b1"]
+    assert inputs[("s1_b1_lower", "A_F")] == ("s1_b1_upper", "S_F")
+    assert inputs[("s1_b0_upper", "B_T")] == ("port", "b0_b_t")
+    assert inputs[("s1_b1_lower", "B_T")] == ("port", "s1_d_t")
+    assert inputs[("s1_b1_lower", "C_F")] == ("port", "e_f")
+    assert inputs[("s2_b0", "A_T")] == ("s1_b1_lower", "S_T")
+    assert inputs[("s2_b1", "A_T")] == ("port", "s2_b1_a_t")
+    assert inputs[("s2_b1", "B_F")] == ("s1_b1_upper", "S_F")
+    assert sorted(outputs) == ["s2_b0_s_f", "s2_b0_s_t", "s2_b1_s_f", "s2_b1_s_t"]
