@@ -184,3 +184,72 @@ def test_two_named_cells_a_bit(tmp_path):
     assert inputs[("s2_b1", "A_T")] == ("port", "s2_b1_a_t")
     assert inputs[("s2_b1", "B_F")] == ("s1_b1_upper", "S_F")
     assert sorted(outputs) == ["s2_b0_s_f", "s2_b0_s_t", "s2_b1_s_f", "s2_b1_s_t"]
+
+
+# descriptions that cannot be wired
+
+@pytest.mark.parametrize("case, message", [
+    ("block_unknown_cell.toml", r"\[\[stage\]\] 1: csa_xor9_dr is no cell"),
+    ("block_missing_wire.toml", r"stage 1 bit 0: input C_T C_F of csa_sum_dr is not wired"),
+    ("block_width_zero.toml", r"width must be an integer of at least 1, not 0"),
+    ("block_depth_zero.toml", r"depth must be an integer of at least 1, not 0"),
+    ("block_no_pin.toml", r"csa_sum_dr has no input pin or pair D"),
+    ("block_no_stage.toml", r"stage 5 is outside 1 to 4"),
+    ("block_no_edge.toml", r"stage 2 bit 3 A: bit 4 of stage 1 does not exist"),
+    ("block_garbled.toml", r"cannot read .*block_garbled.toml"),
+    ("block_missing.toml", r"cannot read .*block_missing.toml"),
+])
+def test_bad_description(tmp_path, case, message):
+    with pytest.raises(BlockError, match=message):
+        write(CASES / case, tmp_path)
+    assert not (tmp_path / "block.v").exists()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('A = { port = "a" }', 'A_T = { port = "a" }', "A_T is one rail of the pair A"),
+    ('A = { port = "a" }', 'A = { port = "a" }\nPE = { port = "p" }', "PE is the precharge"),
+    ('A = { port = "a" }', 'A = { from = "S" }', "takes S from stage 0, which does not exist"),
+    ('A = { port = "a" }', 'A = { port = "a", offset = 1 }', "a port wire takes only port and scope"),
+    ('A = { port = "a" }', 'A = { port = "a", scope = "row" }', "scope must be one of"),
+    ('B = { from = "S", offset = 0 }', 'B = { from = "X" }', "csa_sum_dr has no output pin or pair X"),
+    ('B = { from = "S", offset = 0 }', 'B = { from = "sum.S" }', "stage 1 holds no cell sum"),
+    ('B = { from = "S", offset = 0 }', 'B = { from = "S", back = 0 }', "must come from a cell listed earlier"),
+    ('B = { from = "S", offset = 0 }', 'B = { from = "S", offset = -1 }', "bit -1 of stage 1 does not exist"),
+    ('stages = [2, 3, 4]', 'stages = [3, 4]', "no \\[\\[stage\\]\\] describes stage 2"),
+    ('stages = [2, 3, 4]', 'stages = [1, 2, 3, 4]', "stage 1 holds two cells named \\(unnamed\\)"),
+    ('stages = [2, 3, 4]', 'stages = [2, 2, 3, 4]', "names one twice"),
+    ("depth = 4", "depth = 4.0", "depth must be an integer"),
+    ("width = 4", "width = true", "width must be an integer"),
+    ('module = "csa_chain"', 'module = "csa-chain"', "module must be a Verilog identifier"),
+    ("count = 2", "count = 3", "count must be even"),
+    ('buffer = "inv_1"', 'buffer = "csa_sum_dr"', "needs exactly one input and one output"),
+    ('[precharge]\nport = "pe"\nbuffer = "inv_1"\ncount = 2\n', "", "has no \\[precharge\\]"),
+    ("bits = [0]", "bits = [4]", "bit 4 is outside 0 to 3"),
+    ("stages = [4]", "stages = [5]", "stage 5 holds no cell"),
+    ('width = 4', 'width = 4\nheight = 2', "unknown keys height"),
+    ('B = { from = "S", offset = 0 }', 'B = { from = "S", back = true }', "back must be 0"),
+])
+def test_unwirable_edit(tmp_path, old, new, message):
+    with pytest.raises(BlockError, match=message):
+        write(edited(tmp_path, old, new), tmp_path)
+
+
+@pytest.mark.parametrize("key, value", [("stage", [1]), ("precharge", 3), ("output", [2])])
+def test_table_of_the_wrong_type(key, value):
+    description = tomllib.loads(CHAIN.read_text())
+    description[key] = value
+    with pytest.raises(BlockError, match="must be a table"):
+        generate.netlist(description)
+
+
+def test_port_clashing_with_a_net(tmp_path):
+    with pytest.raises(BlockError, match="net s1_b0_s_t of s1_b0 clashes with port"):
+        write(edited(tmp_path, 'A = { port = "a" }', 'A = { port = "s1_b0_s", scope = "block" }'), tmp_path)
+
+
+def test_command_fails_with_the_message(tmp_path):
+    path = tmp_path / "block.v"
+    result = run([sys.executable, "-m", "block.generate", str(CASES / "block_missing_wire.toml"), str(path)])
+    assert result.returncode != 0
+    assert "block: " in result.stderr and "is not wired" in result.stderr
+    assert not path.exists()
