@@ -253,3 +253,80 @@ def test_command_fails_with_the_message(tmp_path):
     assert result.returncode != 0
     assert "block: " in result.stderr and "is not wired" in result.stderr
     assert not path.exists()
+
+
+# gate-level simulation
+
+def chain_sums(values, width, depth):
+    """{stage: [sum of each bit]} of the XOR chain from the input port values."""
+    sums = {}
+    for stage in range(1, depth + 1):
+        def port(pair, bit):
+            return values[f"s{stage}_b{bit}_{pair}_t"]
+
+        sums[stage] = []
+        for bit in range(width):
+            if stage == 1:
+                a, b = port("a", bit), port("b", bit)
+            else:
+                a = sums[stage - 1][bit + 1] if bit + 1 < width else port("a", bit)
+                b = sums[stage - 1][bit]
+            sums[stage].append(a ^ b ^ port("c", bit))
+    return sums
+
+
+def bench_source(ports, codes, depth):
+    inputs = [name for name, kind in ports.items() if kind == "input"]
+    outputs = [name for name, kind in ports.items() if kind == "output"]
+    lines = ["`timescale 1ns/1ps", "module testbench;"]
+    lines += [f"  reg {name};" for name in inputs] + [f"  wire {name};" for name in outputs]
+    lines += ["  csa_chain chain (" + ", ".join(f".{name}({name})" for name in ports) + ");", "  initial begin"]
+    shown = ", ".join(outputs)
+    for number, values in enumerate(codes):
+        lines += [f"    pe{stage} = 0;" for stage in range(1, depth + 1)]
+        lines += [f"    {name} = {value};" for name, value in values.items()]
+        lines += ["    #1;", f'    $display("{number} 0 {"%b" * len(outputs)}", {shown});']
+        for stage in range(1, depth + 1):
+            lines += [f"    pe{stage} = 1;", "    #1;", f'    $display("{number} {stage} {"%b" * len(outputs)}", {shown});']
+    lines += ["    $finish;", "  end", "endmodule", ""]
+    return "\n".join(lines)
+
+
+def test_chain_simulates_the_xor_chain(tmp_path):
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    assert iverilog and vvp, "iverilog and vvp are needed on PATH for the gate-level test"
+    width = depth = 4
+    netlist = write(CHAIN, tmp_path)
+    _, ports, _ = parse(netlist.read_text())
+    outputs = [name for name, kind in ports.items() if kind == "output"]
+    rails = sorted(name[:-2] for name, kind in ports.items() if kind == "input" and name.endswith("_t"))
+
+    # dual-rail codes: all zeros, all ones, then seeded ones
+    generator = random.Random(SEED)
+    bits = [[0] * len(rails), [1] * len(rails)]
+    bits += [[generator.randint(0, 1) for _ in rails] for _ in range(CODES - 2)]
+    codes = [{**{f"{rail}_t": bit for rail, bit in zip(rails, row)},
+              **{f"{rail}_f": 1 - bit for rail, bit in zip(rails, row)}} for row in bits]
+
+    bench = tmp_path / "testbench.v"
+    bench.write_text(bench_source(ports, codes, depth))
+    models = sorted(str(path) for path in (ROOT / "cells").glob("*/*.v"))
+    compiled = tmp_path / "chain.vvp"
+    result = subprocess.run([iverilog, "-g2005", "-o", str(compiled), str(bench), str(netlist), *models],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    result = subprocess.run([vvp, "-n", str(compiled)], capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+
+    # a stage's outputs hold the spacer until its PE rises, then the code of its sum
+    lines = [line.split() for line in result.stdout.splitlines() if re.fullmatch(r"\d+ \d+ [01]+", line)]
+    assert len(lines) == len(codes) * (depth + 1)
+    for number, step, shown in lines:
+        sums = chain_sums(codes[int(number)], width, depth)
+        for name, value in zip(outputs, shown):
+            stage, bit, rail = re.fullmatch(r"s(\d+)_b(\d+)_s_([tf])", name).groups()
+            if int(stage) > int(step):
+                expected = 0
+            else:
+                expected = sums[int(stage)][int(bit)] ^ (rail == "f")
+            assert int(value) == expected, f"code {number} after pe{step}: {name} is {value}"
