@@ -1,4 +1,5 @@
-"""Write a cell's LEF abstract from its GDS: size from prBoundary, pins from Metal1 labels, OBS for the rest."""
+"""Write a cell's LEF abstract from its GDS: size from prBoundary, pins from Metal1 labels with the gate area
+they reach, OBS for the rest."""
 import re
 import sys
 from dataclasses import dataclass
@@ -43,8 +44,53 @@ def um(value):
     return f"{value / 1000:.3f}"
 
 
+def um2(value):
+    return f"{value / 1e6:.4f}"
+
+
 def rect_lines(boxes, indent):
     return [f"{indent}RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;" for b in boxes]
+
+
+def gate_areas(layout, cell, points):
+    """{port: area in nm2 of GatPoly over Activ on the net under the port's labels}. The net is followed
+    through Cont to GatPoly and diffusion, and through Via1 to Metal2."""
+    extractor = db.LayoutToNetlist(cell.name, layout.dbu)
+    layers = {}
+    for key in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2"):
+        layers[key] = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[key]))).merged()
+        extractor.register(layers[key], key)
+    diffusion = (layers["Activ"] - layers["GatPoly"]).merged()
+    extractor.register(diffusion, "diffusion")
+    for conductor in ("GatPoly", "Metal1", "Metal2"):
+        extractor.connect(layers[conductor])
+    extractor.connect(diffusion)
+    extractor.connect(diffusion, layers["Cont"])
+    for lower, upper in (("GatPoly", "Cont"), ("Cont", "Metal1"), ("Metal1", "Via1"), ("Via1", "Metal2")):
+        extractor.connect(layers[lower], layers[upper])
+    extractor.extract_netlist()
+
+    areas = {}
+    for port, labels in points.items():
+        poly = db.Region()
+        for point in labels:
+            net = extractor.probe_net(layers["Metal1"], point)
+            if net is None:
+                raise LefError(f"{cell.name}: label {port} is on no net")
+            poly += extractor.shapes_of_net(net, layers["GatPoly"], True)
+        poly.merge()
+
+        # Poly that crosses no active or stops inside it makes no transistor, and its area would be wrong.
+        for piece in poly.each():
+            channels = (db.Region(piece) & layers["Activ"]).merged()
+            if channels.is_empty():
+                raise LefError(f"{cell.name}: port {port} reaches GatPoly at {piece.bbox()} that crosses no Activ")
+            for channel in channels.each():
+                if diffusion.interacting(db.Region(channel)).count() < 2:
+                    raise LefError(f"{cell.name}: gate of port {port} at {channel.bbox()} "
+                                   "does not cut its Activ in two")
+        areas[port] = (poly & layers["Activ"]).area()
+    return areas
 
 
 def abstract(gds, cdl_text, site="eddy_site", role="logic"):
@@ -84,6 +130,9 @@ def abstract(gds, cdl_text, site="eddy_site", role="logic"):
     for extra in set(texts) - set(directions):
         raise LefError(f"{cell.name}: label {extra} is no port of the schematic")
 
+    # Every signal pin whose net reaches a gate states the gate area, outputs that drive keepers included.
+    areas = gate_areas(layout, cell, {port: texts[port] for port in directions if port not in USES})
+
     lines = [f"MACRO {cell.name}", f"  CLASS {CLASSES[role]} ;", "  ORIGIN 0 0 ;",
              f"  FOREIGN {cell.name} 0 0 ;", f"  SIZE {um(boundary.width())} BY {um(boundary.height())} ;",
              "  SYMMETRY X Y ;", f"  SITE {site} ;"]
@@ -91,6 +140,8 @@ def abstract(gds, cdl_text, site="eddy_site", role="logic"):
         lines += [f"  PIN {port}", f"    DIRECTION {DIRECTIONS[letter]} ;", f"    USE {USES.get(port, 'SIGNAL')} ;"]
         if port in USES:
             lines.append("    SHAPE ABUTMENT ;")
+        if areas.get(port):
+            lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {um2(areas[port])} LAYER Metal1 ;"]
         lines += ["    PORT", "      LAYER Metal1 ;", *rect_lines(rects(pins[port]), "        "), "    END", f"  END {port}"]
     obstruction = metal1 - used
     if not obstruction.is_empty() or not metal2.is_empty():
@@ -153,23 +204,33 @@ def euclidean_clear(box, rects, space):
     return True
 
 
-def pin_access(text, macro):
-    """{signal pin: Access}. Access points are x = site pitch i and y on a pin track, inside the cell."""
+def macro_block(text, macro):
     block = re.search(rf"^MACRO {macro}\n(.*?)^END {macro}$", text, re.M | re.S)
     if not block:
         raise LefError(f"no MACRO {macro}")
-    size = re.search(r"^\s*SIZE ([0-9.]+) BY ([0-9.]+) ;$", block[1], re.M)
-    if not size:
-        raise LefError(f"{macro}: no SIZE")
-    width = round(float(size[1]) * 1000)
+    return block[1]
+
+
+def macro_size(text, macro):
+    """(width, height) in nm from the one SIZE line of a MACRO."""
+    sizes = re.findall(r"^\s*SIZE ([0-9.]+) BY ([0-9.]+) ;$", macro_block(text, macro), re.M)
+    if len(sizes) != 1:
+        raise LefError(f"{macro}: {len(sizes)} SIZE lines, expected one")
+    return tuple(round(float(value) * 1000) for value in sizes[0])
+
+
+def pin_access(text, macro):
+    """{signal pin: Access}. Access points are x = site pitch i and y on a pin track, inside the cell."""
+    macro_text = macro_block(text, macro)
+    width = macro_size(text, macro)[0]
     points = [(column_x(i), track_y(j)) for i in range(1, width // SITE + 1) if column_x(i) < width
               for j in PIN_TRACKS]
 
     # shapes of the cell
-    obs = re.search(r"^  OBS\n(.*?)^  END$", block[1], re.M | re.S)
+    obs = re.search(r"^  OBS\n(.*?)^  END$", macro_text, re.M | re.S)
     obstruction = layer_rects(obs[1], macro, "OBS") if obs else {}
     metal1, supplies = {}, set()
-    for name, body in re.findall(r"^  PIN (\S+)\n(.*?)^  END \1$", block[1], re.M | re.S):
+    for name, body in re.findall(r"^  PIN (\S+)\n(.*?)^  END \1$", macro_text, re.M | re.S):
         metal1[name] = layer_rects(body, macro, name).get("Metal1", [])
         if not metal1[name]:
             raise LefError(f"{macro}/{name}: no Metal1 RECT")

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from eddy_rows import lef, library
+from eddy_rows import cdl, lef, library
 from eddy_rows.draw import LAYERS
 from tech import template as t
 
@@ -16,12 +16,14 @@ CDL = """.SUBCKT probe A B
 """
 
 
-def write_gds(path, metal1=(), labels=(), boundary=(0, 0, 960, 2940)):
+def write_gds(path, metal1=(), labels=(), boundary=(0, 0, 960, 2940), shapes=()):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("probe")
     for box in metal1:
         cell.shapes(layout.layer(*LAYERS["Metal1"])).insert(db.Box(*box))
+    for layer, box in shapes:
+        cell.shapes(layout.layer(*LAYERS[layer])).insert(db.Box(*box))
     for name, x, y in labels:
         cell.shapes(layout.layer(*LAYERS["Metal1.text"])).insert(db.Text(name, db.Trans(x, y)))
     if boundary:
@@ -120,6 +122,80 @@ def test_boundary_off_the_origin(tmp_path, boundary):
         lef.abstract(gds, CDL)
 
 
+# gate areas
+
+def antenna(text):
+    """{pin: ANTENNAGATEAREA as written} of the pins that state one."""
+    found = {}
+    for pin, body in re.findall(r"^  PIN (\S+)\n(.*?)^  END \1$", text, re.M | re.S):
+        lines = [line.strip() for line in body.splitlines() if "ANTENNA" in line]
+        if lines:
+            assert lines[0] == "ANTENNAMODEL OXIDE1 ;" and len(lines) == 2, lines
+            found[pin] = re.fullmatch(r"ANTENNAGATEAREA ([0-9.]+) LAYER Metal1 ;", lines[1])[1]
+    return found
+
+
+# A's contact lands on a poly pad whose column crosses the active: W = 0.40 um, L = 0.15 um
+ACTIVE = ("Activ", (360, 300, 900, 700))
+PAD = ("GatPoly", (140, 840, 710, 1080))
+CONTACT = ("Cont", (160, 860, 320, 1020))
+
+
+def column(bottom):
+    return "GatPoly", (560, bottom, 710, 1080)
+
+
+# the same pad reached from A over Metal2 and a Metal1 island
+ISLAND = [("Cont", (380, 860, 540, 1020)), ("Metal1", (360, 820, 560, 1060)), ("Via1", (400, 900, 520, 1020)),
+          ("Metal2", (160, 880, 560, 2040)), ("Via1", (180, 1900, 300, 2020))]
+
+
+@pytest.mark.parametrize("bottom", [120, 300])
+def test_one_gate(tmp_path, bottom):
+    # 0.40 x 0.15 = 0.0600 um2, with the column past the active or flush with its edge
+    gds = write_gds(tmp_path / "probe.gds", **GOOD, shapes=[ACTIVE, PAD, CONTACT, column(bottom)])
+    assert antenna(lef.abstract(gds, CDL)) == {"A": "0.0600"}
+
+
+@pytest.mark.parametrize("island, expected", [(ISLAND, {"A": "0.0600"}), (ISLAND[:-1], {})])
+def test_gate_over_metal2(tmp_path, island, expected):
+    # without the Via1 on A the pad is on a net of its own
+    gds = write_gds(tmp_path / "probe.gds", **GOOD, shapes=[ACTIVE, PAD, column(120)] + island)
+    assert antenna(lef.abstract(gds, CDL)) == expected
+
+
+def test_no_gate_no_statement(tmp_path):
+    # B reaches nothing and states nothing, as in the kit
+    text = lef.abstract(write_gds(tmp_path / "probe.gds", **GOOD), CDL)
+    assert antenna(text) == {} and "ANTENNA" not in text
+
+
+@pytest.mark.parametrize("bottom, match", [(700, "crosses no Activ"), (305, "does not cut")])
+def test_poly_that_makes_no_gate(tmp_path, bottom, match):
+    # the column ends on the active edge, or 5 nm short of crossing it
+    gds = write_gds(tmp_path / "probe.gds", **GOOD, shapes=[ACTIVE, PAD, CONTACT, column(bottom)])
+    with pytest.raises(lef.LefError, match=match):
+        lef.abstract(gds, CDL)
+
+
+def test_gate_area_label_off_metal1(tmp_path):
+    layout = db.Layout()
+    layout.read(str(write_gds(tmp_path / "probe.gds", **GOOD)))
+    with pytest.raises(lef.LefError, match="on no net"):
+        lef.gate_areas(layout, layout.top_cell(), {"A": [db.Point(480, 1500)]})
+
+
+def schematic_gate_areas(cell):
+    """{pin: sum of W x L, in nm2, of the transistors gated by that pin} from the CDL."""
+    subcircuit = cdl.cell(cell)
+    areas = {}
+    for device in subcircuit.devices:
+        gate = device.nets[1]
+        if device.name[0].upper() == "M" and gate in subcircuit.ports and gate not in lef.USES:
+            areas[gate] = areas.get(gate, 0) + device.w * device.l
+    return areas
+
+
 # inv_1
 
 @pytest.fixture(scope="module")
@@ -148,6 +224,14 @@ def test_inv_1_pin_access(inv_1, pin):
     # inner columns of a three-site cell
     points = [db.Point(t.column_x(i), t.track_y(j)) for i in range(1, 3) for j in t.PIN_TRACKS]
     assert any(box.contains(point) for box in boxes for point in points)
+
+
+def test_inv_1_gate_area(inv_1):
+    # MN 0.60 x 0.13 = 0.0780 and MP 0.71 x 0.13 = 0.0923, 0.1703 um2 on A and none on Y
+    text, _, _ = inv_1
+    n_device, p_device = cdl.device("inv_1", "MN"), cdl.device("inv_1", "MP")
+    assert n_device.w * n_device.l + p_device.w * p_device.l == 170300
+    assert antenna(text) == {"A": "0.1703"}
 
 
 def test_inv_1_metal1_covered(inv_1):
