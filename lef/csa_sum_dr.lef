@@ -13,6 +13,8 @@ MACRO csa_sum_dr
   PIN A_T
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.125 1.600 4.420 1.760 ;
@@ -21,6 +23,8 @@ MACRO csa_sum_dr
   PIN A_F
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.615 1.180 2.895 1.340 ;
@@ -29,6 +33,8 @@ MACRO csa_sum_dr
   PIN B_T
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 4.675 1.600 5.955 1.760 ;
@@ -37,6 +43,8 @@ MACRO csa_sum_dr
   PIN B_F
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 4.165 1.180 5.445 1.340 ;
@@ -45,6 +53,8 @@ MACRO csa_sum_dr
   PIN C_T
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 6.715 1.600 7.300 1.760 ;
@@ -53,6 +63,8 @@ MACRO csa_sum_dr
   PIN C_F
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 5.700 1.180 6.465 1.340 ;
@@ -61,6 +73,8 @@ MACRO csa_sum_dr
   PIN PE
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3757 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 8.065 1.375 8.325 1.760 ;
@@ -69,6 +83,8 @@ MACRO csa_sum_dr
   PIN S_T
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0390 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.210 0.665 0.470 0.825 ;
@@ -81,6 +97,8 @@ MACRO csa_sum_dr
   PIN S_F
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0390 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 9.470 0.665 9.730 0.825 ;

@@ -13,6 +13,8 @@ MACRO inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1703 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.400 1.180 0.560 1.780 ;

@@ -260,6 +260,13 @@ def test_pin_just_off_access_points(case):
     assert lef.unreachable_pins((ROOT / "tests/cases" / f"{case}.lef").read_text(), "inv_1") == ["A"]
 
 
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_gate_areas_match_the_schematic(cell):
+    # csa_sum_dr's S_T and S_F state the keeper gates they drive
+    expected = {pin: lef.um2(area) for pin, area in schematic_gate_areas(cell).items()}
+    assert antenna((ROOT / "lef" / f"{cell}.lef").read_text()) == expected
+
+
 def pin_rect(text, pin):
     return re.search(rf"PIN {pin}\n.*?(RECT [0-9. ]+;)", text, re.S)[1]
 
