@@ -213,10 +213,13 @@ def macro_block(text, macro):
 
 def macro_size(text, macro):
     """(width, height) in nm from the one SIZE line of a MACRO."""
-    sizes = re.findall(r"^\s*SIZE ([0-9.]+) BY ([0-9.]+) ;$", macro_block(text, macro), re.M)
-    if len(sizes) != 1:
-        raise LefError(f"{macro}: {len(sizes)} SIZE lines, expected one")
-    return tuple(round(float(value) * 1000) for value in sizes[0])
+    lines = [line.strip() for line in macro_block(text, macro).splitlines() if line.split()[:1] == ["SIZE"]]
+    if len(lines) != 1:
+        raise LefError(f"{macro}: {len(lines)} SIZE lines, expected one")
+    size = re.fullmatch(r"SIZE\s+(\d+(?:\.\d+)?)\s+BY\s+(\d+(?:\.\d+)?)\s*;", lines[0])
+    if not size:
+        raise LefError(f"{macro}: cannot read '{lines[0]}'")
+    return round(float(size[1]) * 1000), round(float(size[2]) * 1000)
 
 
 def pin_access(text, macro):

@@ -1,16 +1,15 @@
 """Write the eddy-rows Liberty files, one per corner: pins, areas, functions and input capacitance."""
 import argparse
-import re
 import sys
 from pathlib import Path
 
 from eddy_rows import capacitance
 from eddy_rows.capacitance import CapacitanceError
+from eddy_rows.lef import LefError, macro_size
 from eddy_rows.library import (ROOT, LibraryError, cell as library_cell, cells as library_cells,
                                corners as library_corners)
 
 LEF = ROOT / "lef"
-SIZE = re.compile(r"SIZE\s+(\d+(?:\.\d+)?)\s+BY\s+(\d+(?:\.\d+)?)\s*;")
 PG_TYPES = {"VDD": "primary_power", "VSS": "primary_ground"}
 
 
@@ -23,20 +22,13 @@ def cell_area(lef, name):
     lef = Path(lef)
     if not lef.is_file():
         raise LibertyError(f"no LEF {lef} for {name}")
-    macro = re.search(rf"^\s*MACRO\s+{re.escape(name)}\s*$(.*?)^\s*END\s+{re.escape(name)}\s*$",
-                      lef.read_text(), re.M | re.S)
-    if not macro:
-        raise LibertyError(f"{lef} has no MACRO {name}")
-    lines = [line.strip() for line in macro[1].splitlines() if line.split()[:1] == ["SIZE"]]
-    if len(lines) != 1:
-        raise LibertyError(f"{lef}: MACRO {name} has {len(lines)} SIZE lines")
-    size = SIZE.fullmatch(lines[0])
-    if not size:
-        raise LibertyError(f"{lef}: cannot read '{lines[0]}'")
-    width, height = float(size[1]), float(size[2])
+    try:
+        width, height = macro_size(lef.read_text(), name)
+    except LefError as error:
+        raise LibertyError(f"{lef}: {error}") from error
     if width <= 0 or height <= 0:
         raise LibertyError(f"{lef}: MACRO {name} has an empty SIZE")
-    return width * height
+    return width * height / 1e6
 
 
 def number(value):
