@@ -13,6 +13,7 @@ set top [need TOP]
 set out [need OUT]
 set utilisation [expr {[info exists ::env(UTILISATION)] ? $::env(UTILISATION) : 45}]
 set tap_distance [expr {[info exists ::env(TAP_DISTANCE)] ? $::env(TAP_DISTANCE) : 36}]
+set iterations [expr {[info exists ::env(ROUTE_ITERATIONS)] ? $::env(ROUTE_ITERATIONS) : 64}]
 file mkdir $out
 
 # libraries and netlist
@@ -75,7 +76,7 @@ write_db $out/placed.odb
 set_routing_layers -signal Metal2-Metal5
 global_route -congestion_report_file $out/congestion.rpt
 detailed_route -output_drc $out/route_drc.rpt \
-  -droute_end_iter 64 -verbose 0
+  -droute_end_iter $iterations -verbose 1
 
 # results
 write_db $out/final.odb
