@@ -27,7 +27,7 @@ MACRO csa_sum_dr
       ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.615 1.180 2.895 1.340 ;
+        RECT 1.360 1.180 2.895 1.340 ;
     END
   END A_F
   PIN B_T
@@ -67,7 +67,7 @@ MACRO csa_sum_dr
       ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 5.700 1.180 6.465 1.340 ;
+        RECT 5.700 1.180 7.280 1.340 ;
     END
   END C_F
   PIN PE
@@ -147,27 +147,26 @@ MACRO csa_sum_dr
   OBS
     LAYER Metal1 ;
       RECT 1.360 0.340 3.400 0.500 ;
-      RECT 3.400 0.340 3.660 0.720 ;
+      RECT 3.400 0.340 3.660 0.695 ;
       RECT 3.910 0.340 5.950 0.500 ;
-      RECT 5.950 0.340 6.210 0.720 ;
+      RECT 5.950 0.340 6.210 0.695 ;
       RECT 6.460 0.340 7.810 0.500 ;
       RECT 7.810 0.340 8.070 0.825 ;
-      RECT 1.360 0.500 1.620 0.940 ;
-      RECT 3.910 0.500 4.170 0.940 ;
-      RECT 6.460 0.500 6.720 0.940 ;
-      RECT 1.835 0.720 2.165 1.000 ;
-      RECT 2.345 0.720 2.675 1.000 ;
-      RECT 2.855 0.720 3.185 1.000 ;
-      RECT 3.365 0.720 3.695 1.000 ;
-      RECT 4.385 0.720 4.715 1.000 ;
-      RECT 4.895 0.720 5.225 1.000 ;
-      RECT 5.405 0.720 5.735 1.000 ;
-      RECT 5.915 0.720 6.245 1.000 ;
-      RECT 6.935 0.720 7.265 1.000 ;
-      RECT 0.890 1.010 1.180 1.220 ;
-      RECT 0.600 1.035 0.890 1.195 ;
-      RECT 7.520 1.035 7.680 2.010 ;
-      RECT 7.680 1.035 9.340 1.195 ;
+      RECT 1.360 0.500 1.620 0.915 ;
+      RECT 3.910 0.500 4.170 0.915 ;
+      RECT 6.460 0.500 6.720 0.915 ;
+      RECT 4.385 0.680 4.715 0.975 ;
+      RECT 4.895 0.680 5.225 0.975 ;
+      RECT 6.935 0.680 7.265 0.975 ;
+      RECT 1.835 0.695 2.165 0.975 ;
+      RECT 2.345 0.695 2.675 0.975 ;
+      RECT 2.855 0.695 3.185 0.975 ;
+      RECT 3.365 0.695 3.695 0.975 ;
+      RECT 5.405 0.695 5.735 0.975 ;
+      RECT 5.915 0.695 6.245 0.975 ;
+      RECT 0.600 1.010 1.030 1.220 ;
+      RECT 7.525 1.035 7.685 2.010 ;
+      RECT 7.685 1.035 9.340 1.195 ;
       RECT 2.875 1.985 3.165 2.010 ;
       RECT 2.875 2.010 8.370 2.170 ;
       RECT 8.370 2.010 8.530 2.420 ;
@@ -176,26 +175,35 @@ MACRO csa_sum_dr
       RECT 2.345 2.350 2.675 2.630 ;
       RECT 3.365 2.350 3.695 2.420 ;
       RECT 5.915 2.350 6.245 2.630 ;
-      RECT 6.935 2.350 7.265 2.630 ;
+      RECT 6.970 2.350 7.300 2.630 ;
       RECT 5.425 2.395 5.715 2.605 ;
       RECT 3.365 2.420 5.425 2.580 ;
       RECT 8.320 2.420 8.580 2.580 ;
       RECT 3.365 2.580 3.695 2.630 ;
     LAYER Metal2 ;
       RECT 2.410 0.105 4.450 0.305 ;
-      RECT 4.450 0.105 4.650 1.005 ;
-      RECT 4.960 0.105 7.200 0.305 ;
+      RECT 4.450 0.105 4.650 0.685 ;
+      RECT 4.960 0.105 7.780 0.305 ;
       RECT 2.410 0.305 2.610 2.645 ;
-      RECT 4.960 0.305 5.160 1.005 ;
-      RECT 7.000 0.305 7.200 2.645 ;
-      RECT 1.900 0.715 2.100 2.645 ;
-      RECT 2.920 0.715 3.120 2.235 ;
-      RECT 3.430 0.715 3.630 2.645 ;
-      RECT 5.470 0.715 5.670 2.645 ;
-      RECT 5.980 0.715 6.180 2.645 ;
-      RECT 0.890 1.015 1.900 1.215 ;
+      RECT 4.960 0.305 5.160 0.685 ;
+      RECT 7.000 0.305 7.200 0.685 ;
+      RECT 7.580 0.305 7.780 2.400 ;
+      RECT 0.645 0.685 2.000 0.885 ;
+      RECT 4.405 0.685 4.695 0.885 ;
+      RECT 4.915 0.685 5.205 0.885 ;
+      RECT 6.955 0.685 7.245 0.885 ;
+      RECT 2.000 0.690 2.100 0.885 ;
+      RECT 2.920 0.690 3.120 2.235 ;
+      RECT 3.430 0.690 3.630 2.645 ;
+      RECT 5.470 0.690 5.670 2.645 ;
+      RECT 5.980 0.690 6.180 2.645 ;
+      RECT 0.645 0.885 0.845 1.260 ;
+      RECT 1.900 0.885 2.100 2.645 ;
       RECT 1.390 2.355 1.590 2.400 ;
+      RECT 7.035 2.355 7.235 2.400 ;
       RECT 1.390 2.400 1.900 2.600 ;
+      RECT 7.035 2.400 7.235 2.645 ;
+      RECT 7.235 2.400 7.780 2.600 ;
       RECT 1.390 2.600 1.590 2.645 ;
   END
 END csa_sum_dr

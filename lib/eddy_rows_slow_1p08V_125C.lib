@@ -95,57 +95,57 @@ library (eddy_rows_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00270471;
-      rise_capacitance : 0.00270471;
-      fall_capacitance : 0.00202935;
+      capacitance : 0.00270301;
+      rise_capacitance : 0.00270301;
+      fall_capacitance : 0.00202779;
     }
     pin (A_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00227248;
-      rise_capacitance : 0.00227248;
-      fall_capacitance : 0.00175;
+      capacitance : 0.0023057;
+      rise_capacitance : 0.0023057;
+      fall_capacitance : 0.00177976;
     }
     pin (B_T) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00252051;
-      rise_capacitance : 0.00252051;
-      fall_capacitance : 0.0018735;
+      capacitance : 0.00252327;
+      rise_capacitance : 0.00252327;
+      fall_capacitance : 0.00187325;
     }
     pin (B_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00232919;
-      rise_capacitance : 0.00232919;
-      fall_capacitance : 0.00177916;
+      capacitance : 0.0022963;
+      rise_capacitance : 0.0022963;
+      fall_capacitance : 0.00175483;
     }
     pin (C_T) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00148556;
-      rise_capacitance : 0.00148556;
-      fall_capacitance : 0.00086942;
+      capacitance : 0.00151251;
+      rise_capacitance : 0.00151251;
+      fall_capacitance : 0.000924756;
     }
     pin (C_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00149119;
-      rise_capacitance : 0.00149119;
-      fall_capacitance : 0.000888627;
+      capacitance : 0.00175069;
+      rise_capacitance : 0.00175069;
+      fall_capacitance : 0.00110716;
     }
     pin (PE) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00500429;
-      rise_capacitance : 0.00500429;
-      fall_capacitance : 0.00493412;
+      capacitance : 0.00501374;
+      rise_capacitance : 0.00501374;
+      fall_capacitance : 0.00494326;
     }
     pin (S_T) {
       direction : output;

@@ -95,57 +95,57 @@ library (eddy_rows_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00277118;
-      rise_capacitance : 0.00277118;
-      fall_capacitance : 0.00204615;
+      capacitance : 0.00276965;
+      rise_capacitance : 0.00276965;
+      fall_capacitance : 0.00204459;
     }
     pin (A_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00233468;
-      rise_capacitance : 0.00233468;
-      fall_capacitance : 0.00176681;
+      capacitance : 0.00236823;
+      rise_capacitance : 0.00236823;
+      fall_capacitance : 0.00179656;
     }
     pin (B_T) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00257743;
-      rise_capacitance : 0.00257743;
-      fall_capacitance : 0.00189018;
+      capacitance : 0.00258033;
+      rise_capacitance : 0.00258033;
+      fall_capacitance : 0.00188993;
     }
     pin (B_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00238648;
-      rise_capacitance : 0.00238648;
-      fall_capacitance : 0.00179583;
+      capacitance : 0.00235389;
+      rise_capacitance : 0.00235389;
+      fall_capacitance : 0.00177151;
     }
     pin (C_T) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00153215;
-      rise_capacitance : 0.00153215;
-      fall_capacitance : 0.000877475;
+      capacitance : 0.00155917;
+      rise_capacitance : 0.00155917;
+      fall_capacitance : 0.000933008;
     }
     pin (C_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00153797;
-      rise_capacitance : 0.00153797;
-      fall_capacitance : 0.000896808;
+      capacitance : 0.00179758;
+      rise_capacitance : 0.00179758;
+      fall_capacitance : 0.00111486;
     }
     pin (PE) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00518428;
-      rise_capacitance : 0.00518428;
-      fall_capacitance : 0.00511288;
+      capacitance : 0.00519375;
+      rise_capacitance : 0.00519375;
+      fall_capacitance : 0.00512209;
     }
     pin (S_T) {
       direction : output;

@@ -44,9 +44,13 @@ LOW_PAD = t.track_y(3)
 HIGH_PAD = t.track_y(4)
 OUT_TRACK = t.track_y(4)
 
-# nMOS: the tree ends Cnt.e below the false-rail pads, and its Via1 landings keep M1.b to them
+# nMOS: the tree ends Cnt.e below the false-rail pads. Its Via1 landings keep M1.b to a router's
+# Via1 on the false-rail pins, whose Metal1 reaches lower than the pin bar.
 TREE_TOP = LOW_PAD - CONT // 2 - rule("Cnt.e")
-TREE_CONTACT = LOW_PAD - CONT // 2 - rule("M1.b") - LANDING[1] // 2
+TREE_CONTACT = LOW_PAD - t.LANDING_HALF - rule("M1.b") - LANDING[1] // 2
+# Metal2 that ends at the tree sits on a Via1 as low as the Metal1 track under the tree allows, so that
+# a router's Via1 on the false rails and its Metal2 area patch keep M2.b to it
+LOW_VIA = LOW_TRACK + HALF + rule("M1.b") + t.LANDING_HALF
 N_TREE = (TREE_TOP - TREE_W, TREE_TOP, TREE_L)
 N_FOOT = (t.NMOS_TOP - FOOT_W, t.NMOS_TOP, FOOT_L)
 # inverter and foot contacts, a layout choice
@@ -127,6 +131,13 @@ def landing(cell, x, y, lift=0):
     cell.via1(x, y, m1_along="x", m2_along="y")
 
 
+def low_landing(cell, x):
+    """Via1 on a tree contact at LOW_VIA, its Metal2 long in x, Metal1 down from the usual landing."""
+    width, height = LANDING
+    cell.m1(x - width // 2, LOW_VIA - t.LANDING_HALF, x + width // 2, TREE_CONTACT + height // 2)
+    cell.via1(x, LOW_VIA, m1_along="x", m2_along="x")
+
+
 def riser(cell, x, y1, y2, bottom_cap=True):
     """Metal2 column between two Via1, with end caps past both (or only the top one)."""
     cap = rule("V1.a") // 2 + rule("M2.c1")
@@ -171,17 +182,28 @@ def build():
             cell.vline(node.x, LOW_TRACK - HALF, node.contacts[0] + HALF, width=2 * COVER)
 
     # Via1 landings on the tree and on the precharge drains
-    for node in (a[2], a[4], a[6], a[8], b[2], b[4], b[6], b[8], b[12]):
+    for node in (a[2], a[4], a[6], a[8], b[6], b[8]):
         landing(cell, node.x, TREE_CONTACT)
-    for node in (p1[4], p2a[0], p2a[4], p2b[0], p2b[4]):
+    for node in (p1[4], p2a[0], p2a[4], p2b[0]):
         landing(cell, node.x, P_CONTACT, lift=P_LIFT)
+    # the c1 landing sits right of its contact, M2.b clear of a router's Metal2 on x = 6.72 um
+    c1_via = p2b[4].x + 35
+    landing(cell, c1_via, P_CONTACT, lift=P_LIFT)
 
-    # x0 and c1 on Metal2 below the tree, under the other risers
+    # x0 and c1 on Metal2 below the tree
     low = M2_LOW - M2_WIDTH // 2
-    for first, last, top in ((a[4], b[2], TREE_CONTACT), (b[4], b[12], P_CONTACT)):
-        cell.hline(M2_LOW, first.x - M2_WIDTH // 2, last.x + M2_WIDTH // 2, width=M2_WIDTH, layer="Metal2")
-        riser(cell, first.x, low, P_CONTACT if first is a[4] else TREE_CONTACT, bottom_cap=False)
-        riser(cell, last.x, low, top, bottom_cap=False)
+    for node in (b[2], b[4], b[12]):
+        low_landing(cell, node.x)
+        cell.vline(node.x, low, LOW_VIA, width=M2_WIDTH, layer="Metal2")
+    cell.hline(M2_LOW, a[4].x - M2_WIDTH // 2, b[2].x + M2_WIDTH // 2, width=M2_WIDTH, layer="Metal2")
+    riser(cell, a[4].x, low, P_CONTACT, bottom_cap=False)
+
+    # c1 rises between the C inputs and PE, on the column halfway between their access points, and
+    # comes back to its precharge drain along the pMOS contact row
+    c1_x = t.column_x(16)
+    cell.hline(M2_LOW, b[4].x - M2_WIDTH // 2, c1_x + M2_WIDTH // 2, width=M2_WIDTH, layer="Metal2")
+    cell.vline(c1_x, low, P_CONTACT + M2_WIDTH // 2, width=M2_WIDTH, layer="Metal2")
+    cell.hline(P_CONTACT, c1_via, c1_x + M2_WIDTH // 2, width=M2_WIDTH, layer="Metal2")
 
     # x1 and c0 up to their precharge drains, x1 on along the pMOS contact row
     for node in (a[8], b[6], b[8]):
@@ -189,21 +211,25 @@ def build():
     cell.hline(P_CONTACT, a[8].x, b[6].x)
     cell.via1(b[6].x, P_CONTACT)
 
-    # dyn_t to its precharge drain and over Metal2 to the inverter gate
+    # dyn_t to its precharge drain, and on Metal2 at the tree contacts to a Via1 on the inverter gate.
+    # The jumper stays low so that A_F keeps an access point at x = 1.44 um.
     riser(cell, a[2].x, TREE_CONTACT, P_CONTACT)
     cell.hline(P_CONTACT, p1[4].x, a[2].x, width=M2_WIDTH, layer="Metal2")
-    via_x = a[0].x - COVER - rule("M1.b") - VIA1_HALF
+    via_x = p1[0].x + HALF + rule("M1.b") + VIA1_HALF
     pad(cell, n1[1], 730, INVERTER_PAD)
-    cell.hline(INVERTER_PAD, 730, via_x)
-    cell.via1(via_x, INVERTER_PAD, m1_along="x", m2_along="x")
-    cell.hline(INVERTER_PAD, via_x, a[2].x, width=M2_WIDTH, layer="Metal2")
+    cell.via1(via_x, INVERTER_PAD, m1_along="x", m2_along="y")
+    # a bare Via1 landing is under M1.d, so this one runs on to the right, short of the A_F access point
+    cell.m1(via_x - VIA1_HALF, INVERTER_PAD - t.LANDING_HALF, via_x - VIA1_HALF + 430, INVERTER_PAD + t.LANDING_HALF)
+    cell.vline(via_x, LOW_VIA, INVERTER_PAD, width=M2_WIDTH, layer="Metal2")
+    cell.hline(LOW_VIA, via_x - M2_WIDTH // 2, a[2].x, width=M2_WIDTH, layer="Metal2")
 
     # dyn_f on a Metal1 track over the tree, down beside the foot to the inverter gate
     riser(cell, a[6].x, TREE_CONTACT, DYN_TRACK)
     cell.via1(a[6].x, DYN_TRACK)
     cell.hline(DYN_TRACK, a[6].x, p3[2].x + HALF)
     cell.vline(p3[2].x, DYN_TRACK - HALF, P_CONTACT)
-    drop_x = 7600
+    # the drop keeps M1.b to a router's Via1 on C_F and C_T at x = 7.20 um
+    drop_x = t.column_x(15) + VIA1_HALF + rule("M1.b") + HALF
     cell.vline(drop_x, INVERTER_PAD - HALF, DYN_TRACK + HALF)
     pad(cell, n3[1], 9210, INVERTER_PAD)
     cell.hline(INVERTER_PAD, drop_x - HALF, 9210)
@@ -216,8 +242,8 @@ def build():
         pad(cell, gate, gate.x, rows[gate.net])
         gates.setdefault(gate.net, []).append(gate.x)
     # Bars run past the outer pads where there is room: the lone C gates need the length for M1.d,
-    # and A_T reaches x = 4.32 um, an access column that no Metal2 riser blocks.
-    reach = {"C_F": (5700, None), "C_T": (None, 7300), "A_T": (None, 4420)}
+    # and A_T, A_F and C_F reach access columns that no Metal2 riser blocks (4.32, 1.44 and 7.20 um).
+    reach = {"A_F": (1360, None), "C_F": (5700, 7280), "C_T": (None, 7300), "A_T": (None, 4420)}
     for net, xs in gates.items():
         left, right = reach.get(net, (None, None))
         box = (min(xs) - COVER if left is None else left, rows[net] - HALF,
