@@ -283,11 +283,10 @@ def test_pin_check_needs_size_and_rects():
 
 # Via1 room on the access points
 
-BLOCKED = {"csa_sum_dr": ["A_F", "B_F", "C_F", "C_T"]}
+BLOCKED = {}
 
-# The false rails reach access points only on their pad row at y = 1.26 um, where a Via1 landing
-# comes 0.155 um (Via1_X*) or 0.115 um (Via1_Y*) from the Metal1 under the tree's Via1.
-CROWDED = {"csa_sum_dr": ["A_F", "B_F", "C_F"]}
+# cells whose pins take a Via1 only where it breaks M1.b to another net's Metal1
+CROWDED = {}
 
 ROOM = {
     "metal2": (lef.blocked_pins, BLOCKED, "reach access points only beside in-cell Metal2"),
