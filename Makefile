@@ -20,9 +20,9 @@ LIB := $(CORNERS:%=build/lib/eddy_rows_%.lib)
 
 .SECONDEXPANSION:
 
-.PHONY: all cells lef extract lib views test pytest signoff pending clean
+.PHONY: all cells lef extract lib block views test pytest signoff pending clean
 
-all: cells lef extract lib
+all: cells lef extract lib block
 
 cells: $(GDS)
 lef: $(LEF)
@@ -46,6 +46,29 @@ build/extracted/%.spice: build/gds/%.gds build/lef/%.lef cells/$$*/$$*.cdl
 $(LIB) &: $(EXTRACTED) $(LEF) $(CELLS:%=cells/%/cell.toml) eddy_rows/liberty.py eddy_rows/capacitance.py \
 		eddy_rows/library.py eddy_rows/cdl.py signoff/eddy_rows.limits.toml
 	$(PYTHON) -m eddy_rows.liberty build/lib --lef build/lef --cells $(CELLS)
+
+# routed block
+TECH_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+BLOCK = csa_chain
+THREADS ?= $(shell nproc)
+
+block: build/block/$(BLOCK).gds build/block/report.txt
+
+build/block/$(BLOCK).v: block/chain.toml block/generate.py eddy_rows/library.py eddy_rows/cdl.py \
+		$(foreach cell,$(CELLS),cells/$(cell)/cell.toml cells/$(cell)/$(cell).cdl)
+	$(PYTHON) -m block.generate block/chain.toml $@
+
+build/block/final.odb build/block/final.def &: build/block/$(BLOCK).v block/flow.tcl $(LEF) tech/tracks.tcl \
+		tech/eddy_site.lef
+	TOP=$(BLOCK) OUT=build/block NETLIST=$< TECH_LEF=$(TECH_LEF) CELL_LEFS="$(LEF)" \
+		openroad -exit -no_init -threads $(THREADS) block/flow.tcl > build/block/flow.log 2>&1 \
+		|| { tail -20 build/block/flow.log; exit 1; }
+
+build/block/$(BLOCK).gds: build/block/final.def block/merge_gds.py $(GDS) $(LEF)
+	$(PYTHON) block/merge_gds.py $< $@ --top $(BLOCK) --lef $(TECH_LEF) tech/eddy_site.lef $(LEF) --gds $(GDS)
+
+build/block/report.txt: build/block/final.def block/report.py
+	$(PYTHON) block/report.py $< --lef $(LEF) --log build/block/flow.log > $@
 
 # copy the built views over the committed ones
 views: lef lib

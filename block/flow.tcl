@@ -48,14 +48,19 @@ source tech/tracks.tcl
 # taps, also as end caps
 tapcell -distance $tap_distance -tapcell_master tap_1 -endcap_master tap_1
 
-# power: Metal1 follow-pins on the rails, strapped on Metal4 and Metal5
+# Power: Metal1 follow-pins on the rails, strapped on Metal4 and Metal5. The Metal4 straps sit
+# over the end caps only, because the rail vias put Metal2 next to the rails, where the domino
+# cells have Metal2 of their own.
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect
 set_voltage_domain -name CORE -power VDD -ground VSS
 define_pdn_grid -name core -voltage_domains CORE -pins {Metal5}
 add_pdn_stripe -grid core -layer Metal1 -width 0.26 -followpins
-add_pdn_stripe -grid core -layer Metal4 -width 1.2 -pitch 24.0 -offset 6.0
+set cap_width [ord::dbu_to_microns [[[ord::get_db] findMaster tap_1] getWidth]]
+set core_width [expr {$core_x - $margin_x}]
+add_pdn_stripe -grid core -layer Metal4 -width [expr {$cap_width / 4}] -spacing [expr {$cap_width / 4}] \
+  -offset [expr {$cap_width / 8}] -pitch [expr {$core_width - $cap_width}]
 add_pdn_stripe -grid core -layer Metal5 -width 1.2 -pitch 17.64 -offset 4.41
 add_pdn_connect -grid core -layers {Metal1 Metal4}
 add_pdn_connect -grid core -layers {Metal4 Metal5}
