@@ -192,19 +192,21 @@ the CDL.
      - VDD PF dyn_f KF VDD IF S_F
 
 The cell keeps its tree in one strip of W = 0.60 um, lowered to y = 0.44 to 1.04 um with its
-contacts at 0.86 um, so that two rows of gate contacts fit above it. The false rails take the lower
+contacts at 0.835 um, so that two rows of gate contacts fit above it. The false rails take the lower
 row on track 3 (1.26 um), whose contacts keep exactly Cnt.e to the tree and lie inside the nMOS band,
 which is legal only because no active is near them. The true rails take the upper row on track 4
 (1.68 um). Neighbouring gates alternate rows, so the two gates of each input are joined by one
 straight Metal1 bar on their own row, and that bar is the pin.
 
-The precharge drains of x0, x1, c0 and c1 sit straight above an nMOS node of the same net, so a
-Metal2 riser joins them. Below the tree, a Metal1 track at y = 0.42 um carries x1, c0 and the foot
-node, and a Metal2 track at 0.205 um carries x0 and c1 under the risers. dyn_f crosses the cell on
-Metal1 at 2.09 um, and dyn_t reaches its inverter gate over a short Metal2 jumper. S_T and S_F run
-on track 4 to the keeper gates. The six precharge gates share a poly bar along the top of the pMOS
-band (2.72 to 2.85 um), and the foot (0.45 to 1.34 um) shares its gate column with PF, so PE is one
-poly net with its pin on the foot's column.
+The precharge drains of x0, x1 and c0 sit straight above an nMOS node of the same net, so a Metal2
+riser joins them. Below the tree, a Metal1 track at y = 0.42 um carries x1, c0 and the foot node,
+and a Metal2 track at 0.205 um carries x0 and c1. c1 rises at x = 7.68 um and comes back along the
+pMOS contact row. The drops from the tree to the Metal2 track end at 0.885 um, low enough that a
+router's Metal2 at a pin above them keeps M2.b. dyn_f crosses the cell on Metal1 at 2.09 um, and
+dyn_t reaches its inverter gate over a Metal2 jumper that runs under the tree. S_T and S_F run on
+track 4 to the keeper gates. The six precharge gates share a poly bar along the top of the pMOS
+band (2.72 to 2.85 um), and the foot (0.45 to 1.34 um) shares its gate column with PF, so PE is
+one poly net with its pin on the foot's column.
 
 At the 1.65 um edge the keepers sit at the bottom of the pMOS band (1.96 to 2.11 um), with their gate
 contacts below them on the template's gate row. The nodes beside the keepers and the narrow
@@ -215,11 +217,36 @@ highest row (2.50 um): beside a keeper the contact is 40 nm from the neck, and t
 Cnt.c corner to corner, which leaves 72 nm against 70 nm. Metal1 under a Via1 on a diffusion
 contact is 330 x 280 nm to meet M1.d.
 
-Every signal pin covers an access point, but four of them have no point where a router's Via1 fits.
-C_T is blocked by the Metal2 riser of c1, and A_F, B_F and C_F on track 3 are blocked by Metal2 and
-also come closer than M1.b to the Metal1 under the tree's Via1 landings (0.155 um for a landing long
-in x). ``tests/test_lef.py`` lists them as known misses. The routed block of step 3 will show
-whether the router reaches them or the cell must change.
+Every signal pin has at least one access point where a router's Via1 and its Metal2 landing fit
+and keep M1.b to other nets (``tests/test_lef.py``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Access points (x, y in um)
+   * - A_F
+     - (1.44, 1.26)
+   * - A_T
+     - (4.32, 1.68)
+   * - B_F
+     - (4.32, 1.26), (4.80, 1.26)
+   * - B_T
+     - (4.80, 1.68)
+   * - C_F
+     - (6.72, 1.26), (7.20, 1.26)
+   * - C_T
+     - (6.72, 1.68), (7.20, 1.68)
+   * - PE
+     - (8.16, 1.68)
+   * - S_T
+     - (0.48, 1.68), (0.96, 1.68)
+   * - S_F
+     - (8.64, 1.68), (9.12, 1.68), (9.60, 1.68), (9.60, 2.10)
+
+On track 3 only the Via1 landings long in x fit. A_F, A_T, B_T and PE have one point each, because
+the Metal2 risers block their other columns. Router wires cannot cross the cell on Metal2 between
+x = 2.4 and 7.7 um, where the Metal2 track of x0 and c1 runs, so they pass over it on Metal4.
 
 Build and sign-off time
 -----------------------

@@ -33,8 +33,9 @@ First review
      - high
      - Rail width derived from a Via1 landing on track 1 (bound 0.27 um, drawn 0.26 um). Every pin
        covers an access point on tracks 2 to 5. Power straps go on Metal4 and Metal5.
-     - ``tests/test_template.py`` (rail bound and width), ``tests/test_lef.py`` (inv_1 pins reach an
-       access point), sign-off drc and abutment; the router itself from step 3 (routed block)
+     - ``tests/test_template.py`` (rail bound and width), ``tests/test_lef.py`` (every pin takes a
+       router's Via1), sign-off drc and abutment; the routed chain of ``doc/block.rst`` (sign-off
+       routed check, DRC and LVS clean), whose rail vias sit only on the end caps
    * - STA setup slack at the output latches is not the delay-matching margin
      - medium
      - pgen_1 outputs are modelled as pulses, and the cascade margin is compared with data checks
@@ -48,7 +49,8 @@ First review
      - high
      - tap_1 is also the end cap (its LEF has SYMMETRY X Y), taps at most 36 um apart, tie distance
        read from the placed database before routing.
-     - ``lef/tap_1.lef``; the placed database from step 3 (pending: routed block)
+     - ``lef/tap_1.lef``; the routed chain of ``doc/block.rst`` (tap reach read from its placed
+       DEF, and the sign-off's DRC of the routed block with the kit's latch-up rule)
    * - PE0 can overtake the input latches and fire both rails of a partial product
      - high
      - The cascade table gets a PE0 row with its own floor and a mismatch run; a fault moves PE0 one
@@ -147,10 +149,11 @@ Found while building step 1
      - ``doc/cells.rst``; pending (``area_per_bit``)
    * - Four input pins of csa_sum_dr reach access points only beside in-cell Metal2, where a
        router's Via1 does not fit; three of them (A_F, B_F, C_F) also break M1.b to the tree's Via1
-       landings
+       landings. The router stopped on them (DRT-0073).
      - medium
-     - None yet: the routed block of step 3 shows whether the router reaches them.
-     - ``tests/test_lef.py`` (listed misses, Metal2 and Metal1)
+     - The cell's Metal2 drops, the dyn_t jumper and the c1 riser were moved and two pin bars
+       lengthened, so every pin has a point where a Via1 fits.
+     - ``tests/test_lef.py`` (no listed miss left); the routed chain of ``doc/block.rst``
 
 Review of the csa_bit_dr change
 -------------------------------
@@ -227,3 +230,26 @@ tapcell's checkerboard and the 0.71 um pMOS band.
        breaks M1.b.
      - ``tests/test_template.py`` (pad rows), ``tests/test_lef.py`` (planted landings at M1.b and
        one grid step closer); the count's access slots
+
+Found while routing the first block
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Power via stacks from the Metal1 rails to Metal4 straps put Metal2 next to the rails, where
+       csa_sum_dr has Metal2 of its own, and shorted its inner nodes to VDD in LVS
+     - high
+     - The Metal4 straps sit only over the tap_1 end caps, which carry no Metal2.
+     - the sign-off's routed check on the chain (``doc/block.rst``)
+   * - The router stretches its Metal2 at a pin to meet the kit's Metal2 area rule (about 0.72 um),
+       which ran into the cell's Metal2 drops even where the Via1 landing itself fitted
+     - medium
+     - The drops in csa_sum_dr were lowered. ``lef.blocked_pins`` still checks only the Via1's own
+       landing, so a cell can pass it and still trouble the router.
+     - the routed chain; no own check yet

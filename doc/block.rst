@@ -1,0 +1,90 @@
+Routed block
+============
+
+The first routed block is a four-bit, four-stage chain of csa_sum_dr, wired the way the
+demonstrator's carry-save stages will be. Stage k + 1 bit i takes A from the sum of stage k bit
+i + 1 and B from the sum of stage k bit i, and C from ports. The top bit has no bit above it, so
+its A comes from a port pair. The sum of bit 0 of every stage and every sum of the last stage are
+outputs. Each stage's PE is a port buffered by two inv_1 in series.
+
+The netlist is written by ``block/generate.py`` from the stage description ``block/chain.toml``.
+The demonstrator's datapath will only change that description.
+
+Flow
+----
+
+``make block`` runs ``block/flow.tcl`` in OpenROAD and ``block/merge_gds.py`` in KLayout:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Setting
+   * - Libraries
+     - the kit's technology LEF, ``tech/eddy_site.lef`` and the freshly built cell LEFs
+   * - Floorplan
+     - rows of ``eddy_site`` at 45 % utilisation, the core on the Metal1 and Metal2 track grids,
+       the project's own ``tech/tracks.tcl``
+   * - Taps
+     - ``tapcell`` with tap_1 as tap and end cap, at most 36 um apart
+   * - Power
+     - Metal1 follow-pins (0.26 um) on the rails, straps of 1.2 um on Metal4 (24 um pitch) and
+       Metal5 (17.64 um pitch), and no Metal2 over the cells
+   * - Placement
+     - global and detailed placement, then fill_1 in every gap
+   * - Routing
+     - signal routing on Metal2 to Metal5, Metal1 only for the pins
+   * - Stream-out
+     - the DEF with every cell's own GDS in place of its abstract (``build/block/csa_chain.gds``)
+
+``block/report.py`` reads the placed DEF and the flow log for the figures below, and
+``block/render.py`` draws the picture.
+
+Results
+-------
+
+The figures below are from one ``make block`` run on an 8-core machine (``block/report.py`` on
+``build/block/final.def`` and ``build/block/flow.log``), checked by the sign-off's routed item in
+``signoff run signoff/eddy_rows.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Die
+     - 43.20 x 43.68 um, 11 rows of 70 sites
+   * - Cells
+     - 16 csa_sum_dr, 8 inv_1, 22 tap_1 (every row's two end caps), 366 fill_1
+   * - Utilisation
+     - 52.5 % of the rows, fillers left out
+   * - Tap reach in the row
+     - 21.12 um at most from a point of a cell to the centre of the nearest tap in its own row (s4_b3)
+   * - Routing
+     - 1796 um of wire, 457 vias, 0 violations after the last detailed-routing pass
+   * - Flow time
+     - 4 min 55 s of detailed routing on 8 threads, about 5.5 min for the whole flow
+   * - Sign-off
+     - routed: DRC with zero errors (main and extra rules) and LVS clean, every row cell in it
+
+The rows are only 33.6 um long, so ``tapcell`` placed no tap inside them and the end caps are the
+only ties. The reach in the row is above the kit's 20 um (LU.a), but the kit's deck counts the ties
+of the neighbouring rows too, and the routed DRC with its latch-up rule passes. A wider block gets
+inner taps at most 36 um apart.
+
+The power straps on Metal4 sit only over the end caps. A Metal1 to Metal4 via stack on a rail puts
+Metal2 within 0.15 um of the cell edge, and csa_sum_dr has Metal2 of its own there (the x0 and c1
+track at 0.205 um). With straps across the cells, the first run shorted inner nodes of several
+csa_sum_dr instances to VDD. Metal5 straps join the two Metal4 straps, and the supply pins are on
+Metal5.
+
+The router reaches every csa_sum_dr pin through the access points listed in ``doc/cells.rst``. The
+first runs stopped on A_F (no access point), and later ones left Metal2 spacing errors where the
+router stretched its Metal2 at a pin (the kit's Metal2 area rule) into the cell's Metal2 drops.
+Both were mended in the cell.
+
+.. image:: pictures/csa_chain.png
+   :alt: the routed chain, drawn by block/render.py
+
+``block/render.py build/block/csa_chain.gds doc/pictures/csa_chain.png --size 700`` draws the
+picture with the kit's layer colours.

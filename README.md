@@ -7,10 +7,10 @@ in less silicon than the kit's static cells take.
 
 ## Set-up and use
 
-    make        # builds the cell GDS, LEF, extracted netlists and Liberty under build/
+    make        # builds the cell GDS, LEF, extracted netlists, Liberty and the routed block under build/
     make test   # runs the unit tests and the sign-off
 
-The machine must have the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, KLayout, Magic, Netgen, ngspice,
+The machine must have the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, KLayout, Magic, Netgen, ngspice, OpenROAD,
 OpenSTA, Yosys and the sign-off command `signoff` on the PATH. `signoff` is the project's sign-off
 tool: `make test` runs `signoff run signoff/eddy_rows.toml`, and only a run whose last line reads
 SIGNOFF PASS is signed off. Items that are not met yet are listed, each with its reason, in
@@ -48,6 +48,7 @@ The cells are listed by role in that order and then by name.
 | tech/ | rule table and its generator, row template, SITE LEF, OpenROAD tracks file |
 | cells/CELL/ | layout generator, CDL, Verilog model and description (cell.toml) of each cell |
 | eddy_rows/ | drawing helpers, LEF writer, Liberty writer and pin capacitance runs |
+| block/ | block generator and its stage description, OpenROAD flow, GDS merge, block figures and picture (`doc/block.rst`) |
 | lef/, lib/ | committed views, written by `make views` |
 | signoff/ | sign-off configuration, locked specification, pending list |
 | tests/ | unit tests; tests/cases holds our own inputs, tests/faults the planted bugs |
