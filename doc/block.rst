@@ -63,7 +63,7 @@ The figures below are from one ``make block`` run on an 8-core machine (``block/
    * - Routing
      - 1796 um of wire, 457 vias, 0 violations after the last detailed-routing pass
    * - Flow time
-     - 4 min 55 s of detailed routing on 8 threads, about 5.5 min for the whole flow
+     - 4 min 55 s of detailed routing on 8 threads; the clean-clone ``.ci/run`` took 6 min 7 s in all
    * - Sign-off
      - routed: DRC with zero errors (main and extra rules) and LVS clean, every row cell in it
 

@@ -251,7 +251,7 @@ x = 2.4 and 7.7 um, where the Metal2 track of x0 and c1 runs, so they pass over 
 Build and sign-off time
 -----------------------
 
-On a clean clone with 8 cores, ``.ci/run`` took 51 s at the 1.65 um edge (pip install, cell generation,
-extraction, the pin capacitance runs, the unit tests and the whole sign-off run with its two planted
-faults). The plan's CI budget assumed far more, because the block flow, the reference and the block
-simulation do not exist yet.
+On a clean clone with 8 cores, ``.ci/run`` took 6 min 7 s (pip install, cell generation, extraction,
+the pin capacitance runs, the block flow with about 5 min of detailed routing, the unit tests and the
+whole sign-off run with its two planted faults). The plan's CI budget assumed far more, because the
+reference and the block simulation do not exist yet.
