@@ -7,12 +7,29 @@ from block import merge_gds, report
 from block.report import ReportError
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
+
+# one row of a placed block, written here so that no DEF is committed
+ROW = """VERSION 5.8 ;
+DESIGN row ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 48000 5880 ) ;
+ROW ROW_0 eddy_site 0 0 N DO 100 BY 1 STEP 480 0 ;
+COMPONENTS 5 ;
+    - TAP_0 tap_1 + PLACED ( 0 0 ) N ;
+    - TAP_1 tap_1 + FIXED ( 36000 0 ) N ;
+    - near inv_1 + PLACED ( 1920 0 ) N ;
+    - far inv_1 + PLACED ( 16320 0 ) FS ;
+    - FILLER_0 fill_1 + SOURCE DIST + PLACED ( 960 0 ) N ;
+END COMPONENTS
+END DESIGN
+"""
+NO_TAP = "\n".join(line for line in ROW.splitlines() if " tap_1 " not in line).replace("COMPONENTS 5 ;", "COMPONENTS 3 ;")
+COUNT_MISMATCH = ROW.replace("COMPONENTS 5 ;", "COMPONENTS 6 ;")
 LEFS = [(ROOT / "lef" / f"{cell}.lef").read_text() for cell in ("tap_1", "fill_1", "inv_1")]
 
 
-def placed(name="report_row.def"):
-    return report.placement((CASES / name).read_text(), LEFS)
+def placed(text=ROW):
+    return report.placement(text, LEFS)
 
 
 # hand counts on one row: taps centred at 0.48 and 36.48 um, inv_1 (1.44 um) at 1.92 and 16.32 um
@@ -31,23 +48,23 @@ def test_utilisation_leaves_fillers_out():
 
 
 def test_row_without_a_tap_fails():
-    die, rows, cells = placed("report_no_tap.def")
+    die, rows, cells = placed(NO_TAP)
     with pytest.raises(ReportError, match="without tap_1"):
         report.tap_reach(cells, "tap_1")
 
 
 def test_component_count_must_match():
     with pytest.raises(ReportError, match="components"):
-        placed("report_count_mismatch.def")
+        placed(COUNT_MISMATCH)
 
 
 def test_cell_without_lef_fails():
     with pytest.raises(ReportError, match="no LEF for inv_1"):
-        report.placement((CASES / "report_row.def").read_text(), LEFS[:2])
+        report.placement(ROW, LEFS[:2])
 
 
 def test_def_without_rows_fails():
-    text = (CASES / "report_row.def").read_text().replace("ROW ROW_0", "ROWS ROW_0")
+    text = ROW.replace("ROW ROW_0", "ROWS ROW_0")
     with pytest.raises(ReportError, match="ROW"):
         report.placement(text, LEFS)
 
@@ -70,22 +87,29 @@ CELL_LEFS = [ROOT / "tech" / "eddy_site.lef"] + [ROOT / "lef" / f"{cell}.lef" fo
 CELL_GDS = [ROOT / "build" / "gds" / f"{cell}.gds" for cell in ("tap_1", "fill_1", "inv_1")]
 
 
-def test_merge_takes_every_cell_from_its_gds(tmp_path):
-    cells = merge_gds.merge(CASES / "report_row.def", [TECH_LEF, *CELL_LEFS], CELL_GDS, tmp_path / "row.gds", top="row")
+@pytest.fixture
+def row_def(tmp_path):
+    path = tmp_path / "row.def"
+    path.write_text(ROW)
+    return path
+
+
+def test_merge_takes_every_cell_from_its_gds(tmp_path, row_def):
+    cells = merge_gds.merge(row_def, [TECH_LEF, *CELL_LEFS], CELL_GDS, tmp_path / "row.gds", top="row")
     assert cells == ["fill_1", "inv_1", "tap_1"]
     assert (tmp_path / "row.gds").stat().st_size > 0
 
 
-def test_merge_without_a_cell_gds_fails(tmp_path):
+def test_merge_without_a_cell_gds_fails(tmp_path, row_def):
     with pytest.raises(merge_gds.MergeError, match="without layout: inv_1"):
-        merge_gds.merge(CASES / "report_row.def", [TECH_LEF, *CELL_LEFS], CELL_GDS[:2], tmp_path / "row.gds")
+        merge_gds.merge(row_def, [TECH_LEF, *CELL_LEFS], CELL_GDS[:2], tmp_path / "row.gds")
 
 
 def test_merge_with_a_missing_input_fails(tmp_path):
     with pytest.raises(merge_gds.MergeError, match="missing input"):
-        merge_gds.merge(CASES / "missing.def", [TECH_LEF, *CELL_LEFS], CELL_GDS, tmp_path / "row.gds")
+        merge_gds.merge(tmp_path / "missing.def", [TECH_LEF, *CELL_LEFS], CELL_GDS, tmp_path / "row.gds")
 
 
-def test_merge_checks_the_top_name(tmp_path):
+def test_merge_checks_the_top_name(tmp_path, row_def):
     with pytest.raises(merge_gds.MergeError, match="top cell is row"):
-        merge_gds.merge(CASES / "report_row.def", [TECH_LEF, *CELL_LEFS], CELL_GDS, tmp_path / "row.gds", top="chip")
+        merge_gds.merge(row_def, [TECH_LEF, *CELL_LEFS], CELL_GDS, tmp_path / "row.gds", top="chip")
