@@ -228,9 +228,7 @@ def span(order, riser_counts):
             else:
                 letters += "c"
         nodes.append(letters)
-    # a lane that runs on under a gate of the other strip keeps one node there
     access = [False] * len(gates)
-    base = t.Span(gates, nodes, riser_counts, access)
     for name in INPUTS:
         best = None
         for column, labels in enumerate(order.labels):
@@ -243,7 +241,7 @@ def span(order, riser_counts):
         if best is None:
             raise ValueError(f"no gate column takes input {name}")
         access[best[1]] = True
-    return t.Span(gates, nodes, riser_counts, access), base
+    return t.Span(gates, nodes, riser_counts, access)
 
 
 # the parts beside and above the tree
@@ -267,7 +265,7 @@ def precharged(edges):
 
 def count(order, edges, keeper_length):
     riser_counts, wired = risers(order)
-    tree, bare = span(order, riser_counts)
+    tree = span(order, riser_counts)
     over = precharge_strips(len(precharged(edges)))
     width = t.least_width_parts([[[tree], over], beside_rows(keeper_length)])
     return width, tree, wired
