@@ -10,7 +10,7 @@ from tech.template import rule
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
-    "Via1": (19, 0), "Metal2": (10, 0), "prBoundary": (189, 4),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "prBoundary": (189, 4),
 }
 
 CONT = rule("Cnt.a")
@@ -173,3 +173,33 @@ class Cell:
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))
+
+
+def neck(cell, gates, columns):
+    """Cut the pMOS active back from poly that runs past a shorter gate, so the nodes beside it are dog-bones."""
+    space, cap = rule("Gat.d"), rule("Gat.c")
+    cuts = db.Region()
+    for gate in gates:
+        cuts.insert(db.Box(gate.left - space, gate.top, gate.right + space, gate.top + cap + space))
+        # a cut that would leave a sliver under Act.a at the band edge takes the sliver too
+        bottom = gate.bottom - cap - space
+        if bottom - t.PMOS_BOTTOM < rule("Act.a"):
+            bottom = min(bottom, t.PMOS_BOTTOM)
+        cuts.insert(db.Box(gate.left - space, bottom, gate.right + space, gate.bottom))
+    for low, high in columns:
+        cuts.insert(db.Box(low.left - space, low.top, low.right + space, high.bottom))
+    active = cell.region("Activ").merged() - cuts
+    shapes = cell.top.shapes(cell.index["Activ"])
+    shapes.clear()
+    shapes.insert(active)
+
+
+def pad(cell, gate, x, y):
+    """Gate contact at (x, y), joined to its gate column by poly."""
+    half = t.GATE_PAD // 2
+    cell.gate_contact(x, y, m1_along="x")
+    cell.poly(min(gate.left, x - half), y - half, max(gate.right, x + half), y + half)
+    if y - half > gate.top:
+        cell.poly(gate.left, gate.top, gate.right, y - half)
+    if y + half < gate.bottom:
+        cell.poly(gate.left, y + half, gate.right, gate.bottom)

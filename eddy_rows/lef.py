@@ -54,19 +54,20 @@ def rect_lines(boxes, indent):
 
 def gate_areas(layout, cell, points):
     """{port: area in nm2 of GatPoly over Activ on the net under the port's labels}. The net is followed
-    through Cont to GatPoly and diffusion, and through Via1 to Metal2."""
+    through Cont to GatPoly and diffusion, and through the vias to Metal2 and Metal3."""
     extractor = db.LayoutToNetlist(cell.name, layout.dbu)
     layers = {}
-    for key in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2"):
+    for key in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3"):
         layers[key] = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[key]))).merged()
         extractor.register(layers[key], key)
     diffusion = (layers["Activ"] - layers["GatPoly"]).merged()
     extractor.register(diffusion, "diffusion")
-    for conductor in ("GatPoly", "Metal1", "Metal2"):
+    for conductor in ("GatPoly", "Metal1", "Metal2", "Metal3"):
         extractor.connect(layers[conductor])
     extractor.connect(diffusion)
     extractor.connect(diffusion, layers["Cont"])
-    for lower, upper in (("GatPoly", "Cont"), ("Cont", "Metal1"), ("Metal1", "Via1"), ("Via1", "Metal2")):
+    for lower, upper in (("GatPoly", "Cont"), ("Cont", "Metal1"), ("Metal1", "Via1"), ("Via1", "Metal2"),
+                         ("Metal2", "Via2"), ("Via2", "Metal3")):
         extractor.connect(layers[lower], layers[upper])
     extractor.extract_netlist()
 
@@ -107,7 +108,7 @@ def abstract(gds, cdl_text, site="eddy_site", role="logic"):
     boundary = region("prBoundary").bbox()
     if boundary.empty() or boundary.left != 0 or boundary.bottom != 0:
         raise LefError(f"{cell.name}: prBoundary must start at the origin")
-    metal1, metal2 = region("Metal1"), region("Metal2")
+    metal1, metal2, metal3 = region("Metal1"), region("Metal2"), region("Metal3")
     directions = pin_info(cdl_text, cell.name)
 
     texts = {}
@@ -144,12 +145,12 @@ def abstract(gds, cdl_text, site="eddy_site", role="logic"):
             lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {um2(areas[port])} LAYER Metal1 ;"]
         lines += ["    PORT", "      LAYER Metal1 ;", *rect_lines(rects(pins[port]), "        "), "    END", f"  END {port}"]
     obstruction = metal1 - used
-    if not obstruction.is_empty() or not metal2.is_empty():
+    blocked = [("Metal1", obstruction), ("Metal2", metal2), ("Metal3", metal3)]
+    if any(not shapes.is_empty() for _, shapes in blocked):
         lines.append("  OBS")
-        if not obstruction.is_empty():
-            lines += ["    LAYER Metal1 ;", *rect_lines(rects(obstruction), "      ")]
-        if not metal2.is_empty():
-            lines += ["    LAYER Metal2 ;", *rect_lines(rects(metal2), "      ")]
+        for layer, shapes in blocked:
+            if not shapes.is_empty():
+                lines += [f"    LAYER {layer} ;", *rect_lines(rects(shapes), "      ")]
         lines.append("  END")
     lines.append(f"END {cell.name}")
     return "\n".join(lines) + "\n"

@@ -15,7 +15,7 @@ TECH_LEF = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
 
 # rule groups: prefix in the rule names, prefix of the keys in the values file
 GROUPS = {"NW": "NW", "Act": "Act", "Gat": "Gat", "pSD": "pSD", "Cnt": "Cnt",
-          "M1": "M1", "M2": "Mn", "V1": "V1", "LU": "LU"}
+          "M1": "M1", "M2": "Mn", "M3": "Mn", "V1": "V1", "V2": "Vn", "LU": "LU"}
 
 RULES = [
     "NW.a", "NW.c", "NW.d", "NW.e",
@@ -26,6 +26,8 @@ RULES = [
     "M1.a", "M1.b", "M1.c", "M1.c1", "M1.d",
     "V1.a", "V1.b", "V1.c", "V1.c1",
     "M2.a", "M2.b", "M2.c", "M2.c1", "M2.d",
+    "V2.a", "V2.b", "V2.c", "V2.c1",
+    "M3.a", "M3.b", "M3.c", "M3.c1", "M3.d",
     "LU.a",
 ]
 

@@ -1,0 +1,528 @@
+"""csa_bit_dr: the carry-save bit with its partial product, its tree in two nMOS strips."""
+import sys
+
+import klayout.db as db
+
+from eddy_rows import cdl
+from eddy_rows.draw import Cell, Gate, Node, neck, pad
+from tech import template as t
+from tech.template import rule
+
+SCHEMATIC = cdl.cell("csa_bit_dr")
+CONT = rule("Cnt.a")
+HALF = t.PIN_WIDTH // 2
+CAP = rule("M1.c1")
+COVER = CONT // 2 + CAP
+M2_WIDTH = rule("M2.a")
+
+
+def size(*names):
+    """Width and length shared by devices that are drawn alike."""
+    sizes = {(SCHEMATIC.device(name).w, SCHEMATIC.device(name).l) for name in names}
+    if len(sizes) != 1:
+        raise ValueError(f"{', '.join(names)} are drawn alike but differ in size: {sorted(sizes)}")
+    return sizes.pop()
+
+
+TREE = ["MYT", "MXT", "MYF", "MXF", "MB1", "MB2", "MB3", "MB4", "MA1", "MA2", "MA3", "MA4",
+        "MCB1", "MCA1", "MCX1", "MCY1", "MCA2", "MCB2", "MCB3", "MCA3", "MCX2", "MCY2", "MCA4", "MCB4", "MF", "MF2"]
+TREE_W, TREE_L = size(*TREE)
+INNER_W, INNER_L = size("MPP1", "MPC1", "MPC0", "MPX0", "MPX1", "MPKB", "MPKP", "MPKA", "MPLB", "MPLA")
+DYN_W, DYN_L = size("MPT", "MPF", "MPCT", "MPCF")
+KEEPER_W, KEEPER_L = size("MKT", "MKF", "MKCT", "MKCF")
+INV_P_W, INV_P_L = size("MIT", "MIF", "MICT", "MICF")
+INV_N_W, INV_N_L = size("MNT", "MNF", "MNCT", "MNCF")
+if TREE_W != t.STRIP_WIDTH:
+    raise ValueError(f"tree devices are {TREE_W} nm wide, the template's strips {t.STRIP_WIDTH} nm")
+
+# Gate columns, each with the same input in both strips, and the nets of the nodes between them.
+# A node with two nets is an active break. The order is the counted one with the foot moved to the
+# right end, where it takes both strips.
+COLUMNS = ["Y_T", "X_T", "B_T", "A_T", "A_T", "B_T", "B_F", "A_F", "A_F", "B_F", "X_F", "Y_F", "PE"]
+UPPER = ["kb", "kp1", "dyn_ct", "ka1", "foot", "kb", "foot", "lb", "foot", "la1", "dyn_cf", "lb",
+         "dyn_cf|foot", "VSS"]
+LOWER = ["foot", "pt1", "c1", "x0", "dyn_t|dyn_f", "x1", "c0", "x0", "dyn_f|dyn_t", "x1", "c1|foot", "c0",
+         "foot", "VSS"]
+
+# inputs whose columns are neighbours share one gate contact on a poly bridge; the others join on track 5
+BRIDGED = {"A_T": (3, 4), "A_F": (7, 8)}
+ACCESS = {"Y_T": 0, "X_T": 1, "B_T": 2, "A_T": 3, "B_F": 6, "A_F": 7, "X_F": 10, "Y_F": 11, "PE": 12}
+
+# x plan: a gate pitch of three sites leaves Metal2 lines beside each node's contacts and on each gate
+PITCH = 3 * t.SITE
+LINE = 270
+LANES = [205 + 410 * k for k in range(7)]
+
+# y plan
+LOWER_CONTACT = sum(t.LOWER_CONTACT) // 2
+UPPER_CONTACT = sum(t.UPPER_CONTACT) // 2
+LOWER_VIA = t.LOWER_PAD[0] + rule("V1.c") + rule("V1.a") // 2 + 40
+UPPER_VIA = t.UPPER_PAD[1] - rule("V1.c") - rule("V1.a") // 2 - 40
+PAD = 330
+TRACK5 = t.track_y(5)
+POLY_BOTTOM = t.LOWER_STRIP[0] - rule("Gat.c")
+GATE_TOP = t.UPPER_STRIP[1] + rule("Gat.c")
+
+# pMOS precharge row over the tree, gates from a PE bar along the top
+P_CONTACT = t.CONTACT_HIGH
+P_TOP = P_CONTACT + CONT // 2 + rule("Cnt.c")
+BAR = (P_TOP + rule("Gat.d"), t.HEIGHT - rule("Gat.b") // 2)
+P_INNER = (P_TOP - INNER_W, P_TOP)
+DEVICE_REACH = CONT // 2 + rule("Cnt.f") + INNER_L // 2
+SHIFT = 240
+VIA_REACH = rule("V1.a") // 2 + rule("V1.c1")
+LANDING_HEIGHT = rule("V1.a") + 2 * rule("V1.c")
+
+
+def nets_of(node):
+    return node.split("|")
+
+
+class Plan:
+    """Node and gate x positions, and which Metal2 line carries each contact."""
+
+    def __init__(self, left):
+        self.node_x = [left + PITCH * j for j in range(len(UPPER))]
+        self.gate_x = [x + PITCH // 2 for x in self.node_x[:-1]]
+        # contacts: (strip, node index, net) -> x
+        self.contact = {}
+        for strip, nodes in (("upper", UPPER), ("lower", LOWER)):
+            for j, node in enumerate(nodes):
+                nets = nets_of(node)
+                x = self.node_x[j]
+                if len(nets) == 2:
+                    self.contact[(strip, j, nets[0])] = x - LINE
+                    self.contact[(strip, j, nets[1])] = x + LINE
+                elif nets[0] == "foot":
+                    self.contact[(strip, j, "foot")] = x + (LINE if strip == "lower" and j == len(nodes) - 2 else 0)
+                else:
+                    self.contact[(strip, j, nets[0])] = x + (LINE if strip == "upper" else -LINE)
+
+
+def run_of(plan, strip, j):
+    """Left and right x of the active that node j's contacts need."""
+    xs = [x for (s, k, _), x in plan.contact.items() if s == strip and k == j]
+    reach = CONT // 2 + rule("Cnt.c")
+    return min(xs) - reach, max(xs) + reach
+
+
+def draw_tree(cell, plan):
+    bands = {"lower": t.LOWER_STRIP, "upper": t.UPPER_STRIP}
+    for strip, nodes in (("lower", LOWER), ("upper", UPPER)):
+        bottom, top = bands[strip]
+        start = run_of(plan, strip, 0)[0]
+        for j in range(1, len(nodes)):
+            nets = nets_of(nodes[j])
+            if len(nets) == 2:
+                left_x, right_x = plan.contact[(strip, j, nets[0])], plan.contact[(strip, j, nets[1])]
+                reach = CONT // 2 + rule("Cnt.c")
+                cell.box("Activ", start, bottom, left_x + reach, top)
+                start = right_x - reach
+        cell.box("Activ", start, bottom, run_of(plan, strip, len(nodes) - 1)[1], top)
+        contact_y = LOWER_CONTACT if strip == "lower" else UPPER_CONTACT
+        for (s, j, net), x in plan.contact.items():
+            if s == strip:
+                cell.contact(x, contact_y)
+
+    # gate columns through both strips
+    half = TREE_L // 2
+    for k, x in enumerate(plan.gate_x):
+        cell.poly(x - half, POLY_BOTTOM, x + half, GATE_TOP)
+
+
+def main_pads(cell, plan):
+    """Metal1 pads on the tree contacts; the foot joins on the free wire between the pad rows."""
+    rows = {"lower": t.LOWER_PAD, "upper": t.UPPER_PAD}
+    foot = []
+    for (strip, j, net), x in plan.contact.items():
+        bottom, top = rows[strip]
+        if net == "VSS":
+            continue
+        cell.m1(x - PAD // 2, bottom, x + PAD // 2, top)
+        if net == "foot":
+            foot.append(x)
+            if strip == "lower":
+                cell.m1(x - HALF, top, x + HALF, t.WIRE[0])
+            else:
+                cell.m1(x - HALF, t.WIRE[1], x + HALF, bottom)
+    cell.m1(min(foot) - HALF, t.WIRE[0], max(foot) + HALF, t.WIRE[1])
+
+    # rail node: the lower contact goes straight down, the upper one on a line to the lower pad
+    lower_x = plan.contact[("lower", len(LOWER) - 1, "VSS")]
+    upper_x = plan.contact[("upper", len(UPPER) - 1, "VSS")]
+    low, high = t.LOWER_PAD
+    cell.m1(lower_x - PAD // 2, 0, lower_x + PAD // 2, high)
+    cell.m1(lower_x - PAD // 2, low, upper_x + PAD // 2, high)
+    cell.m1(upper_x - PAD // 2, t.UPPER_PAD[0], upper_x + PAD // 2, t.UPPER_PAD[1])
+    via(cell, upper_x, LOWER_VIA)
+    via(cell, upper_x, UPPER_VIA)
+    line(cell, upper_x, LOWER_VIA, UPPER_VIA)
+
+
+def via(cell, x, y):
+    """Via1 with its Metal1 landing long in x and its Metal2 landing long in y."""
+    cell.via1(x, y, m1_along="x", m2_along="y")
+
+
+def via2(cell, x, y):
+    """Via2 with its Metal2 landing long in y and its Metal3 landing long in x."""
+    h = rule("V2.a") // 2
+    cell.box("Via2", x - h, y - h, x + h, y + h)
+    cell.box("Metal2", x - h - rule("V2.c"), y - h - rule("V2.c1"), x + h + rule("V2.c"), y + h + rule("V2.c1"))
+    cell.box("Metal3", x - h - rule("M3.c1"), y - h - rule("M3.c"), x + h + rule("M3.c1"), y + h + rule("M3.c"))
+
+
+def line(cell, x, y1, y2):
+    """Metal2 line between two via centres, with end caps, lengthened upwards to M2.d."""
+    cap = rule("V1.a") // 2 + rule("M2.c1")
+    low, high = min(y1, y2) - cap, max(y1, y2) + cap
+    high = max(high, low - (-rule("M2.d") // M2_WIDTH))
+    cell.vline(x, low, high, width=M2_WIDTH, layer="Metal2")
+
+
+# lanes
+
+def lane_plan(spans):
+    """Metal3 lane of each net: spans {net: (x1, x2)}, packed left edge first. Two nets on one lane keep
+    their Via2 landings M3.b apart."""
+    gap = rule("V2.a") + 2 * rule("M3.c1") + rule("M3.b")
+    ends = [None] * len(LANES)
+    found = {}
+    for net, (x1, x2) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
+        for lane, end in enumerate(ends):
+            if end is None or x1 - end >= gap:
+                ends[lane] = x2
+                found[net] = LANES[lane]
+                break
+        else:
+            raise ValueError(f"no Metal3 lane is free for {net} from {x1} to {x2}")
+    return found
+
+
+# precharge row
+
+def apart(first, second):
+    """Two Metal1 spans of the contact row keep M1.b."""
+    return first[1] + rule("M1.b") <= second[0] or second[1] + rule("M1.b") <= first[0]
+
+
+def midpoint(a, b):
+    return (a + b) // 2 // t.GRID * t.GRID
+
+
+def area_length(height):
+    """Least length of a Metal1 shape of this height for M1.d, on the grid."""
+    step = 2 * t.GRID
+    return -(-rule("M1.d") // height // step) * step
+
+
+def drain_metal(line_x, x):
+    """Metal1 of a drain: its contact cover, the Via1 landing on its line and enough length for M1.d."""
+    low = min(x - COVER, line_x - VIA_REACH)
+    high = max(x + COVER, line_x + VIA_REACH)
+    least = area_length(LANDING_HEIGHT)
+    if high - low < least:
+        middle = (low + high) // 2 // t.GRID * t.GRID
+        low, high = middle - least // 2, middle + least // 2
+    return low, high
+
+
+def facing(drains, keep_out, widths):
+    """A PE-gated pMOS for each drain line, packed left to right. Each device is (line x, contact x, side):
+    its drain contact may sit up to SHIFT off its line, joined to it on Metal1, and its gate and VDD
+    contact lie on that side. A device facing left shares the VDD contact of a right-facing one before it
+    when both are of one width."""
+    reach = CONT // 2 + rule("Cnt.c")
+    device = 2 * DEVICE_REACH
+    placed, boxes, metal, vdd_of = [], [], [], []
+
+    def clear(low, high):
+        return all(high <= a or low >= b for a, b in keep_out)
+
+    for line_x in drains:
+        best = None
+        for shift in range(-SHIFT, SHIFT + 1, t.GRID * 6):
+            x = line_x + shift
+            for side in (-1, 1):
+                low, high = (x - reach, x + device + reach) if side > 0 else (x - device - reach, x + reach)
+                if not clear(low, high):
+                    continue
+                if boxes and placed[-1][2] > 0 and side < 0 and x - placed[-1][1] >= 2 * device \
+                        and widths[line_x] == widths[placed[-1][0]]:
+                    shared = True
+                    source = midpoint(x, placed[-1][1])
+                    before = [span for span in metal if span != vdd_of[-1]]
+                elif not boxes or low - boxes[-1][1] >= rule("Act.b"):
+                    shared = False
+                    source = x + side * device
+                    before = list(metal)
+                else:
+                    continue
+                drain, rail = drain_metal(line_x, x), (source - HALF, source + HALF)
+                new = [drain, rail]
+                if not all(apart(span, other) for span in new for other in before) or not apart(drain, rail):
+                    continue
+                key = (high, abs(shift))
+                if best is None or key < best[0]:
+                    best = (key, x, side, low, high, shared, before + new)
+        if best is None:
+            raise ValueError(f"no precharge device fits the drain line at {line_x}")
+        _, x, side, low, high, shared, metal = best
+        vdd_of.append(metal[-1])
+        if shared:
+            boxes[-1] = (boxes[-1][0], high)
+        else:
+            boxes.append((low, high))
+        placed.append((line_x, x, side))
+    return placed
+
+
+def draw_precharge(cell, devices, widths):
+    """pMOS devices from facing(), their PE gates up to the bar, VDD contacts to the rail and drains to their
+    line's Via1 on Metal1."""
+    reach = CONT // 2 + rule("Cnt.c")
+    gates, vdd = [], set()
+    for index, (line_x, x, side) in enumerate(devices):
+        width = widths[line_x]
+        bottom = P_TOP - width
+        gate = x + side * DEVICE_REACH
+        source = x + side * 2 * DEVICE_REACH
+        partner = devices[index + 1] if index + 1 < len(devices) else None
+        if side > 0 and partner and partner[2] < 0 and partner[1] - x >= 4 * DEVICE_REACH \
+                and widths[partner[0]] == width:
+            source = midpoint(x, partner[1])
+        if index and devices[index - 1][2] > 0 and side < 0 and x - devices[index - 1][1] >= 4 * DEVICE_REACH \
+                and widths[devices[index - 1][0]] == width:
+            source = midpoint(x, devices[index - 1][1])
+        low, high = sorted((x, source))
+        cell.box("Activ", low - reach, bottom, high + reach, P_TOP)
+        cell.contact(x, P_CONTACT)
+        cell.contact(source, P_CONTACT)
+        low_m, high_m = drain_metal(line_x, x)
+        cell.box("Metal1", low_m, P_CONTACT - LANDING_HEIGHT // 2, high_m, P_CONTACT + LANDING_HEIGHT // 2)
+        vdd.add(source)
+        gates.append(gate)
+        cell.poly(gate - INNER_L // 2, bottom - rule("Gat.c"), gate + INNER_L // 2, BAR[1])
+    for x in vdd:
+        cell.box("Metal1", x - HALF, P_CONTACT - COVER, x + HALF, t.HEIGHT)
+    return gates
+
+
+# output stages beside the tree
+
+N_CONTACT = 745
+N_INV = (N_CONTACT - INV_N_W // 2, N_CONTACT + INV_N_W // 2, INV_N_L)
+INVERTER_PAD = N_INV[1] + rule("Cnt.e") + CONT // 2
+P_CONTACT_LOW = P_CONTACT - CONT - rule("Cnt.b")
+P_FULL = (t.PMOS_TOP - INV_P_W, t.PMOS_TOP, INV_P_L)
+P_KEEP = (t.PMOS_BOTTOM, t.PMOS_BOTTOM + KEEPER_W, KEEPER_L)
+
+
+def stage(cell, left, out, dyn, mirror):
+    """Output inverter and keeper of one rail from x = left; returns (x of the dyn line, pMOS gates,
+    shared gate columns, right edge of the pMOS active)."""
+    full = [[P_CONTACT_LOW, P_CONTACT]]
+    p_items = [Node(out, full[0]), Gate(dyn, *P_FULL), Node("VDD", [P_CONTACT]), Gate(out, *P_KEEP),
+               Node(dyn, [P_CONTACT])]
+    n_items = [Node(out, [N_CONTACT]), Gate(dyn, *N_INV), Node("VSS", [N_CONTACT])]
+    if mirror:
+        p_items.reverse()
+        n_items.reverse()
+    right = cell.strip(left, p_items, along="x")
+    inverter = p_items[3] if mirror else p_items[1]
+    keeper = p_items[1] if mirror else p_items[3]
+    n_left = inverter.x - N_INV[2] // 2 - t.CONTACTED_END
+    cell.strip(n_left, n_items, along="x")
+    n_gate = n_items[1]
+    column = (n_gate, inverter)
+    cell.poly(n_gate.left, n_gate.top, n_gate.right, inverter.bottom)
+    out_node = p_items[-1] if mirror else p_items[0]
+    dyn_node = p_items[0] if mirror else p_items[-1]
+    n_out = n_items[-1] if mirror else n_items[0]
+    n_rail = n_items[0] if mirror else n_items[-1]
+
+    # dyn: the inverter gate contact on the dyn line, which rises to the keeper drain
+    pad(cell, n_gate, dyn_node.x, INVERTER_PAD)
+    # the landings grow towards the keeper, away from the next stage
+    inward = area_length(LANDING_HEIGHT) - VIA_REACH
+    low, high = (dyn_node.x - VIA_REACH, dyn_node.x + inward) if mirror else (dyn_node.x - inward, dyn_node.x + VIA_REACH)
+    for y in (INVERTER_PAD, P_CONTACT):
+        via(cell, dyn_node.x, y)
+        cell.m1(low, y - LANDING_HEIGHT // 2, high, y + LANDING_HEIGHT // 2)
+    line(cell, dyn_node.x, INVERTER_PAD, P_CONTACT)
+
+    # out: inverter drains, keeper gate and the pin bar on track 4
+    pad(cell, keeper, keeper.x, t.GATE_ROW)
+    cell.vline(out_node.x, N_CONTACT - COVER, P_CONTACT + COVER)
+    bar = (min(out_node.x - HALF, keeper.x - COVER), t.track_y(4) - HALF,
+           max(out_node.x + HALF, keeper.x + COVER), t.track_y(4) + HALF)
+    cell.m1(*bar)
+    cell.label(out, out_node.x - HALF, N_CONTACT - COVER, out_node.x + HALF, P_CONTACT + COVER)
+
+    # rails
+    cell.vline(n_rail.x, 0, N_CONTACT + COVER)
+    vdd = p_items[2]
+    cell.vline(vdd.x, P_CONTACT - COVER, t.HEIGHT)
+    return dyn_node.x, [p_items[1], p_items[3]], column, right
+
+
+PRECHARGED = {"pt1": INNER_W, "c1": INNER_W, "c0": INNER_W, "x0": INNER_W, "x1": INNER_W, "kb": INNER_W,
+              "kp1": INNER_W, "ka1": INNER_W, "lb": INNER_W, "la1": INNER_W,
+              "dyn_t": DYN_W, "dyn_f": DYN_W, "dyn_ct": DYN_W, "dyn_cf": DYN_W}
+LEFT_STAGES = [("S_T", "dyn_t"), ("CO_T", "dyn_ct")]
+RIGHT_STAGES = [("S_F", "dyn_f"), ("CO_F", "dyn_cf")]
+STAGE_WIDTH = 2 * t.CONTACTED_END + INV_P_L + KEEPER_L + t.CONTACTED_GAP
+EDGE = t.ACTIVE_SIDE
+
+
+def drains(plan, lines, keep_out):
+    """Precharge drain x of each precharged net: on one of its own lines, else on a free gate line."""
+    spare = [plan.gate_x[k] for k in range(len(COLUMNS)) if k not in ACCESS.values()]
+    choices = []
+    for net in sorted(PRECHARGED):
+        own = sorted(x for x, name in lines.items() if name == net)
+        choices.append((net, own + spare))
+    widths_of = {}
+
+    def search(index, taken):
+        if index == len(choices):
+            xs = sorted(taken)
+            widths = {x: PRECHARGED[taken[x]] for x in xs}
+            try:
+                return taken, facing(xs, keep_out, widths)
+            except ValueError:
+                return None
+        net, options = choices[index]
+        for x in options:
+            if x in taken:
+                continue
+            found = search(index + 1, {**taken, x: net})
+            if found:
+                return found
+        return None
+
+    found = search(0, {})
+    if not found:
+        raise ValueError("no placement of the precharge drains fits")
+    return found
+
+
+def build():
+    # stages left of the tree, then the tree, then stages right of it
+    left = EDGE
+    stage_lefts = [left + k * (STAGE_WIDTH + t.BREAK) for k in range(len(LEFT_STAGES))]
+    tree_left = stage_lefts[-1] + STAGE_WIDTH + t.BREAK + CONT // 2 + rule("Cnt.c")
+    plan = Plan(tree_left + LINE)
+    tree_right = plan.node_x[-1] + LINE + CONT // 2 + rule("Cnt.c")
+    right_lefts = [tree_right + t.BREAK + k * (STAGE_WIDTH + t.BREAK) for k in range(len(RIGHT_STAGES))]
+    width = right_lefts[-1] + STAGE_WIDTH + EDGE
+    cell = Cell("csa_bit_dr", -(-width // t.SITE))
+    cell.frame()
+
+    stage_gates, columns, dyn_lines = [], [], {}
+    for (out, dyn), x in zip(LEFT_STAGES, stage_lefts):
+        dyn_x, gates, column, _ = stage(cell, x, out, dyn, mirror=False)
+        stage_gates += gates
+        columns.append(column)
+        dyn_lines[dyn] = dyn_x
+    for (out, dyn), x in zip(RIGHT_STAGES, right_lefts):
+        dyn_x, gates, column, _ = stage(cell, x, out, dyn, mirror=True)
+        stage_gates += gates
+        columns.append(column)
+        dyn_lines[dyn] = dyn_x
+    neck(cell, stage_gates, columns)
+
+    # tree
+    draw_tree(cell, plan)
+    main_pads(cell, plan)
+    contact_y = {"lower": LOWER_VIA, "upper": UPPER_VIA}
+    lines = {}
+    for (strip, j, net), x in plan.contact.items():
+        if net in ("foot", "VSS"):
+            continue
+        lines[x] = net
+        via(cell, x, contact_y[strip])
+
+    # precharge row over the tree, clear of the stages and of the PE column
+    pe_x = plan.gate_x[ACCESS["PE"]]
+    keep_out = [(pe_x - TREE_L // 2 - rule("Gat.d"), pe_x + TREE_L // 2 + rule("Gat.d")),
+                (-10 ** 6, stage_lefts[-1] + STAGE_WIDTH + t.BREAK),
+                (right_lefts[0] - t.BREAK, 10 ** 6)]
+    taken, devices = drains(plan, lines, keep_out)
+    gates = draw_precharge(cell, devices, {x: PRECHARGED[net] for x, net in taken.items()})
+    cell.poly(min(gates + [pe_x]) - TREE_L // 2, BAR[0], max(gates + [pe_x]) + TREE_L // 2, BAR[1])
+    cell.poly(pe_x - TREE_L // 2, GATE_TOP, pe_x + TREE_L // 2, BAR[0])
+
+    # lanes: every place a net is reached
+    places = {}
+    for x, net in lines.items():
+        places.setdefault(net, set()).add(x)
+    for x, net in taken.items():
+        places.setdefault(net, set()).add(x)
+    for net, x in dyn_lines.items():
+        places.setdefault(net, set()).add(x)
+    spans = {net: (min(xs), max(xs)) for net, xs in places.items() if len(xs) > 1}
+    lane_of = lane_plan(spans)
+    land = rule("V2.a") // 2 + rule("M3.c1")
+    for net, (x1, x2) in spans.items():
+        y = lane_of[net]
+        cell.box("Metal3", x1 - land, y - M2_WIDTH // 2, x2 + land, y + M2_WIDTH // 2)
+        for x in places[net]:
+            via2(cell, x, y)
+
+    # Metal2 lines: pad or stage via, lane and drain
+    starts = {x: contact_y[strip] for (strip, j, net), x in plan.contact.items() if net not in ("foot", "VSS")}
+    for net, xs in places.items():
+        for x in xs:
+            ys = []
+            if x in starts:
+                ys.append(starts[x])
+            if x in taken:
+                ys.append(P_CONTACT)
+                via(cell, x, P_CONTACT)
+            if net in lane_of:
+                ys.append(lane_of[net])
+            if x == dyn_lines.get(net):
+                ys += [INVERTER_PAD, P_CONTACT]
+            if len(ys) > 1:
+                line(cell, x, min(ys), max(ys))
+
+    # gate row: contacts, bridges and the track-5 joins
+    for k, x in enumerate(plan.gate_x):
+        net = COLUMNS[k]
+        bridged = [pair for pair in BRIDGED.values() if k in pair]
+        if bridged and k != bridged[0][0]:
+            continue
+        cell.gate_contact(x, t.GATE_ROW, m1_along="x")
+        cell.poly(x - t.GATE_PAD // 2, t.GATE_ROW - t.GATE_PAD // 2, x + t.GATE_PAD // 2, t.GATE_ROW + t.GATE_PAD // 2)
+        if bridged:
+            other = plan.gate_x[bridged[0][1]]
+            cell.poly(x, t.GATE_ROW - t.GATE_PAD // 2, other + TREE_L // 2, t.GATE_ROW + t.GATE_PAD // 2)
+    joined = {}
+    for k, net in enumerate(COLUMNS):
+        if net in BRIDGED or net == "PE":
+            continue
+        joined.setdefault(net, []).append(plan.gate_x[k])
+    for net, xs in joined.items():
+        if len(xs) < 2:
+            continue
+        for x in xs:
+            cell.m1(x - HALF, t.GATE_ROW, x + HALF, TRACK5 + HALF)
+        cell.m1(min(xs) - HALF, TRACK5 - HALF, max(xs) + HALF, TRACK5 + HALF)
+    # pins: single gate contacts reach up to track 5, bridged ones under a track-5 join grow sideways
+    for net, k in ACCESS.items():
+        x = plan.gate_x[k]
+        if net in BRIDGED:
+            least = area_length(t.GATE_ROW_CONTACT[1] - t.GATE_ROW_CONTACT[0])
+            box = (x - least // 2, t.GATE_ROW_CONTACT[0], x + least // 2, t.GATE_ROW_CONTACT[1])
+        elif net in joined and len(joined[net]) > 1:
+            box = (x - COVER, t.GATE_ROW_CONTACT[0], x + COVER, t.GATE_ROW_CONTACT[1])
+        else:
+            box = (x - HALF, t.GATE_ROW_CONTACT[0], x + HALF, TRACK5 + HALF)
+        cell.m1(*box)
+        cell.label(net, *box)
+    return cell
+
+
+if __name__ == "__main__":
+    build().write(sys.argv[1])

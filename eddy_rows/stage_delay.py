@@ -1,0 +1,373 @@
+"""Evaluation delay of a domino cell, from PE rising to each output that rises, by ngspice."""
+import argparse
+import itertools
+import math
+import os
+import re
+import shlex
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from multiprocessing import Pool
+from pathlib import Path
+
+from eddy_rows import capacitance
+from eddy_rows.library import ROOT, Corner, LibraryError, cell as library_cell, corners as library_corners
+
+RUNS = ROOT / "build" / "char" / "stage_delay"
+MOST_WORKERS = 4
+TIMEOUT_S = 600
+
+# bench timing in ns, with a linear PE ramp from 0 to VDD
+PE_RISE = 1.0
+PE_RAMP = 0.05
+STOP = PE_RISE + 3.0
+MAX_STEP = 0.002
+
+DYNAMIC_LOAD = "1f"
+OUTPUT_LOAD = "3f"
+DYNAMIC_NODE = re.compile(r"dyn_\w+", re.I)
+VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
+
+
+class StageDelayError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Job:
+    cell: str
+    netlist: Path
+    code: str
+    corner: Corner
+    folder: Path
+    feet: int = 0
+
+
+# codes and functions
+
+def codes(cell):
+    """Every valid code of the cell's rail pairs, one bit per pair in the order of `legal`."""
+    return ["".join(bits) for bits in itertools.product("01", repeat=len(cell.rails))]
+
+
+def levels(cell, code):
+    """Input levels (0 or 1) in evaluation for one code."""
+    if cell.role != "domino":
+        raise StageDelayError(f"{cell.name} is no domino cell")
+    rail_pins = {name for pair in cell.rails for name in pair}
+    free = [name for name in cell.inputs() if name not in rail_pins and name != cell.precharge]
+    if free:
+        raise StageDelayError(f"{cell.name}: inputs {' '.join(free)} are neither rails nor the precharge pin")
+    if len(code) != len(cell.rails) or set(code) - {"0", "1"}:
+        raise StageDelayError(f"{cell.name}: code {code!r} needs one bit 0 or 1 for each of "
+                              f"{len(cell.rails)} rail pairs")
+    found = {cell.precharge: 1}
+    for (true, false), bit in zip(cell.rails, code):
+        found[true], found[false] = int(bit), 1 - int(bit)
+    return found
+
+
+def evaluate(expression, values):
+    if not re.fullmatch(r"[\w\s!&|()]*", expression):
+        raise StageDelayError(f"cannot read the function {expression!r}")
+    python = expression.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    return bool(eval(python, {"__builtins__": {}}, dict(values)))
+
+
+def rising(cell, code):
+    """{output: True if it rises in evaluation} for one code."""
+    values = levels(cell, code)
+    return {port.name: evaluate(port.function, values) for port in cell.outputs()}
+
+
+# netlist and deck
+
+def foot_copies(body, cell, feet):
+    """The body with its foot (the nMOS gated by the precharge pin) repeated `feet` times."""
+    feet_found = [index for index, line in enumerate(body)
+                  if line[:1].upper() in "MX" and len(line.split()) > 5
+                  and line.split()[2].lower() == cell.precharge.lower() and "nmos" in line.split()[5].lower()]
+    if len(feet_found) != 1:
+        raise StageDelayError(f"{cell.name}: {len(feet_found)} nMOS with gate {cell.precharge}, "
+                              f"so there is no single foot to repeat")
+    index = feet_found[0]
+    name, rest = body[index].split(None, 1)
+    copies = [body[index]] + [f"{name}{number} {rest}" for number in range(2, feet + 1)]
+    return body[:index] + copies + body[index + 1:]
+
+
+def prepared(text, cell, feet=0):
+    """(netlist text for ngspice, dynamic nodes) with the loads of the dynamic nodes inside the cell."""
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    start = next((index for index, line in enumerate(lines)
+                  if re.match(rf"\.subckt\s+{re.escape(cell.name)}\s", line, re.I)), None)
+    if start is None:
+        raise StageDelayError(f"no subcircuit {cell.name}")
+    end = next((index for index in range(start + 1, len(lines)) if re.match(r"\.ends\b", lines[index], re.I)),
+               None)
+    if end is None:
+        raise StageDelayError(f"subcircuit {cell.name} has no .ends")
+    body = lines[start + 1:end]
+    if feet:
+        body = foot_copies(body, cell, feet)
+
+    # The kit's MOS models are subcircuits, so CDL M cards are called as X instances.
+    body = ["X" + line if line[:1].upper() == "M" else line for line in body]
+
+    nodes = sorted({word for line in body if not line.startswith("*")
+                    for word in line.split()[1:] if DYNAMIC_NODE.fullmatch(word)})
+    if not nodes:
+        raise StageDelayError(f"{cell.name} has no dynamic node named dyn_*")
+    loads = [f"Cload_{node} {node} VSS {DYNAMIC_LOAD}" for node in nodes]
+    return "\n".join(lines[:start + 1] + body + loads + lines[end:]) + "\n", nodes
+
+
+def deck(job, ports):
+    cell = library_cell(job.cell)
+    vdd = job.corner.vdd
+    outputs = [port.name for port in cell.outputs()]
+    lines = [f"* {job.cell} evaluation delay, {job.corner.name}, code {job.code}",
+             f".lib cornerMOSlv.lib {job.corner.models}",
+             ".include cell.spice",
+             f".temp {job.corner.temp:g}",
+             ".option num_threads=1", ""]
+
+    # supplies, held inputs and PE
+    lines += [f"VVDD VDD 0 {vdd:g}", "VVSS VSS 0 0"]
+    lines += [f"V{name} {name} 0 {vdd * level:g}" for name, level in levels(cell, job.code).items()
+              if name != cell.precharge]
+    lines.append(f"V{cell.precharge} {cell.precharge} 0 "
+                 f"PWL(0 0 {PE_RISE:g}n 0 {PE_RISE + PE_RAMP:g}n {vdd:g})")
+    lines += [f"X1 {' '.join(ports)} {job.cell}"]
+    lines += [f"Cload_{name} {name} 0 {OUTPUT_LOAD}" for name in outputs] + [""]
+
+    # delay of the rising outputs, peaks of the others, and every output in precharge
+    half = vdd / 2
+    lines.append(f".tran 1p {STOP:g}n 0 {MAX_STEP:g}n")
+    for name, rises in rising(cell, job.code).items():
+        if rises:
+            lines.append(f".measure tran delay_{name.lower()} trig v({cell.precharge}) val={half:g} rise=1 "
+                         f"targ v({name}) val={half:g} rise=1")
+        else:
+            lines.append(f".measure tran peak_{name.lower()} max v({name}) from={PE_RISE:g}n to={STOP:g}n")
+        lines.append(f".measure tran rest_{name.lower()} max v({name}) from=0 to={PE_RISE:g}n")
+
+    # waveforms for a second look at the crossings. The control block ends in
+    # quit because batch mode otherwise runs the whole transient a second time.
+    waves = " ".join(f"v({name})" for name in [cell.precharge] + outputs)
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
+              f"wrdata waves.txt {waves}", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# results
+
+def values(log, names, where):
+    """{name: value} of the named measurements in an ngspice log."""
+    errors = [line.strip() for line in log.splitlines() if re.match(r"\s*error", line, re.I)]
+    failed = {name for name in names for line in errors if re.search(rf"\b{name}\b", line, re.I)}
+    others = [line for line in errors if not any(re.search(rf"\b{name}\b", line, re.I) for name in names)]
+    if others:
+        raise StageDelayError(f"{where}: ngspice reported '{others[0]}'")
+    found = {}
+    for name, text in VALUE.findall(log):
+        if name.lower() in names:
+            try:
+                found[name.lower()] = float(text)
+            except ValueError as error:
+                raise StageDelayError(f"{where}: cannot read {name} = {text}") from error
+            if not math.isfinite(found[name.lower()]):
+                raise StageDelayError(f"{where}: cannot read {name} = {text}")
+    missing = [name for name in names if name not in found]
+    never = [name for name in missing if name in failed and name.startswith("delay_")]
+    if never:
+        raise StageDelayError(f"{where}: {never[0][len('delay_'):].upper()} never rose through half VDD")
+    if missing:
+        raise StageDelayError(f"{where}: ngspice gave no {' or '.join(missing)}")
+    return found
+
+
+def delays(log, cell, code, vdd, where):
+    """{output: delay in s} of the outputs that rise under `code`, after checking that the others stay low."""
+    expected = rising(cell, code)
+    names = [f"rest_{name.lower()}" for name in expected]
+    names += [f"{'delay' if rises else 'peak'}_{name.lower()}" for name, rises in expected.items()]
+    found = values(log, names, where)
+
+    result = {}
+    for name, rises in expected.items():
+        key = name.lower()
+        if found[f"rest_{key}"] >= vdd / 2:
+            raise StageDelayError(f"{where}: {name} is above half VDD before {cell.precharge} rises")
+        if not rises and found[f"peak_{key}"] >= vdd / 2:
+            raise StageDelayError(f"{where}: {name} rose to {found[f'peak_{key}']:.3f} V but must stay low "
+                                  f"for code {code}")
+        if rises:
+            if found[f"delay_{key}"] <= 0:
+                raise StageDelayError(f"{where}: {name} delay {found[f'delay_{key}']:.3g} s is not positive")
+            result[name] = found[f"delay_{key}"]
+    return result
+
+
+def worst(measured):
+    """{output: (largest delay, its code)} from {code: {output: delay}}; the first code wins a tie."""
+    if not measured:
+        raise StageDelayError("no runs to take the delay from")
+    found = {}
+    for code, outputs in measured.items():
+        for name, delay in outputs.items():
+            if name not in found or delay > found[name][0]:
+                found[name] = (delay, code)
+    if not found:
+        raise StageDelayError("no output rose in any run")
+    return found
+
+
+# runs
+
+def kit_spiceinit():
+    kit_root = os.environ.get("PDK_ROOT")
+    if not kit_root:
+        raise StageDelayError("PDK_ROOT is not set")
+    path = Path(kit_root) / capacitance.KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise StageDelayError(f"no {path}")
+    return path
+
+
+def netlist_ports(netlist, cell):
+    if not Path(netlist).is_file():
+        raise StageDelayError(f"no netlist {netlist} for {cell.name}")
+    try:
+        return capacitance.subckt_ports(netlist, cell)
+    except capacitance.CapacitanceError as error:
+        raise StageDelayError(str(error)) from error
+
+
+def run(job):
+    """{output: delay in s} of one job."""
+    cell = library_cell(job.cell)
+    ports = netlist_ports(job.netlist, cell)
+    spiceinit = kit_spiceinit()
+    netlist, _ = prepared(job.netlist.read_text(), cell, job.feet)
+
+    if job.folder.exists():
+        shutil.rmtree(job.folder)
+    job.folder.mkdir(parents=True)
+    shutil.copy(spiceinit, job.folder / ".spiceinit")
+    (job.folder / "cell.spice").write_text(netlist)
+    (job.folder / "deck.sp").write_text(deck(job, ports))
+
+    environment = dict(os.environ, PDK=capacitance.KIT)
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=job.folder, env=environment,
+                                capture_output=True, text=True, timeout=TIMEOUT_S)
+    except FileNotFoundError as error:
+        raise StageDelayError("ngspice is not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise StageDelayError(f"{job.folder}: ngspice ran past {TIMEOUT_S} s") from error
+    log = result.stdout + result.stderr
+    (job.folder / "ngspice.log").write_text(log)
+    if result.returncode != 0:
+        error = re.search(r"^\s*Error.*$", log, re.M | re.I)
+        reason = f" after '{error[0].strip()}'" if error else ""
+        raise StageDelayError(f"{job.folder}: ngspice exited with status {result.returncode}{reason}")
+    return delays(log, cell, job.code, job.corner.vdd, job.folder)
+
+
+def plan(name, netlist, corners, selected=None, feet=(0,), out=RUNS):
+    cell = library_cell(name)
+    netlist = Path(netlist)
+    netlist_ports(netlist, cell)
+    chosen = list(selected or codes(cell))
+    for code in chosen:
+        levels(cell, code)
+    found = []
+    for count in feet:
+        variant = Path(out) / f"foot{count}" if count else Path(out)
+        for corner in corners:
+            found += [Job(name, netlist, code, corner, variant / corner.name / code, count) for code in chosen]
+    return found
+
+
+def measure(name, netlist, corners, selected=None, feet=(0,), out=RUNS, workers=MOST_WORKERS):
+    """{(feet, corner name): {output: (worst delay in s, code)}}."""
+    planned = plan(name, netlist, corners, selected, feet, out)
+    with Pool(max(1, min(workers, MOST_WORKERS))) as pool:
+        measured = pool.map(run, planned, chunksize=1)
+    grouped = {}
+    for job, result in zip(planned, measured):
+        grouped.setdefault((job.feet, job.corner.name), {})[job.code] = result
+    return {key: worst(results) for key, results in grouped.items()}
+
+
+# reports
+
+def table(cell, results):
+    rails = "".join(true.split("_")[0] for true, _ in cell.rails)
+    rows = [f"{'corner':<18} {'output':<6} {'worst ps':>8}  {rails}"]
+    for (_, corner), outputs in results.items():
+        for name in [port.name for port in cell.outputs()]:
+            if name in outputs:
+                delay, code = outputs[name]
+                rows.append(f"{corner:<18} {name:<6} {delay * 1e12:8.1f}  {code}")
+    return "\n".join(rows) + "\n"
+
+
+def study(cell, results, command, netlist, selected):
+    rails = "".join(true.split("_")[0] for true, _ in cell.rails)
+    rows = [f"# Written by eddy_rows/stage_delay.py. Re-run with: {command}",
+            f"# Netlist {netlist}, codes {' '.join(selected or codes(cell))}, {DYNAMIC_LOAD[:-1]} fF on each dyn_* node, "
+            f"{OUTPUT_LOAD[:-1]} fF on each output, linear PE ramp of {PE_RAMP * 1000:g} ps.",
+            "# Each foot copy is a separate instance whose diffusion the models estimate alone, "
+            "so a drain shared in the layout is not credited.",
+            f"{'foot devices':<12} {'corner':<18} {'worst ps':>8}  {'output':<6} {rails}"]
+    for (feet, corner), outputs in results.items():
+        name, (delay, code) = max(outputs.items(), key=lambda item: item[1][0])
+        rows.append(f"{feet:<12} {corner:<18} {delay * 1e12:8.1f}  {name:<6} {code}")
+    return "\n".join(rows) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m eddy_rows.stage_delay",
+                                     description="Worst delay from PE rising to each rising output of a domino "
+                                                 "cell, over its codes, at each corner.")
+    parser.add_argument("cell")
+    parser.add_argument("--netlist", type=Path, required=True, help="CDL or extracted netlist of the cell")
+    parser.add_argument("--out", type=Path, default=RUNS, help="folder of the run folders")
+    parser.add_argument("--corners", nargs="+", help="corner names (default: every corner)")
+    parser.add_argument("--codes", nargs="+", help="codes, one bit per rail pair (default: every code)")
+    parser.add_argument("--feet", nargs="+", type=int,
+                        help="variants with this many parallel copies of the foot device")
+    parser.add_argument("--study", type=Path, help="write the worst delay of each variant and corner here")
+    parser.add_argument("-j", "--jobs", type=int, default=MOST_WORKERS,
+                        help=f"ngspice runs at a time (at most {MOST_WORKERS})")
+    args = parser.parse_args(argv)
+
+    try:
+        cell = library_cell(args.cell)
+        corners = library_corners()
+        if args.corners:
+            unknown = set(args.corners) - {corner.name for corner in corners}
+            if unknown:
+                raise StageDelayError(f"no corner {' '.join(sorted(unknown))}")
+            corners = [corner for corner in corners if corner.name in args.corners]
+        if args.feet and min(args.feet) < 1:
+            raise StageDelayError("--feet takes counts of 1 or more")
+        results = measure(args.cell, args.netlist, corners, args.codes, args.feet or (0,), args.out, args.jobs)
+    except (StageDelayError, LibraryError) as error:
+        sys.exit(f"stage_delay: {error}")
+
+    for count in args.feet or (0,):
+        if count:
+            print(f"{count} foot devices")
+        print(table(cell, {key: value for key, value in results.items() if key[0] == count}))
+    if args.study:
+        words = ["python", "-m", "eddy_rows.stage_delay"] + (sys.argv[1:] if argv is None else list(argv))
+        args.study.write_text(study(cell, results, shlex.join(words), args.netlist, args.codes))
+
+
+if __name__ == "__main__":
+    main()
