@@ -1,4 +1,5 @@
 """csa_bit_dr: the carry-save bit with its partial product, its tree in two nMOS strips."""
+import itertools
 import sys
 
 import klayout.db as db
@@ -51,7 +52,9 @@ ACCESS = {"Y_T": 0, "X_T": 1, "B_T": 2, "A_T": 3, "B_F": 6, "A_F": 7, "X_F": 10,
 # x plan: a gate pitch of three sites leaves Metal2 lines beside each node's contacts and on each gate
 PITCH = 3 * t.SITE
 LINE = 270
-LANES = [205 + 410 * k for k in range(7)]
+# the lowest Via2 keeps its Metal2 landing M2.b/2 inside the cell, for the flipped row below
+M3_LOW = t.M2_SIDE + rule("V2.a") // 2 + rule("V2.c1")
+LANES = [M3_LOW + 410 * k for k in range(6)]
 
 # y plan
 LOWER_CONTACT = sum(t.LOWER_CONTACT) // 2
@@ -72,6 +75,8 @@ DEVICE_REACH = CONT // 2 + rule("Cnt.f") + INNER_L // 2
 SHIFT = 240
 VIA_REACH = rule("V1.a") // 2 + rule("V1.c1")
 LANDING_HEIGHT = rule("V1.a") + 2 * rule("V1.c")
+# drain Metal1 runs M1.b clear of the track-5 joins below and of the VDD rail above
+DRAIN_ROW = (TRACK5 + HALF + rule("M1.b"), t.HEIGHT - t.RAIL_WIDTH // 2 - rule("M1.b"))
 
 
 def nets_of(node):
@@ -220,7 +225,7 @@ def drain_metal(line_x, x):
     """Metal1 of a drain: its contact cover, the Via1 landing on its line and enough length for M1.d."""
     low = min(x - COVER, line_x - VIA_REACH)
     high = max(x + COVER, line_x + VIA_REACH)
-    least = area_length(LANDING_HEIGHT)
+    least = area_length(DRAIN_ROW[1] - DRAIN_ROW[0])
     if high - low < least:
         middle = (low + high) // 2 // t.GRID * t.GRID
         low, high = middle - least // 2, middle + least // 2
@@ -299,7 +304,7 @@ def draw_precharge(cell, devices, widths):
         cell.contact(x, P_CONTACT)
         cell.contact(source, P_CONTACT)
         low_m, high_m = drain_metal(line_x, x)
-        cell.box("Metal1", low_m, P_CONTACT - LANDING_HEIGHT // 2, high_m, P_CONTACT + LANDING_HEIGHT // 2)
+        cell.box("Metal1", low_m, DRAIN_ROW[0], high_m, DRAIN_ROW[1])
         vdd.add(source)
         gates.append(gate)
         cell.poly(gate - INNER_L // 2, bottom - rule("Gat.c"), gate + INNER_L // 2, BAR[1])
@@ -375,36 +380,42 @@ STAGE_WIDTH = 2 * t.CONTACTED_END + INV_P_L + KEEPER_L + t.CONTACTED_GAP
 EDGE = t.ACTIVE_SIDE
 
 
-def drains(plan, lines, keep_out):
-    """Precharge drain x of each precharged net: on one of its own lines, else on a free gate line."""
-    spare = [plan.gate_x[k] for k in range(len(COLUMNS)) if k not in ACCESS.values()]
-    choices = []
-    for net in sorted(PRECHARGED):
-        own = sorted(x for x, name in lines.items() if name == net)
-        choices.append((net, own + spare))
-    widths_of = {}
+def lanes_needed(spans):
+    gap = rule("V2.a") + 2 * rule("M3.c1") + rule("M3.b")
+    ends = []
+    for x1, x2 in sorted(spans.values()):
+        for index, end in enumerate(ends):
+            if x1 - end >= gap:
+                ends[index] = x2
+                break
+        else:
+            ends.append(x2)
+    return len(ends)
 
-    def search(index, taken):
-        if index == len(choices):
-            xs = sorted(taken)
-            widths = {x: PRECHARGED[taken[x]] for x in xs}
-            try:
-                return taken, facing(xs, keep_out, widths)
-            except ValueError:
-                return None
-        net, options = choices[index]
-        for x in options:
-            if x in taken:
-                continue
-            found = search(index + 1, {**taken, x: net})
-            if found:
-                return found
-        return None
 
-    found = search(0, {})
-    if not found:
+def drains(lines, keep_out, fixed):
+    """Precharge drain line of each precharged net, one of its own lines, chosen so that the row fits and the
+    nets need the fewest Metal3 lanes, then the shortest; fixed holds other places each net must reach."""
+    nets = sorted(PRECHARGED)
+    own = [sorted(x for x, name in lines.items() if name == net) for net in nets]
+    best = None
+    for choice in itertools.product(*own):
+        taken = dict(zip(choice, nets))
+        xs = sorted(taken)
+        try:
+            devices = facing(xs, keep_out, {x: PRECHARGED[taken[x]] for x in xs})
+        except ValueError:
+            continue
+        places = {}
+        for x, net in list(lines.items()) + [(x, net) for net, xs_fixed in fixed.items() for x in xs_fixed]:
+            places.setdefault(net, set()).add(x)
+        spans = {net: (min(found), max(found)) for net, found in places.items() if len(found) > 1}
+        key = (lanes_needed(spans), sum(b - a for a, b in spans.values()))
+        if best is None or key < best[0]:
+            best = (key, taken, devices)
+    if best is None:
         raise ValueError("no placement of the precharge drains fits")
-    return found
+    return best[1], best[2]
 
 
 def build():
@@ -448,7 +459,7 @@ def build():
     keep_out = [(pe_x - TREE_L // 2 - rule("Gat.d"), pe_x + TREE_L // 2 + rule("Gat.d")),
                 (-10 ** 6, stage_lefts[-1] + STAGE_WIDTH + t.BREAK),
                 (right_lefts[0] - t.BREAK, 10 ** 6)]
-    taken, devices = drains(plan, lines, keep_out)
+    taken, devices = drains(lines, keep_out, {net: [x] for net, x in dyn_lines.items()})
     gates = draw_precharge(cell, devices, {x: PRECHARGED[net] for x, net in taken.items()})
     cell.poly(min(gates + [pe_x]) - TREE_L // 2, BAR[0], max(gates + [pe_x]) + TREE_L // 2, BAR[1])
     cell.poly(pe_x - TREE_L // 2, GATE_TOP, pe_x + TREE_L // 2, BAR[0])
