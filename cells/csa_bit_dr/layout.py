@@ -49,9 +49,6 @@ LOWER = ["foot", "pt1", "c1", "x0", "dyn_t|dyn_f", "x1", "c0", "x0", "dyn_f|dyn_
 BRIDGED = {"A_T": (3, 4), "A_F": (7, 8)}
 ACCESS = {"Y_T": 0, "X_T": 1, "B_T": 2, "A_T": 3, "B_F": 6, "A_F": 7, "X_F": 10, "Y_F": 11, "PE": 12}
 
-# x plan: a gate pitch of three sites leaves Metal2 lines beside each node's contacts and on each gate
-PITCH = 3 * t.SITE
-LINE = 270
 # the lowest Via2 keeps its Metal2 landing M2.b/2 inside the cell, for the flipped row below
 M3_LOW = t.M2_SIDE + rule("V2.a") // 2 + rule("V2.c1")
 LANES = [M3_LOW + 410 * k for k in range(6)]
@@ -84,24 +81,65 @@ def nets_of(node):
 
 
 class Plan:
-    """Node and gate x positions, and which Metal2 line carries each contact."""
+    """Node contacts and gate x positions packed left to right: each contact keeps Cnt.f to its gates,
+    Metal2 lines keep M2.b apart, an active break keeps Act.b, and a gate where a pin is reached keeps
+    a router's Via1 M2.b clear of the lines beside it."""
 
-    def __init__(self, left):
-        self.node_x = [left + PITCH * j for j in range(len(UPPER))]
-        self.gate_x = [x + PITCH // 2 for x in self.node_x[:-1]]
-        # contacts: (strip, node index, net) -> x
-        self.contact = {}
-        for strip, nodes in (("upper", UPPER), ("lower", LOWER)):
-            for j, node in enumerate(nodes):
-                nets = nets_of(node)
-                x = self.node_x[j]
-                if len(nets) == 2:
-                    self.contact[(strip, j, nets[0])] = x - LINE
-                    self.contact[(strip, j, nets[1])] = x + LINE
-                elif nets[0] == "foot":
-                    self.contact[(strip, j, "foot")] = x + (LINE if strip == "lower" and j == len(nodes) - 2 else 0)
-                else:
-                    self.contact[(strip, j, nets[0])] = x + (LINE if strip == "upper" else -LINE)
+    def __init__(self, left, extra=None):
+        extra = extra or {}
+        to_gate = CONT // 2 + rule("Cnt.f") + TREE_L // 2
+        lines_apart = rule("M2.a") + rule("M2.b")
+        break_apart = CONT + 2 * rule("Cnt.c") + rule("Act.b")
+        # two lines of one node can both end on precharge drains, whose Metal1 covers their Via1 landings
+        drains_apart = 2 * VIA_REACH + rule("M1.b") + 2 * t.GRID * 4
+        router = rule("M2.a") // 2 + rule("M2.b") + (rule("V1.a") + 2 * rule("M2.c")) // 2
+        access = set(ACCESS.values())
+        self.contact, self.gate_x = {}, []
+        last_line = None
+        x = left
+        for j in range(len(UPPER)):
+            slots = self.slots(j)
+            x += extra.get(j, 0)
+            for index, (members, lined, broken) in enumerate(slots):
+                if index:
+                    x += max(break_apart, drains_apart) if broken or lined else lines_apart
+                elif j:
+                    x = max(x, self.gate_x[-1] + to_gate)
+                    if j - 1 in access and lined:
+                        x = max(x, self.gate_x[-1] + router)
+                for strip, net in members:
+                    self.contact[(strip, j, net)] = grid(x)
+                if lined:
+                    last_line = x
+            if j == len(UPPER) - 1:
+                break
+            gate = x + to_gate
+            if j in access and last_line is not None:
+                gate = max(gate, last_line + router)
+            self.gate_x.append(grid(gate))
+            x = gate
+        self.right = x
+
+    @staticmethod
+    def slots(j):
+        """Contact places of node j, left to right: (members, has a Metal2 line, apart from the one before
+        by an active break)."""
+        upper, lower = nets_of(UPPER[j]), nets_of(LOWER[j])
+        lined = lambda net: net not in ("foot", "VSS")
+        if len(lower) == 2:
+            first, second = [("lower", lower[0])], [("lower", lower[1]), ("upper", upper[0])]
+            return [(first, lined(lower[0]), False),
+                    (second, any(lined(net) for _, net in second), True)]
+        if len(upper) == 2:
+            first, second = [("upper", upper[0])], [("upper", upper[1]), ("lower", lower[0])]
+            return [(first, lined(upper[0]), False), (second, any(lined(net) for _, net in second), True)]
+        if lined(lower[0]) and lined(upper[0]):
+            return [([("lower", lower[0])], True, False), ([("upper", upper[0])], True, False)]
+        return [([("lower", lower[0]), ("upper", upper[0])], lined(lower[0]) or lined(upper[0]), False)]
+
+
+def grid(x):
+    return -(-x // t.GRID) * t.GRID
 
 
 def run_of(plan, strip, j):
@@ -206,6 +244,12 @@ def lane_plan(spans):
 
 # precharge row
 
+class RowError(ValueError):
+    def __init__(self, line_x, placed):
+        super().__init__(f"no precharge device fits the drain line at {line_x}")
+        self.line_x, self.placed = line_x, placed
+
+
 def apart(first, second):
     """Two Metal1 spans of the contact row keep M1.b."""
     return first[1] + rule("M1.b") <= second[0] or second[1] + rule("M1.b") <= first[0]
@@ -271,7 +315,7 @@ def facing(drains, keep_out, widths):
                 if best is None or key < best[0]:
                     best = (key, x, side, low, high, shared, before + new)
         if best is None:
-            raise ValueError(f"no precharge device fits the drain line at {line_x}")
+            raise RowError(line_x, len(placed))
         _, x, side, low, high, shared, metal = best
         vdd_of.append(metal[-1])
         if shared:
@@ -398,13 +442,15 @@ def drains(lines, keep_out, fixed):
     nets need the fewest Metal3 lanes, then the shortest; fixed holds other places each net must reach."""
     nets = sorted(PRECHARGED)
     own = [sorted(x for x, name in lines.items() if name == net) for net in nets]
-    best = None
+    best, furthest = None, None
     for choice in itertools.product(*own):
         taken = dict(zip(choice, nets))
         xs = sorted(taken)
         try:
             devices = facing(xs, keep_out, {x: PRECHARGED[taken[x]] for x in xs})
-        except ValueError:
+        except RowError as error:
+            if furthest is None or error.placed > furthest.placed:
+                furthest = error
             continue
         places = {}
         for x, net in list(lines.items()) + [(x, net) for net, xs_fixed in fixed.items() for x in xs_fixed]:
@@ -414,52 +460,66 @@ def drains(lines, keep_out, fixed):
         if best is None or key < best[0]:
             best = (key, taken, devices)
     if best is None:
-        raise ValueError("no placement of the precharge drains fits")
+        raise furthest
     return best[1], best[2]
 
 
+ROOM_STEP = 4 * t.GRID * 3
+ROOM_TRIES = 100
+
+
+def floorplan():
+    """Stage and tree positions, widened before a node wherever the precharge row over the tree needs room."""
+    reach = CONT // 2 + rule("Cnt.c")
+    stage_lefts = [EDGE + k * (STAGE_WIDTH + t.BREAK) for k in range(len(LEFT_STAGES))]
+    tree_left = stage_lefts[-1] + STAGE_WIDTH + t.BREAK
+    extra = {}
+    for _ in range(ROOM_TRIES):
+        plan = Plan(tree_left + reach, extra)
+        right_lefts = [plan.right + reach + t.BREAK + k * (STAGE_WIDTH + t.BREAK) for k in range(len(RIGHT_STAGES))]
+        dyn_lines = {dyn: x + STAGE_WIDTH - reach for (_, dyn), x in zip(LEFT_STAGES, stage_lefts)}
+        dyn_lines.update({dyn: x + reach for (_, dyn), x in zip(RIGHT_STAGES, right_lefts)})
+        lines = {x: net for (_, _, net), x in plan.contact.items() if net not in ("foot", "VSS")}
+        pe_x = plan.gate_x[ACCESS["PE"]]
+        keep_out = [(pe_x - TREE_L // 2 - rule("Gat.d"), pe_x + TREE_L // 2 + rule("Gat.d")),
+                    (-10 ** 6, tree_left), (right_lefts[0] - t.BREAK, 10 ** 6)]
+        try:
+            taken, devices = drains(lines, keep_out, {net: [x] for net, x in dyn_lines.items()})
+        except RowError as error:
+            node = next(j for (_, j, _), x in plan.contact.items() if x == error.line_x)
+            extra[node] = extra.get(node, 0) + ROOM_STEP
+            continue
+        return plan, stage_lefts, right_lefts, dyn_lines, lines, taken, devices
+    raise ValueError(f"the precharge row found no room in {ROOM_TRIES} tries")
+
+
 def build():
-    # stages left of the tree, then the tree, then stages right of it
-    left = EDGE
-    stage_lefts = [left + k * (STAGE_WIDTH + t.BREAK) for k in range(len(LEFT_STAGES))]
-    tree_left = stage_lefts[-1] + STAGE_WIDTH + t.BREAK + CONT // 2 + rule("Cnt.c")
-    plan = Plan(tree_left + LINE)
-    tree_right = plan.node_x[-1] + LINE + CONT // 2 + rule("Cnt.c")
-    right_lefts = [tree_right + t.BREAK + k * (STAGE_WIDTH + t.BREAK) for k in range(len(RIGHT_STAGES))]
+    plan, stage_lefts, right_lefts, dyn_lines, lines, taken, devices = floorplan()
     width = right_lefts[-1] + STAGE_WIDTH + EDGE
     cell = Cell("csa_bit_dr", -(-width // t.SITE))
     cell.frame()
 
-    stage_gates, columns, dyn_lines = [], [], {}
-    for (out, dyn), x in zip(LEFT_STAGES, stage_lefts):
-        dyn_x, gates, column, _ = stage(cell, x, out, dyn, mirror=False)
-        stage_gates += gates
-        columns.append(column)
-        dyn_lines[dyn] = dyn_x
-    for (out, dyn), x in zip(RIGHT_STAGES, right_lefts):
-        dyn_x, gates, column, _ = stage(cell, x, out, dyn, mirror=True)
-        stage_gates += gates
-        columns.append(column)
-        dyn_lines[dyn] = dyn_x
+    # output stages
+    stage_gates, columns = [], []
+    for stages, lefts, mirror in ((LEFT_STAGES, stage_lefts, False), (RIGHT_STAGES, right_lefts, True)):
+        for (out, dyn), x in zip(stages, lefts):
+            dyn_x, gates, column, _ = stage(cell, x, out, dyn, mirror)
+            if dyn_x != dyn_lines[dyn]:
+                raise ValueError(f"the {dyn} line of its stage lies at {dyn_x}, the plan has {dyn_lines[dyn]}")
+            stage_gates += gates
+            columns.append(column)
     neck(cell, stage_gates, columns)
 
     # tree
     draw_tree(cell, plan)
     main_pads(cell, plan)
     contact_y = {"lower": LOWER_VIA, "upper": UPPER_VIA}
-    lines = {}
-    for (strip, j, net), x in plan.contact.items():
-        if net in ("foot", "VSS"):
-            continue
-        lines[x] = net
-        via(cell, x, contact_y[strip])
+    for (strip, _, net), x in plan.contact.items():
+        if net not in ("foot", "VSS"):
+            via(cell, x, contact_y[strip])
 
-    # precharge row over the tree, clear of the stages and of the PE column
+    # precharge row and the PE bar, joined to the foot column
     pe_x = plan.gate_x[ACCESS["PE"]]
-    keep_out = [(pe_x - TREE_L // 2 - rule("Gat.d"), pe_x + TREE_L // 2 + rule("Gat.d")),
-                (-10 ** 6, stage_lefts[-1] + STAGE_WIDTH + t.BREAK),
-                (right_lefts[0] - t.BREAK, 10 ** 6)]
-    taken, devices = drains(lines, keep_out, {net: [x] for net, x in dyn_lines.items()})
     gates = draw_precharge(cell, devices, {x: PRECHARGED[net] for x, net in taken.items()})
     cell.poly(min(gates + [pe_x]) - TREE_L // 2, BAR[0], max(gates + [pe_x]) + TREE_L // 2, BAR[1])
     cell.poly(pe_x - TREE_L // 2, GATE_TOP, pe_x + TREE_L // 2, BAR[0])
