@@ -96,6 +96,11 @@ sign-off's lef check (``signoff run signoff/eddy_rows.toml``, figure ``CELL.area
      - 17 sites
      - 21 sites, 10.08 um
      - 29.64 um2
+   * - csa_bit_dr
+     - 19.97 um, 42 sites (two strips, see below)
+     - 38 sites, target 35
+     - 49 sites, 23.52 um
+     - 69.15 um2
 
 The widths above are from the sign-off run on the redrawn cells at the 1.65 um edge
 (``signoff run signoff/eddy_rows.toml``). tap_1, fill_1, inv_1 and csa_sum_dr kept their widths.
@@ -162,8 +167,91 @@ inner node is precharged here, so almost every two-strip column needs escapes in
 
 The count charges no room for the horizontal joins of escaped nets above the tree, nor for the
 Metal1 that joins the keepers and inverters to the dynamic nodes, so a drawn cell will be wider. The
-budget of 38 sites and the target of 35 stand, and ``release1:csa_bit_dr`` holds the counted width
-until the cell is drawn.
+budget of 38 sites and the target of 35 stand. The drawn cell is described next.
+
+csa_bit_dr floorplan
+--------------------
+
+csa_bit_dr is drawn on 49 sites (23.52 um, 69.15 um2) in the counted arrangement: two nMOS strips of
+W = 0.40 um, the two carry trees in the upper strip and the sum tree in the lower one, sharing their
+gate columns. Its width is seven sites over the count and eleven over the budget of 38, so the cell is
+kept and listed as a miss (``release1:csa_bit_dr_width``). The figures come from the sign-off run
+``signoff run signoff/eddy_rows.toml`` (lef check, ``csa_bit_dr.area_um2``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - x (um)
+     - Contents
+   * - Left stages
+     - 0.105 to 3.215
+     - CO_T and S_T output inverters and keepers (1.45 um each, Act.b apart)
+   * - Tree
+     - 3.425 to 20.085
+     - 13 gate columns in both strips, 23 contacts on Metal2 lines, the foot column at the right end
+   * - Precharge row over the tree
+     - 3.425 to 18.80
+     - 14 PE-gated pMOS (10 inner nodes at W = 0.30 um, four dynamic nodes at 0.40 um) on one poly bar
+   * - Right stages
+     - 20.295 to 23.405
+     - S_F and CO_F output inverters and keepers, mirrored
+
+The gate order is not the counted one. Counted, the two-strip order Y_T X_T B_T A_T A_F B_F A_T B_T
+PE Y_F X_F B_F A_F puts up to ten nets over one gate column that must run along the cell (six inner
+and dynamic nets and four inputs whose two columns lie apart), while the row has room for six
+Metal3 lanes and one Metal1 join on track 5. The drawn order is
+
+.. code-block:: text
+
+   upper: kb Y_T kp1 X_T dyn_ct B_T ka1 A_T foot A_T kb B_T foot B_F lb A_F foot A_F la1 B_F dyn_cf X_F lb Y_F dyn_cf,foot PE VSS
+   lower: foot Y_T pt1 X_T c1 B_T x0 A_T dyn_t,dyn_f A_T x1 B_T c0 B_F x0 A_F dyn_f,dyn_t A_F x1 B_F c1,foot X_F c0 Y_F foot PE VSS
+
+Nodes and gates alternate, and a comma marks an active break. The devices and series orders are
+those of the count (carry trees with A.B as B over A, and P over A + B). Both A_T columns and both A_F columns are neighbours, so each pair shares one gate contact on
+a poly bridge. B_T and B_F join on track 5 over disjoint spans. The inner and dynamic nets then need
+six lanes at most, which is what the row holds. The foot takes the last column in both strips, two
+devices of W = 0.40 um, as the pre-layout run below chose.
+
+Every tree contact has a Via1 and a Metal2 line. Lines carry a node to its Metal3 lane, and one line
+of each precharged net runs on up to its precharge drain. Lines keep M2.a + M2.b apart, and the two
+lines of one node keep 0.51 um, so that both can end on a precharge drain. A gate whose input is
+reached by a router keeps a router's Via1 M2.b clear of the lines beside it, so its pin has an access
+point on track 4 (the gate contact) and, for Y_T, X_T, X_F, Y_F and PE, on track 5. Those gates
+sit on a Metal2 routing track (x a multiple of 0.48 um), because the router's tracks start at the
+cell's origin. The foot joins on the free Metal1 wire between the pad rows. The generator packs the
+tree from the left, and would widen it before a node where the precharge row lacks room for a
+drain, its VDD contact and their Metal1. Packed without the track rule the tree spans 14.0 um and
+the row then needs 1.7 um more, while with the track rule (2.7 um) the row fits with no more room. The lanes sit at y = 0.25 to 2.30 um, 0.41 um apart,
+with the lowest Via2 landing kept M2.b/2 inside the cell for the flipped row below.
+
+The cell therefore uses Metal3 inside, which the plan did not foresee. Its LEF covers the lanes with
+Metal3 OBS, so a router crosses the cell on Metal3 only outside the tree span, and on Metal4 and Metal5
+elsewhere. The routed block below passes with it.
+
+Where the room goes, against the count (19.97 um):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Counted
+     - Drawn
+   * - Tree span
+     - 13.12 um
+     - 16.66 um, of which 2.7 um puts the reached gates on routing tracks
+   * - Output stages with Act.b between and to the tree
+     - 6.43 um (4 inverters and keepers)
+     - 6.64 um
+   * - Side keep-outs and rounding to sites
+     - 0.42 um
+     - 0.24 um
+
+The array bit (csa_bit_dr alone) is 69.15 um2, 1.15 of the kit's static full-adder bit
+(59.9 um2), where the plan expected 0.90 at 38 sites. With stage 1 at 21 + 19 + 10 sites a bit and
+stages 2 to 4 at 49, the planned block averages 49.25 sites, 69.5 um2 a bit, 1.27 of the smaller
+static reference (about 54.8 um2). Both stay on the miss list until the levers of the plan are
+taken.
 
 csa_sum_dr floorplan
 --------------------

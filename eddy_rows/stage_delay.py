@@ -120,6 +120,12 @@ def prepared(text, cell, feet=0):
                     for word in line.split()[1:] if DYNAMIC_NODE.fullmatch(word)})
     if not nodes:
         raise StageDelayError(f"{cell.name} has no dynamic node named dyn_*")
+
+    # Every output needs its own dyn_* node. An extractor that loses a label
+    # names the node a_..., and that node would go without its load.
+    if len(nodes) != len(cell.outputs()):
+        raise StageDelayError(f"{cell.name}: dynamic nodes {' '.join(nodes)} do not match its "
+                              f"{len(cell.outputs())} outputs")
     loads = [f"Cload_{node} {node} VSS {DYNAMIC_LOAD}" for node in nodes]
     return "\n".join(lines[:start + 1] + body + loads + lines[end:]) + "\n", nodes
 
@@ -330,18 +336,56 @@ def study(cell, results, command, netlist, selected):
     return "\n".join(rows) + "\n"
 
 
+def summary(cell, results, command, netlists, selected):
+    """Worst delay of each output and of the cell, one column for each (netlist kind, corner) of `results`."""
+    if not results:
+        raise StageDelayError("no results to summarize")
+    outputs = [port.name for port in cell.outputs()]
+    for (kind, corner), found in results.items():
+        missing = [name for name in outputs if name not in found]
+        if missing:
+            raise StageDelayError(f"{kind} {corner}: no delay of {' '.join(missing)}")
+
+    rails = "".join(true.split("_")[0] for true, _ in cell.rails)
+    sources = ", ".join(f"{kind} {path}" for kind, path in netlists.items())
+    rows = [f"# Written by eddy_rows/stage_delay.py. Re-run with: {command}",
+            f"# Netlists: {sources}.",
+            f"# Codes {rails}: {' '.join(selected or codes(cell))}.",
+            f"# Loads: {DYNAMIC_LOAD[:-1]} fF on each dyn_* node, added to the parasitics of an extracted netlist "
+            f"because the design review gives the load per node, and {OUTPUT_LOAD[:-1]} fF on each output.",
+            f"# Each entry is the worst delay in ps over the codes, from PE to the rising output at half VDD "
+            f"with a linear PE ramp of {PE_RAMP * 1000:g} ps, and the code ({rails}) that gives it.",
+            "# The precharge edge and the falling outputs were not measured.",
+            f"{'output':<8}" + "".join(f"{kind:<18}" for kind, _ in results).rstrip(),
+            f"{'':<8}" + "".join(f"{corner:<18}" for _, corner in results).rstrip()]
+    for name in outputs:
+        cells = [f"{found[name][0] * 1e12:7.1f} {found[name][1]}" for found in results.values()]
+        rows.append(f"{name:<8}" + "".join(f"{text:<18}" for text in cells).rstrip())
+    cells = []
+    for found in results.values():
+        name = max(outputs, key=lambda output: found[output][0])
+        cells.append(f"{found[name][0] * 1e12:7.1f} {found[name][1]} {name}")
+    rows.append(f"{'worst':<8}" + "".join(f"{text:<18}" for text in cells).rstrip())
+    return "\n".join(rows) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m eddy_rows.stage_delay",
                                      description="Worst delay from PE rising to each rising output of a domino "
                                                  "cell, over its codes, at each corner.")
     parser.add_argument("cell")
-    parser.add_argument("--netlist", type=Path, required=True, help="CDL or extracted netlist of the cell")
+    parser.add_argument("--netlist", type=Path, required=True,
+                        help="CDL or other netlist of the cell, the pre-layout column of --summary")
+    parser.add_argument("--extracted", type=Path,
+                        help="extracted netlist, measured as well with its run folders in OUT/extracted")
     parser.add_argument("--out", type=Path, default=RUNS, help="folder of the run folders")
     parser.add_argument("--corners", nargs="+", help="corner names (default: every corner)")
     parser.add_argument("--codes", nargs="+", help="codes, one bit per rail pair (default: every code)")
     parser.add_argument("--feet", nargs="+", type=int,
                         help="variants with this many parallel copies of the foot device")
     parser.add_argument("--study", type=Path, help="write the worst delay of each variant and corner here")
+    parser.add_argument("--summary", type=Path,
+                        help="write the worst delay of each output, netlist and corner here")
     parser.add_argument("-j", "--jobs", type=int, default=MOST_WORKERS,
                         help=f"ngspice runs at a time (at most {MOST_WORKERS})")
     args = parser.parse_args(argv)
@@ -356,17 +400,38 @@ def main(argv=None):
             corners = [corner for corner in corners if corner.name in args.corners]
         if args.feet and min(args.feet) < 1:
             raise StageDelayError("--feet takes counts of 1 or more")
-        results = measure(args.cell, args.netlist, corners, args.codes, args.feet or (0,), args.out, args.jobs)
+        if args.summary and args.feet:
+            raise StageDelayError("--summary takes the cell as drawn, without --feet")
+        if args.study and args.extracted:
+            raise StageDelayError("--study covers the --netlist only, so it takes no --extracted")
+
+        netlists = {"pre-layout": (args.netlist, args.out)}
+        if args.extracted:
+            netlists["extracted"] = (args.extracted, args.out / "extracted")
+        for netlist, _ in netlists.values():
+            netlist_ports(netlist, cell)
+        results = {kind: measure(args.cell, netlist, corners, args.codes, args.feet or (0,), out, args.jobs)
+                   for kind, (netlist, out) in netlists.items()}
+        words = ["python", "-m", "eddy_rows.stage_delay"] + (sys.argv[1:] if argv is None else list(argv))
+        if args.summary:
+            columns = {(kind, corner): found for kind, variants in results.items()
+                       for (_, corner), found in variants.items()}
+            text = summary(cell, columns, shlex.join(words),
+                           {kind: netlist for kind, (netlist, _) in netlists.items()}, args.codes)
     except (StageDelayError, LibraryError) as error:
         sys.exit(f"stage_delay: {error}")
 
-    for count in args.feet or (0,):
-        if count:
-            print(f"{count} foot devices")
-        print(table(cell, {key: value for key, value in results.items() if key[0] == count}))
+    for kind, variants in results.items():
+        for count in args.feet or (0,):
+            heading = [kind] if args.extracted else []
+            heading += [f"{count} foot devices"] if count else []
+            if heading:
+                print(", ".join(heading))
+            print(table(cell, {key: value for key, value in variants.items() if key[0] == count}))
     if args.study:
-        words = ["python", "-m", "eddy_rows.stage_delay"] + (sys.argv[1:] if argv is None else list(argv))
-        args.study.write_text(study(cell, results, shlex.join(words), args.netlist, args.codes))
+        args.study.write_text(study(cell, results["pre-layout"], shlex.join(words), args.netlist, args.codes))
+    if args.summary:
+        args.summary.write_text(text)
 
 
 if __name__ == "__main__":

@@ -80,6 +80,114 @@ library (eddy_rows_slow_1p08V_125C) {
       function : "!A";
     }
   }
+  cell (csa_bit_dr) {
+    area : 69.1488;
+    dont_use : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (X_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00155594;
+      rise_capacitance : 0.00155594;
+      fall_capacitance : 0.00103379;
+    }
+    pin (X_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00152231;
+      rise_capacitance : 0.00152231;
+      fall_capacitance : 0.00102544;
+    }
+    pin (Y_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00160672;
+      rise_capacitance : 0.00160672;
+      fall_capacitance : 0.00103136;
+    }
+    pin (Y_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00155026;
+      rise_capacitance : 0.00155026;
+      fall_capacitance : 0.00104604;
+    }
+    pin (A_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00294977;
+      rise_capacitance : 0.00294977;
+      fall_capacitance : 0.00208462;
+    }
+    pin (A_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00299081;
+      rise_capacitance : 0.00299081;
+      fall_capacitance : 0.00208714;
+    }
+    pin (B_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00425396;
+      rise_capacitance : 0.00425396;
+      fall_capacitance : 0.00289952;
+    }
+    pin (B_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00417626;
+      rise_capacitance : 0.00417626;
+      fall_capacitance : 0.00289069;
+    }
+    pin (PE) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00921517;
+      rise_capacitance : 0.00921517;
+      fall_capacitance : 0.00912324;
+    }
+    pin (S_T) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "PE & (X_T&Y_T&A_T&B_T | X_T&Y_T&A_F&B_F | (X_F|Y_F)&A_T&B_F | (X_F|Y_F)&A_F&B_T)";
+    }
+    pin (S_F) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "PE & (X_T&Y_T&A_T&B_F | X_T&Y_T&A_F&B_T | (X_F|Y_F)&A_T&B_T | (X_F|Y_F)&A_F&B_F)";
+    }
+    pin (CO_T) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "PE & (A_T&B_T | X_T&Y_T&(A_T|B_T))";
+    }
+    pin (CO_F) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "PE & (A_F&B_F | (X_F|Y_F)&(A_F|B_F))";
+    }
+  }
   cell (csa_sum_dr) {
     area : 29.6352;
     dont_use : true;

@@ -80,6 +80,114 @@ library (eddy_rows_typ_1p20V_25C) {
       function : "!A";
     }
   }
+  cell (csa_bit_dr) {
+    area : 69.1488;
+    dont_use : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (X_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00162642;
+      rise_capacitance : 0.00162642;
+      fall_capacitance : 0.00104459;
+    }
+    pin (X_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00158841;
+      rise_capacitance : 0.00158841;
+      fall_capacitance : 0.00103589;
+    }
+    pin (Y_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00165072;
+      rise_capacitance : 0.00165072;
+      fall_capacitance : 0.00104191;
+    }
+    pin (Y_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00161701;
+      rise_capacitance : 0.00161701;
+      fall_capacitance : 0.00105649;
+    }
+    pin (A_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00301302;
+      rise_capacitance : 0.00301302;
+      fall_capacitance : 0.00210642;
+    }
+    pin (A_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00303594;
+      rise_capacitance : 0.00303594;
+      fall_capacitance : 0.00210918;
+    }
+    pin (B_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00435769;
+      rise_capacitance : 0.00435769;
+      fall_capacitance : 0.0029198;
+    }
+    pin (B_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00428763;
+      rise_capacitance : 0.00428763;
+      fall_capacitance : 0.0029113;
+    }
+    pin (PE) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00951342;
+      rise_capacitance : 0.00951342;
+      fall_capacitance : 0.00942767;
+    }
+    pin (S_T) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "PE & (X_T&Y_T&A_T&B_T | X_T&Y_T&A_F&B_F | (X_F|Y_F)&A_T&B_F | (X_F|Y_F)&A_F&B_T)";
+    }
+    pin (S_F) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "PE & (X_T&Y_T&A_T&B_F | X_T&Y_T&A_F&B_T | (X_F|Y_F)&A_T&B_T | (X_F|Y_F)&A_F&B_F)";
+    }
+    pin (CO_T) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "PE & (A_T&B_T | X_T&Y_T&(A_T|B_T))";
+    }
+    pin (CO_F) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "PE & (A_F&B_F | (X_F|Y_F)&(A_F|B_F))";
+    }
+  }
   cell (csa_sum_dr) {
     area : 29.6352;
     dont_use : true;

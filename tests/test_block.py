@@ -80,19 +80,23 @@ def drivers(ports, instances):
 
 # the chain, wired from its rule
 
-def chain_model(width, depth):
-    """What drives each input pin and output port of the csa_sum_dr chain. Stage 1 takes A, B and C of
-    every bit from ports. Later stages take A from the previous sum one bit up (a port at the top bit),
-    B from the previous sum of the same bit and C from a port. PE comes through two inverters."""
+def chain_model(width, depth, product=True):
+    """What drives each input pin and output port of the chain. Stage 1 takes A, B and C of every bit
+    from ports. Later stages take A from the previous sum one bit up (a port at the top bit) and B from
+    the previous sum of the same bit. A csa_sum_dr stage takes C from a port. With product set, the last
+    stage is csa_bit_dr instead, with X from a port per bit and Y from one port for the stage, and its
+    carries are outputs as well as its sums. PE comes through two inverters."""
+    assert depth > 1 or not product, "a csa_bit_dr stage needs a stage before it"
     inputs, outputs = {}, {}
     for stage in range(1, depth + 1):
         inputs[(f"pe{stage}_buf0", "A")] = ("port", f"pe{stage}")
         inputs[(f"pe{stage}_buf1", "A")] = (f"pe{stage}_buf0", "Y")
+        carry_save = product and stage == depth
         for bit in range(width):
             instance = f"s{stage}_b{bit}"
 
-            def port(pair):
-                return {rail: ("port", f"{instance}_{pair}_{rail.lower()}") for rail in "TF"}
+            def port(pair, prefix=f"{instance}_"):
+                return {rail: ("port", f"{prefix}{pair}_{rail.lower()}") for rail in "TF"}
 
             def previous_sum(source_bit):
                 return {rail: (f"s{stage - 1}_b{source_bit}", f"S_{rail}") for rail in "TF"}
@@ -101,15 +105,20 @@ def chain_model(width, depth):
                 sources = {"A": port("a"), "B": port("b"), "C": port("c")}
             else:
                 upper = previous_sum(bit + 1) if bit + 1 < width else port("a")
-                sources = {"A": upper, "B": previous_sum(bit), "C": port("c")}
+                sources = {"A": upper, "B": previous_sum(bit)}
+                if carry_save:
+                    sources |= {"X": port("x", f"b{bit}_"), "Y": port("y", f"s{stage}_")}
+                else:
+                    sources["C"] = port("c")
             for pair, rails in sources.items():
                 for rail, source in rails.items():
                     inputs[(instance, f"{pair}_{rail}")] = source
             inputs[(instance, "PE")] = (f"pe{stage}_buf1", "Y")
 
-            if bit == 0 or stage == depth:
+            shown = (["S"] if bit == 0 or stage == depth else []) + (["CO"] if carry_save else [])
+            for pin in shown:
                 for rail in "TF":
-                    outputs[f"{instance}_s_{rail.lower()}"] = (instance, f"S_{rail}")
+                    outputs[f"{instance}_{pin.lower()}_{rail.lower()}"] = (instance, f"{pin}_{rail}")
     return inputs, outputs
 
 
@@ -118,10 +127,10 @@ def differences(model, found):
                   if found.get(key) != source) + sorted(f"{key} is not in the model" for key in set(found) - set(model))
 
 
-def model_differences(path, width, depth):
+def model_differences(path, width, depth, product=True):
     _, ports, instances = parse(path.read_text())
     inputs, outputs = drivers(ports, instances)
-    model_inputs, model_outputs = chain_model(width, depth)
+    model_inputs, model_outputs = chain_model(width, depth, product)
     return differences(model_inputs, inputs) + differences(model_outputs, outputs)
 
 
@@ -129,45 +138,72 @@ def test_chain_command_writes_the_netlist(tmp_path):
     path = tmp_path / "block" / "csa_chain.v"
     result = run([sys.executable, "-m", "block.generate", str(CHAIN), str(path)])
     assert result.returncode == 0, result.stderr
-    module, ports, instances = parse(path.read_text())
+    text = path.read_text()
+    module, ports, instances = parse(text)
 
     assert module == "csa_chain"
     assert sorted(name for name, (cell, _) in instances.items() if cell == "inv_1") == \
-        [f"pe{stage}_buf{index}" for stage in range(1, 5) for index in range(2)]
+        [f"pe{stage}_buf{index}" for stage in range(1, 6) for index in range(2)]
     assert sorted(name for name, (cell, _) in instances.items() if cell == "csa_sum_dr") == \
         [f"s{stage}_b{bit}" for stage in range(1, 5) for bit in range(4)]
+    assert sorted(name for name, (cell, _) in instances.items() if cell == "csa_bit_dr") == \
+        [f"s5_b{bit}" for bit in range(4)]
+    assert len(instances) == 5 * 2 + 4 * 4 + 4
     assert not [pin for _, pins in instances.values() for pin in pins if pin in ("VDD", "VSS")]
-    assert sum(kind == "input" for kind in ports.values()) == 4 + 4 * 6 + 3 * (4 * 2 + 2)
-    assert model_differences(path, 4, 4) == []
+
+    # ports and internal nets
+    assert sum(kind == "input" for kind in ports.values()) == 5 + 4 * 6 + 3 * (4 * 2 + 2) + (4 * 2 + 2 + 2)
+    assert sum(kind == "output" for kind in ports.values()) == 4 * 2 + 4 * 2 + 4 * 2
+    assert len(re.findall(r"^\s*wire\s", text, re.M)) == 5 * 2 + 4 * 4 * 2 + 4 * 4 - 24
+    assert model_differences(path, 4, 5) == []
 
 
-@pytest.mark.parametrize("width, depth", [(1, 1), (1, 3), (2, 1), (5, 2)])
+# A depth of 1 has no stage to feed A and B of a csa_bit_dr stage, so there the entry and its carries are
+# dropped and stage 1 is the whole chain. Every deeper chain keeps csa_bit_dr as its last stage.
+@pytest.mark.parametrize("width, depth", [(1, 1), (1, 3), (2, 1), (2, 2), (5, 2), (3, 6)])
 def test_other_sizes_match_the_model(tmp_path, width, depth):
-    # A depth of 1 leaves only the first stage, so the later-stage entry must shrink with it.
-    path = edited(tmp_path, "width = 4\ndepth = 4", f"width = {width}\ndepth = {depth}")
-    text = path.read_text().replace("stages = [2, 3, 4]", f"stages = {list(range(2, depth + 1))}")
-    text = text.replace("stages = [1, 2, 3, 4]", f"stages = {list(range(1, depth + 1))}")
-    text = text.replace("stages = [4]", f"stages = [{depth}]")
+    path = edited(tmp_path, "width = 4\ndepth = 5", f"width = {width}\ndepth = {depth}")
+    text = path.read_text().replace("stages = [2, 3, 4]", f"stages = {list(range(2, depth))}")
+    text = text.replace("stages = [1, 2, 3, 4, 5]", f"stages = {list(range(1, depth + 1))}")
+    text = text.replace("stages = [5]", f"stages = [{depth}]")
     if depth == 1:
         text = text[:text.index("# the top bit")] + text[text.index("# bit 0 of"):]
+        text = text[:text.index('\n[[output]]\nfrom = "CO"')]
+    elif depth == 2:
+        text = text[:text.index("# the top bit")] + text[text.index("# the partial product"):]
     path.write_text(text)
-    assert model_differences(write(path, tmp_path), width, depth) == []
+    assert model_differences(write(path, tmp_path), width, depth, product=depth > 1) == []
 
 
 def test_wrong_offset_is_caught_by_the_model(tmp_path):
-    found = model_differences(write(CASES / "block_wrong_offset.toml", tmp_path), 4, 4)
+    # the case is the chain before csa_bit_dr, four csa_sum_dr stages deep
+    found = model_differences(write(CASES / "block_wrong_offset.toml", tmp_path), 4, 4, product=False)
     assert len(found) == 3 * 4 * 2
     assert all(re.match(r"\('s[234]_b[0-3]', 'A_[TF]'\)", line) for line in found)
     assert "('s2_b0', 'A_T'): ('s1_b0', 'S_T') instead of ('s1_b1', 'S_T')" in found
 
 
-def test_model_catches_a_swapped_rail(tmp_path):
+def test_wrong_offset_in_the_last_stage_is_caught_by_the_model(tmp_path):
+    entry = 'Y = { port = "y", scope = "stage" }\nA = { from = "S", offset = '
+    found = model_differences(write(edited(tmp_path, entry + "1", entry + "0"), tmp_path), 4, 5)
+    assert len(found) == 4 * 2
+    assert all(re.match(r"\('s5_b[0-3]', 'A_[TF]'\)", line) for line in found)
+    assert "('s5_b3', 'A_F'): ('s4_b3', 'S_F') instead of ('port', 's5_b3_a_f')" in found
+
+
+@pytest.mark.parametrize("old, new, found", [
+    (".B_T(s1_b2_s_t),\n    .B_F(s1_b2_s_f)", ".B_T(s1_b2_s_f),\n    .B_F(s1_b2_s_t)",
+     ["('s2_b2', 'B_F')", "('s2_b2', 'B_T')"]),
+    (".X_T(b1_x_t),\n    .X_F(b1_x_f)", ".X_T(b1_x_f),\n    .X_F(b1_x_t)", ["('s5_b1', 'X_F')", "('s5_b1', 'X_T')"]),
+    (".CO_T(s5_b2_co_t),\n    .CO_F(s5_b2_co_f)", ".CO_T(s5_b2_co_f),\n    .CO_F(s5_b2_co_t)",
+     ["s5_b2_co_f", "s5_b2_co_t"]),
+])
+def test_model_catches_a_swapped_rail(tmp_path, old, new, found):
     path = write(CHAIN, tmp_path)
     text = path.read_text()
-    swapped = text.replace(".B_T(s1_b2_s_t),\n    .B_F(s1_b2_s_f)", ".B_T(s1_b2_s_f),\n    .B_F(s1_b2_s_t)")
-    assert swapped != text
-    path.write_text(swapped)
-    assert [line[:17] for line in model_differences(path, 4, 4)] == ["('s2_b2', 'B_F'):", "('s2_b2', 'B_T'):"]
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+    assert [line.split(":")[0] for line in model_differences(path, 4, 5)] == found
 
 
 def test_two_named_cells_a_bit(tmp_path):
@@ -218,14 +254,23 @@ def test_bad_description(tmp_path, case, message):
     ('stages = [2, 3, 4]', 'stages = [3, 4]', "no \\[\\[stage\\]\\] describes stage 2"),
     ('stages = [2, 3, 4]', 'stages = [1, 2, 3, 4]', "stage 1 holds two cells named \\(unnamed\\)"),
     ('stages = [2, 3, 4]', 'stages = [2, 2, 3, 4]', "names one twice"),
-    ("depth = 4", "depth = 4.0", "depth must be an integer"),
+    ("depth = 5", "depth = 5.0", "depth must be an integer"),
+    ("depth = 5", "depth = 4", "stage 5 is outside 1 to 4"),
     ("width = 4", "width = true", "width must be an integer"),
     ('module = "csa_chain"', 'module = "csa-chain"', "module must be a Verilog identifier"),
     ("count = 2", "count = 3", "count must be even"),
     ('buffer = "inv_1"', 'buffer = "csa_sum_dr"', "needs exactly one input and one output"),
     ('[precharge]\nport = "pe"\nbuffer = "inv_1"\ncount = 2\n', "", "has no \\[precharge\\]"),
     ("bits = [0]", "bits = [4]", "bit 4 is outside 0 to 3"),
-    ("stages = [4]", "stages = [5]", "stage 5 holds no cell"),
+    ('from = "CO"\nstages = [5]', 'from = "CO"\nstages = [6]', "stage 6 holds no cell"),
+    ('from = "CO"\nstages = [5]', 'from = "CO"\nstages = [4]', "csa_sum_dr has no output pin or pair CO"),
+    ('X = { port = "x", scope = "bit" }', 'X_T = { port = "x", scope = "bit" }', "X_T is one rail of the pair X"),
+    ('X = { port = "x", scope = "bit" }\n', "", "input X_T X_F of csa_bit_dr is not wired"),
+    ('Y = { port = "y", scope = "stage" }', 'Y = { from = "CO" }', "csa_sum_dr has no output pin or pair CO"),
+    ('scope = "stage" }', 'scope = "stage" }\nC = { port = "c" }', "csa_bit_dr has no input pin or pair C"),
+    ('stages = [5]\ncell = "csa_bit_dr"', 'stages = [6]\ncell = "csa_bit_dr"', "stage 6 is outside 1 to 5"),
+    ('stages = [5]\ncell = "csa_bit_dr"', 'stages = [4, 5]\ncell = "csa_bit_dr"',
+     "stage 4 holds two cells named \\(unnamed\\)"),
     ('width = 4', 'width = 4\nheight = 2', "unknown keys height"),
     ('B = { from = "S", offset = 0 }', 'B = { from = "S", back = true }', "back must be 0"),
 ])
@@ -257,49 +302,61 @@ def test_command_fails_with_the_message(tmp_path):
 
 # gate-level simulation
 
-def chain_sums(values, width, depth):
-    """{stage: [sum of each bit]} of the XOR chain from the input port values."""
-    sums = {}
+def chain_values(values, width, depth):
+    """{(stage, bit, output): value} of every cell from the input port values. Every stage but the last
+    is an XOR3. The last adds P = X & Y to A and B and gives the majority of the three on CO."""
+    found = {}
     for stage in range(1, depth + 1):
-        def port(pair, bit):
-            return values[f"s{stage}_b{bit}_{pair}_t"]
-
-        sums[stage] = []
         for bit in range(width):
+            def port(pair):
+                return values[f"s{stage}_b{bit}_{pair}_t"]
+
             if stage == 1:
-                a, b = port("a", bit), port("b", bit)
+                a, b = port("a"), port("b")
             else:
-                a = sums[stage - 1][bit + 1] if bit + 1 < width else port("a", bit)
-                b = sums[stage - 1][bit]
-            sums[stage].append(a ^ b ^ port("c", bit))
-    return sums
+                a = found[(stage - 1, bit + 1, "s")] if bit + 1 < width else port("a")
+                b = found[(stage - 1, bit, "s")]
+            if stage < depth:
+                found[(stage, bit, "s")] = a ^ b ^ port("c")
+                continue
+            product = values[f"b{bit}_x_t"] & values[f"s{stage}_y_t"]
+            found[(stage, bit, "s")] = product ^ a ^ b
+            found[(stage, bit, "co")] = int(product + a + b >= 2)
+    return found
 
 
-def bench_source(ports, codes, depth):
+def bench_source(ports, probes, codes, depth):
     inputs = [name for name, kind in ports.items() if kind == "input"]
     outputs = [name for name, kind in ports.items() if kind == "output"]
     lines = ["`timescale 1ns/1ps", "module testbench;"]
     lines += [f"  reg {name};" for name in inputs] + [f"  wire {name};" for name in outputs]
     lines += ["  csa_chain chain (" + ", ".join(f".{name}({name})" for name in ports) + ");", "  initial begin"]
-    shown = ", ".join(outputs)
+    shown = ", ".join(f"chain.{name}" for name in probes)
     for number, values in enumerate(codes):
         lines += [f"    pe{stage} = 0;" for stage in range(1, depth + 1)]
         lines += [f"    {name} = {value};" for name, value in values.items()]
-        lines += ["    #1;", f'    $display("{number} 0 {"%b" * len(outputs)}", {shown});']
+        lines += ["    #1;", f'    $display("{number} 0 {"%b" * len(probes)}", {shown});']
         for stage in range(1, depth + 1):
-            lines += [f"    pe{stage} = 1;", "    #1;", f'    $display("{number} {stage} {"%b" * len(outputs)}", {shown});']
+            lines += [f"    pe{stage} = 1;", "    #1;", f'    $display("{number} {stage} {"%b" * len(probes)}", {shown});']
     lines += ["    $finish;", "  end", "endmodule", ""]
     return "\n".join(lines)
 
 
-def test_chain_simulates_the_xor_chain(tmp_path):
+def test_chain_simulates_the_model(tmp_path):
     iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
     assert iverilog and vvp, "iverilog and vvp are needed on PATH for the gate-level test"
-    width = depth = 4
+    width, depth = 4, 5
     netlist = write(CHAIN, tmp_path)
-    _, ports, _ = parse(netlist.read_text())
-    outputs = [name for name, kind in ports.items() if kind == "output"]
+    text = netlist.read_text()
+    _, ports, _ = parse(text)
     rails = sorted(name[:-2] for name, kind in ports.items() if kind == "input" and name.endswith("_t"))
+
+    # We watch every cell output, not only the ports, so the inner sums of stages 1 to 4 are checked too.
+    probes = [name for kind, name in DECLARATION.findall(text) if kind != "input" and not name.startswith("pe")]
+    assert sorted(probes) == sorted(f"s{stage}_b{bit}_{output}_{rail}" for stage in range(1, depth + 1)
+                                    for bit in range(width) for output in ("s", "co")[:1 + (stage == depth)]
+                                    for rail in "tf")
+    assert {name for name, kind in ports.items() if kind == "output"} == set(chain_model(width, depth)[1])
 
     # dual-rail codes: all zeros, all ones, then seeded ones
     generator = random.Random(SEED)
@@ -309,7 +366,7 @@ def test_chain_simulates_the_xor_chain(tmp_path):
               **{f"{rail}_f": 1 - bit for rail, bit in zip(rails, row)}} for row in bits]
 
     bench = tmp_path / "testbench.v"
-    bench.write_text(bench_source(ports, codes, depth))
+    bench.write_text(bench_source(ports, probes, codes, depth))
     models = sorted(str(path) for path in (ROOT / "cells").glob("*/*.v"))
     compiled = tmp_path / "chain.vvp"
     result = subprocess.run([iverilog, "-g2005", "-o", str(compiled), str(bench), str(netlist), *models],
@@ -318,15 +375,20 @@ def test_chain_simulates_the_xor_chain(tmp_path):
     result = subprocess.run([vvp, "-n", str(compiled)], capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
 
-    # a stage's outputs hold the spacer until its PE rises, then the code of its sum
+    # a stage's outputs hold the spacer until its PE rises, then the code of its value
     lines = [line.split() for line in result.stdout.splitlines() if re.fullmatch(r"\d+ \d+ [01]+", line)]
     assert len(lines) == len(codes) * (depth + 1)
+    counts = set()
     for number, step, shown in lines:
-        sums = chain_sums(codes[int(number)], width, depth)
-        for name, value in zip(outputs, shown):
-            stage, bit, rail = re.fullmatch(r"s(\d+)_b(\d+)_s_([tf])", name).groups()
+        expected_values = chain_values(codes[int(number)], width, depth)
+        for name, value in zip(probes, shown, strict=True):
+            stage, bit, output, rail = re.fullmatch(r"s(\d+)_b(\d+)_(s|co)_([tf])", name).groups()
             if int(stage) > int(step):
                 expected = 0
             else:
-                expected = sums[int(stage)][int(bit)] ^ (rail == "f")
+                expected = expected_values[(int(stage), int(bit), output)] ^ (rail == "f")
             assert int(value) == expected, f"code {number} after pe{step}: {name} is {value}"
+        counts |= {expected_values[(depth, bit, "s")] + 2 * expected_values[(depth, bit, "co")] for bit in range(width)}
+
+    # the codes must reach every count of ones among P, A and B of the last stage
+    assert counts == {0, 1, 2, 3}

@@ -320,10 +320,25 @@ def test_csa_sum_dr_is_dual_rail_xor3():
     assert not evaluate(outputs["S_T"], spacer) and not evaluate(outputs["S_F"], spacer)
 
 
+def test_csa_bit_dr_is_a_carry_save_bit_with_its_product():
+    outputs = {port.name: port.function for port in cell("csa_bit_dr").outputs()}
+    for x, y, a, b, pe in itertools.product((0, 1), repeat=5):
+        levels = {"X_T": x, "X_F": 1 - x, "Y_T": y, "Y_F": 1 - y, "A_T": a, "A_F": 1 - a,
+                  "B_T": b, "B_F": 1 - b, "PE": pe}
+        product = x & y
+        carry = product + a + b >= 2
+        assert evaluate(outputs["S_T"], levels) == bool(pe and product ^ a ^ b)
+        assert evaluate(outputs["S_F"], levels) == bool(pe and not product ^ a ^ b)
+        assert evaluate(outputs["CO_T"], levels) == bool(pe and carry)
+        assert evaluate(outputs["CO_F"], levels) == bool(pe and not carry)
+    spacer = {name: 0 for name in cell("csa_bit_dr").inputs()} | {"PE": 1}
+    assert not any(evaluate(function, spacer) for function in outputs.values())
+
+
 # library description
 
 def test_library_cells():
-    assert list(cells()) == ["tap_1", "fill_1", "inv_1", "csa_sum_dr"]
+    assert list(cells()) == ["tap_1", "fill_1", "inv_1", "csa_bit_dr", "csa_sum_dr"]
     assert [port.name for port in cell("csa_sum_dr").ports] == \
         ["A_T", "A_F", "B_T", "B_F", "C_T", "C_F", "PE", "S_T", "S_F", "VDD", "VSS"]
     assert cell("tap_1").inputs() == [] and cell("tap_1").supplies() == ["VDD", "VSS"]

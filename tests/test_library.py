@@ -34,8 +34,8 @@ def edit(path, old, new):
 
 def test_committed_cells():
     cells = library.read_cells()
-    assert list(cells) == ["tap_1", "fill_1", "inv_1", "csa_sum_dr"]
-    assert [cell.role for cell in cells.values()] == ["tap", "filler", "logic", "domino"]
+    assert list(cells) == ["tap_1", "fill_1", "inv_1", "csa_bit_dr", "csa_sum_dr"]
+    assert [cell.role for cell in cells.values()] == ["tap", "filler", "logic", "domino", "domino"]
     assert [(port.name, port.function) for port in cells["inv_1"].outputs()] == [("Y", "!A")]
 
 

@@ -14,11 +14,9 @@ module csa_bit_dr (X_T, X_F, Y_T, Y_F, A_T, A_F, B_T, B_F, PE, S_T, S_F, CO_T, C
   output CO_T;
   output CO_F;
 
-  wire p_t = X_T & Y_T;
-  wire p_f = X_F | Y_F;
-
-  assign S_T = PE & (p_t & A_T & B_T | p_t & A_F & B_F | p_f & A_T & B_F | p_f & A_F & B_T);
-  assign S_F = PE & (p_t & A_T & B_F | p_t & A_F & B_T | p_f & A_T & B_T | p_f & A_F & B_F);
-  assign CO_T = PE & (A_T & B_T | p_t & (A_T | B_T));
-  assign CO_F = PE & (A_F & B_F | p_f & (A_F | B_F));
+  // the product's true rail is X_T & Y_T and its false rail X_F | Y_F
+  assign S_T = PE & (X_T & Y_T & A_T & B_T | X_T & Y_T & A_F & B_F | (X_F | Y_F) & A_T & B_F | (X_F | Y_F) & A_F & B_T);
+  assign S_F = PE & (X_T & Y_T & A_T & B_F | X_T & Y_T & A_F & B_T | (X_F | Y_F) & A_T & B_T | (X_F | Y_F) & A_F & B_F);
+  assign CO_T = PE & (A_T & B_T | X_T & Y_T & (A_T | B_T));
+  assign CO_F = PE & (A_F & B_F | (X_F | Y_F) & (A_F | B_F));
 endmodule

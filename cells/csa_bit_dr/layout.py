@@ -114,8 +114,9 @@ class Plan:
             if j == len(UPPER) - 1:
                 break
             gate = x + to_gate
-            if j in access and last_line is not None:
-                gate = max(gate, last_line + router)
+            if j in access:
+                # a router reaches the pin on its own Metal2 track
+                gate = -(-max(gate, last_line + router if last_line is not None else gate) // t.SITE) * t.SITE
             self.gate_x.append(grid(gate))
             x = gate
         self.right = x

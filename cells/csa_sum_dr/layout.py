@@ -4,7 +4,7 @@ import sys
 import klayout.db as db
 
 from eddy_rows import cdl
-from eddy_rows.draw import Cell, Gate, Node
+from eddy_rows.draw import Cell, Gate, Node, neck, pad
 from tech import template as t
 from tech.template import rule
 
@@ -93,36 +93,6 @@ def strip(cell, left, nets, gates, rows, contacts):
             items.append(Gate(gates[k], *rows[k]))
     cell.strip(left, items, along="x")
     return items
-
-
-def neck(cell, gates, columns):
-    """Cut the pMOS active back from poly that runs past a shorter gate, so the nodes beside it are dog-bones."""
-    space, cap = rule("Gat.d"), rule("Gat.c")
-    cuts = db.Region()
-    for gate in gates:
-        cuts.insert(db.Box(gate.left - space, gate.top, gate.right + space, gate.top + cap + space))
-        # a cut that would leave a sliver under Act.a at the band edge takes the sliver too
-        bottom = gate.bottom - cap - space
-        if bottom - t.PMOS_BOTTOM < rule("Act.a"):
-            bottom = min(bottom, t.PMOS_BOTTOM)
-        cuts.insert(db.Box(gate.left - space, bottom, gate.right + space, gate.bottom))
-    for low, high in columns:
-        cuts.insert(db.Box(low.left - space, low.top, low.right + space, high.bottom))
-    active = cell.region("Activ").merged() - cuts
-    shapes = cell.top.shapes(cell.index["Activ"])
-    shapes.clear()
-    shapes.insert(active)
-
-
-def pad(cell, gate, x, y):
-    """Gate contact at (x, y), joined to its gate column by poly."""
-    half = t.GATE_PAD // 2
-    cell.gate_contact(x, y, m1_along="x")
-    cell.poly(min(gate.left, x - half), y - half, max(gate.right, x + half), y + half)
-    if y - half > gate.top:
-        cell.poly(gate.left, gate.top, gate.right, y - half)
-    if y + half < gate.bottom:
-        cell.poly(gate.left, y + half, gate.right, gate.bottom)
 
 
 def landing(cell, x, y, lift=0):
