@@ -1,11 +1,13 @@
 Routed block
 ============
 
-The first routed block is a four-bit, four-stage chain of csa_sum_dr, wired the way the
-demonstrator's carry-save stages will be. Stage k + 1 bit i takes A from the sum of stage k bit
-i + 1 and B from the sum of stage k bit i, and C from ports. The top bit has no bit above it, so
-its A comes from a port pair. The sum of bit 0 of every stage and every sum of the last stage are
-outputs. Each stage's PE is a port buffered by two inv_1 in series.
+The first routed block is a four-bit chain of four csa_sum_dr stages and one csa_bit_dr stage, wired
+the way the demonstrator's carry-save stages will be. Stage k + 1 bit i takes A from the sum of
+stage k bit i + 1 and B from the sum of stage k bit i. The csa_sum_dr stages take C from ports, and
+the csa_bit_dr stage forms its own product from X (a port pair per bit) and Y (one port pair for the
+stage). The top bit has no bit above it, so its A comes from a port pair. The sum of bit 0 of every
+stage, every sum of the last stage and its carries are outputs. Each stage's PE is a port buffered
+by two inv_1 in series.
 
 The netlist is written by ``block/generate.py`` from the stage description ``block/chain.toml``.
 The demonstrator's datapath will only change that description.
@@ -53,24 +55,23 @@ The figures below are from one ``make block`` run on an 8-core machine (``block/
    * - Figure
      - Value
    * - Die
-     - 43.20 x 43.68 um, 11 rows of 70 sites
+     - 51.84 x 52.50 um, 14 rows of 88 sites
    * - Cells
-     - 16 csa_sum_dr, 8 inv_1, 22 tap_1 (every row's two end caps), 366 fill_1
+     - 4 csa_bit_dr, 16 csa_sum_dr, 10 inv_1, 36 tap_1 (end caps, and taps inside the rows), 598 fill_1
    * - Utilisation
-     - 52.5 % of the rows, fillers left out
+     - 51.5 % of the rows, fillers left out
    * - Tap reach in the row
-     - 21.12 um at most from a point of a cell to the centre of the nearest tap in its own row (s4_b3)
+     - 24.48 um at most from a point of a cell to the centre of the nearest tap in its own row (s1_b1)
    * - Routing
-     - 1796 um of wire, 457 vias, 0 violations after the last detailed-routing pass
+     - 3325 um of wire, 702 vias, 0 violations after the last detailed-routing pass
    * - Flow time
-     - 4 min 55 s of detailed routing on 8 threads; the clean-clone ``.ci/run`` took 6 min 7 s in all
+     - 19 s of detailed routing on 8 threads, 3 min 29 s for ``make -j4 all`` from the cells on
    * - Sign-off
      - routed: DRC with zero errors (main and extra rules) and LVS clean, every row cell in it
 
-The rows are only 33.6 um long, so ``tapcell`` placed no tap inside them and the end caps are the
-only ties. The reach in the row is above the kit's 20 um (LU.a), but the kit's deck counts the ties
-of the neighbouring rows too, and the routed DRC with its latch-up rule passes. A wider block gets
-inner taps at most 36 um apart.
+``tapcell`` places taps at most 36 um apart in a row, besides the end caps. The reach in the row is
+above the kit's 20 um (LU.a), but the kit's deck counts the ties of the neighbouring rows too, and the
+routed DRC with its latch-up rule passes.
 
 The power straps on Metal4 sit only over the end caps. A Metal1 to Metal4 via stack on a rail puts
 Metal2 within 0.15 um of the cell edge, and csa_sum_dr has Metal2 of its own there (the x0 and c1
@@ -78,7 +79,9 @@ track at 0.205 um). With straps across the cells, the first run shorted inner no
 csa_sum_dr instances to VDD. Metal5 straps join the two Metal4 straps, and the supply pins are on
 Metal5.
 
-The router reaches every csa_sum_dr pin through the access points listed in ``doc/cells.rst``. The
+The router reaches every csa_sum_dr pin through the access points listed in ``doc/cells.rst``, and
+every csa_bit_dr pin on a gate contact that sits on a Metal2 track. csa_bit_dr covers its tree with
+Metal3 OBS, so router wires cross it on Metal4 and Metal5 or go round it on Metal3. The
 first runs stopped on A_F (no access point), and later ones left Metal2 spacing errors where the
 router stretched its Metal2 at a pin (the kit's Metal2 area rule) into the cell's Metal2 drops.
 Both were mended in the cell.

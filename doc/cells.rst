@@ -253,6 +253,90 @@ stages 2 to 4 at 49, the planned block averages 49.25 sites, 69.5 um2 a bit, 1.2
 static reference (about 54.8 um2). Both stay on the miss list until the levers of the plan are
 taken.
 
+csa_bit_dr foot and stage delay
+-------------------------------
+
+The foot carries the current of all three trees, so its width was set by a pre-layout run of the
+schematic before the layout was drawn, at both corners and on the worst codes of the plan
+(XYAB = 1100 and 1110), with 1 fF on each dynamic node and 3 fF on each output
+(``cells/csa_bit_dr/foot_study.txt``, written by ``eddy_rows/stage_delay.py``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Foot
+     - Typical
+     - Slow
+   * - one device of W = 0.40 um (one strip)
+     - 494 ps
+     - 832 ps
+   * - two devices (one column in both strips)
+     - 365 ps
+     - 612 ps
+   * - four devices (two columns in both strips)
+     - 309 ps
+     - 517 ps
+
+The second device gains 26 % for no extra column, and the next two gain another 16 % for a column
+of 0.51 to 0.82 um, so the cell has two foot devices (MF and MF2) in one column at the right end of
+the tree.
+
+The stage delay is measured from PE crossing half of VDD to each rising output crossing half of VDD,
+the worst over all 16 codes, with the same loads (on the extracted netlist the 1 fF is added to the
+node's own wiring). The run that wrote ``cells/csa_bit_dr/stage_delay.txt`` gives, in ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Schematic, typical
+     - Schematic, slow
+     - Extracted, typical
+     - Extracted, slow
+   * - S_T
+     - 353 (1100)
+     - 591 (1100)
+     - 620 (1100)
+     - 1066 (1100)
+   * - S_F
+     - 368 (1101)
+     - 619 (1101)
+     - 584 (1101)
+     - 1010 (1101)
+   * - CO_T
+     - 280 (1101)
+     - 465 (1101)
+     - 369 (1101)
+     - 628 (1101)
+   * - CO_F
+     - 230 (0110)
+     - 382 (0110)
+     - 302 (0110)
+     - 515 (0110)
+   * - Template study, two strips
+     - 348
+     - 577
+     -
+     -
+   * - Template study, one strip
+     - 288
+     - 472
+     -
+     -
+
+Before layout the cell is 6 to 7 % slower than the template study's two-strip figures, whose bench
+was a separate simulation of the same arrangement. That comparison is the check on our measurement
+against a second simulation, close enough to catch a factor of two or a wrong edge, and the script's
+tests also compare its ``.meas`` result with a crossing search on the written waveforms of the same
+run. After extraction the sum outputs are 1.7 times slower. The layout puts 5.3 and 5.8 fF of
+wiring on dyn_t and dyn_f, 3.1 and 2.8 fF on dyn_ct and dyn_cf, and 3.4 to 5.2 fF on the inner nodes
+c1, c0, x0 and x1, all of which discharge through the five-high sum stack. Without the added 1 fF the
+extracted S_T is 582 ps typical and 1001 ps slow, so the plan's stage budget of about 350 and 580 ps
+is missed by the wiring of the drawn cell, not by the loads of the bench. The wiring capacitances and the
+run without the added 1 fF come from the 47-site layout, before the reached gates moved onto routing
+tracks. The table is from the 49-site cell. The precharge edge and the falling outputs were not
+measured.
+
 csa_sum_dr floorplan
 --------------------
 

@@ -178,23 +178,27 @@ merged cell.
        and an access slot per input, and ``tech/count_csa_bit.py`` assigns the escapes by one rule
        in both arrangements.
      - ``tests/test_template.py`` (hand counts of each kind of column), ``tests/test_count.py``;
-       the count in ``doc/cells.rst``
+       the count in ``doc/cells.rst``; the drawn cell, 49 sites against 42 counted, with the joins
+       that the count leaves out (csa_bit_dr floorplan in ``doc/cells.rst``, sign-off lef check)
    * - The 30-site fallback keeps a failing one-strip cell over a passing two-strip cell
      - high
      - Both arrangements are counted by the same rule and the smaller is drawn. A drawn cell up to
        38 sites is kept (target 35), and a wider one is kept and listed.
-     - the count in ``doc/cells.rst`` (this step); the drawn cell in step 4
+     - the count in ``doc/cells.rst``; the drawn two-strip cell (49 sites) is kept and listed as
+       ``release1:csa_bit_dr_width``
    * - The tree width is fixed by the band, so sizing cannot meet the stage budget
      - medium
      - Tree devices are 0.40 um in two strips (limit 0.41 um). The foot is sized by a pre-layout
        run before drawing, and the stage and chain budgets are restated.
-     - ``tests/test_template.py`` (strip limit, one grid step past); step 4 (pre-layout run);
-       pending (``release1:csa_bit_dr``)
+     - ``tests/test_template.py`` (strip limit, one grid step past); the pre-layout foot run
+       (``cells/csa_bit_dr/foot_study.txt``, two foot devices) and the stage delays before and after
+       extraction (``cells/csa_bit_dr/stage_delay.txt``, 368 and 620 ps typical)
    * - Contacted pMOS gates (keepers, output inverters) cannot sit over the tree span
      - medium
      - The count places them in a part beside the tree. Only the PE-gated precharges, joined by one
        poly bar, sit over the tree.
-     - ``tests/test_template.py`` (pMOS beside the tree), ``tech/count_csa_bit.py``
+     - ``tests/test_template.py`` (pMOS beside the tree), ``tech/count_csa_bit.py``; the drawn cell's
+       output stages beside the tree and its precharge row over it (sign-off drc, lvs and logic)
 
 Review of the template edge
 ---------------------------
@@ -215,13 +219,15 @@ tapcell's checkerboard and the 0.71 um pMOS band.
      - high
      - Budget 38 sites, target 35. The area row is expected to stay open until the half-adder cell
        and two-strip stage-1 cells are taken.
-     - pending (``area_per_bit``, ``release1:csa_bit_dr``); step 4
+     - pending (``area_per_bit``, ``release1:csa_bit_dr_width``); the drawn cell at 49 sites,
+       1.15 of the static bit (``doc/cells.rst``)
    * - The edge moved before the count that decides it
      - high
      - Both arrangements are counted first, and the edge moves only if two strips win by three sites
        or more. They won by three sites (45 against 42), so the edge is at 1.65 um in every cell.
      - ``tech/count_csa_bit.py`` run in ``doc/cells.rst``; ``tests/test_template.py`` (edge, bands
-       and two-strip rows); sign-off drc, abutment and lvs of the redrawn cells
+       and two-strip rows); sign-off drc, abutment and lvs of the redrawn cells and of csa_bit_dr in
+       two strips
    * - The free Metal1 wire between the strips is no router track: a Via1 on track 2 breaks M1.b to
        both pad rows, and track 3 lies in the upper pads
      - medium
@@ -229,7 +235,8 @@ tapcell's checkerboard and the 0.71 um pMOS band.
        Via1 landing on track 4 keeps M1.b, and the LEF check rejects a pin whose every landing
        breaks M1.b.
      - ``tests/test_template.py`` (pad rows), ``tests/test_lef.py`` (planted landings at M1.b and
-       one grid step closer); the count's access slots
+       one grid step closer, and every pin of the committed csa_bit_dr LEF); the count's access
+       slots; csa_bit_dr uses the free wire for its foot only
 
 Found while routing the first block
 -----------------------------------
@@ -253,3 +260,39 @@ Found while routing the first block
      - The drops in csa_sum_dr were lowered. ``lef.blocked_pins`` still checks only the Via1's own
        landing, so a cell can pass it and still trouble the router.
      - the routed chain; no own check yet
+
+Found while drawing csa_bit_dr
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - In the counted gate order up to ten nets must run along the cell over one column (inner and
+       dynamic nets, and inputs whose two columns lie apart), against six Metal3 lanes and one
+       track-5 join
+     - high
+     - The cell keeps the counted arrangement and devices but takes a gate order with both A_T and
+       both A_F columns side by side (one gate contact on a poly bridge each) and B_T and B_F joined
+       on track 5. It needs six lanes.
+     - the csa_bit_dr floorplan in ``doc/cells.rst``; sign-off drc, lvs and logic
+   * - The joins use Metal3 inside a row cell, which the plan did not foresee
+     - medium
+     - The lanes are Metal3 OBS in the LEF, the lowest and highest keep half of M2.b from the row
+       edges, and the routed chain passes with four csa_bit_dr in it.
+     - sign-off abutment and routed checks (``doc/block.rst``)
+   * - A pin off the router's Metal2 tracks has no access point that the LEF test accepts
+     - medium
+     - Every gate whose input a router reaches sits on a track, which costs two sites.
+     - ``tests/test_lef.py`` over the committed LEF
+   * - After extraction the stage is 1.7 times slower than before layout (620 against 368 ps
+       typical), from the wiring on the dynamic and inner nodes
+     - high
+     - None in this step. The stage and chain budgets are set again by the cascade bench of step 7,
+       which uses the extracted netlists.
+     - ``cells/csa_bit_dr/stage_delay.txt``; the cascade bench (step 7)
+
