@@ -63,9 +63,9 @@ The figures below are from one ``make block`` run on an 8-core machine (``block/
    * - Tap reach in the row
      - 24.48 um at most from a point of a cell to the centre of the nearest tap in its own row (s1_b1)
    * - Routing
-     - 3325 um of wire, 702 vias, 0 violations after the last detailed-routing pass
+     - 3329 um of wire, 688 vias, 0 violations after the last detailed-routing pass
    * - Flow time
-     - 19 s of detailed routing on 8 threads, 3 min 29 s for ``make -j4 all`` from the cells on
+     - 1 min 28 s of detailed routing on 8 threads
    * - Sign-off
      - routed: DRC with zero errors (main and extra rules) and LVS clean, every row cell in it
 

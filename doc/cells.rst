@@ -216,18 +216,38 @@ devices of W = 0.40 um, as the pre-layout run below chose.
 Every tree contact has a Via1 and a Metal2 line. Lines carry a node to its Metal3 lane, and one line
 of each precharged net runs on up to its precharge drain. Lines keep M2.a + M2.b apart, and the two
 lines of one node keep 0.51 um, so that both can end on a precharge drain. A gate whose input is
-reached by a router keeps a router's Via1 M2.b clear of the lines beside it, so its pin has an access
-point on track 4 (the gate contact) and, for Y_T, X_T, X_F, Y_F and PE, on track 5. Those gates
-sit on a Metal2 routing track (x a multiple of 0.48 um), because the router's tracks start at the
-cell's origin. The foot joins on the free Metal1 wire between the pad rows. The generator packs the
+reached by a router keeps a router's Via1 M2.b clear of the lines beside it, and sits on a Metal2
+routing track (x a multiple of 0.48 um), because the router's tracks start at the cell's origin. The foot joins on the free Metal1 wire between the pad rows. The generator packs the
 tree from the left, and would widen it before a node where the precharge row lacks room for a
 drain, its VDD contact and their Metal1. Packed without the track rule the tree spans 14.0 um and
-the row then needs 1.7 um more, while with the track rule (2.7 um) the row fits with no more room. The lanes sit at y = 0.25 to 2.30 um, 0.41 um apart,
-with the lowest Via2 landing kept M2.b/2 inside the cell for the flipped row below.
+the row then needs 1.7 um more, while with the track rule (2.7 um) the row fits with no more room. The lanes sit on the router's Metal3 tracks 1 to 6 (y = 0.42 to 2.52 um), so
+each takes one track and both edge tracks stay free.
+
+Every signal pin has at least one access point where a router's Via1 fits with both its landings
+clear (``tests/test_lef.py``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Access points (x, y in um)
+   * - Y_T, X_T, B_T, A_T
+     - (4.32, 1.68), (5.76, 1.68), (7.20, 1.68), (8.64, 1.68)
+   * - B_F, A_F, X_F, Y_F
+     - (11.52, 1.68), (12.96, 1.68), (16.80, 1.68) and (16.80, 2.10), (18.24, 1.68)
+   * - PE
+     - (19.68, 2.10)
+   * - S_T, CO_T
+     - (0.48, 1.68), (0.96, 1.68); (1.92, 0.84 to 2.10), (2.40, 1.68)
+   * - S_F, CO_F
+     - (21.12, 1.68), (21.60, 0.84 to 2.10); (22.56, 1.68), (23.04, 1.68)
+
+PE is reached on track 5 only, because the VSS line of the last node passes 0.155 um from its gate
+below track 4.
 
 The cell therefore uses Metal3 inside, which the plan did not foresee. Its LEF covers the lanes with
-Metal3 OBS, so a router crosses the cell on Metal3 only outside the tree span, and on Metal4 and Metal5
-elsewhere. The routed block below passes with it.
+Metal3 OBS, one rectangle a segment, so a router crosses the tree span on Metal3 only on the edge
+tracks and where a lane has a gap, and elsewhere on Metal4 and Metal5. The routed block below passes with it.
 
 Where the room goes, against the count (19.97 um):
 
@@ -279,7 +299,9 @@ schematic before the layout was drawn, at both corners and on the worst codes of
 
 The second device gains 26 % for no extra column, and the next two gain another 16 % for a column
 of 0.51 to 0.82 um, so the cell has two foot devices (MF and MF2) in one column at the right end of
-the tree.
+the tree. The keepers (W = 0.15 um, L = 0.26 um), the output inverters (pMOS 0.71 um, nMOS 0.30 um)
+and the precharges (0.40 um on the dynamic nodes, 0.30 um on the inner nodes) keep the plan's first
+sizes until the cascade and charge benches set them.
 
 The stage delay is measured from PE crossing half of VDD to each rising output crossing half of VDD,
 the worst over all 16 codes, with the same loads (on the extracted netlist the 1 fF is added to the
@@ -296,8 +318,8 @@ node's own wiring). The run that wrote ``cells/csa_bit_dr/stage_delay.txt`` give
    * - S_T
      - 353 (1100)
      - 591 (1100)
-     - 620 (1100)
-     - 1066 (1100)
+     - 615 (1100)
+     - 1058 (1100)
    * - S_F
      - 368 (1101)
      - 619 (1101)
@@ -306,13 +328,13 @@ node's own wiring). The run that wrote ``cells/csa_bit_dr/stage_delay.txt`` give
    * - CO_T
      - 280 (1101)
      - 465 (1101)
-     - 369 (1101)
-     - 628 (1101)
+     - 367 (1101)
+     - 625 (1101)
    * - CO_F
      - 230 (0110)
      - 382 (0110)
-     - 302 (0110)
-     - 515 (0110)
+     - 301 (0110)
+     - 512 (0110)
    * - Template study, two strips
      - 348
      - 577

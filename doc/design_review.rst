@@ -192,7 +192,7 @@ merged cell.
        run before drawing, and the stage and chain budgets are restated.
      - ``tests/test_template.py`` (strip limit, one grid step past); the pre-layout foot run
        (``cells/csa_bit_dr/foot_study.txt``, two foot devices) and the stage delays before and after
-       extraction (``cells/csa_bit_dr/stage_delay.txt``, 368 and 620 ps typical)
+       extraction (``cells/csa_bit_dr/stage_delay.txt``, 368 and 615 ps typical)
    * - Contacted pMOS gates (keepers, output inverters) cannot sit over the tree span
      - medium
      - The count places them in a part beside the tree. Only the PE-gated precharges, joined by one
@@ -289,10 +289,72 @@ Found while drawing csa_bit_dr
      - medium
      - Every gate whose input a router reaches sits on a track, which costs two sites.
      - ``tests/test_lef.py`` over the committed LEF
-   * - After extraction the stage is 1.7 times slower than before layout (620 against 368 ps
+   * - After extraction the stage is 1.7 times slower than before layout (615 against 368 ps
        typical), from the wiring on the dynamic and inner nodes
      - high
      - None in this step. The stage and chain budgets are set again by the cascade bench of step 7,
        which uses the extracted netlists.
      - ``cells/csa_bit_dr/stage_delay.txt``; the cascade bench (step 7)
 
+
+Review of the drawn csa_bit_dr
+------------------------------
+
+One reviewer, with only the requirements, the plan and the floorplan of the drawn cell, reviewed
+step 4. The reviewer found sound the logic of the schematic for all 16 codes, the two trees sharing
+only the foot, the need for all ten inner precharges (each inner node can be left discharged and
+then joined to a dynamic node that must stay high), the sneak-path fault (S_T goes wrong on three
+codes), the two-device foot against four, the column sharing, latch-up reach inside the 36 um tap
+gap, and the pin escapes and abutment.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - At 49 sites the array bit is 1.15 of the static bit and the block 1.27 of the smaller
+       reference. Even with the half-adder cell and two-strip stage-1 cells the block stays near
+       1.15, and the merged cell saves one site against the three separate cells while its stage is
+       far slower
+     - high
+     - None in this step. Step 5 draws csa_carry_dr and pp_and_dr and compares the separate cells
+       with csa_bit_dr in drawn area and extracted delay before the datapath takes stages 2 to 4.
+     - pending (``area_per_bit``, ``release1:csa_bit_dr_width``)
+   * - The Metal3 lanes lay between the router's Metal3 tracks and blocked nearly all of them
+     - high
+     - The lanes now sit on tracks 1 to 6, each takes one track, and both edge tracks stay free.
+     - sign-off drc, abutment and routed checks; ``doc/cells.rst``
+   * - Only one csa_bit_dr stage is routed, fed by csa_sum_dr, with no net between two csa_bit_dr
+     - medium
+     - Stages 2 to 4 of the demonstrator's datapath are csa_bit_dr in step 5.
+     - the routed chain (``doc/block.rst``); step 5
+   * - The extracted stage (615 ps typical, 1058 ps slow) needs about eight delay elements where the
+       plan allows five
+     - medium
+     - Listed as ``release1:csa_bit_dr_delay``. The cascade bench of step 7 sets the chain from the
+       extracted netlists.
+     - ``cells/csa_bit_dr/stage_delay.txt``; pending
+   * - Six lanes run side by side for 5 to 15 um, and complementary dynamic nodes can couple about
+       0.1 V each through them
+     - medium
+     - None yet. The charge bench of step 6 must run on a netlist with coupling capacitances and with
+       sequences in which a neighbouring lane falls.
+     - step 6 (``release1:bench_charge``)
+   * - The count that moved the edge charges no lane capacity and no room for the precharge row, and
+       the drawn cell is seven sites over it, more than the three-site margin
+     - medium
+     - No redraw. The count rule should charge lanes and precharge room before it decides another
+       arrangement.
+     - none yet
+   * - The precharge of the inner nodes (3.4 to 5.2 fF through 0.30 um pMOS) is not measured
+     - low
+     - The block bench's ACK fall margin must take the slowest inner node too.
+     - ``doc/benches.rst`` rule; step 10
+   * - Only the foot was set by a pre-layout run; keepers, inverters and precharges keep the plan's
+       first sizes
+     - low
+     - Stated in ``doc/cells.rst``. The cascade and charge benches set them.
+     - steps 6 and 7

@@ -304,45 +304,45 @@ MACRO csa_bit_dr
       RECT 20.300 2.395 20.730 2.605 ;
       RECT 21.960 2.395 22.390 2.605 ;
     LAYER Metal2 ;
-      RECT 1.305 0.105 1.505 2.645 ;
-      RECT 8.950 0.105 9.150 0.825 ;
-      RECT 13.780 0.105 13.980 2.645 ;
-      RECT 15.820 0.105 16.020 1.390 ;
-      RECT 18.550 0.105 18.750 2.645 ;
-      RECT 22.005 0.105 22.205 2.645 ;
+      RECT 1.305 0.275 1.505 2.645 ;
+      RECT 8.950 0.275 9.150 0.995 ;
+      RECT 13.780 0.275 13.980 2.645 ;
+      RECT 15.820 0.275 16.020 1.390 ;
+      RECT 18.550 0.275 18.750 2.645 ;
+      RECT 22.005 0.275 22.205 2.645 ;
       RECT 4.630 0.310 4.830 2.645 ;
-      RECT 6.070 0.310 6.270 1.625 ;
+      RECT 6.070 0.310 6.270 1.825 ;
       RECT 7.510 0.310 7.710 1.030 ;
       RECT 9.460 0.310 9.660 2.645 ;
-      RECT 9.970 0.310 10.170 2.645 ;
+      RECT 9.970 0.310 10.170 2.665 ;
       RECT 10.990 0.310 11.190 2.645 ;
       RECT 11.830 0.310 12.030 2.645 ;
-      RECT 13.270 0.310 13.470 2.035 ;
-      RECT 14.290 0.310 14.490 2.445 ;
+      RECT 13.270 0.310 13.470 2.245 ;
+      RECT 14.290 0.310 14.490 2.665 ;
       RECT 15.310 0.310 15.510 2.645 ;
-      RECT 17.110 0.310 17.310 1.215 ;
+      RECT 17.110 0.310 17.310 1.405 ;
       RECT 19.835 0.310 20.035 1.390 ;
-      RECT 2.965 0.515 3.165 2.645 ;
-      RECT 6.580 0.515 6.780 2.645 ;
-      RECT 12.340 0.515 12.540 1.390 ;
-      RECT 17.620 0.515 17.820 2.645 ;
-      RECT 3.475 0.925 3.675 2.645 ;
-      RECT 10.480 0.925 10.680 1.645 ;
+      RECT 2.965 0.695 3.165 2.645 ;
+      RECT 6.580 0.695 6.780 2.645 ;
+      RECT 12.340 0.695 12.540 1.415 ;
+      RECT 17.620 0.695 17.820 2.645 ;
       RECT 20.345 0.970 20.545 2.645 ;
+      RECT 3.475 1.100 3.675 2.645 ;
       RECT 5.140 1.100 5.340 2.645 ;
       RECT 8.020 1.100 8.220 2.645 ;
+      RECT 10.480 1.100 10.680 1.820 ;
       RECT 14.800 1.100 15.000 2.645 ;
     LAYER Metal3 ;
-      RECT 1.260 0.150 14.025 0.350 ;
-      RECT 15.775 0.150 22.250 0.350 ;
-      RECT 2.920 0.560 6.825 0.760 ;
-      RECT 7.465 0.560 12.075 0.760 ;
-      RECT 12.295 0.560 17.865 0.760 ;
-      RECT 3.430 0.970 10.725 1.170 ;
-      RECT 10.945 0.970 17.355 1.170 ;
-      RECT 6.025 1.380 15.555 1.580 ;
-      RECT 9.415 1.790 20.590 1.990 ;
-      RECT 9.925 2.200 14.535 2.400 ;
+      RECT 1.260 0.320 14.025 0.520 ;
+      RECT 15.775 0.320 22.250 0.520 ;
+      RECT 2.920 0.740 6.825 0.940 ;
+      RECT 7.465 0.740 12.075 0.940 ;
+      RECT 12.295 0.740 17.865 0.940 ;
+      RECT 3.430 1.160 10.725 1.360 ;
+      RECT 10.945 1.160 17.355 1.360 ;
+      RECT 6.025 1.580 15.555 1.780 ;
+      RECT 9.415 2.000 20.590 2.200 ;
+      RECT 9.925 2.420 14.535 2.620 ;
   END
 END csa_bit_dr
 

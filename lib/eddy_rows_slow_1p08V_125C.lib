@@ -95,73 +95,73 @@ library (eddy_rows_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00155594;
-      rise_capacitance : 0.00155594;
-      fall_capacitance : 0.00103379;
+      capacitance : 0.00156168;
+      rise_capacitance : 0.00156168;
+      fall_capacitance : 0.00103558;
     }
     pin (X_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00152231;
-      rise_capacitance : 0.00152231;
-      fall_capacitance : 0.00102544;
+      capacitance : 0.00152435;
+      rise_capacitance : 0.00152435;
+      fall_capacitance : 0.00102526;
     }
     pin (Y_T) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00160672;
-      rise_capacitance : 0.00160672;
-      fall_capacitance : 0.00103136;
+      capacitance : 0.00160355;
+      rise_capacitance : 0.00160355;
+      fall_capacitance : 0.00102967;
     }
     pin (Y_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00155026;
-      rise_capacitance : 0.00155026;
-      fall_capacitance : 0.00104604;
+      capacitance : 0.00155146;
+      rise_capacitance : 0.00155146;
+      fall_capacitance : 0.00104523;
     }
     pin (A_T) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00294977;
-      rise_capacitance : 0.00294977;
-      fall_capacitance : 0.00208462;
+      capacitance : 0.00294923;
+      rise_capacitance : 0.00294923;
+      fall_capacitance : 0.00208506;
     }
     pin (A_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00299081;
-      rise_capacitance : 0.00299081;
-      fall_capacitance : 0.00208714;
+      capacitance : 0.00298601;
+      rise_capacitance : 0.00298601;
+      fall_capacitance : 0.00208495;
     }
     pin (B_T) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00425396;
-      rise_capacitance : 0.00425396;
-      fall_capacitance : 0.00289952;
+      capacitance : 0.00426523;
+      rise_capacitance : 0.00426523;
+      fall_capacitance : 0.00290557;
     }
     pin (B_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00417626;
-      rise_capacitance : 0.00417626;
-      fall_capacitance : 0.00289069;
+      capacitance : 0.00417643;
+      rise_capacitance : 0.00417643;
+      fall_capacitance : 0.00289048;
     }
     pin (PE) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00921517;
-      rise_capacitance : 0.00921517;
-      fall_capacitance : 0.00912324;
+      capacitance : 0.00921294;
+      rise_capacitance : 0.00921294;
+      fall_capacitance : 0.0091214;
     }
     pin (S_T) {
       direction : output;

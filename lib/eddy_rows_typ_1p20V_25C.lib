@@ -95,73 +95,73 @@ library (eddy_rows_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00162642;
-      rise_capacitance : 0.00162642;
-      fall_capacitance : 0.00104459;
+      capacitance : 0.00163157;
+      rise_capacitance : 0.00163157;
+      fall_capacitance : 0.00104639;
     }
     pin (X_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00158841;
-      rise_capacitance : 0.00158841;
-      fall_capacitance : 0.00103589;
+      capacitance : 0.00159034;
+      rise_capacitance : 0.00159034;
+      fall_capacitance : 0.0010357;
     }
     pin (Y_T) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00165072;
-      rise_capacitance : 0.00165072;
-      fall_capacitance : 0.00104191;
+      capacitance : 0.00164718;
+      rise_capacitance : 0.00164718;
+      fall_capacitance : 0.00104022;
     }
     pin (Y_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00161701;
-      rise_capacitance : 0.00161701;
-      fall_capacitance : 0.00105649;
+      capacitance : 0.00161804;
+      rise_capacitance : 0.00161804;
+      fall_capacitance : 0.00105567;
     }
     pin (A_T) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00301302;
-      rise_capacitance : 0.00301302;
-      fall_capacitance : 0.00210642;
+      capacitance : 0.00301421;
+      rise_capacitance : 0.00301421;
+      fall_capacitance : 0.00210683;
     }
     pin (A_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00303594;
-      rise_capacitance : 0.00303594;
-      fall_capacitance : 0.00210918;
+      capacitance : 0.00303251;
+      rise_capacitance : 0.00303251;
+      fall_capacitance : 0.00210699;
     }
     pin (B_T) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00435769;
-      rise_capacitance : 0.00435769;
-      fall_capacitance : 0.0029198;
+      capacitance : 0.00437053;
+      rise_capacitance : 0.00437053;
+      fall_capacitance : 0.00292584;
     }
     pin (B_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00428763;
-      rise_capacitance : 0.00428763;
-      fall_capacitance : 0.0029113;
+      capacitance : 0.00428729;
+      rise_capacitance : 0.00428729;
+      fall_capacitance : 0.00291109;
     }
     pin (PE) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00951342;
-      rise_capacitance : 0.00951342;
-      fall_capacitance : 0.00942767;
+      capacitance : 0.00951175;
+      rise_capacitance : 0.00951175;
+      fall_capacitance : 0.00942617;
     }
     pin (S_T) {
       direction : output;

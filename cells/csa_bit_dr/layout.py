@@ -37,8 +37,8 @@ if TREE_W != t.STRIP_WIDTH:
     raise ValueError(f"tree devices are {TREE_W} nm wide, the template's strips {t.STRIP_WIDTH} nm")
 
 # Gate columns, each with the same input in both strips, and the nets of the nodes between them.
-# A node with two nets is an active break. The order is the counted one with the foot moved to the
-# right end, where it takes both strips.
+# A node with two nets is an active break. The devices are the counted ones, in an order that puts
+# both A_T and both A_F columns side by side, and the foot takes the last column in both strips.
 COLUMNS = ["Y_T", "X_T", "B_T", "A_T", "A_T", "B_T", "B_F", "A_F", "A_F", "B_F", "X_F", "Y_F", "PE"]
 UPPER = ["kb", "kp1", "dyn_ct", "ka1", "foot", "kb", "foot", "lb", "foot", "la1", "dyn_cf", "lb",
          "dyn_cf|foot", "VSS"]
@@ -49,9 +49,8 @@ LOWER = ["foot", "pt1", "c1", "x0", "dyn_t|dyn_f", "x1", "c0", "x0", "dyn_f|dyn_
 BRIDGED = {"A_T": (3, 4), "A_F": (7, 8)}
 ACCESS = {"Y_T": 0, "X_T": 1, "B_T": 2, "A_T": 3, "B_F": 6, "A_F": 7, "X_F": 10, "Y_F": 11, "PE": 12}
 
-# the lowest Via2 keeps its Metal2 landing M2.b/2 inside the cell, for the flipped row below
-M3_LOW = t.M2_SIDE + rule("V2.a") // 2 + rule("V2.c1")
-LANES = [M3_LOW + 410 * k for k in range(6)]
+# Metal3 lanes on the router's tracks 1 to 6, so each lane takes one track and both edge tracks stay free
+LANES = [t.track_y(k) for k in range(1, t.TRACKS)]
 
 # y plan
 LOWER_CONTACT = sum(t.LOWER_CONTACT) // 2
