@@ -300,8 +300,10 @@ Found while drawing csa_bit_dr
 Review of the drawn csa_bit_dr
 ------------------------------
 
-One reviewer, with only the requirements, the plan and the floorplan of the drawn cell, reviewed
-step 4. The reviewer found sound the logic of the schematic for all 16 codes, the two trees sharing
+A review of step 4 read the requirements (the plan and its design review), the floorplan of the
+drawn cell in ``doc/cells.rst``, the schematic, the committed LEF, the foot run, the sneak-path patch
+and ``tech/tracks.tcl``, and ran switch-level checks of the schematic and a geometry check of the
+LEF. It did not see the generator. It found sound the logic of the schematic for all 16 codes, the two trees sharing
 only the foot, the need for all ten inner precharges (each inner node can be left discharged and
 then joined to a dynamic node that must stay high), the sneak-path fault (S_T goes wrong on three
 codes), the two-device foot against four, the column sharing, latch-up reach inside the 36 um tap

@@ -137,32 +137,47 @@ def charges(log, where):
     return rise, fall
 
 
-def run(job):
+def kit_spiceinit(error=None):
+    """The kit's .spiceinit, which sets the PSP options the models need."""
+    error = error or CapacitanceError
     kit_root = os.environ.get("PDK_ROOT")
     if not kit_root:
-        raise CapacitanceError("PDK_ROOT is not set")
-    spiceinit = Path(kit_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise CapacitanceError(f"no {spiceinit}")
+        raise error("PDK_ROOT is not set")
+    path = Path(kit_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise error(f"no {path}")
+    return path
 
-    if job.folder.exists():
-        shutil.rmtree(job.folder)
-    job.folder.mkdir(parents=True)
-    shutil.copy(spiceinit, job.folder / ".spiceinit")
-    (job.folder / "deck.sp").write_text(deck(job))
+
+def run_ngspice(folder, files, error, timeout=TIMEOUT_S):
+    """Run deck.sp of files {name: text} in a fresh folder with the kit's .spiceinit; returns the log."""
+    spiceinit = kit_spiceinit(error)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    for name, text in files.items():
+        (folder / name).write_text(text)
 
     environment = dict(os.environ, PDK=KIT)
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=job.folder, env=environment,
-                                capture_output=True, text=True, timeout=TIMEOUT_S)
-    except FileNotFoundError as error:
-        raise CapacitanceError("ngspice is not on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise CapacitanceError(f"{job.folder}: ngspice ran past {TIMEOUT_S} s") from error
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError as missing:
+        raise error("ngspice is not on PATH") from missing
+    except subprocess.TimeoutExpired as late:
+        raise error(f"{folder}: ngspice ran past {timeout} s") from late
     log = result.stdout + result.stderr
-    (job.folder / "ngspice.log").write_text(log)
+    (folder / "ngspice.log").write_text(log)
     if result.returncode != 0:
-        raise CapacitanceError(f"{job.folder}: ngspice exited with status {result.returncode}")
+        line = re.search(r"^\s*Error.*$", log, re.M | re.I)
+        reason = f" after '{line[0].strip()}'" if line else ""
+        raise error(f"{folder}: ngspice exited with status {result.returncode}{reason}")
+    return log
+
+
+def run(job):
+    log = run_ngspice(job.folder, {"deck.sp": deck(job)}, CapacitanceError)
     return charges(log, job.folder)
 
 

@@ -2,11 +2,8 @@
 import argparse
 import itertools
 import math
-import os
 import re
 import shlex
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from multiprocessing import Pool
@@ -233,16 +230,6 @@ def worst(measured):
 
 # runs
 
-def kit_spiceinit():
-    kit_root = os.environ.get("PDK_ROOT")
-    if not kit_root:
-        raise StageDelayError("PDK_ROOT is not set")
-    path = Path(kit_root) / capacitance.KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not path.is_file():
-        raise StageDelayError(f"no {path}")
-    return path
-
-
 def netlist_ports(netlist, cell):
     if not Path(netlist).is_file():
         raise StageDelayError(f"no netlist {netlist} for {cell.name}")
@@ -256,30 +243,9 @@ def run(job):
     """{output: delay in s} of one job."""
     cell = library_cell(job.cell)
     ports = netlist_ports(job.netlist, cell)
-    spiceinit = kit_spiceinit()
     netlist, _ = prepared(job.netlist.read_text(), cell, job.feet)
-
-    if job.folder.exists():
-        shutil.rmtree(job.folder)
-    job.folder.mkdir(parents=True)
-    shutil.copy(spiceinit, job.folder / ".spiceinit")
-    (job.folder / "cell.spice").write_text(netlist)
-    (job.folder / "deck.sp").write_text(deck(job, ports))
-
-    environment = dict(os.environ, PDK=capacitance.KIT)
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=job.folder, env=environment,
-                                capture_output=True, text=True, timeout=TIMEOUT_S)
-    except FileNotFoundError as error:
-        raise StageDelayError("ngspice is not on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise StageDelayError(f"{job.folder}: ngspice ran past {TIMEOUT_S} s") from error
-    log = result.stdout + result.stderr
-    (job.folder / "ngspice.log").write_text(log)
-    if result.returncode != 0:
-        error = re.search(r"^\s*Error.*$", log, re.M | re.I)
-        reason = f" after '{error[0].strip()}'" if error else ""
-        raise StageDelayError(f"{job.folder}: ngspice exited with status {result.returncode}{reason}")
+    log = capacitance.run_ngspice(job.folder, {"cell.spice": netlist, "deck.sp": deck(job, ports)},
+                                  StageDelayError, TIMEOUT_S)
     return delays(log, cell, job.code, job.corner.vdd, job.folder)
 
 
