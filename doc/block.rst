@@ -65,7 +65,7 @@ The figures below are from one ``make block`` run on an 8-core machine (``block/
    * - Routing
      - 3329 um of wire, 688 vias, 0 violations after the last detailed-routing pass
    * - Flow time
-     - 1 min 28 s of detailed routing on 8 threads
+     - 1 min 28 s of detailed routing on 8 threads; the clean-clone ``.ci/run`` took 4 min 1 s in all
    * - Sign-off
      - routed: DRC with zero errors (main and extra rules) and LVS clean, every row cell in it
 
