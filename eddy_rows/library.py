@@ -156,6 +156,12 @@ def cells():
     return read_cells()
 
 
+def drawn_cells(cells=CELLS_DIR):
+    """The described cells that have a layout generator, in library order."""
+    return {name: described for name, described in read_cells(cells).items()
+            if (Path(cells) / name / "layout.py").is_file()}
+
+
 def cell(name):
     if name not in cells():
         raise LibraryError(f"{name} is no cell of {CELLS_DIR}")

@@ -246,7 +246,7 @@ def test_inv_1_metal1_covered(inv_1):
 
 # pin access of the committed views
 
-CELLS = list(library.cells())
+CELLS = list(library.drawn_cells())
 
 
 @pytest.mark.parametrize("cell", CELLS)

@@ -335,10 +335,30 @@ def test_csa_bit_dr_is_a_carry_save_bit_with_its_product():
     assert not any(evaluate(function, spacer) for function in outputs.values())
 
 
+def test_csa_carry_dr_is_a_dual_rail_majority():
+    outputs = {port.name: port.function for port in cell("csa_carry_dr").outputs()}
+    for a, b, c, pe in itertools.product((0, 1), repeat=4):
+        levels = {"A_T": a, "A_F": 1 - a, "B_T": b, "B_F": 1 - b, "C_T": c, "C_F": 1 - c, "PE": pe}
+        assert evaluate(outputs["CO_T"], levels) == bool(pe and a + b + c >= 2)
+        assert evaluate(outputs["CO_F"], levels) == bool(pe and a + b + c < 2)
+    spacer = {name: 0 for name in cell("csa_carry_dr").inputs()} | {"PE": 1}
+    assert not any(evaluate(function, spacer) for function in outputs.values())
+
+
+def test_pp_and_dr_is_a_dual_rail_and():
+    outputs = {port.name: port.function for port in cell("pp_and_dr").outputs()}
+    for x, y, pe in itertools.product((0, 1), repeat=3):
+        levels = {"X_T": x, "X_F": 1 - x, "Y_T": y, "Y_F": 1 - y, "PE": pe}
+        assert evaluate(outputs["P_T"], levels) == bool(pe and x & y)
+        assert evaluate(outputs["P_F"], levels) == bool(pe and not x & y)
+    spacer = {name: 0 for name in cell("pp_and_dr").inputs()} | {"PE": 1}
+    assert not any(evaluate(function, spacer) for function in outputs.values())
+
+
 # library description
 
 def test_library_cells():
-    assert list(cells()) == ["tap_1", "fill_1", "inv_1", "csa_bit_dr", "csa_sum_dr"]
+    assert list(cells()) == ["tap_1", "fill_1", "inv_1", "csa_bit_dr", "csa_carry_dr", "csa_sum_dr", "pp_and_dr"]
     assert [port.name for port in cell("csa_sum_dr").ports] == \
         ["A_T", "A_F", "B_T", "B_F", "C_T", "C_F", "PE", "S_T", "S_F", "VDD", "VSS"]
     assert cell("tap_1").inputs() == [] and cell("tap_1").supplies() == ["VDD", "VSS"]

@@ -34,8 +34,8 @@ def edit(path, old, new):
 
 def test_committed_cells():
     cells = library.read_cells()
-    assert list(cells) == ["tap_1", "fill_1", "inv_1", "csa_bit_dr", "csa_sum_dr"]
-    assert [cell.role for cell in cells.values()] == ["tap", "filler", "logic", "domino", "domino"]
+    assert list(cells) == ["tap_1", "fill_1", "inv_1", "csa_bit_dr", "csa_carry_dr", "csa_sum_dr", "pp_and_dr"]
+    assert [cell.role for cell in cells.values()] == ["tap", "filler", "logic"] + ["domino"] * 4
     assert [(port.name, port.function) for port in cells["inv_1"].outputs()] == [("Y", "!A")]
 
 
@@ -153,7 +153,12 @@ def test_signoff_corners(given, expected):
 def test_committed_signoff_matches_the_cells():
     config = tomllib.loads(library.SIGNOFF_FILE.read_text())
     names = [corner.name for corner in library.corners()]
-    assert library.signoff_differences(config, library.read_cells(), names) == []
+    assert library.signoff_differences(config, library.drawn_cells(), names) == []
+
+
+def test_drawn_cells_are_those_with_a_generator():
+    assert list(library.drawn_cells()) == ["tap_1", "fill_1", "inv_1", "csa_bit_dr", "csa_sum_dr"]
+    assert set(library.read_cells()) - set(library.drawn_cells()) == {"csa_carry_dr", "pp_and_dr"}
 
 
 # corners for the Makefile
