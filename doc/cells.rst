@@ -359,6 +359,34 @@ run without the added 1 fF come from the 47-site layout, before the reached gate
 tracks. The table is from the 49-site cell. The precharge edge and the falling outputs were not
 measured.
 
+csa_carry_dr and pp_and_dr schematics
+-------------------------------------
+
+The two other cells of stage 1 are written as schematics, descriptions and Verilog models, and are
+not drawn yet. csa_carry_dr is the dual-rail majority, A.B in parallel with C.(A + B) on each rail,
+with tree devices of W = 0.60 um, a foot of 0.89 um and precharges on its four inner nodes (ka_t,
+kc_t, ka_f, kc_f). pp_and_dr is the dual-rail AND, X_T in series with Y_T on the true rail and X_F
+in parallel with Y_F on the false one, with the series node m precharged. Both keep the keepers,
+inverters and precharges of the other cells. The run of ``eddy_rows/stage_delay.py`` on each
+schematic (``cells/csa_carry_dr/stage_delay.txt``, ``cells/pp_and_dr/stage_delay.txt``) checks that
+exactly the right rail rises for every code and gives the pre-layout stage delay with the same loads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Typical
+     - Slow
+   * - csa_carry_dr (CO_T, code ABC = 101)
+     - 159 ps
+     - 255 ps
+   * - pp_and_dr (P_T, code XY = 11)
+     - 114 ps
+     - 179 ps
+
+Their layouts, sign-off and place in the routed datapath are still open
+(``release1:csa_carry_dr``, ``release1:pp_and_dr``).
+
 csa_sum_dr floorplan
 --------------------
 
