@@ -79,6 +79,19 @@ track at 0.205 um). With straps across the cells, the first run shorted inner no
 csa_sum_dr instances to VDD. Metal5 straps join the two Metal4 straps, and the supply pins are on
 Metal5.
 
+Area
+----
+
+``block/area.py`` reads the placed DEF and the cells' LEF sizes and divides the datapath cell area
+(the domino cells) by the number of carry-save bits (one csa_sum_dr or csa_bit_dr a bit). On the
+chain above, ``python -m block.area build/block/final.def --lef build/lef/*.lef`` gives 750.76 um2
+over 20 bits, which a hand sum of the LEF sizes confirms (16 x 29.6352 + 4 x 69.1488 um2). That is
+not yet the demonstrator's figure, because 16 of the chain's bits are sums without a carry cell or a
+partial product, so its 37.54 um2 a bit must not be compared with the static references. The array
+bit, csa_bit_dr alone, is 69.15 um2, 1.15 of the kit's static full-adder bit (59.9 um2). The
+datapath's own figure comes when csa_carry_dr and pp_and_dr are drawn and the datapath of
+``block/datapath.toml`` is routed.
+
 The router reaches every csa_sum_dr pin through the access points listed in ``doc/cells.rst``, and
 every csa_bit_dr pin on a gate contact that sits on a Metal2 track. csa_bit_dr covers its tree with
 Metal3 OBS, so router wires cross it on Metal4 and Metal5 or go round it on Metal3. The
