@@ -54,7 +54,7 @@ THREADS ?= $(shell nproc)
 
 block: build/block/$(BLOCK).gds build/block/report.txt
 
-build/block/$(BLOCK).v: block/chain.toml block/generate.py eddy_rows/library.py eddy_rows/cdl.py \
+build/block/$(BLOCK).v: block/chain.toml block/generate.py block/model.py eddy_rows/library.py eddy_rows/cdl.py \
 		$(foreach cell,$(CELLS),cells/$(cell)/cell.toml cells/$(cell)/$(cell).cdl)
 	$(PYTHON) -m block.generate block/chain.toml $@
 

@@ -6,11 +6,12 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from block import model
 from eddy_rows import library
 
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 RAILS = ("_T", "_F")
-STAGE_KEYS = {"stages", "cell", "name"}
+STAGE_KEYS = {"stages", "cell", "name", "early"}
 WIRE_KEYS = {"port", "scope", "from", "offset", "back", "edge"}
 OUTPUT_KEYS = {"from", "stages", "bits"}
 PRECHARGE_KEYS = {"port", "buffer", "count"}
@@ -40,12 +41,14 @@ class Netlist:
 
 @dataclass(frozen=True)
 class Entry:
-    """One cell at every bit of the listed stages, with its input wires by pin or pair name."""
+    """One cell at every bit of the listed stages, with its input wires by pin or pair name. An early
+    cell is released by the PE of the stage before its own (PE0 in stage 1)."""
     stages: tuple
     cell: object
     name: str
     wires: dict
     where: str
+    early: bool = False
 
 
 # description
@@ -127,12 +130,17 @@ def read_entries(description, depth):
         name = table.get("name", "")
         if name:
             identifier(name, f"{where} name")
+        early = table.get("early", False)
+        if not isinstance(early, bool):
+            raise BlockError(f"{where}: early must be true or false, not {early!r}")
+        if early and not cell.precharge:
+            raise BlockError(f"{where}: early needs a domino cell, and {cell.name} has no precharge")
         wires = {key: value for key, value in table.items() if key not in STAGE_KEYS}
         for key, wire in wires.items():
             if not isinstance(wire, dict):
                 raise BlockError(f"{where}: {key} must be a table such as {{ port = \"a\" }}, not {wire!r}")
             unknown_keys(wire, WIRE_KEYS, f"{where} {key}")
-        found.append(Entry(stages, cell, name, wires, where))
+        found.append(Entry(stages, cell, name, wires, where, early))
 
     # every stage holds distinct cells
     for stage in range(1, depth + 1):
@@ -150,13 +158,23 @@ class Builder:
     def __init__(self, description):
         unknown_keys(description, TOP_KEYS, "the description")
         self.module = identifier(description.get("module"), "module")
-        self.width = count(description.get("width"), "width")
-        self.depth = count(description.get("depth"), "depth")
+        self.width, self.depth = self.size(description)
         self.precharge = description.get("precharge", {})
         unknown_keys(self.precharge, PRECHARGE_KEYS, "[precharge]")
         self.entries = read_entries(description, self.depth)
         self.netlist = Netlist(self.module)
         self.drivers = {}
+
+    @staticmethod
+    def size(description):
+        """Width and depth as given, or those of block/model.py when the description gives neither."""
+        given = [key for key in ("width", "depth") if key in description]
+        if not given:
+            return model.WIDTH, model.DEPTH
+        if len(given) == 1:
+            raise BlockError(f"the description gives {given[0]} alone; give width and depth together, "
+                             "or neither to take them from block/model.py")
+        return count(description["width"], "width"), count(description["depth"], "depth")
 
     def instance_name(self, entry, stage, bit):
         return f"s{stage}_b{bit}" + (f"_{entry.name}" if entry.name else "")
@@ -239,7 +257,8 @@ class Builder:
         return self.wire_nets(edge, pins, stage, bit, entry_index, f"{where} edge")
 
     def precharge_nets(self):
-        """{stage: net} of the buffered precharge, with each stage's inverters."""
+        """{stage: net} of the buffered precharge, with each stage's inverters. Stage 0 is there only
+        for early cells of stage 1."""
         if not self.precharge:
             return {}
         port = identifier(self.precharge.get("port"), "[precharge] port")
@@ -251,8 +270,10 @@ class Builder:
             raise BlockError(f"[precharge] buffer {buffer.name} needs exactly one input and one output")
         input_pin, output_pin = buffer.inputs()[0], buffer.outputs()[0].name
 
+        released = set(range(1, self.depth + 1))
+        released |= {stage - 1 for entry in self.entries if entry.early for stage in entry.stages}
         nets = {}
-        for stage in range(1, self.depth + 1):
+        for stage in sorted(released):
             net = f"{port}{stage}"
             self.add_input(net)
             for index in range(inverters):
@@ -290,7 +311,7 @@ class Builder:
         if cell.precharge:
             if stage not in precharge:
                 raise BlockError(f"{where}: {cell.name} is a domino cell but the description has no [precharge]")
-            instance.pins[cell.precharge] = precharge[stage]
+            instance.pins[cell.precharge] = precharge[stage - entry.early]
         missing = [pin for pin in cell.inputs() if pin not in instance.pins]
         if missing:
             raise BlockError(f"{where}: input {' '.join(missing)} of {cell.name} is not wired")

@@ -79,6 +79,30 @@ track at 0.205 um). With straps across the cells, the first run shorted inner no
 csa_sum_dr instances to VDD. Metal5 straps join the two Metal4 straps, and the supply pins are on
 Metal5.
 
+Demonstrator datapath
+---------------------
+
+``block/datapath.toml`` describes the demonstrator's four-by-four carry-save datapath, and
+``block/model.py`` is its reference model. Stage 1 forms the partial products X[i] & Y[0] in four
+pp_and_dr on PE0 and adds them to the incoming pair in four csa_sum_dr and four csa_carry_dr on PE1,
+with S_IN[i] on A, C_IN[i] on B and the product on C. Stage k (2 to 4) is four csa_bit_dr on PE k,
+which fold in X & Y[k - 1]. Bit i takes A from the previous sum one bit up and B from the previous
+carry of the same bit, and the top bit takes a dual-rail zero from ports until tiehi and tielo exist.
+Bit 0 of each stage's sum is a product bit P[k - 1], and the model checks
+
+   P + 16 ((S_OUT >> 1) + C_OUT) = X Y + S_IN + C_IN
+
+for every operand. A stage entry marked ``early`` runs on the PE of the stage before, which is how
+the product row gets PE0. A description that gives neither width nor depth takes both from the model.
+
+``tests/test_datapath.py`` writes the netlist, simulates it with iverilog and the cells' Verilog
+models for every X and Y (256 pairs) with six (S_IN, C_IN) pairs, two of them from a fixed seed, and
+compares every cell output after each PE step with the model. Three wrongly wired copies (A and B of
+two neighbouring csa_bit_dr swapped, a product's rails crossed at a carry cell, a sum cell on PE0)
+run beside it and each must fail. The simulation has no delays, so it checks function and the
+spacer before each PE, not timing. The datapath is not routed yet, because csa_carry_dr and pp_and_dr
+have no layout.
+
 Area
 ----
 
