@@ -2,8 +2,6 @@
 import itertools
 import sys
 
-import klayout.db as db
-
 from eddy_rows import cdl
 from eddy_rows.draw import Cell, Gate, Node, neck, pad
 from tech import template as t
@@ -66,7 +64,6 @@ GATE_TOP = t.UPPER_STRIP[1] + rule("Gat.c")
 P_CONTACT = t.CONTACT_HIGH
 P_TOP = P_CONTACT + CONT // 2 + rule("Cnt.c")
 BAR = (P_TOP + rule("Gat.d"), t.HEIGHT - rule("Gat.b") // 2)
-P_INNER = (P_TOP - INNER_W, P_TOP)
 DEVICE_REACH = CONT // 2 + rule("Cnt.f") + INNER_L // 2
 SHIFT = 240
 VIA_REACH = rule("V1.a") // 2 + rule("V1.c1")
@@ -368,8 +365,8 @@ P_KEEP = (t.PMOS_BOTTOM, t.PMOS_BOTTOM + KEEPER_W, KEEPER_L)
 
 
 def stage(cell, left, out, dyn, mirror):
-    """Output inverter and keeper of one rail from x = left; returns (x of the dyn line, pMOS gates,
-    shared gate columns, right edge of the pMOS active)."""
+    """Output inverter and keeper of one rail from x = left; returns the x of the dyn line, the pMOS
+    gates and the gate column that the two inverter devices share."""
     full = [[P_CONTACT_LOW, P_CONTACT]]
     p_items = [Node(out, full[0]), Gate(dyn, *P_FULL), Node("VDD", [P_CONTACT]), Gate(out, *P_KEEP),
                Node(dyn, [P_CONTACT])]
@@ -377,7 +374,7 @@ def stage(cell, left, out, dyn, mirror):
     if mirror:
         p_items.reverse()
         n_items.reverse()
-    right = cell.strip(left, p_items, along="x")
+    cell.strip(left, p_items, along="x")
     inverter = p_items[3] if mirror else p_items[1]
     keeper = p_items[1] if mirror else p_items[3]
     n_left = inverter.x - N_INV[2] // 2 - t.CONTACTED_END
@@ -387,7 +384,6 @@ def stage(cell, left, out, dyn, mirror):
     cell.poly(n_gate.left, n_gate.top, n_gate.right, inverter.bottom)
     out_node = p_items[-1] if mirror else p_items[0]
     dyn_node = p_items[0] if mirror else p_items[-1]
-    n_out = n_items[-1] if mirror else n_items[0]
     n_rail = n_items[0] if mirror else n_items[-1]
 
     # dyn: the inverter gate contact on the dyn line, which rises to the keeper drain
@@ -412,7 +408,7 @@ def stage(cell, left, out, dyn, mirror):
     cell.vline(n_rail.x, 0, N_CONTACT + COVER)
     vdd = p_items[2]
     cell.vline(vdd.x, P_CONTACT - COVER, t.HEIGHT)
-    return dyn_node.x, [p_items[1], p_items[3]], column, right
+    return dyn_node.x, [p_items[1], p_items[3]], column
 
 
 PRECHARGED = {"pt1": INNER_W, "c1": INNER_W, "c0": INNER_W, "x0": INNER_W, "x1": INNER_W, "kb": INNER_W,
@@ -464,7 +460,8 @@ def drains(lines, keep_out, fixed):
     return best[1], best[2]
 
 
-ROOM_STEP = 4 * t.GRID * 3
+# widening before a node, and how often the floorplan may widen
+ROOM_STEP = 12 * t.GRID
 ROOM_TRIES = 100
 
 
@@ -503,11 +500,12 @@ def build():
     stage_gates, columns = [], []
     for stages, lefts, mirror in ((LEFT_STAGES, stage_lefts, False), (RIGHT_STAGES, right_lefts, True)):
         for (out, dyn), x in zip(stages, lefts):
-            dyn_x, gates, column, _ = stage(cell, x, out, dyn, mirror)
+            dyn_x, gates, column = stage(cell, x, out, dyn, mirror)
             if dyn_x != dyn_lines[dyn]:
                 raise ValueError(f"the {dyn} line of its stage lies at {dyn_x}, the plan has {dyn_lines[dyn]}")
             stage_gates += gates
             columns.append(column)
+    # neck() rebuilds the whole active layer, so it runs before the tree is drawn
     neck(cell, stage_gates, columns)
 
     # tree
@@ -537,7 +535,7 @@ def build():
     land = rule("V2.a") // 2 + rule("M3.c1")
     for net, (x1, x2) in spans.items():
         y = lane_of[net]
-        cell.box("Metal3", x1 - land, y - M2_WIDTH // 2, x2 + land, y + M2_WIDTH // 2)
+        cell.box("Metal3", x1 - land, y - rule("M3.a") // 2, x2 + land, y + rule("M3.a") // 2)
         for x in places[net]:
             via2(cell, x, y)
 
