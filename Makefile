@@ -29,7 +29,7 @@ lef: $(LEF)
 extract: $(EXTRACTED)
 lib: $(LIB)
 
-build/gds/%.gds: cells/%/layout.py cells/$$*/$$*.cdl eddy_rows/cdl.py eddy_rows/draw.py tech/template.py \
+build/gds/%.gds: cells/%/layout.py cells/$$*/$$*.cdl eddy_rows/cdl.py eddy_rows/draw.py eddy_rows/tree.py tech/template.py \
 		tech/sg13g2_rules.toml
 	@mkdir -p $(@D)
 	$(PYTHON) $< $@

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from eddy_rows import tree
 from tech import template as t
 from tech.template import rule
 
@@ -10,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SPEC = importlib.util.spec_from_file_location("csa_bit_dr_layout", ROOT / "cells" / "csa_bit_dr" / "layout.py")
 layout = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(layout)
+DESIGN = layout.DESIGN
 
 GAP = rule("V2.a") + 2 * rule("M3.c1") + rule("M3.b")
 
@@ -19,42 +21,42 @@ GAP = rule("V2.a") + 2 * rule("M3.c1") + rule("M3.b")
 @pytest.mark.parametrize("second, clear", [((360, 500), True), ((355, 500), False)])
 def test_spans_keep_m1b(second, clear):
     first = (0, 180)
-    assert layout.apart(first, second) is clear
-    assert layout.apart(second, first) is clear
+    assert tree.apart(first, second) is clear
+    assert tree.apart(second, first) is clear
 
 
 # lanes
 
 def test_nets_apart_share_a_lane():
-    lanes = layout.lane_plan({"a": (0, 1000), "b": (1000 + GAP, 3000)})
-    assert lanes["a"] == lanes["b"] == layout.LANES[0]
+    lanes = tree.lane_plan({"a": (0, 1000), "b": (1000 + GAP, 3000)})
+    assert lanes["a"] == lanes["b"] == tree.LANES[0]
 
 
 def test_nets_one_grid_step_too_close_take_two_lanes():
     for first, second in (("a", "b"), ("b", "a")):
         spans = {first: (0, 1000), second: (1000 + GAP - t.GRID, 3000)}
-        lanes = layout.lane_plan(spans)
+        lanes = tree.lane_plan(spans)
         assert lanes[first] != lanes[second]
 
 
 def test_more_nets_than_lanes_fail():
-    spans = {f"net{index}": (index, 5000) for index in range(len(layout.LANES) + 1)}
+    spans = {f"net{index}": (index, 5000) for index in range(len(tree.LANES) + 1)}
     with pytest.raises(ValueError, match="no Metal3 lane"):
-        layout.lane_plan(spans)
-    assert layout.lanes_needed(spans) == len(layout.LANES) + 1
+        tree.lane_plan(spans)
+    assert tree.lanes_needed(spans) == len(tree.LANES) + 1
 
 
 def test_lanes_sit_on_inner_metal3_tracks():
-    assert layout.LANES == [t.track_y(k) for k in range(1, t.TRACKS)]
+    assert tree.LANES == [t.track_y(k) for k in range(1, t.TRACKS)]
 
 
 # tree plan
 
 def test_plan_keeps_lines_and_breaks_apart():
-    plan = layout.Plan(0)
+    plan = tree.Plan(DESIGN, 0)
     xs = sorted(x for (_, _, net), x in plan.contact.items() if net not in ("foot", "VSS"))
     assert min(b - a for a, b in zip(xs, xs[1:])) >= rule("M2.a") + rule("M2.b")
-    for j, node in enumerate(layout.LOWER):
+    for j, node in enumerate(DESIGN.lower):
         nets = node.split("|")
         if len(nets) == 2:
             assert plan.contact[("lower", j, nets[1])] - plan.contact[("lower", j, nets[0])] >= \
@@ -62,19 +64,19 @@ def test_plan_keeps_lines_and_breaks_apart():
 
 
 def test_reached_gates_sit_on_routing_tracks():
-    plan = layout.Plan(3575)
-    for net, column in layout.ACCESS.items():
+    plan = tree.Plan(DESIGN, 3575)
+    for net, column in DESIGN.access.items():
         assert plan.gate_x[column] % t.SITE == 0, net
 
 
 # drains and the drawn width
 
 def test_every_precharged_net_has_one_drain_on_its_own_line():
-    plan, _, _, _, lines, taken, devices = layout.floorplan()
-    assert sorted(taken.values()) == sorted(layout.PRECHARGED)
+    plan, _, _, _, lines, taken, devices = tree.floorplan(DESIGN)
+    assert sorted(taken.values()) == sorted(DESIGN.precharged)
     assert all(lines[x] == net for x, net in taken.items())
-    assert len(devices) == len(layout.PRECHARGED)
+    assert len(devices) == len(DESIGN.precharged)
 
 
 def test_drawn_width():
-    assert layout.build().sites == 49
+    assert tree.build(DESIGN).sites == 49

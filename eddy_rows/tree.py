@@ -1,0 +1,612 @@
+"""Domino cells whose nMOS tree sits in one strip or in two strips that share gate columns: the tree packed
+left to right, Metal2 lines from its contacts to Metal3 lanes, a PE-gated precharge row over it and the
+output inverters and keepers beside it."""
+import itertools
+from dataclasses import dataclass, field
+
+from eddy_rows import cdl
+from eddy_rows.draw import Cell, Gate, Node, neck, pad
+from tech import template as t
+from tech.template import rule
+
+CONT = rule("Cnt.a")
+HALF = t.PIN_WIDTH // 2
+CAP = rule("M1.c1")
+COVER = CONT // 2 + CAP
+M2_WIDTH = rule("M2.a")
+
+# Metal3 lanes on the router's tracks 1 to 6, so each lane takes one track and both edge tracks stay free
+LANES = [t.track_y(k) for k in range(1, t.TRACKS)]
+
+# y plan
+LOWER_CONTACT = sum(t.LOWER_CONTACT) // 2
+UPPER_CONTACT = sum(t.UPPER_CONTACT) // 2
+LOWER_VIA = t.LOWER_PAD[0] + rule("V1.c") + rule("V1.a") // 2 + 40
+UPPER_VIA = t.UPPER_PAD[1] - rule("V1.c") - rule("V1.a") // 2 - 40
+PAD = 330
+TRACK5 = t.track_y(5)
+GATE_TOP = t.UPPER_STRIP[1] + rule("Gat.c")
+# a one-strip cell reaches its rail on a Via1 over a Metal1 tab from the VSS rail, below the free wire
+RAIL_VIA = t.RAIL_WIDTH // 2 + rule("M1.b") + rule("V1.a") // 2
+
+# pMOS precharge row over the tree, gates from a PE bar along the top
+P_CONTACT = t.CONTACT_HIGH
+P_TOP = P_CONTACT + CONT // 2 + rule("Cnt.c")
+BAR = (P_TOP + rule("Gat.d"), t.HEIGHT - rule("Gat.b") // 2)
+DEVICE_REACH = CONT // 2 + rule("Cnt.f") + t.L_MIN // 2
+SHIFT = 240
+VIA_REACH = rule("V1.a") // 2 + rule("V1.c1")
+LANDING_HEIGHT = rule("V1.a") + 2 * rule("V1.c")
+# drain Metal1 runs M1.b clear of the track-5 joins below and of the VDD rail above
+DRAIN_ROW = (TRACK5 + HALF + rule("M1.b"), t.HEIGHT - t.RAIL_WIDTH // 2 - rule("M1.b"))
+
+# output stages beside the tree
+N_CONTACT = 745
+P_CONTACT_LOW = P_CONTACT - CONT - rule("Cnt.b")
+EDGE = t.ACTIVE_SIDE
+# widening before a node, and how often the floorplan may widen
+ROOM_STEP = 12 * t.GRID
+ROOM_TRIES = 100
+
+
+@dataclass
+class Design:
+    """A tree cell. upper and lower give the nets of the nodes between the gate columns, a node with two
+    nets being an active break; lower is None for a tree in one strip. bridged pairs neighbouring
+    columns of one input on one gate contact, access names the column where each input's pin is reached,
+    and precharged lists the devices that precharge each net."""
+    name: str
+    columns: list
+    upper: list
+    lower: list
+    bridged: dict
+    access: dict
+    precharged: dict
+    tree: list
+    left_stages: list
+    right_stages: list
+    sizes: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        schematic = cdl.cell(self.name)
+
+        def size(*names):
+            found = {(schematic.device(name).w, schematic.device(name).l) for name in names}
+            if len(found) != 1:
+                raise ValueError(f"{', '.join(names)} are drawn alike but differ in size: {sorted(found)}")
+            return found.pop()
+
+        stages = self.left_stages + self.right_stages
+        self.tree_w, self.tree_l = size(*self.tree)
+        self.widths = {net: size(*devices)[0] for net, devices in self.precharged.items()}
+        for net, devices in self.precharged.items():
+            if size(*devices)[1] != t.L_MIN:
+                raise ValueError(f"the precharge of {net} is not of the least length")
+        self.keeper = size(*[device for stage in stages for device in stage[2]])
+        self.inv_p = size(*[device for stage in stages for device in stage[3]])
+        self.inv_n = size(*[device for stage in stages for device in stage[4]])
+        if self.lower is None:
+            self.lower = ["-"] * len(self.upper)
+            self.bands = {"upper": (t.NMOS_TOP - self.tree_w, t.NMOS_TOP)}
+        else:
+            if self.tree_w != t.STRIP_WIDTH:
+                raise ValueError(f"tree devices are {self.tree_w} nm wide, the template's strips {t.STRIP_WIDTH} nm")
+            self.bands = {"lower": t.LOWER_STRIP, "upper": t.UPPER_STRIP}
+        if len(self.upper) != len(self.columns) + 1 or len(self.lower) != len(self.upper):
+            raise ValueError(f"{self.name}: each strip has one node more than there are columns")
+        self.poly_bottom = min(band[0] for band in self.bands.values()) - rule("Gat.c")
+        self.n_inv = (N_CONTACT - self.inv_n[0] // 2, N_CONTACT + self.inv_n[0] // 2, self.inv_n[1])
+        self.inverter_pad = self.n_inv[1] + rule("Cnt.e") + CONT // 2
+        self.p_full = (t.PMOS_TOP - self.inv_p[0], t.PMOS_TOP, self.inv_p[1])
+        self.p_keep = (t.PMOS_BOTTOM, t.PMOS_BOTTOM + self.keeper[0], self.keeper[1])
+        self.stage_width = 2 * t.CONTACTED_END + self.inv_p[1] + self.keeper[1] + t.CONTACTED_GAP
+
+    @property
+    def two_strips(self):
+        return "lower" in self.bands
+
+
+def nets_of(node):
+    return node.split("|")
+
+
+class Plan:
+    """Node contacts and gate x positions packed left to right: each contact keeps Cnt.f to its gates,
+    Metal2 lines keep M2.b apart, an active break keeps Act.b, and a gate where a pin is reached keeps
+    a router's Via1 M2.b clear of the lines beside it."""
+
+    def __init__(self, design, left, extra=None):
+        extra = extra or {}
+        to_gate = CONT // 2 + rule("Cnt.f") + design.tree_l // 2
+        lines_apart = rule("M2.a") + rule("M2.b")
+        break_apart = CONT + 2 * rule("Cnt.c") + rule("Act.b")
+        # two lines of one node can both end on precharge drains, whose Metal1 covers their Via1 landings
+        drains_apart = 2 * VIA_REACH + rule("M1.b") + 2 * t.GRID * 4
+        router = rule("M2.a") // 2 + rule("M2.b") + (rule("V1.a") + 2 * rule("M2.c")) // 2
+        access = set(design.access.values())
+        self.contact, self.gate_x = {}, []
+        last_line = None
+        x = left
+        for j in range(len(design.upper)):
+            slots = self.slots(design, j)
+            x += extra.get(j, 0)
+            for index, (members, lined, broken) in enumerate(slots):
+                if index:
+                    x += max(break_apart, drains_apart) if broken or lined else lines_apart
+                elif j:
+                    x = max(x, self.gate_x[-1] + to_gate)
+                    if j - 1 in access and lined:
+                        x = max(x, self.gate_x[-1] + router)
+                for strip, net in members:
+                    self.contact[(strip, j, net)] = grid(x)
+                if lined:
+                    last_line = x
+            if j == len(design.upper) - 1:
+                break
+            gate = x + to_gate
+            if j in access:
+                # a router reaches the pin on its own Metal2 track
+                gate = -(-max(gate, last_line + router if last_line is not None else gate) // t.SITE) * t.SITE
+            self.gate_x.append(grid(gate))
+            x = gate
+        self.right = x
+
+    @staticmethod
+    def slots(design, j):
+        """Contact places of node j, left to right: (members, has a Metal2 line, apart from the one before
+        by an active break)."""
+        upper, lower = nets_of(design.upper[j]), nets_of(design.lower[j])
+        lined = lambda net: net not in ("foot", "VSS", "-")
+        with_lower = lambda members: members + [("lower", lower[0])] if lower[0] != "-" else members
+        if len(lower) == 2:
+            first, second = [("lower", lower[0])], [("lower", lower[1]), ("upper", upper[0])]
+            return [(first, lined(lower[0]), False),
+                    (second, any(lined(net) for _, net in second), True)]
+        if len(upper) == 2:
+            first, second = [("upper", upper[0])], with_lower([("upper", upper[1])])
+            return [(first, lined(upper[0]), False), (second, any(lined(net) for _, net in second), True)]
+        if lined(lower[0]) and lined(upper[0]):
+            return [([("lower", lower[0])], True, False), ([("upper", upper[0])], True, False)]
+        return [(with_lower([("upper", upper[0])]), lined(lower[0]) or lined(upper[0]), False)]
+
+
+def grid(x):
+    return -(-x // t.GRID) * t.GRID
+
+
+def run_of(plan, strip, j):
+    """Left and right x of the active that node j's contacts need."""
+    xs = [x for (s, k, _), x in plan.contact.items() if s == strip and k == j]
+    reach = CONT // 2 + rule("Cnt.c")
+    return min(xs) - reach, max(xs) + reach
+
+
+def draw_tree(cell, design, plan):
+    for strip, (bottom, top) in design.bands.items():
+        nodes = design.lower if strip == "lower" else design.upper
+        start = run_of(plan, strip, 0)[0]
+        for j in range(1, len(nodes)):
+            nets = nets_of(nodes[j])
+            if len(nets) == 2:
+                left_x, right_x = plan.contact[(strip, j, nets[0])], plan.contact[(strip, j, nets[1])]
+                reach = CONT // 2 + rule("Cnt.c")
+                cell.box("Activ", start, bottom, left_x + reach, top)
+                start = right_x - reach
+        cell.box("Activ", start, bottom, run_of(plan, strip, len(nodes) - 1)[1], top)
+        contact_y = LOWER_CONTACT if strip == "lower" else UPPER_CONTACT
+        for (s, j, net), x in plan.contact.items():
+            if s == strip:
+                cell.contact(x, contact_y)
+
+    # gate columns through the strips
+    half = design.tree_l // 2
+    for x in plan.gate_x:
+        cell.poly(x - half, design.poly_bottom, x + half, GATE_TOP)
+
+
+def main_pads(cell, design, plan):
+    """Metal1 pads on the tree contacts; the foot joins on the free wire between the pad rows."""
+    rows = {"lower": t.LOWER_PAD, "upper": t.UPPER_PAD}
+    foot = []
+    for (strip, j, net), x in plan.contact.items():
+        bottom, top = rows[strip]
+        if net == "VSS":
+            continue
+        cell.m1(x - PAD // 2, bottom, x + PAD // 2, top)
+        if net == "foot":
+            foot.append(x)
+            if strip == "lower":
+                cell.m1(x - HALF, top, x + HALF, t.WIRE[0])
+            else:
+                cell.m1(x - HALF, t.WIRE[1], x + HALF, bottom)
+    cell.m1(min(foot) - HALF, t.WIRE[0], max(foot) + HALF, t.WIRE[1])
+
+    # rail node: a lower contact goes straight down, an upper one on a line to the lower pad or a rail tab
+    for (strip, j, net), x in plan.contact.items():
+        if net != "VSS" or strip != "upper":
+            continue
+        low, high = t.LOWER_PAD
+        cell.m1(x - PAD // 2, t.UPPER_PAD[0], x + PAD // 2, t.UPPER_PAD[1])
+        via(cell, x, UPPER_VIA)
+        lower_x = plan.contact.get(("lower", j, "VSS"))
+        if lower_x is None:
+            cell.m1(x - VIA_REACH, 0, x + VIA_REACH, RAIL_VIA + LANDING_HEIGHT // 2)
+            via(cell, x, RAIL_VIA)
+            line(cell, x, RAIL_VIA, UPPER_VIA)
+            continue
+        cell.m1(lower_x - PAD // 2, 0, lower_x + PAD // 2, high)
+        cell.m1(lower_x - PAD // 2, low, x + PAD // 2, high)
+        via(cell, x, LOWER_VIA)
+        line(cell, x, LOWER_VIA, UPPER_VIA)
+
+
+def via(cell, x, y):
+    """Via1 with its Metal1 landing long in x and its Metal2 landing long in y."""
+    cell.via1(x, y, m1_along="x", m2_along="y")
+
+
+def via2(cell, x, y):
+    """Via2 with its Metal2 landing long in y and its Metal3 landing long in x."""
+    h = rule("V2.a") // 2
+    cell.box("Via2", x - h, y - h, x + h, y + h)
+    cell.box("Metal2", x - h - rule("V2.c"), y - h - rule("V2.c1"), x + h + rule("V2.c"), y + h + rule("V2.c1"))
+    cell.box("Metal3", x - h - rule("M3.c1"), y - h - rule("M3.c"), x + h + rule("M3.c1"), y + h + rule("M3.c"))
+
+
+def line(cell, x, y1, y2):
+    """Metal2 line between two via centres, with end caps, lengthened upwards to M2.d."""
+    cap = rule("V1.a") // 2 + rule("M2.c1")
+    low, high = min(y1, y2) - cap, max(y1, y2) + cap
+    high = max(high, low - (-rule("M2.d") // M2_WIDTH))
+    cell.vline(x, low, high, width=M2_WIDTH, layer="Metal2")
+
+
+# lanes
+
+def lane_plan(spans):
+    """Metal3 lane of each net: spans {net: (x1, x2)}, packed left edge first. Two nets on one lane keep
+    their Via2 landings M3.b apart."""
+    gap = rule("V2.a") + 2 * rule("M3.c1") + rule("M3.b")
+    ends = [None] * len(LANES)
+    found = {}
+    for net, (x1, x2) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
+        for lane, end in enumerate(ends):
+            if end is None or x1 - end >= gap:
+                ends[lane] = x2
+                found[net] = LANES[lane]
+                break
+        else:
+            raise ValueError(f"no Metal3 lane is free for {net} from {x1} to {x2}")
+    return found
+
+
+# precharge row
+
+class RowError(ValueError):
+    def __init__(self, line_x, placed):
+        super().__init__(f"no precharge device fits the drain line at {line_x}")
+        self.line_x, self.placed = line_x, placed
+
+
+def apart(first, second):
+    """Two Metal1 spans of the contact row keep M1.b."""
+    return first[1] + rule("M1.b") <= second[0] or second[1] + rule("M1.b") <= first[0]
+
+
+def midpoint(a, b):
+    return (a + b) // 2 // t.GRID * t.GRID
+
+
+def area_length(height):
+    """Least length of a Metal1 shape of this height for M1.d, on the grid."""
+    step = 2 * t.GRID
+    return -(-rule("M1.d") // height // step) * step
+
+
+def drain_metal(line_x, x):
+    """Metal1 of a drain: its contact cover, the Via1 landing on its line and enough length for M1.d."""
+    low = min(x - COVER, line_x - VIA_REACH)
+    high = max(x + COVER, line_x + VIA_REACH)
+    least = area_length(DRAIN_ROW[1] - DRAIN_ROW[0])
+    if high - low < least:
+        middle = (low + high) // 2 // t.GRID * t.GRID
+        low, high = middle - least // 2, middle + least // 2
+    return low, high
+
+
+def facing(drains, keep_out, widths):
+    """A PE-gated pMOS for each drain line, packed left to right. Each device is (line x, contact x, side):
+    its drain contact may sit up to SHIFT off its line, joined to it on Metal1, and its gate and VDD
+    contact lie on that side. A device facing left shares the VDD contact of a right-facing one before it
+    when both are of one width."""
+    reach = CONT // 2 + rule("Cnt.c")
+    device = 2 * DEVICE_REACH
+    placed, boxes, metal, vdd_of = [], [], [], []
+
+    def clear(low, high):
+        return all(high <= a or low >= b for a, b in keep_out)
+
+    for line_x in drains:
+        best = None
+        for shift in range(-SHIFT, SHIFT + 1, t.GRID * 6):
+            x = line_x + shift
+            for side in (-1, 1):
+                low, high = (x - reach, x + device + reach) if side > 0 else (x - device - reach, x + reach)
+                if not clear(low, high):
+                    continue
+                if boxes and placed[-1][2] > 0 and side < 0 and x - placed[-1][1] >= 2 * device \
+                        and widths[line_x] == widths[placed[-1][0]]:
+                    shared = True
+                    source = midpoint(x, placed[-1][1])
+                    before = [span for span in metal if span != vdd_of[-1]]
+                elif not boxes or low - boxes[-1][1] >= rule("Act.b"):
+                    shared = False
+                    source = x + side * device
+                    before = list(metal)
+                else:
+                    continue
+                drain, rail = drain_metal(line_x, x), (source - HALF, source + HALF)
+                new = [drain, rail]
+                if not all(apart(span, other) for span in new for other in before) or not apart(drain, rail):
+                    continue
+                key = (high, abs(shift))
+                if best is None or key < best[0]:
+                    best = (key, x, side, low, high, shared, before + new)
+        if best is None:
+            raise RowError(line_x, len(placed))
+        _, x, side, low, high, shared, metal = best
+        vdd_of.append(metal[-1])
+        if shared:
+            boxes[-1] = (boxes[-1][0], high)
+        else:
+            boxes.append((low, high))
+        placed.append((line_x, x, side))
+    return placed
+
+
+def draw_precharge(cell, devices, widths):
+    """pMOS devices from facing(), their PE gates up to the bar, VDD contacts to the rail and drains to their
+    line's Via1 on Metal1."""
+    reach = CONT // 2 + rule("Cnt.c")
+    gates, vdd = [], set()
+    for index, (line_x, x, side) in enumerate(devices):
+        width = widths[line_x]
+        bottom = P_TOP - width
+        gate = x + side * DEVICE_REACH
+        source = x + side * 2 * DEVICE_REACH
+        partner = devices[index + 1] if index + 1 < len(devices) else None
+        if side > 0 and partner and partner[2] < 0 and partner[1] - x >= 4 * DEVICE_REACH \
+                and widths[partner[0]] == width:
+            source = midpoint(x, partner[1])
+        if index and devices[index - 1][2] > 0 and side < 0 and x - devices[index - 1][1] >= 4 * DEVICE_REACH \
+                and widths[devices[index - 1][0]] == width:
+            source = midpoint(x, devices[index - 1][1])
+        low, high = sorted((x, source))
+        cell.box("Activ", low - reach, bottom, high + reach, P_TOP)
+        cell.contact(x, P_CONTACT)
+        cell.contact(source, P_CONTACT)
+        low_m, high_m = drain_metal(line_x, x)
+        cell.box("Metal1", low_m, DRAIN_ROW[0], high_m, DRAIN_ROW[1])
+        vdd.add(source)
+        gates.append(gate)
+        cell.poly(gate - t.L_MIN // 2, bottom - rule("Gat.c"), gate + t.L_MIN // 2, BAR[1])
+    for x in vdd:
+        cell.box("Metal1", x - HALF, P_CONTACT - COVER, x + HALF, t.HEIGHT)
+    return gates
+
+
+def stage(cell, design, left, out, dyn, mirror):
+    """Output inverter and keeper of one rail from x = left; returns the x of the dyn line, the pMOS
+    gates and the gate column that the two inverter devices share."""
+    full = [[P_CONTACT_LOW, P_CONTACT]]
+    p_items = [Node(out, full[0]), Gate(dyn, *design.p_full), Node("VDD", [P_CONTACT]), Gate(out, *design.p_keep),
+               Node(dyn, [P_CONTACT])]
+    n_items = [Node(out, [N_CONTACT]), Gate(dyn, *design.n_inv), Node("VSS", [N_CONTACT])]
+    if mirror:
+        p_items.reverse()
+        n_items.reverse()
+    cell.strip(left, p_items, along="x")
+    inverter = p_items[3] if mirror else p_items[1]
+    keeper = p_items[1] if mirror else p_items[3]
+    n_left = inverter.x - design.n_inv[2] // 2 - t.CONTACTED_END
+    cell.strip(n_left, n_items, along="x")
+    n_gate = n_items[1]
+    column = (n_gate, inverter)
+    cell.poly(n_gate.left, n_gate.top, n_gate.right, inverter.bottom)
+    out_node = p_items[-1] if mirror else p_items[0]
+    dyn_node = p_items[0] if mirror else p_items[-1]
+    n_rail = n_items[0] if mirror else n_items[-1]
+
+    # dyn: the inverter gate contact on the dyn line, which rises to the keeper drain
+    pad(cell, n_gate, dyn_node.x, design.inverter_pad)
+    # the landings grow towards the keeper, away from the next stage
+    inward = area_length(LANDING_HEIGHT) - VIA_REACH
+    low, high = (dyn_node.x - VIA_REACH, dyn_node.x + inward) if mirror else (dyn_node.x - inward, dyn_node.x + VIA_REACH)
+    for y in (design.inverter_pad, P_CONTACT):
+        via(cell, dyn_node.x, y)
+        cell.m1(low, y - LANDING_HEIGHT // 2, high, y + LANDING_HEIGHT // 2)
+    line(cell, dyn_node.x, design.inverter_pad, P_CONTACT)
+
+    # out: inverter drains, keeper gate and the pin bar on track 4
+    pad(cell, keeper, keeper.x, t.GATE_ROW)
+    cell.vline(out_node.x, N_CONTACT - COVER, P_CONTACT + COVER)
+    bar = (min(out_node.x - HALF, keeper.x - COVER), t.track_y(4) - HALF,
+           max(out_node.x + HALF, keeper.x + COVER), t.track_y(4) + HALF)
+    cell.m1(*bar)
+    cell.label(out, out_node.x - HALF, N_CONTACT - COVER, out_node.x + HALF, P_CONTACT + COVER)
+
+    # rails
+    cell.vline(n_rail.x, 0, N_CONTACT + COVER)
+    vdd = p_items[2]
+    cell.vline(vdd.x, P_CONTACT - COVER, t.HEIGHT)
+    return dyn_node.x, [p_items[1], p_items[3]], column
+
+
+def lanes_needed(spans):
+    gap = rule("V2.a") + 2 * rule("M3.c1") + rule("M3.b")
+    ends = []
+    for x1, x2 in sorted(spans.values()):
+        for index, end in enumerate(ends):
+            if x1 - end >= gap:
+                ends[index] = x2
+                break
+        else:
+            ends.append(x2)
+    return len(ends)
+
+
+def drains(design, lines, keep_out, fixed):
+    """Precharge drain line of each precharged net, one of its own lines, chosen so that the row fits and the
+    nets need the fewest Metal3 lanes, then the shortest; fixed holds other places each net must reach."""
+    nets = sorted(design.widths)
+    own = [sorted(x for x, name in lines.items() if name == net) for net in nets]
+    best, furthest = None, None
+    for choice in itertools.product(*own):
+        taken = dict(zip(choice, nets))
+        xs = sorted(taken)
+        try:
+            devices = facing(xs, keep_out, {x: design.widths[taken[x]] for x in xs})
+        except RowError as error:
+            if furthest is None or error.placed > furthest.placed:
+                furthest = error
+            continue
+        places = {}
+        for x, net in list(lines.items()) + [(x, net) for net, xs_fixed in fixed.items() for x in xs_fixed]:
+            places.setdefault(net, set()).add(x)
+        spans = {net: (min(found), max(found)) for net, found in places.items() if len(found) > 1}
+        key = (lanes_needed(spans), sum(b - a for a, b in spans.values()))
+        if best is None or key < best[0]:
+            best = (key, taken, devices)
+    if best is None:
+        raise furthest
+    return best[1], best[2]
+
+
+def floorplan(design):
+    """Stage and tree positions, widened before a node wherever the precharge row over the tree needs room."""
+    reach = CONT // 2 + rule("Cnt.c")
+    width = design.stage_width
+    stage_lefts = [EDGE + k * (width + t.BREAK) for k in range(len(design.left_stages))]
+    tree_left = stage_lefts[-1] + width + t.BREAK
+    extra = {}
+    for _ in range(ROOM_TRIES):
+        plan = Plan(design, tree_left + reach, extra)
+        right_lefts = [plan.right + reach + t.BREAK + k * (width + t.BREAK) for k in range(len(design.right_stages))]
+        dyn_lines = {stage[1]: x + width - reach for stage, x in zip(design.left_stages, stage_lefts)}
+        dyn_lines.update({stage[1]: x + reach for stage, x in zip(design.right_stages, right_lefts)})
+        lines = {x: net for (_, _, net), x in plan.contact.items() if net not in ("foot", "VSS")}
+        pe_x = plan.gate_x[design.access["PE"]]
+        keep_out = [(pe_x - design.tree_l // 2 - rule("Gat.d"), pe_x + design.tree_l // 2 + rule("Gat.d")),
+                    (-10 ** 6, tree_left), (right_lefts[0] - t.BREAK, 10 ** 6)]
+        try:
+            taken, devices = drains(design, lines, keep_out, {net: [x] for net, x in dyn_lines.items()})
+        except RowError as error:
+            node = next(j for (_, j, _), x in plan.contact.items() if x == error.line_x)
+            extra[node] = extra.get(node, 0) + ROOM_STEP
+            continue
+        return plan, stage_lefts, right_lefts, dyn_lines, lines, taken, devices
+    raise ValueError(f"the precharge row found no room in {ROOM_TRIES} tries")
+
+
+def build(design):
+    plan, stage_lefts, right_lefts, dyn_lines, lines, taken, devices = floorplan(design)
+    width = right_lefts[-1] + design.stage_width + EDGE
+    cell = Cell(design.name, -(-width // t.SITE))
+    cell.frame()
+
+    # output stages
+    stage_gates, columns = [], []
+    for stages, lefts, mirror in ((design.left_stages, stage_lefts, False),
+                                  (design.right_stages, right_lefts, True)):
+        for (out, dyn, *_), x in zip(stages, lefts):
+            dyn_x, gates, column = stage(cell, design, x, out, dyn, mirror)
+            if dyn_x != dyn_lines[dyn]:
+                raise ValueError(f"the {dyn} line of its stage lies at {dyn_x}, the plan has {dyn_lines[dyn]}")
+            stage_gates += gates
+            columns.append(column)
+    # neck() rebuilds the whole active layer, so it runs before the tree is drawn
+    neck(cell, stage_gates, columns)
+
+    # tree
+    draw_tree(cell, design, plan)
+    main_pads(cell, design, plan)
+    contact_y = {"lower": LOWER_VIA, "upper": UPPER_VIA}
+    for (strip, _, net), x in plan.contact.items():
+        if net not in ("foot", "VSS"):
+            via(cell, x, contact_y[strip])
+
+    # precharge row and the PE bar, joined to the foot column
+    pe_x = plan.gate_x[design.access["PE"]]
+    half = design.tree_l // 2
+    gates = draw_precharge(cell, devices, {x: design.widths[net] for x, net in taken.items()})
+    cell.poly(min(gates + [pe_x]) - half, BAR[0], max(gates + [pe_x]) + half, BAR[1])
+    cell.poly(pe_x - half, GATE_TOP, pe_x + half, BAR[0])
+
+    # lanes: every place a net is reached
+    places = {}
+    for x, net in lines.items():
+        places.setdefault(net, set()).add(x)
+    for x, net in taken.items():
+        places.setdefault(net, set()).add(x)
+    for net, x in dyn_lines.items():
+        places.setdefault(net, set()).add(x)
+    spans = {net: (min(xs), max(xs)) for net, xs in places.items() if len(xs) > 1}
+    lane_of = lane_plan(spans)
+    land = rule("V2.a") // 2 + rule("M3.c1")
+    for net, (x1, x2) in spans.items():
+        y = lane_of[net]
+        cell.box("Metal3", x1 - land, y - rule("M3.a") // 2, x2 + land, y + rule("M3.a") // 2)
+        for x in places[net]:
+            via2(cell, x, y)
+
+    # Metal2 lines: pad or stage via, lane and drain
+    starts = {x: contact_y[strip] for (strip, j, net), x in plan.contact.items() if net not in ("foot", "VSS")}
+    for net, xs in places.items():
+        for x in xs:
+            ys = []
+            if x in starts:
+                ys.append(starts[x])
+            if x in taken:
+                ys.append(P_CONTACT)
+                via(cell, x, P_CONTACT)
+            if net in lane_of:
+                ys.append(lane_of[net])
+            if x == dyn_lines.get(net):
+                ys += [design.inverter_pad, P_CONTACT]
+            if len(ys) > 1:
+                line(cell, x, min(ys), max(ys))
+
+    # gate row: contacts, bridges and the track-5 joins
+    for k, x in enumerate(plan.gate_x):
+        bridged = [pair for pair in design.bridged.values() if k in pair]
+        if bridged and k != bridged[0][0]:
+            continue
+        cell.gate_contact(x, t.GATE_ROW, m1_along="x")
+        cell.poly(x - t.GATE_PAD // 2, t.GATE_ROW - t.GATE_PAD // 2, x + t.GATE_PAD // 2, t.GATE_ROW + t.GATE_PAD // 2)
+        if bridged:
+            other = plan.gate_x[bridged[0][1]]
+            cell.poly(x, t.GATE_ROW - t.GATE_PAD // 2, other + half, t.GATE_ROW + t.GATE_PAD // 2)
+    joined = {}
+    for k, net in enumerate(design.columns):
+        if net in design.bridged or net == "PE":
+            continue
+        joined.setdefault(net, []).append(plan.gate_x[k])
+    for net, xs in joined.items():
+        if len(xs) < 2:
+            continue
+        for x in xs:
+            cell.m1(x - HALF, t.GATE_ROW, x + HALF, TRACK5 + HALF)
+        cell.m1(min(xs) - HALF, TRACK5 - HALF, max(xs) + HALF, TRACK5 + HALF)
+    # pins: single gate contacts reach up to track 5, bridged ones under a track-5 join grow sideways
+    for net, k in design.access.items():
+        x = plan.gate_x[k]
+        if net in design.bridged:
+            least = area_length(t.GATE_ROW_CONTACT[1] - t.GATE_ROW_CONTACT[0])
+            box = (x - least // 2, t.GATE_ROW_CONTACT[0], x + least // 2, t.GATE_ROW_CONTACT[1])
+        elif net in joined and len(joined[net]) > 1:
+            box = (x - COVER, t.GATE_ROW_CONTACT[0], x + COVER, t.GATE_ROW_CONTACT[1])
+        else:
+            box = (x - HALF, t.GATE_ROW_CONTACT[0], x + HALF, TRACK5 + HALF)
+        cell.m1(*box)
+        cell.label(net, *box)
+    return cell
