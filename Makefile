@@ -49,14 +49,16 @@ $(LIB) &: $(EXTRACTED) $(LEF) $(CELLS:%=cells/%/cell.toml) eddy_rows/liberty.py 
 
 # routed block
 TECH_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
-BLOCK = csa_chain
+# the routed block is the demonstrator's datapath
+BLOCK = csa_datapath
+DESCRIPTION = block/datapath.toml
 THREADS ?= $(shell nproc)
 
-block: build/block/$(BLOCK).gds build/block/report.txt
+block: build/block/$(BLOCK).gds build/block/report.txt build/block/area.txt
 
-build/block/$(BLOCK).v: block/chain.toml block/generate.py block/model.py eddy_rows/library.py eddy_rows/cdl.py \
+build/block/$(BLOCK).v: $(DESCRIPTION) block/generate.py block/model.py eddy_rows/library.py eddy_rows/cdl.py \
 		$(foreach cell,$(CELLS),cells/$(cell)/cell.toml cells/$(cell)/$(cell).cdl)
-	$(PYTHON) -m block.generate block/chain.toml $@
+	$(PYTHON) -m block.generate $(DESCRIPTION) $@
 
 build/block/final.odb build/block/final.def &: build/block/$(BLOCK).v block/flow.tcl $(LEF) tech/tracks.tcl \
 		tech/eddy_site.lef
@@ -69,6 +71,9 @@ build/block/$(BLOCK).gds: build/block/final.def block/merge_gds.py $(GDS) $(LEF)
 
 build/block/report.txt: build/block/final.def block/report.py
 	$(PYTHON) block/report.py $< --lef $(LEF) --log build/block/flow.log > $@
+
+build/block/area.txt: build/block/final.def block/area.py $(LEF)
+	$(PYTHON) -m block.area $< --lef $(LEF) --out $@
 
 # copy the built views over the committed ones
 views: lef lib

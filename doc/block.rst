@@ -1,16 +1,11 @@
 Routed block
 ============
 
-The first routed block is a four-bit chain of four csa_sum_dr stages and one csa_bit_dr stage, wired
-the way the demonstrator's carry-save stages will be. Stage k + 1 bit i takes A from the sum of
-stage k bit i + 1 and B from the sum of stage k bit i. The csa_sum_dr stages take C from ports, and
-the csa_bit_dr stage forms its own product from X (a port pair per bit) and Y (one port pair for the
-stage). The top bit has no bit above it, so its A comes from a port pair. The sum of bit 0 of every
-stage, every sum of the last stage and its carries are outputs. Each stage's PE is a port buffered
-by two inv_1 in series.
-
-The netlist is written by ``block/generate.py`` from the stage description ``block/chain.toml``.
-The demonstrator's datapath will only change that description.
+The routed block is the demonstrator's four-by-four carry-save datapath, described below under
+"Demonstrator datapath". ``block/generate.py`` writes its netlist from ``block/datapath.toml``, and
+``make block`` places and routes it. The four-bit chain of ``block/chain.toml`` (four csa_sum_dr
+stages and one csa_bit_dr stage), which was routed before the stage-1 cells were drawn, stays as a
+description that the generator's tests use.
 
 Flow
 ----
@@ -37,7 +32,7 @@ Flow
    * - Routing
      - signal routing on Metal2 to Metal5, Metal1 only for the pins
    * - Stream-out
-     - the DEF with every cell's own GDS in place of its abstract (``build/block/csa_chain.gds``)
+     - the DEF with every cell's own GDS in place of its abstract (``build/block/csa_datapath.gds``)
 
 ``block/report.py`` reads the placed DEF and the flow log for the figures below, and
 ``block/render.py`` draws the picture.
@@ -45,9 +40,9 @@ Flow
 Results
 -------
 
-The figures below are from one ``make block`` run on an 8-core machine (``block/report.py`` on
-``build/block/final.def`` and ``build/block/flow.log``), checked by the sign-off's routed item in
-``signoff run signoff/eddy_rows.toml``.
+The figures below are from one ``make -j4 all`` run on an 8-core machine (``block/report.py`` and
+``block/area.py`` on ``build/block/final.def`` and ``build/block/flow.log``), checked by the
+sign-off's routed item in ``signoff run signoff/eddy_rows.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -55,17 +50,18 @@ The figures below are from one ``make block`` run on an 8-core machine (``block/
    * - Figure
      - Value
    * - Die
-     - 51.84 x 52.50 um, 14 rows of 88 sites
+     - 62.88 x 64.26 um, 18 rows
    * - Cells
-     - 4 csa_bit_dr, 16 csa_sum_dr, 10 inv_1, 36 tap_1 (end caps, and taps inside the rows), 598 fill_1
+     - 12 csa_bit_dr, 4 csa_sum_dr, 4 csa_carry_dr, 4 pp_and_dr, 10 inv_1, 46 tap_1 (end caps and
+       taps inside the rows), 1012 fill_1
    * - Utilisation
-     - 51.5 % of the rows, fillers left out
+     - 49.3 % of the rows, fillers left out
    * - Tap reach in the row
-     - 24.48 um at most from a point of a cell to the centre of the nearest tap in its own row (s1_b1)
+     - 33.60 um at most from a point of a cell to the centre of the nearest tap in its own row (s2_b1)
    * - Routing
-     - 3329 um of wire, 688 vias, 0 violations after the last detailed-routing pass
+     - 4001 um of wire, 842 vias, 0 violations after the last detailed-routing pass
    * - Flow time
-     - 1 min 28 s of detailed routing on 8 threads; the clean-clone ``.ci/run`` took 4 min 1 s in all
+     - 51 s of detailed routing on 8 threads
    * - Sign-off
      - routed: DRC with zero errors (main and extra rules) and LVS clean, every row cell in it
 
@@ -100,31 +96,50 @@ models for every X and Y (256 pairs) with six (S_IN, C_IN) pairs, two of them fr
 compares every cell output after each PE step with the model. Three wrongly wired copies (A and B of
 two neighbouring csa_bit_dr swapped, a product's rails crossed at a carry cell, a sum cell on PE0)
 run beside it and each must fail. The simulation has no delays, so it checks function and the
-spacer before each PE, not timing. The datapath is not routed yet, because csa_carry_dr and pp_and_dr
-have no layout.
+spacer before each PE, not timing. The routed netlist is this one.
 
 Area
 ----
 
 ``block/area.py`` reads the placed DEF and the cells' LEF sizes and divides the datapath cell area
 (the domino cells) by the number of carry-save bits (one csa_sum_dr or csa_bit_dr a bit). On the
-chain above, ``python -m block.area build/block/final.def --lef build/lef/*.lef`` gives 750.76 um2
-over 20 bits, which a hand sum of the LEF sizes confirms (16 x 29.6352 + 4 x 69.1488 um2). That is
-not yet the demonstrator's figure, because 16 of the chain's bits are sums without a carry cell or a
-partial product, so its 37.54 um2 a bit must not be compared with the static references. The array
-bit, csa_bit_dr alone, is 69.15 um2, 1.15 of the kit's static full-adder bit (59.9 um2). The
-datapath's own figure comes when csa_carry_dr and pp_and_dr are drawn and the datapath of
-``block/datapath.toml`` is routed.
+routed datapath (``build/block/area.txt``, written by ``make block``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Datapath cells
+     - 12 csa_bit_dr, 4 csa_carry_dr, 4 csa_sum_dr, 4 pp_and_dr
+   * - Datapath area
+     - 1219.28 um2 over 16 carry-save bits
+   * - Area a bit
+     - 76.20 um2
+   * - Against the smaller static reference (about 54.8 um2, the freely mapped slice)
+     - 1.39
+   * - Against the hand-mapped static bit (59.9 um2)
+     - 1.27
+   * - Array bit (csa_bit_dr alone) against the static full-adder bit
+     - 69.15 um2, 1.15
+
+A hand sum of the LEF sizes gives the same area: 12 x 69.1488 + 4 x 40.9248 + 4 x 29.6352 +
+4 x 26.8128 = 1219.28 um2. The datapath is well above both references, so the area row stays on
+the miss list. Stage 1 costs 97.37 um2 a bit in three separate cells (29 + 21 + 19 sites), and each
+csa_bit_dr 69.15 um2. The plan's next levers (a half-adder cell on the three top bits, two-strip
+stage-1 cells) start from these figures. The 54.8 um2 is still the plan's estimate, until the static
+reference of step 10 is built and routed.
 
 The router reaches every csa_sum_dr pin through the access points listed in ``doc/cells.rst``, and
-every csa_bit_dr pin on a gate contact that sits on a Metal2 track. csa_bit_dr covers its tree with
-Metal3 OBS, so router wires cross it on Metal4 and Metal5 or go round it on Metal3. The
+every pin of the other domino cells on a gate contact that sits on a Metal2 track. Those cells cover
+their lanes with Metal3 OBS, so router wires cross them on the edge tracks, on Metal4 and Metal5, or
+go round them. The
 first runs stopped on A_F (no access point), and later ones left Metal2 spacing errors where the
 router stretched its Metal2 at a pin (the kit's Metal2 area rule) into the cell's Metal2 drops.
 Both were mended in the cell.
 
-.. image:: pictures/csa_chain.png
-   :alt: the routed chain, drawn by block/render.py
+.. image:: pictures/csa_datapath.png
+   :alt: the routed datapath, drawn by block/render.py
 
-``block/render.py build/block/csa_chain.gds doc/pictures/csa_chain.png --size 700`` draws the
-picture with the kit's layer colours.
+``block/render.py build/block/csa_datapath.gds doc/pictures/csa_datapath.png --size 700`` draws
+the picture with the kit's layer colours.

@@ -96,6 +96,16 @@ sign-off's lef check (``signoff run signoff/eddy_rows.toml``, figure ``CELL.area
      - 17 sites
      - 21 sites, 10.08 um
      - 29.64 um2
+   * - csa_carry_dr
+     - 7.76 um, 17 sites (the first review's count)
+     - 19 sites
+     - 29 sites, 13.92 um
+     - 40.92 um2
+   * - pp_and_dr
+     - 10 sites
+     - 10 sites
+     - 19 sites, 9.12 um
+     - 26.81 um2
    * - csa_bit_dr
      - 19.97 um, 42 sites (two strips, see below)
      - 38 sites, target 35
@@ -359,33 +369,65 @@ run without the added 1 fF come from the 47-site layout, before the reached gate
 tracks. The table is from the 49-site cell. The precharge edge and the falling outputs were not
 measured.
 
-csa_carry_dr and pp_and_dr schematics
--------------------------------------
+csa_carry_dr and pp_and_dr
+--------------------------
 
-The two other cells of stage 1 are written as schematics, descriptions and Verilog models, and are
-not drawn yet. csa_carry_dr is the dual-rail majority, A.B in parallel with C.(A + B) on each rail,
-with tree devices of W = 0.60 um, a foot of 0.89 um and precharges on its four inner nodes (ka_t,
-kc_t, ka_f, kc_f). pp_and_dr is the dual-rail AND, X_T in series with Y_T on the true rail and X_F
-in parallel with Y_F on the false one, with the series node m precharged. Both keep the keepers,
-inverters and precharges of the other cells. The run of ``eddy_rows/stage_delay.py`` on each
-schematic (``cells/csa_carry_dr/stage_delay.txt``, ``cells/pp_and_dr/stage_delay.txt``) checks that
-exactly the right rail rises for every code and gives the pre-layout stage delay with the same loads:
+The two other cells of stage 1 come from the same generator as csa_bit_dr (``eddy_rows/tree.py``),
+with their tree in one strip of W = 0.60 um (y = 0.74 to 1.34 um) under the upper pad row. The
+generator takes a cell's gate columns, the nets of the nodes between them, the bridged inputs, the
+column where each pin is reached, the precharged nets and the output stages, and reads every size
+from the CDL. A one-strip cell reaches VSS from its rail contact on a Metal2 line down to a Via1 on
+a Metal1 tab of the rail, below the free wire that joins the foot.
+
+csa_carry_dr is the dual-rail majority, A.B in parallel with C.(A + B) on each rail, with
+precharges on its four inner nodes (ka_t, kc_t, ka_f, kc_f). pp_and_dr is the dual-rail AND, X_T in
+series with Y_T on the true rail and X_F in parallel with Y_F on the false one, with the series node
+m precharged. Both have two foot devices of W = 0.60 um, one on each side of the rail contact in the
+middle of the strip, instead of the plan's single 0.89 um foot, which the strip cannot hold. The
+orders, with a comma for an active break:
+
+.. code-block:: text
+
+   csa_carry_dr: dyn_t C_T kc_t B_T foot B_T ka_t A_T dyn_t,kc_t A_T foot PE VSS PE foot A_F kc_f,dyn_f A_F ka_f B_F foot B_F kc_f C_F dyn_f
+   pp_and_dr:    dyn_t X_T m Y_T foot PE VSS PE foot Y_F dyn_f X_F foot
+
+In csa_carry_dr both columns of every input pair are neighbours, so each pair shares one gate
+contact on a poly bridge and no input joins on Metal1. The pins are reached on track 4 at x = 2.40
+(C_T), 3.36 (B_T), 4.80 (A_T), 8.16 (A_F), 10.08 (B_F) and 11.52 um (C_F), and PE on track 5 at
+6.72 um. pp_and_dr's pins are reached at 2.40 (X_T), 3.36 (Y_T), 5.76 (Y_F) and 6.72 um (X_F) on
+track 4, and PE at 4.32 um on track 5. A bridged pin that no track-5 join crosses reaches up to
+track 5 like a single one, because the rail line beside the PE column blocks track 4 there.
+
+Both cells are over their budgets and listed (``release1:csa_carry_dr_width``,
+``release1:pp_and_dr_width``). csa_carry_dr takes 10.3 um for its tree, where every reached gate
+sits on a routing track with Metal2 lines 0.41 um clear of it, and 3.3 um for its two output stages.
+In pp_and_dr the two output stages take 3.3 of its 9.12 um, which the plan's count of 10 sites
+shared with the tree.
+
+The stage delay from PE to the rising output, worst over every code, with 1 fF on each dynamic node
+and 3 fF on each output (``cells/csa_carry_dr/stage_delay.txt``, ``cells/pp_and_dr/stage_delay.txt``,
+from ``eddy_rows/stage_delay.py`` on the schematic and on the extracted netlist):
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Typical
-     - Slow
-   * - csa_carry_dr (CO_T, code ABC = 101)
-     - 159 ps
-     - 255 ps
-   * - pp_and_dr (P_T, code XY = 11)
-     - 114 ps
-     - 179 ps
+     - Schematic, typical
+     - Schematic, slow
+     - Extracted, typical
+     - Extracted, slow
+   * - csa_carry_dr (CO_T, ABC = 101)
+     - 148 ps
+     - 238 ps
+     - 162 ps
+     - 264 ps
+   * - pp_and_dr (P_T, XY = 11)
+     - 109 ps
+     - 171 ps
+     - 118 ps
+     - 188 ps
 
-Their layouts, sign-off and place in the routed datapath are still open
-(``release1:csa_carry_dr``, ``release1:pp_and_dr``).
+Their short trees gain only 8 to 11 % from layout, where csa_bit_dr gains 67 %.
 
 csa_sum_dr floorplan
 --------------------

@@ -360,3 +360,36 @@ gap, and the pin escapes and abutment.
      - low
      - Stated in ``doc/cells.rst``. The cascade and charge benches set them.
      - steps 6 and 7
+
+Found while drawing csa_carry_dr and pp_and_dr
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A strip of W = 0.60 um cannot hold the plan's 0.89 um foot
+     - low
+     - Two foot devices of 0.60 um share the rail contact in the middle of the strip, in both cells.
+       The pre-layout delay is 5 to 7 % lower than with the plan's foot.
+     - ``cells/*/stage_delay.txt``; sign-off lvs and logic
+   * - A bridged PE pin had no access point, because the rail line beside it blocks track 4
+     - medium
+     - A bridged pin that no track-5 join crosses reaches up to track 5, where a router's Via1 fits.
+     - ``tests/test_lef.py`` over the committed LEFs
+   * - Drawn by the tree generator, csa_carry_dr takes 29 sites (budget 19) and pp_and_dr 19 (budget
+       10), and the routed datapath is 1.39 of the smaller static reference
+     - high
+     - None in this step. Both are kept and listed, and the area figure is now measured on the routed
+       datapath, which is where the plan's levers start.
+     - pending (``release1:csa_carry_dr_width``, ``release1:pp_and_dr_width``, ``area_per_bit``);
+       ``doc/block.rst``
+   * - The routed datapath's tap reach in a row is 33.6 um against LU.a 20 um
+     - medium
+     - None. The kit's deck counts the ties of the neighbouring rows and passes. A tap distance under
+       36 um would cost a tap_1 a row.
+     - the sign-off's routed DRC

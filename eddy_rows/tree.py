@@ -597,10 +597,11 @@ def build(design):
         for x in xs:
             cell.m1(x - HALF, t.GATE_ROW, x + HALF, TRACK5 + HALF)
         cell.m1(min(xs) - HALF, TRACK5 - HALF, max(xs) + HALF, TRACK5 + HALF)
-    # pins: single gate contacts reach up to track 5, bridged ones under a track-5 join grow sideways
+    # pins: gate contacts reach up to track 5, those under a track-5 join grow sideways instead
+    spans = [(min(xs) - HALF, max(xs) + HALF) for xs in joined.values() if len(xs) > 1]
     for net, k in design.access.items():
         x = plan.gate_x[k]
-        if net in design.bridged:
+        if any(low <= x <= high for low, high in spans) and not (net in joined and len(joined[net]) > 1):
             least = area_length(t.GATE_ROW_CONTACT[1] - t.GATE_ROW_CONTACT[0])
             box = (x - least // 2, t.GATE_ROW_CONTACT[0], x + least // 2, t.GATE_ROW_CONTACT[1])
         elif net in joined and len(joined[net]) > 1:

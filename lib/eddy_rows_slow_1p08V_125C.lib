@@ -188,6 +188,86 @@ library (eddy_rows_slow_1p08V_125C) {
       function : "PE & (A_F&B_F | (X_F|Y_F)&(A_F|B_F))";
     }
   }
+  cell (csa_carry_dr) {
+    area : 40.9248;
+    dont_use : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00270071;
+      rise_capacitance : 0.00270071;
+      fall_capacitance : 0.00156642;
+    }
+    pin (A_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00269644;
+      rise_capacitance : 0.00269644;
+      fall_capacitance : 0.00156256;
+    }
+    pin (B_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00232874;
+      rise_capacitance : 0.00232874;
+      fall_capacitance : 0.00148793;
+    }
+    pin (B_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.002351;
+      rise_capacitance : 0.002351;
+      fall_capacitance : 0.00149673;
+    }
+    pin (C_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00121447;
+      rise_capacitance : 0.00121447;
+      fall_capacitance : 0.000792666;
+    }
+    pin (C_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00118098;
+      rise_capacitance : 0.00118098;
+      fall_capacitance : 0.000765144;
+    }
+    pin (PE) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00577474;
+      rise_capacitance : 0.00577474;
+      fall_capacitance : 0.00566381;
+    }
+    pin (CO_T) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "PE & (A_T&B_T | C_T&(A_T|B_T))";
+    }
+    pin (CO_F) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "PE & (A_F&B_F | C_F&(A_F|B_F))";
+    }
+  }
   cell (csa_sum_dr) {
     area : 29.6352;
     dont_use : true;
@@ -266,6 +346,70 @@ library (eddy_rows_slow_1p08V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "PE & (A_F&B_F&C_F | A_T&B_T&C_F | A_T&B_F&C_T | A_F&B_T&C_T)";
+    }
+  }
+  cell (pp_and_dr) {
+    area : 26.8128;
+    dont_use : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (X_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00121859;
+      rise_capacitance : 0.00121859;
+      fall_capacitance : 0.000796122;
+    }
+    pin (X_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00121652;
+      rise_capacitance : 0.00121652;
+      fall_capacitance : 0.000806945;
+    }
+    pin (Y_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00124333;
+      rise_capacitance : 0.00124333;
+      fall_capacitance : 0.000808868;
+    }
+    pin (Y_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00123857;
+      rise_capacitance : 0.00123857;
+      fall_capacitance : 0.000804783;
+    }
+    pin (PE) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00402085;
+      rise_capacitance : 0.00402085;
+      fall_capacitance : 0.00391777;
+    }
+    pin (P_T) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "PE & X_T & Y_T";
+    }
+    pin (P_F) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "PE & (X_F | Y_F)";
     }
   }
 }

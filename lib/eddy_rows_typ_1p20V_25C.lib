@@ -188,6 +188,86 @@ library (eddy_rows_typ_1p20V_25C) {
       function : "PE & (A_F&B_F | (X_F|Y_F)&(A_F|B_F))";
     }
   }
+  cell (csa_carry_dr) {
+    area : 40.9248;
+    dont_use : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00279738;
+      rise_capacitance : 0.00279738;
+      fall_capacitance : 0.00158287;
+    }
+    pin (A_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00279392;
+      rise_capacitance : 0.00279392;
+      fall_capacitance : 0.00157899;
+    }
+    pin (B_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0024208;
+      rise_capacitance : 0.0024208;
+      fall_capacitance : 0.00150778;
+    }
+    pin (B_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0024437;
+      rise_capacitance : 0.0024437;
+      fall_capacitance : 0.00151653;
+    }
+    pin (C_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00126567;
+      rise_capacitance : 0.00126567;
+      fall_capacitance : 0.000800928;
+    }
+    pin (C_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00123187;
+      rise_capacitance : 0.00123187;
+      fall_capacitance : 0.000773401;
+    }
+    pin (PE) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00597924;
+      rise_capacitance : 0.00597924;
+      fall_capacitance : 0.00586929;
+    }
+    pin (CO_T) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "PE & (A_T&B_T | C_T&(A_T|B_T))";
+    }
+    pin (CO_F) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "PE & (A_F&B_F | C_F&(A_F|B_F))";
+    }
+  }
   cell (csa_sum_dr) {
     area : 29.6352;
     dont_use : true;
@@ -266,6 +346,70 @@ library (eddy_rows_typ_1p20V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "PE & (A_F&B_F&C_F | A_T&B_T&C_F | A_T&B_F&C_T | A_F&B_T&C_T)";
+    }
+  }
+  cell (pp_and_dr) {
+    area : 26.8128;
+    dont_use : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (X_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00126634;
+      rise_capacitance : 0.00126634;
+      fall_capacitance : 0.000804343;
+    }
+    pin (X_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0012644;
+      rise_capacitance : 0.0012644;
+      fall_capacitance : 0.000815674;
+    }
+    pin (Y_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00129022;
+      rise_capacitance : 0.00129022;
+      fall_capacitance : 0.000817719;
+    }
+    pin (Y_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00128608;
+      rise_capacitance : 0.00128608;
+      fall_capacitance : 0.000813543;
+    }
+    pin (PE) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00417936;
+      rise_capacitance : 0.00417936;
+      fall_capacitance : 0.00407576;
+    }
+    pin (P_T) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "PE & X_T & Y_T";
+    }
+    pin (P_F) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "PE & (X_F | Y_F)";
     }
   }
 }

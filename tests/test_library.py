@@ -156,9 +156,11 @@ def test_committed_signoff_matches_the_cells():
     assert library.signoff_differences(config, library.drawn_cells(), names) == []
 
 
-def test_drawn_cells_are_those_with_a_generator():
-    assert list(library.drawn_cells()) == ["tap_1", "fill_1", "inv_1", "csa_bit_dr", "csa_sum_dr"]
-    assert set(library.read_cells()) - set(library.drawn_cells()) == {"csa_carry_dr", "pp_and_dr"}
+def test_drawn_cells_are_those_with_a_generator(tmp_path):
+    assert list(library.drawn_cells()) == list(library.read_cells())
+    shutil.copytree(ROOT / "cells", tmp_path / "cells")
+    (tmp_path / "cells" / "pp_and_dr" / "layout.py").unlink()
+    assert set(library.read_cells(tmp_path / "cells")) - set(library.drawn_cells(tmp_path / "cells")) == {"pp_and_dr"}
 
 
 # corners for the Makefile

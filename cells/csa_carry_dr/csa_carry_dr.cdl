@@ -1,8 +1,9 @@
 * csa_carry_dr: footed dual-rail domino majority with precharged inner nodes
 .SUBCKT csa_carry_dr A_T A_F B_T B_F C_T C_F PE CO_T CO_F VDD VSS
 *.PININFO A_T:I A_F:I B_T:I B_F:I C_T:I C_F:I PE:I CO_T:O CO_F:O VDD:B VSS:B
-* foot
-MF foot PE VSS VSS sg13_lv_nmos w=0.89u l=0.13u ng=1
+* foot, one device on each side of the rail contact
+MF foot PE VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+MF2 foot PE VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 * true rail: A.B in parallel with C.(A + B)
 MAT1 dyn_t A_T ka_t VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 MBT1 ka_t B_T foot VSS sg13_lv_nmos w=0.60u l=0.13u ng=1

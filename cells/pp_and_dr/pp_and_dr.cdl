@@ -1,8 +1,9 @@
 * pp_and_dr: footed dual-rail domino AND of two dual-rail inputs
 .SUBCKT pp_and_dr X_T X_F Y_T Y_F PE P_T P_F VDD VSS
 *.PININFO X_T:I X_F:I Y_T:I Y_F:I PE:I P_T:O P_F:O VDD:B VSS:B
-* foot
-MF foot PE VSS VSS sg13_lv_nmos w=0.89u l=0.13u ng=1
+* foot, one device on each side of the rail contact
+MF foot PE VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+MF2 foot PE VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 * true rail X_T.Y_T, false rail X_F + Y_F
 MXT dyn_t X_T m VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 MYT m Y_T foot VSS sg13_lv_nmos w=0.60u l=0.13u ng=1

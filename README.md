@@ -26,11 +26,12 @@ SIGNOFF PASS is signed off. Items that are not met yet are listed, each with its
 | fill_1 | 1 | rails and wells |
 | inv_1 | 3 | Y = !A |
 | csa_sum_dr | 21 | dual-rail XOR3 sum, footed domino, both rails low while PE is low |
-| csa_bit_dr | 49 | carry-save bit with its partial product: P = X & Y, S = P ^ A ^ B, CO = majority(P, A, B); uses Metal3 inside |
+| csa_carry_dr | 29 | dual-rail majority CO of A, B and C, footed domino |
+| pp_and_dr | 19 | dual-rail AND P = X & Y, footed domino |
+| csa_bit_dr | 49 | carry-save bit with its partial product: P = X & Y, S = P ^ A ^ B, CO = majority(P, A, B) |
 
-csa_carry_dr (dual-rail majority) and pp_and_dr (dual-rail AND) have schematics, descriptions and
-Verilog models but no layout yet, so the sign-off and the LEF tests take only the cells with a
-layout generator.
+csa_carry_dr, pp_and_dr and csa_bit_dr are drawn by one generator (`eddy_rows/tree.py`) and use
+Metal3 inside. The sign-off and the LEF tests take the cells that have a layout generator.
 
 The row template, the rule table and the drawn widths are described in `doc/cells.rst`.
 
@@ -53,7 +54,7 @@ The cells are listed by role in that order and then by name.
 | tech/ | rule table and its generator, row template, SITE LEF, OpenROAD tracks file |
 | cells/CELL/ | layout generator, CDL, Verilog model and description (cell.toml) of each cell |
 | eddy_rows/ | drawing helpers, LEF writer, Liberty writer, pin capacitance and stage delay runs |
-| block/ | block generator, stage descriptions (the routed chain, the demonstrator's datapath), reference model, OpenROAD flow, GDS merge, block and area figures, picture (`doc/block.rst`) |
+| block/ | block generator, stage descriptions (the demonstrator's datapath, which `make` routes, and an earlier chain), reference model, OpenROAD flow, GDS merge, block and area figures, picture (`doc/block.rst`) |
 | lef/, lib/ | committed views, written by `make views` |
 | signoff/ | sign-off configuration, locked specification, pending list |
 | tests/ | unit tests; tests/cases holds our own inputs, tests/faults the planted bugs |
