@@ -2,7 +2,7 @@
 left to right, Metal2 lines from its contacts to Metal3 lanes, a PE-gated precharge row over it and the
 output inverters and keepers beside it."""
 import itertools
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from eddy_rows import cdl
 from eddy_rows.draw import Cell, Gate, Node, neck, pad
@@ -54,7 +54,8 @@ class Design:
     """A tree cell. upper and lower give the nets of the nodes between the gate columns, a node with two
     nets being an active break; lower is None for a tree in one strip. bridged pairs neighbouring
     columns of one input on one gate contact, access names the column where each input's pin is reached,
-    and precharged lists the devices that precharge each net."""
+    precharged lists the devices that precharge each net, tree the nMOS of the strips, and each output
+    stage is (output, dynamic node, keeper, inverter pMOS, inverter nMOS) with device names."""
     name: str
     columns: list
     upper: list
@@ -65,7 +66,6 @@ class Design:
     tree: list
     left_stages: list
     right_stages: list
-    sizes: dict = field(default_factory=dict)
 
     def __post_init__(self):
         schematic = cdl.cell(self.name)
