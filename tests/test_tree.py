@@ -80,3 +80,31 @@ def test_every_precharged_net_has_one_drain_on_its_own_line():
 
 def test_drawn_width():
     assert tree.build(DESIGN).sites == 49
+
+
+# one-strip designs of the same generator
+
+def one_strip(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_layout", ROOT / "cells" / name / "layout.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.DESIGN
+
+
+@pytest.mark.parametrize("name, sites", [("csa_carry_dr", 29), ("pp_and_dr", 19)])
+def test_one_strip_widths(name, sites):
+    design = one_strip(name)
+    assert list(design.bands) == ["upper"] and design.bands["upper"] == (t.NMOS_TOP - 600, t.NMOS_TOP)
+    assert tree.build(design).sites == sites
+
+
+def test_one_strip_rail_contact_reaches_the_rail_below_the_free_wire():
+    assert tree.RAIL_VIA + tree.LANDING_HEIGHT // 2 + rule("M1.b") <= t.WIRE[0]
+
+
+def test_strips_of_unequal_node_count_fail():
+    design = one_strip("pp_and_dr")
+    with pytest.raises(ValueError, match="one node more"):
+        tree.Design(name=design.name, columns=design.columns[:-1], upper=design.upper, lower=None,
+                    bridged=design.bridged, access=design.access, precharged=design.precharged,
+                    tree=design.tree, left_stages=design.left_stages, right_stages=design.right_stages)
