@@ -61,7 +61,7 @@ sign-off's routed item in ``signoff run signoff/eddy_rows.toml``.
    * - Routing
      - 4001 um of wire, 842 vias, 0 violations after the last detailed-routing pass
    * - Flow time
-     - 51 s of detailed routing on 8 threads
+     - 51 s of detailed routing on 8 threads; the clean-clone ``.ci/run`` took 4 min 0 s in all
    * - Sign-off
      - routed: DRC with zero errors (main and extra rules) and LVS clean, every row cell in it
 

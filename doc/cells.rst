@@ -515,7 +515,7 @@ x = 2.4 and 7.7 um, where the Metal2 track of x0 and c1 runs, so they pass over 
 Build and sign-off time
 -----------------------
 
-On a clean clone with 8 cores, ``.ci/run`` took 4 min 1 s at commit 6ace1c3 (pip install, cell
-generation, extraction, the pin capacitance runs, the block flow with 1 min 28 s of detailed routing,
-the unit tests and the whole sign-off run with its three planted faults). The plan's CI budget assumed far more, because the
+On a clean clone with 8 cores, ``.ci/run`` took 4 min 0 s at commit 448c3f0 (pip install, cell
+generation, extraction, the pin capacitance runs, the routed datapath, the unit tests and the whole
+sign-off run with its three planted faults). The plan's CI budget assumed far more, because the
 reference and the block simulation do not exist yet.
