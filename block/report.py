@@ -68,10 +68,13 @@ def tap_reach(placed, tap, skip=("fill_1",)):
     for item in placed:
         if item.cell == tap or item.cell in skip:
             continue
-        centres = taps.get(item.y)
+        centres = sorted(taps.get(item.y, []))
         if not centres:
             raise ReportError(f"{item.name} sits in a row without {tap}")
-        reach = min(max(abs(centre - item.x), abs(centre - item.x - item.width)) for centre in centres)
+        # a point is farthest from every tap at a cell end or halfway between two taps
+        left, right = item.x, item.x + item.width
+        points = [left, right] + [(a + b) // 2 for a, b in zip(centres, centres[1:]) if left < (a + b) // 2 < right]
+        reach = max(min(abs(centre - point) for centre in centres) for point in points)
         if reach > worst:
             worst, where = reach, item.name
     return worst, where

@@ -57,7 +57,8 @@ sign-off's routed item in ``signoff run signoff/eddy_rows.toml``.
    * - Utilisation
      - 49.3 % of the rows, fillers left out
    * - Tap reach in the row
-     - 33.60 um at most from a point of a cell to the centre of the nearest tap in its own row (s2_b1)
+     - 26.16 um at most from a point of a cell to the centre of the nearest tap in its own row
+       (s1_b2_product)
    * - Routing
      - 4001 um of wire, 842 vias, 0 violations after the last detailed-routing pass
    * - Flow time

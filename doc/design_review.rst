@@ -388,8 +388,66 @@ Found while drawing csa_carry_dr and pp_and_dr
        datapath, which is where the plan's levers start.
      - pending (``release1:csa_carry_dr_width``, ``release1:pp_and_dr_width``, ``area_per_bit``);
        ``doc/block.rst``
-   * - The routed datapath's tap reach in a row is 33.6 um against LU.a 20 um
+   * - The routed datapath's tap reach in a row is 26.2 um against LU.a 20 um
      - medium
      - None. The kit's deck counts the ties of the neighbouring rows and passes. A tap distance under
        36 um would cost a tap_1 a row.
      - the sign-off's routed DRC
+
+Review of the stage-1 cells and the routed datapath
+---------------------------------------------------
+
+A review of step 5 read the plan and its design review, the pages ``doc/cells.rst`` and
+``doc/block.rst``, the schematics and descriptions of csa_carry_dr and pp_and_dr,
+``block/datapath.toml``, the committed LEFs and the pending list, and ran a search over gate orders,
+a Via1 fit check on the LEFs and the area arithmetic. It did not see the generator or the tests. It
+found sound the logic of both schematics for every code, the need for all five inner precharges and
+the absence of a sneak path through the shared foot, the gate orders device by device (no order of
+csa_carry_dr keeps every pair adjacent with fewer than two breaks), the pins on their tracks, the
+gate areas in the LEFs, the area arithmetic, the datapath's bit weights and its zero on the top bit,
+PE0 serving only the product row, and the routed block's DRC and LVS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The datapath (54 sites a bit, 1.39) cannot pass its area row even with both of the plan's
+       levers (46 to 47 sites, about 1.2). A pass needs 38.8 sites a bit, so csa_bit_dr near 36 sites
+       with both levers, and the template's own count puts stage 1 at 60 sites at least (csa_carry_dr
+       24, pp_and_dr 15)
+     - high
+     - None in this step. One csa_bit_dr site is worth three stage-1 sites, so the next area work is
+       on csa_bit_dr, and the plan's budgets for the stage-1 cells are below what the template allows.
+     - pending (``area_per_bit`` and the width rows); ``doc/block.rst``
+   * - The separate stage-1 cells were to be compared with csa_bit_dr in area and delay
+     - medium
+     - Separate cells cost 97.4 um2 a bit against 69.15 um2, and after extraction take two stages of
+       118 ps (pp_and_dr) and 223 ps (csa_sum_dr, ``cells/csa_sum_dr/stage_delay.txt``) against one of
+       615 ps. The choice for stages 2 to 4 waits for the cascade bench, which prices the delay in
+       chain elements.
+     - ``cells/*/stage_delay.txt``; step 7
+   * - The block report took each cell's reach to one tap, so a wide cell between two taps read 33.6 um
+     - medium
+     - ``block/report.py`` takes every point of a cell to its nearest tap (26.16 um on the datapath).
+       LU.b, nMOS reach to a substrate tie, has no rule in the kit's deck and is not checked.
+     - ``tests/test_block_report.py`` (a cell across the halfway point, and one grid step short of it)
+   * - Two foot devices of 0.60 um buy 5 to 7 % of delay in cells far off the critical path, and one
+       foot would save a column in each cell and PE load
+     - low
+     - None yet. The cascade bench sets the foot with the other sizes.
+     - step 7
+   * - The gate-level test runs 1,536 of the 65,536 operand sets and plants no error in the A offset
+       or the top-bit zero
+     - low
+     - None yet.
+     - ``tests/test_datapath.py``
+   * - S_OUT[0] is the same net as P[3], so a following block takes S_OUT from bit 1 and an output
+       latch holds P[3] twice
+     - low
+     - Stated in ``block/model.py``. The output latches of step 8 take S_OUT from bit 1.
+     - step 8
+

@@ -1,4 +1,5 @@
 import os
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -39,6 +40,21 @@ def test_tap_reach_picks_the_farther_cell_in_either_order():
     # near: 3.36 - 0.48 = 2.88 um; far: to the left tap 17.76 - 0.48 = 17.28 um, to the right one 20.16 um
     assert report.tap_reach(cells, "tap_1") == (17280, "far")
     assert report.tap_reach(list(reversed(cells)), "tap_1") == (17280, "far")
+
+
+def test_tap_reach_of_a_cell_between_two_taps_is_halfway():
+    die, rows, cells = placed()
+    wide = [replace(cell, x=9000, width=20000) if cell.name == "far" else cell for cell in cells]
+    # the point halfway between the taps, 18.48 um, is 18.00 um from both
+    assert report.tap_reach(wide, "tap_1") == (18000, "far")
+    assert report.tap_reach(list(reversed(wide)), "tap_1") == (18000, "far")
+
+
+def test_tap_reach_of_a_cell_short_of_halfway_is_its_far_end():
+    die, rows, cells = placed()
+    short = [replace(cell, x=9000, width=9470) if cell.name == "far" else cell for cell in cells]
+    # ends at 18.47 um, one grid step short of halfway: 17.99 um from the left tap
+    assert report.tap_reach(short, "tap_1") == (17990, "far")
 
 
 def test_utilisation_leaves_fillers_out():
