@@ -1,7 +1,6 @@
 import os
 import random
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -12,6 +11,7 @@ import pytest
 from block import generate
 from block.generate import BlockError
 from eddy_rows import library
+from gatesim import run as simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -343,8 +343,6 @@ def bench_source(ports, probes, codes, depth):
 
 
 def test_chain_simulates_the_model(tmp_path):
-    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
-    assert iverilog and vvp, "iverilog and vvp are needed on PATH for the gate-level test"
     width, depth = 4, 5
     netlist = write(CHAIN, tmp_path)
     text = netlist.read_text()
@@ -367,16 +365,10 @@ def test_chain_simulates_the_model(tmp_path):
 
     bench = tmp_path / "testbench.v"
     bench.write_text(bench_source(ports, probes, codes, depth))
-    models = sorted(str(path) for path in (ROOT / "cells").glob("*/*.v"))
-    compiled = tmp_path / "chain.vvp"
-    result = subprocess.run([iverilog, "-g2005", "-o", str(compiled), str(bench), str(netlist), *models],
-                            capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stderr
-    result = subprocess.run([vvp, "-n", str(compiled)], capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stderr
+    stdout = simulate(bench, [netlist], tmp_path)
 
     # a stage's outputs hold the spacer until its PE rises, then the code of its value
-    lines = [line.split() for line in result.stdout.splitlines() if re.fullmatch(r"\d+ \d+ [01]+", line)]
+    lines = [line.split() for line in stdout.splitlines() if re.fullmatch(r"\d+ \d+ [01]+", line)]
     assert len(lines) == len(codes) * (depth + 1)
     counts = set()
     for number, step, shown in lines:

@@ -1,7 +1,5 @@
 import random
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -9,6 +7,7 @@ import pytest
 from block import generate, model
 from block.generate import BlockError
 from eddy_rows import library
+from gatesim import run as simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 DATAPATH = ROOT / "block" / "datapath.toml"
@@ -302,8 +301,6 @@ def simulation(tmp_path_factory):
     """Probes, operations, {operation: level of every probe} of the datapath after PE4, and {copy: set of
     (operation, step, probe) that differ from the model}, from one run of the datapath and each wrongly
     wired copy side by side."""
-    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
-    assert iverilog and vvp, "iverilog and vvp are needed on PATH for the gate-level test"
     directory = tmp_path_factory.mktemp("datapath")
     netlist = write(directory)
     text = netlist.read_text()
@@ -332,15 +329,9 @@ def simulation(tmp_path_factory):
     vectors.write_text("\n".join(rows) + "\n")
     (directory / "testbench.v").write_text(bench)
 
-    models = sorted(str(path) for path in (ROOT / "cells").glob("*/*.v"))
-    compiled = directory / "datapath.vvp"
-    result = subprocess.run([iverilog, "-g2005", "-o", str(compiled), str(directory / "testbench.v"),
-                             *map(str, sources), *models], capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stderr
-    result = subprocess.run([vvp, "-n", str(compiled)], capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stderr
+    stdout = simulate(directory / "testbench.v", sources, directory)
 
-    lines = [line.split() for line in result.stdout.splitlines() if re.fullmatch(r"\d+ \d+( [01]+)+", line)]
+    lines = [line.split() for line in stdout.splitlines() if re.fullmatch(r"\d+ \d+( [01]+)+", line)]
     assert len(lines) == len(found) * (model.DEPTH + 2)
     differences = {tag: set() for tag in copies}
     simulated = {}
