@@ -263,21 +263,30 @@ def line(cell, x, y1, y2):
 
 # lanes
 
-def lane_plan(spans):
-    """Metal3 lane of each net: spans {net: (x1, x2)}, packed left edge first. Two nets on one lane keep
+LANE_GAP = rule("V2.a") + 2 * rule("M3.c1") + rule("M3.b")
+
+
+def pack(spans):
+    """{net: lane index} of spans {net: (x1, x2)}, packed left edge first. Two nets on one lane keep
     their Via2 landings M3.b apart."""
-    gap = rule("V2.a") + 2 * rule("M3.c1") + rule("M3.b")
-    ends = [None] * len(LANES)
-    found = {}
+    ends, found = [], {}
     for net, (x1, x2) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
-        for lane, end in enumerate(ends):
-            if end is None or x1 - end >= gap:
-                ends[lane] = x2
-                found[net] = LANES[lane]
-                break
-        else:
-            raise ValueError(f"no Metal3 lane is free for {net} from {x1} to {x2}")
+        lane = next((index for index, end in enumerate(ends) if x1 - end >= LANE_GAP), len(ends))
+        if lane == len(ends):
+            ends.append(x2)
+        ends[lane] = x2
+        found[net] = lane
     return found
+
+
+def lane_plan(spans):
+    """Metal3 lane y of each net."""
+    found = pack(spans)
+    for net, lane in found.items():
+        if lane >= len(LANES):
+            x1, x2 = spans[net]
+            raise ValueError(f"no Metal3 lane is free for {net} from {x1} to {x2}")
+    return {net: LANES[lane] for net, lane in found.items()}
 
 
 # precharge row
@@ -443,16 +452,7 @@ def stage(cell, design, left, out, dyn, mirror):
 
 
 def lanes_needed(spans):
-    gap = rule("V2.a") + 2 * rule("M3.c1") + rule("M3.b")
-    ends = []
-    for x1, x2 in sorted(spans.values()):
-        for index, end in enumerate(ends):
-            if x1 - end >= gap:
-                ends[index] = x2
-                break
-        else:
-            ends.append(x2)
-    return len(ends)
+    return max(pack(spans).values(), default=-1) + 1
 
 
 def drains(design, lines, keep_out, fixed):
