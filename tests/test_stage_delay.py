@@ -141,12 +141,13 @@ def test_command_names_the_missing_netlist(tmp_path):
         stage_delay.main(["csa_bit_dr", "--netlist", str(tmp_path / "missing.spice"), "--out", str(tmp_path)])
 
 
-@pytest.mark.parametrize("options, message", [(["--feet", "2", "--summary", "out.txt"], "without --feet"),
-                                              (["--extracted", str(CDL), "--study", "out.txt"], "no --extracted")])
+@pytest.mark.parametrize("options, message", [(["--feet", "2", "--summary"], "without --feet"),
+                                              (["--extracted", str(CDL), "--study"], "no --extracted")])
 def test_command_refuses_options_that_do_not_go_together(tmp_path, options, message):
+    out = tmp_path / "out.txt"
     with pytest.raises(SystemExit, match=message):
-        stage_delay.main(["csa_bit_dr", "--netlist", str(CDL), "--out", str(tmp_path)] + options)
-    assert not (tmp_path / "out.txt").exists()
+        stage_delay.main(["csa_bit_dr", "--netlist", str(CDL), "--out", str(tmp_path)] + options + [str(out)])
+    assert not out.exists()
 
 
 def test_command_names_a_missing_extracted_netlist_before_any_run(tmp_path, monkeypatch):
