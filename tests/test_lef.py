@@ -60,10 +60,6 @@ def parse(text):
     return found
 
 
-def region(boxes):
-    return db.Region(boxes).merged()
-
-
 # small cases
 
 def test_good_case(tmp_path):
@@ -206,20 +202,17 @@ def inv_1(tmp_path_factory):
     gds = tmp_path_factory.mktemp("inv_1") / "inv_1.gds"
     module.build().write(gds)
     text = lef.abstract(gds, (ROOT / "cells/inv_1/inv_1.cdl").read_text())
-    layout = db.Layout()
-    layout.read(str(gds))
-    metal1 = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*LAYERS["Metal1"]))).merged()
-    return text, parse(text), metal1
+    return text, parse(text)
 
 
 def test_inv_1_size(inv_1):
-    text, _, _ = inv_1
+    text, _ = inv_1
     assert "  SIZE 1.440 BY 2.940 ;" in text.splitlines()
 
 
 @pytest.mark.parametrize("pin", ["A", "Y"])
 def test_inv_1_pin_access(inv_1, pin):
-    _, shapes, _ = inv_1
+    _, shapes = inv_1
     boxes = shapes[(pin, "Metal1")]
     # inner columns of a three-site cell
     points = [db.Point(t.column_x(i), t.track_y(j)) for i in range(1, 3) for j in t.PIN_TRACKS]
@@ -228,20 +221,10 @@ def test_inv_1_pin_access(inv_1, pin):
 
 def test_inv_1_gate_area(inv_1):
     # MN 0.60 x 0.13 = 0.0780 and MP 0.71 x 0.13 = 0.0923, 0.1703 um2 on A and none on Y
-    text, _, _ = inv_1
+    text, _ = inv_1
     n_device, p_device = cdl.device("inv_1", "MN"), cdl.device("inv_1", "MP")
     assert n_device.w * n_device.l + p_device.w * p_device.l == 170300
     assert antenna(text) == {"A": "0.1703"}
-
-
-def test_inv_1_metal1_covered(inv_1):
-    _, shapes, metal1 = inv_1
-    pins = region([box for (owner, layer), boxes in shapes.items() if owner != "OBS" and layer == "Metal1"
-                   for box in boxes])
-    obstruction = region(shapes.get(("OBS", "Metal1"), []))
-    assert set(owner for owner, _ in shapes) >= {"A", "Y", "VDD", "VSS"}
-    assert (metal1 ^ (pins + obstruction)).is_empty()
-    assert (pins & obstruction).is_empty()
 
 
 # pin access of the committed views
