@@ -25,8 +25,9 @@ Flow
    * - Taps
      - ``tapcell`` with tap_1 as tap and end cap, at most 36 um apart
    * - Power
-     - Metal1 follow-pins (0.26 um) on the rails, straps of 1.2 um on Metal4 (24 um pitch) and
-       Metal5 (17.64 um pitch), and no Metal2 over the cells
+     - Metal1 follow-pins (0.26 um) on the rails, a pair of Metal4 straps over the end caps at each
+       side of the core (each a quarter of the tap_1 width, 0.24 um), Metal5 straps of 1.2 um at a
+       17.64 um pitch, and no Metal2 over the cells
    * - Placement
      - global and detailed placement, then fill_1 in every gap
    * - Routing
@@ -70,11 +71,11 @@ sign-off's routed item in ``signoff run signoff/eddy_rows.toml``.
 above the kit's 20 um (LU.a), but the kit's deck counts the ties of the neighbouring rows too, and the
 routed DRC with its latch-up rule passes.
 
-The power straps on Metal4 sit only over the end caps. A Metal1 to Metal4 via stack on a rail puts
-Metal2 within 0.15 um of the cell edge, and csa_sum_dr has Metal2 of its own there (the x0 and c1
-track at 0.205 um). With straps across the cells, the first run shorted inner nodes of several
-csa_sum_dr instances to VDD. Metal5 straps join the two Metal4 straps, and the supply pins are on
-Metal5.
+The power straps on Metal4 sit only over the end caps, a pair at each side of the core, each strap a
+quarter of the cap width. A Metal1 to Metal4 via stack on a rail puts Metal2 within 0.15 um of the
+cell edge, and csa_sum_dr has Metal2 of its own there (the x0 and c1 track at 0.205 um). With
+straps across the cells, the first run shorted inner nodes of several csa_sum_dr instances to VDD.
+Metal5 straps join the Metal4 straps of both sides, and the supply pins are on Metal5.
 
 Demonstrator datapath
 ---------------------
@@ -93,11 +94,11 @@ for every operand. A stage entry marked ``early`` runs on the PE of the stage be
 the product row gets PE0. A description that gives neither width nor depth takes both from the model.
 
 ``tests/test_datapath.py`` writes the netlist, simulates it with iverilog and the cells' Verilog
-models for every X and Y (256 pairs) with six (S_IN, C_IN) pairs, two of them from a fixed seed, and
-compares every cell output after each PE step with the model. Three wrongly wired copies (A and B of
-two neighbouring csa_bit_dr swapped, a product's rails crossed at a carry cell, a sum cell on PE0)
-run beside it and each must fail. The simulation has no delays, so it checks function and the
-spacer before each PE, not timing. The routed netlist is this one.
+models for every X and Y (256 pairs) with six (S_IN, C_IN) pairs (all zeros, all ones and four from
+a fixed seed) and compares every cell output after each PE step with the model. Three wrongly wired
+copies (A and B of two neighbouring csa_bit_dr swapped, a product's rails crossed at a carry cell, a
+sum cell on PE0) run beside it and each must fail. The simulation has no delays, so it checks
+function and the spacer before each PE, not timing. The routed netlist is this one.
 
 Area
 ----
