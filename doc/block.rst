@@ -41,9 +41,10 @@ Flow
 Results
 -------
 
-The figures below are from one ``make -j4 all`` run on an 8-core machine (``block/report.py`` and
-``block/area.py`` on ``build/block/final.def`` and ``build/block/flow.log``), checked by the
-sign-off's routed item in ``signoff run signoff/eddy_rows.toml``.
+Every figure on this page but the CI time was made at commit 3e17ae2 on an 8-core machine, by one
+``make -j8 all`` run (``block/report.py`` and ``block/area.py`` on ``build/block/final.def`` and
+``build/block/flow.log``) and then ``signoff run signoff/eddy_rows.toml`` on that build, whose routed
+item gives the sign-off row.
 
 .. list-table::
    :header-rows: 1
@@ -63,9 +64,12 @@ sign-off's routed item in ``signoff run signoff/eddy_rows.toml``.
    * - Routing
      - 4001 um of wire, 842 vias, 0 violations after the last detailed-routing pass
    * - Flow time
-     - 51 s of detailed routing on 8 threads; the clean-clone ``.ci/run`` took 4 min 0 s in all
+     - 49 s of detailed routing on 8 threads
+   * - CI time
+     - 3 min 55 s, the clean-clone ``.ci/run`` of commit 3e17ae2
    * - Sign-off
-     - routed: DRC with zero errors (main and extra rules) and LVS clean, every row cell in it
+     - routed item passed (9 of 9 items): DRC with zero errors (main and extra rules) and LVS clean,
+       every row cell in it
 
 ``tapcell`` places taps at most 36 um apart in a row, besides the end caps. The reach in the row is
 above the kit's 20 um (LU.a), but the kit's deck counts the ties of the neighbouring rows too, and the
@@ -105,7 +109,7 @@ Area
 
 ``block/area.py`` reads the placed DEF and the cells' LEF sizes and divides the datapath cell area
 (the domino cells) by the number of carry-save bits (one csa_sum_dr or csa_bit_dr a bit). On the
-routed datapath (``build/block/area.txt``, written by ``make block``):
+routed datapath of the same run (``build/block/area.txt``, written by ``make block``):
 
 .. list-table::
    :header-rows: 1
