@@ -171,8 +171,8 @@ The run ``build/venv/bin/python tech/count_csa_bit.py --limit 150 --seed 1`` wro
 Both totals add the tree part, Act.b (0.21 um), the beside part (6.43 um) and two side keep-outs
 (0.105 um each). Two strips win by 1.34 um, which is three whole sites, so the NWell and pSD edge
 moves to 1.65 um in every cell and csa_bit_dr will be drawn in two strips of W = 0.40 um. The margin
-sits exactly on the plan's threshold of three sites. The template study counted 43 and 38 sites. Our
-count finds the one-strip cell two sites wider and the two-strip cell four sites wider, because every
+sits exactly on the plan's threshold of three sites. The plan's template study counted 43 and 38
+sites. That study is not part of this project and was not rerun here. Our count finds the one-strip cell two sites wider and the two-strip cell four sites wider, because every
 inner node is precharged here, so almost every two-strip column needs escapes in both strips.
 
 The count charges no room for the horizontal joins of escaped nets above the tree, nor for the
@@ -356,17 +356,17 @@ node's own wiring). The run that wrote ``cells/csa_bit_dr/stage_delay.txt`` give
      -
      -
 
-Before layout the cell is 6 to 7 % slower than the template study's two-strip figures, whose bench
-was a separate simulation of the same arrangement. That comparison is the check on our measurement
-against a second simulation, close enough to catch a factor of two or a wrong edge, and the script's
-tests also compare its ``.meas`` result with a crossing search on the written waveforms of the same
-run. After extraction the sum outputs are 1.7 times slower. The layout puts 5.3 and 5.8 fF of
+The template-study rows (348 and 577 ps, 288 and 472 ps) are the figures of the plan's template
+study. Its deck is not in this project and was not rerun here, so they are no second simulation of
+our measurement. Before layout the cell is 6 to 7 % slower than the study's two-strip figures. The
+check on the measurement that we did run is in the script's tests, which compare its ``.meas``
+result with a crossing search on the written waveforms of the same run. After extraction the sum outputs are 1.7 times slower. The layout puts 5.3 and 5.8 fF of
 wiring on dyn_t and dyn_f, 3.1 and 2.8 fF on dyn_ct and dyn_cf, and 3.4 to 5.2 fF on the inner nodes
 c1, c0, x0 and x1, all of which discharge through the five-high sum stack. Without the added 1 fF the
 extracted S_T is 582 ps typical and 1001 ps slow, so the plan's stage budget of about 350 and 580 ps
 is missed by the wiring of the drawn cell, not by the loads of the bench. The wiring capacitances and the
-run without the added 1 fF come from the 47-site layout, before the reached gates moved onto routing
-tracks. The table is from the 49-site cell. The precharge edge and the falling outputs were not
+run without the added 1 fF come from the 47-site layout of commit 9be0cea, before the reached gates
+moved onto routing tracks. The table is from the 49-site cell. The precharge edge and the falling outputs were not
 measured.
 
 csa_carry_dr and pp_and_dr
