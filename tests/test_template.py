@@ -172,6 +172,78 @@ def test_copy_without_change_matches(tmp_path):
     assert (same.NMOS_BOTTOM, same.NMOS_TOP, same.RAIL_WIDTH) == (t.NMOS_BOTTOM, t.NMOS_TOP, t.RAIL_WIDTH)
 
 
+# check() rows at and past their limits
+
+def broken_after_move(tmp_path, rule, step):
+    """The check() message of the template with one rule moved, empty when every row holds."""
+    try:
+        template_with(tmp_path, rule, step)
+    except Exception as error:
+        # the fresh module raises its own TemplateError class, so it is known by name only
+        if type(error).__name__ != "TemplateError":
+            raise
+        return str(error)
+    return ""
+
+
+RULE_LIMITS = [
+    # row, rule, grid steps to the limit and one past
+    # the pads are 280 nm, so Cnt.a at 0.28 um fills the lower pad from 310 to 590 nm
+    # (the contacts then crowd both strips past Cnt.c)
+    ("pad holds a contact (Cnt.a)", "Cnt.a", 24, 25),
+    ("lower contact in its pad", "Cnt.a", 24, 25),
+    # the gate pad ends at 1650 - 150 = 1500 nm, 90 nm over Gat.d from the nMOS band
+    ("gate pad to active (Gat.d)", "Cnt.d", 18, 19),
+    # a shorter end cap lowers the lower strip, whose top is 10 nm over Cnt.c from the contact at 590 nm
+    ("lower contact in its strip (Cnt.c)", "Gat.c", -2, -3),
+    # a longer one lifts its bottom from 270 to 360 nm, Cnt.c under the contact at 430 nm
+    # (the strips are past their width limit by then)
+    ("lower contact in its strip (Cnt.c)", "Gat.c", 18, 19),
+    # the pMOS band runs from 1960 to 2670 nm
+    ("pMOS band", "Act.a", 112, 113),
+]
+
+
+@pytest.mark.parametrize("row, rule, limit, past", RULE_LIMITS)
+def test_rule_at_the_limit(tmp_path, row, rule, limit, past):
+    assert row not in broken_after_move(tmp_path, rule, limit)
+
+
+@pytest.mark.parametrize("row, rule, limit, past", RULE_LIMITS)
+def test_rule_past_the_limit(tmp_path, row, rule, limit, past):
+    with pytest.raises(Exception, match=re.escape(row)):
+        template_with(tmp_path, rule, past)
+
+
+# The lower contact ends on its pad top by construction, and only a negative V1.c (-0.1 um) lifts the
+# gate contact onto track 4. We move these shapes themselves and call check() again.
+SHAPE_LIMITS = [
+    # row, shape, at the limit, one grid step past
+    pytest.param("gate contact covers track 4", "GATE_ROW_CONTACT", (1520, 1680), (1515, 1675),
+                 id="gate contact top"),
+    # this one also comes within Cnt.e of the pMOS band (1960 - 1840 = 120 nm)
+    pytest.param("gate contact covers track 4", "GATE_ROW_CONTACT", (1680, 1840), (1685, 1845),
+                 id="gate contact bottom"),
+    pytest.param("lower contact in its pad", "LOWER_CONTACT", (430, 590), (435, 595), id="lower contact top"),
+]
+
+
+@pytest.mark.parametrize("row, shape, limit, past", SHAPE_LIMITS)
+def test_shape_at_the_limit(monkeypatch, row, shape, limit, past):
+    monkeypatch.setattr(t, shape, limit)
+    try:
+        t.check()
+    except t.TemplateError as error:
+        assert row not in str(error)
+
+
+@pytest.mark.parametrize("row, shape, limit, past", SHAPE_LIMITS)
+def test_shape_past_the_limit(monkeypatch, row, shape, limit, past):
+    monkeypatch.setattr(t, shape, past)
+    with pytest.raises(t.TemplateError, match=re.escape(row)):
+        t.check()
+
+
 # bad input
 
 @pytest.mark.parametrize("gates, contacted", [([130], [True]), ([130], [True, True, True]),
