@@ -176,12 +176,78 @@ class Access:
     metal1_clear: list
 
 
-def layer_rects(body, macro, owner):
-    """{layer: [[x1, y1, x2, y2] in nm]} of a PIN PORT or OBS body."""
-    found = {}
-    for layer, lines in re.findall(r"LAYER (\S+) ;\n((?:\s*RECT .*\n)*)", body):
-        found.setdefault(layer, []).extend(rect(line, macro, owner) for line in re.findall(r"RECT (.*) ;", lines))
+def layer_rects(lines, macro, owner):
+    """{layer: [[x1, y1, x2, y2] in nm]} of the lines of a PIN PORT or OBS body."""
+    found, layer = {}, None
+    for line in lines:
+        if not line.strip():
+            continue
+        layer_line = re.fullmatch(r"\s*LAYER (\S+) ;", line)
+        rect_line = re.fullmatch(r"\s*RECT (.*) ;", line)
+        if layer_line:
+            layer = layer_line[1]
+            found.setdefault(layer, [])
+        elif rect_line and layer:
+            found[layer].append(rect(rect_line[1], macro, owner))
+        elif rect_line:
+            raise LefError(f"{macro}/{owner}: RECT before any LAYER")
+        else:
+            raise LefError(f"{macro}/{owner}: cannot read '{line.strip()}', "
+                           "only 'LAYER name ;' and 'RECT x1 y1 x2 y2 ;' are read here")
     return found
+
+
+# Pin statements the writer puts ahead of a PORT
+PIN_STATEMENTS = ("DIRECTION", "USE", "SHAPE", "ANTENNAMODEL", "ANTENNAGATEAREA")
+
+
+def port_rects(body, macro, pin):
+    """{layer: [[x1, y1, x2, y2] in nm]} of the PORTs of a PIN body."""
+    found, port = {}, None
+    for line in body.splitlines():
+        if port is None and line == "    PORT":
+            port = []
+        elif port is not None and line == "    END":
+            for layer, boxes in layer_rects(port, macro, pin).items():
+                found.setdefault(layer, []).extend(boxes)
+            port = None
+        elif port is not None:
+            port.append(line)
+        elif line.strip() and line.split()[0] not in PIN_STATEMENTS:
+            raise LefError(f"{macro}/{pin}: cannot read '{line.strip()}'")
+    if port is not None:
+        raise LefError(f"{macro}/{pin}: PORT without END")
+    return found
+
+
+def macro_shapes(text, macro):
+    """({pin: {layer: rects}}, supply pins, {layer: rects} of the OBS) of a MACRO. Only the layout the
+    writer uses is read, and a PIN or OBS block that the patterns miss fails rather than losing its shapes."""
+    macro_text = macro_block(text, macro)
+    lines = macro_text.splitlines()
+
+    # pins
+    named = [" ".join(line.split()[1:]) for line in lines if line.split()[:1] == ["PIN"]]
+    twice = sorted({name for name in named if named.count(name) > 1})
+    if twice:
+        raise LefError(f"{macro}: more than one PIN {', '.join(twice)}")
+    blocks = re.findall(r"^  PIN (\S+)\n(.*?)^  END \1$", macro_text, re.M | re.S)
+    if {name for name, _ in blocks} != set(named):
+        missed = sorted(set(named) - {name for name, _ in blocks})
+        raise LefError(f"{macro}: cannot read the PIN ... END block of {', '.join(missed)}")
+    pins = {name: port_rects(body, macro, name) for name, body in blocks}
+    supplies = {name for name, body in blocks if re.search(r"USE (POWER|GROUND) ;", body)}
+
+    # obstruction
+    stated = sum(line.split()[:1] == ["OBS"] for line in lines)
+    bodies = re.findall(r"^  OBS\n(.*?)^  END$", macro_text, re.M | re.S)
+    if len(bodies) != stated:
+        raise LefError(f"{macro}: {stated} OBS lines but {len(bodies)} OBS ... END blocks read")
+    obstruction = {}
+    for body in bodies:
+        for layer, boxes in layer_rects(body.splitlines(), macro, "OBS").items():
+            obstruction.setdefault(layer, []).extend(boxes)
+    return pins, supplies, obstruction
 
 
 def landing(px, py, half):
@@ -225,21 +291,17 @@ def macro_size(text, macro):
 
 def pin_access(text, macro):
     """{signal pin: Access}. Access points are x = site pitch i and y on a pin track, inside the cell."""
-    macro_text = macro_block(text, macro)
     width = macro_size(text, macro)[0]
     points = [(column_x(i), track_y(j)) for i in range(1, width // SITE + 1) if column_x(i) < width
               for j in PIN_TRACKS]
 
     # shapes of the cell
-    obs = re.search(r"^  OBS\n(.*?)^  END$", macro_text, re.M | re.S)
-    obstruction = layer_rects(obs[1], macro, "OBS") if obs else {}
-    metal1, supplies = {}, set()
-    for name, body in re.findall(r"^  PIN (\S+)\n(.*?)^  END \1$", macro_text, re.M | re.S):
-        metal1[name] = layer_rects(body, macro, name).get("Metal1", [])
+    pins, supplies, obstruction = macro_shapes(text, macro)
+    metal1 = {}
+    for name, layers in pins.items():
+        metal1[name] = layers.get("Metal1", [])
         if not metal1[name]:
             raise LefError(f"{macro}/{name}: no Metal1 RECT")
-        if re.search(r"USE (POWER|GROUND) ;", body):
-            supplies.add(name)
     metal2 = obstruction.get("Metal2", [])
 
     found = {}
@@ -259,7 +321,7 @@ def pin_access(text, macro):
 
 def rect(line, macro, owner):
     numbers = line.split()
-    if len(numbers) != 4:
+    if len(numbers) != 4 or not all(re.fullmatch(r"-?\d+(?:\.\d+)?", number) for number in numbers):
         raise LefError(f"{macro}/{owner}: cannot read RECT {line}")
     return [round(float(number) * 1000) for number in numbers]
 
