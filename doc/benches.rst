@@ -4,6 +4,64 @@ Benches
 The benches are built with later steps of the plan. This page fixes the rules that they must follow,
 so that a bench cannot pass by being gentle.
 
+Charge bench
+------------
+
+``eddy_rows/charge.py`` measures charge sharing in every dynamic cell. A precharged node loses charge
+when the tree joins it to inner nodes that an earlier operation discharged, while no path to ground
+is complete. The node that must stay high then droops, and the output inverter may let a glitch
+through. The bench runs the cell on the netlist that ``signoff extract`` writes, or on a schematic
+with a stated wiring capacitance on every node (``--netlist`` and ``--wiring``).
+
+Each run is one walk through the cell's codes, an operation every 3 ns (1 ns of precharge and 2 ns
+of evaluation). The walk is a de Bruijn order, so every code follows every code once (16 codes give
+257 operations), and each operation's figures are filed under the pair of codes that made them. The
+rails of one operation fall before PE falls, so that no inner node is recharged through the tree as
+the precharge starts. In the block they fall an inverter after PE, which leaves less charge to share.
+The rails of the next code then rise to 75 % of VDD as PE crosses half of VDD (zero margin), over
+60 ps. The first walk has every rail on time, and one further walk for each input rail lets that rail
+start 300 ps after PE. The walks run in a process pool, one ngspice thread each, in a run folder of
+their own (``build/char/charge/CELL/VARIANT/CORNER/RAIL``).
+
+In every operation the bench takes the lowest voltage of each dynamic node that must stay high, and
+the highest voltage of each output that must stay low, both as a share of VDD. It refuses a run in
+which a node that must fall does not reach 10 % of VDD, or a dynamic node is below 90 % of VDD as PE
+rises. It reports the worst droop of every node and the worst glitch of every output with the pair of
+codes and the late rail that give it. A cell's figure is its worst output glitch. For a cell whose
+outputs are the dynamic nodes themselves (no inverter), an output glitches by its droop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Effect
+   * - ``--inputs high``
+     - the rails are both high while precharging, as after a csa_bit_dr stage, and the rail of the
+       other value falls to 25 % of VDD as PE is at half; no rail can be late
+   * - ``--static P``
+     - the pair holds its code through precharge and changes while PE is low, as pp_and_st does
+   * - ``--margin-ps N``
+     - the rails settle N ps before PE instead of at zero margin
+   * - ``--without NODE``, ``--each-precharge``
+     - the precharge of an inner node is taken out of a copy of the netlist, or each in turn
+   * - ``--signoff``
+     - the sign-off's bench, see below
+
+The sign-off runs the bench as ``[[bench]] charge`` of ``signoff/eddy_rows.toml`` once a corner on
+its own extracted netlists of csa_sum_dr, csa_carry_dr, pp_and_dr and csa_bit_dr, and the bench
+prints one ``glitch_pct`` line a cell, rounded up to 0.01 %. The specification's charge_glitch row
+holds each of them to 10 % of VDD.
+
+``tests/test_charge.py`` checks the droop of one run against a hand calculation. pp_and_dr is taken
+with the precharge of m and the keeper of dyn_t out of its extracted netlist. Code 11 leaves m at
+0 V, and in code 10 the late X_T joins it to dyn_t. From the wiring of the extracted netlist and the
+junction, gate and overlap capacitances of the kit's models, dyn_t has 2.87 fF, m 1.27 fF and the
+overlaps to X_T 0.38 fF, so sharing alone leaves dyn_t at (2.87 + 0.38) / (2.87 + 1.27) of VDD, a
+droop of 21.5 %. In the test's own run the bench measures 15.8 % at the typical corner. The pass
+device nearly cuts off as m rises toward VDD less its threshold, which the hand figure leaves out,
+while m starts at -0.19 V (the falling rails push the floating node below ground), which adds a
+little. The test accepts 0.6 to 1.1 of the hand figure, so a factor of 2 either way fails.
+
 Block bench
 -----------
 

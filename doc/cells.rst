@@ -512,6 +512,200 @@ On track 3 only the Via1 landings long in x fit. A_F, A_T, B_T and PE have one p
 the Metal2 risers block their other columns. Router wires cannot cross the cell on Metal2 between
 x = 2.4 and 7.7 um, where the Metal2 track of x0 and c1 runs, so they pass over it on Metal4.
 
+Charge sharing and the inner-node precharges
+--------------------------------------------
+
+The charge bench (``eddy_rows/charge.py``, described in ``doc/benches.rst``) ran on the extracted
+netlists of the four drawn dynamic cells at both corners, as drawn and with each inner-node precharge
+taken out of a copy of the netlist in turn. Every code follows every code once, once with every rail
+on time and once with each input rail 300 ps late. The run
+``python -m eddy_rows.charge csa_sum_dr csa_carry_dr pp_and_dr csa_bit_dr --each-precharge -j 7
+--table doc/charge_precharges.txt`` wrote ``doc/charge_precharges.txt`` (358 ngspice runs, 38 min
+on 7 workers). The figures are in % of VDD. The glitch is the highest level of an output that must
+stay low, and the droop is the largest drop of a dynamic node that must stay high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Precharge taken out
+     - Glitch, typical
+     - Droop, typical
+     - Glitch, slow
+     - Droop, slow
+     - May go
+   * - csa_sum_dr
+     - none
+     - 0.66
+     - 9.25
+     - 1.03
+     - 9.00
+     -
+   * -
+     - c0
+     - 0.66
+     - 10.90
+     - 1.03
+     - 10.60
+     - yes
+   * -
+     - c1
+     - 0.66
+     - 9.32
+     - 1.04
+     - 9.05
+     - yes
+   * -
+     - x0
+     - 0.70
+     - 17.73
+     - 1.07
+     - 18.52
+     - yes
+   * -
+     - x1
+     - 0.74
+     - 36.15
+     - 1.10
+     - 37.89
+     - yes
+   * - csa_carry_dr
+     - none
+     - 0.31
+     - 16.98
+     - 0.50
+     - 17.05
+     -
+   * -
+     - ka_f
+     - 0.31
+     - 16.74
+     - 0.50
+     - 17.17
+     - yes
+   * -
+     - ka_t
+     - 0.31
+     - 20.97
+     - 0.50
+     - 21.78
+     - yes
+   * -
+     - kc_f
+     - 0.34
+     - 13.96
+     - 0.53
+     - 13.82
+     - yes
+   * -
+     - kc_t
+     - 0.35
+     - 16.99
+     - 0.53
+     - 17.03
+     - yes
+   * - pp_and_dr
+     - none
+     - 0.31
+     - 2.68
+     - 0.50
+     - 2.66
+     -
+   * -
+     - m
+     - 0.31
+     - 7.99
+     - 0.49
+     - 9.10
+     - yes
+   * - csa_bit_dr (folded)
+     - none
+     - 0.41
+     - 16.41
+     - 0.66
+     - 15.95
+     -
+   * -
+     - c0, c1
+     - 0.41, 0.51
+     - 21.49, 27.16
+     - 0.66, 0.73
+     - 20.62, 25.29
+     - yes
+   * -
+     - x0, x1
+     - 0.41, 0.49
+     - 28.85, 20.64
+     - 0.65, 0.73
+     - 28.46, 20.02
+     - yes
+   * -
+     - pt1, kp1, kb, ka1
+     - 0.41 to 0.42
+     - 16.32 to 18.45
+     - 0.65 to 0.66
+     - 15.55 to 18.70
+     - yes
+   * -
+     - la1, lb
+     - 0.41
+     - 16.39, 28.22
+     - 0.66, 0.65
+     - 15.97, 27.95
+     - yes
+
+Every cell meets the specification's charge_glitch row (10 %) with a wide margin, and the
+sign-off's own run of the bench judges that row. By the plan's rule every inner-node precharge may
+go, one at a time, because no output glitch reaches 5 % without it. The worst is csa_sum_dr
+without x1, whose dyn_t droops by 38 % of VDD at the slow corner while S_T moves by 1.1 %. The
+output inverter is skewed toward its pMOS, so its trip point sits well below a node that has lost a
+third of its charge, and the keeper then restores the node. The XOR3 trees lose the most (x1 and x0
+of csa_sum_dr, x0, c1 and lb of the folded csa_bit_dr), as the plan expected, but not enough to
+flip an output.
+
+Note that the cells as drawn already droop by 9 to 17 % with every precharge in place, which no
+charge sharing explains. The bench traces it to coupling. When a late rail discharges a precharged
+inner node, the node's wiring pulls the dynamic node down with it. In csa_carry_dr the extracted netlist has
+0.83 fF of wiring coupling between kc_t and dyn_t, so dyn_t drops by 14 % when B_T arrives late in
+code 010 and discharges kc_t. An inner-node precharge therefore adds a
+swing that can couple into a dynamic node, which is one more reason to leave it out.
+
+The rule takes one precharge at a time, and the redraws of steps 7 and 8 will leave several out
+together. The bench ran each cell with every inner-node precharge taken out:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Precharges taken out
+     - Worst glitch, typical
+     - Worst glitch, slow
+     - Worst droop, slow
+   * - csa_sum_dr
+     - c0, c1, x0, x1
+     - 93.83 (S_T)
+     - 98.75 (S_T)
+     - 57.80 (dyn_t)
+   * - csa_carry_dr
+     - ka_t, ka_f, kc_t, kc_f
+     - 0.31
+     - 0.48
+     - 13.53
+   * - csa_bit_dr (folded)
+     - all ten
+     - 26.93 (S_T)
+     - 95.41 (S_T)
+     - 54.73 (dyn_t)
+
+(``doc/charge_none_csa_sum_dr.txt``, ``doc/charge_none_csa_carry_dr.txt`` and
+``doc/charge_none_csa_bit_dr.txt``, each with its command.) Without any inner precharge the XOR3
+trees flip an output. In csa_sum_dr, code 001 discharges dyn_t through x1 and c1, and in the next
+code 000 the late A_F joins dyn_t to both while C_T is off, so S_T rises to 94 % of VDD. The majority tree of
+csa_carry_dr keeps its outputs within 0.5 % with none of its four precharges, and droops less than
+with them, because no precharged inner node is discharged beside dyn_t. The redraws start from
+this: csa_carry_dr and pp_and_dr can lose every inner-node precharge, and the XOR3 trees keep some,
+to be chosen by running the bench on the combination that a redraw proposes.
+
 Build and sign-off time
 -----------------------
 

@@ -16,7 +16,7 @@ SIGNOFF_FILE = ROOT / "signoff" / "eddy_rows.toml"
 DESCRIPTION = "cell.toml"
 
 # cells are listed by role in this order, then by name
-ROLES = ("tap", "filler", "logic", "domino")
+ROLES = ("tap", "filler", "logic", "domino", "dynamic")
 KEYS = {"role", "function", "precharge", "legal"}
 NAME = re.compile(r"[A-Za-z_]\w*")
 RAIL_PAIR = re.compile(r"!\(\s*(\w+)\s*&\s*(\w+)\s*\)")
@@ -35,8 +35,9 @@ class Port:
 
 @dataclass(frozen=True)
 class Cell:
-    """A domino cell evaluates while its `precharge` pin is high. Its `rails` are the (true, false)
-    input pairs, each of which holds a valid code or the spacer."""
+    """A domino or dynamic cell evaluates while its `precharge` pin is high. Its `rails` are the (true,
+    false) input pairs, each of which holds a valid code or the spacer. The outputs of a domino cell
+    are low while it precharges, those of a dynamic cell are its precharged nodes and stay high."""
     name: str
     ports: tuple
     role: str = "logic"
@@ -44,6 +45,10 @@ class Cell:
     rails: tuple = ()
     precharge_expression: str = ""
     legal: str = ""
+
+    @property
+    def precharged(self):
+        return self.role in ("domino", "dynamic")
 
     def inputs(self):
         return [port.name for port in self.ports if port.direction == "input"]
@@ -74,8 +79,15 @@ def precharge_pin(expression, inputs, where):
     return found[1]
 
 
-def rail_pairs(expression, inputs, where):
-    """(true, false) pairs of a legal expression written as !(X_T & X_F) & !(Y_T & Y_F) ..."""
+def rail_pairs(expression, inputs, where, precharge=None):
+    """(true, false) pairs of a legal expression written as !(X_T & X_F) & !(Y_T & Y_F) ..., or for a
+    dynamic cell as !PE | !(X_T & X_F) & ..., which allows any code while it precharges."""
+    if precharge is not None:
+        found = re.fullmatch(rf"\s*!\s*{re.escape(precharge)}\s*\|(.*)", expression)
+        if not found:
+            raise LibraryError(f"{where}: legal of a dynamic cell must start with !{precharge} |, "
+                               f"not {expression!r}")
+        expression = found[1]
     terms = [term.strip() for term in re.split(r"&(?![^()]*\))", expression)]
     pairs = []
     for term in terms:
@@ -123,15 +135,17 @@ def read_cell(folder):
 
     # precharge and legal belong to domino cells only
     precharge, legal = description.get("precharge", ""), description.get("legal", "")
-    domino = role == "domino"
+    precharged = role in ("domino", "dynamic")
     if not isinstance(precharge, str) or not isinstance(legal, str):
         raise LibraryError(f"{path}: precharge and legal must be strings")
-    if domino and not (precharge and legal) or not domino and (precharge or legal):
-        raise LibraryError(f"{path}: a domino cell needs precharge and legal, and other cells take neither")
-    if not domino:
+    if precharged and not (precharge and legal) or not precharged and (precharge or legal):
+        raise LibraryError(f"{path}: a domino or dynamic cell needs precharge and legal, and other cells "
+                           "take neither")
+    if not precharged:
         return Cell(name, ports, role)
-    return Cell(name, ports, role, precharge_pin(precharge, inputs, path), rail_pairs(legal, inputs, path),
-                precharge, legal)
+    pin = precharge_pin(precharge, inputs, path)
+    pairs = rail_pairs(legal, inputs, path, pin if role == "dynamic" else None)
+    return Cell(name, ports, role, pin, pairs, precharge, legal)
 
 
 def read_cells(cells=CELLS_DIR):

@@ -48,6 +48,21 @@ def test_domino_description():
     assert cell.supplies() == ["VDD", "VSS"]
 
 
+def test_dynamic_description(case_cells):
+    # the same cell with high outputs: any code while PE is low
+    edit(case_cells / "and2_dr" / "cell.toml", 'role = "domino"', 'role = "dynamic"')
+    edit(case_cells / "and2_dr" / "cell.toml", 'legal = "!(A_T', 'legal = "!PE | !(A_T')
+    cell = library.read_cells(case_cells)["and2_dr"]
+    assert cell.role == "dynamic" and cell.precharged and cell.precharge == "PE"
+    assert cell.rails == (("A_T", "A_F"), ("B_T", "B_F"))
+
+
+def test_domino_legal_takes_no_precharge_term(case_cells):
+    edit(case_cells / "and2_dr" / "cell.toml", 'legal = "!(A_T', 'legal = "!PE | !(A_T')
+    with pytest.raises(LibraryError, match="cannot read '!PE | !"):
+        library.read_cells(case_cells)
+
+
 def test_order_by_role_then_name(case_cells):
     # a second tap named before and after the first one
     for name in ("tap_0", "tap_x"):
@@ -58,7 +73,8 @@ def test_order_by_role_then_name(case_cells):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ('role = "domino"', 'role = "dynamic"', "role must be one of"),
+    ('role = "domino"', 'role = "static"', "role must be one of"),
+    ('role = "domino"', 'role = "dynamic"', "must start with !PE |"),
     ('legal = "!(A_T & A_F) & !(B_T & B_F)"\n', "", "needs precharge and legal"),
     ("!(A_T & A_F) & !(B_T & B_F)", "!(A_T & A_F) | !(B_T & B_F)", "cannot read"),
     ("!(A_T & A_F) & !(B_T & B_F)", "!(A_T & A_F) & !(B_T & Q)", "distinct inputs"),

@@ -35,6 +35,11 @@ Metal3 inside. The sign-off and the LEF tests take the cells that have a layout 
 
 The row template, the rule table and the drawn widths are described in `doc/cells.rst`.
 
+The charge bench (`python -m eddy_rows.charge CELL ...`, described in `doc/benches.rst`) drives every
+dynamic cell through charge-sharing sequences and reports the droop of its dynamic nodes and the
+glitch on its outputs. The sign-off runs it as its `charge` bench, and `doc/cells.rst` gives the
+glitch of each cell without each inner-node precharge.
+
 A folder `cells/CELL/` with a `cell.toml` and a `CELL.cdl` is a cell of the library. The description
 gives the role (tap, filler, logic or domino) and the Liberty function of each output. A domino cell
 also gives its precharge and legal expressions, as the sign-off configuration repeats them, and the
@@ -53,7 +58,7 @@ The cells are listed by role in that order and then by name.
 |---|---|
 | tech/ | rule table and its generator, row template, SITE LEF, OpenROAD tracks file |
 | cells/CELL/ | layout generator, CDL, Verilog model and description (cell.toml) of each cell |
-| eddy_rows/ | drawing helpers, LEF writer, Liberty writer, pin capacitance and stage delay runs |
+| eddy_rows/ | drawing helpers, LEF writer, Liberty writer, pin capacitance, stage delay and charge-sharing runs |
 | block/ | block generator, stage descriptions (the demonstrator's datapath, which `make` routes, and an earlier chain), reference model, OpenROAD flow, GDS merge, block and area figures, picture (`doc/block.rst`) |
 | lef/, lib/ | committed views, written by `make views` |
 | signoff/ | sign-off configuration, locked specification, pending list |
