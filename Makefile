@@ -20,7 +20,7 @@ LIB := $(CORNERS:%=build/lib/eddy_rows_%.lib)
 
 .SECONDEXPANSION:
 
-.PHONY: all cells lef extract lib block views test pytest signoff pending clean
+.PHONY: all cells lef extract lib block views test pytest signoff pending study clean
 
 all: cells lef extract lib block
 
@@ -90,6 +90,11 @@ signoff:
 
 pending:
 	@cat signoff/pending
+
+# logic of the cells under study, on their schematics
+study:
+	$(PYTHON) -m eddy_rows.liberty build/study/lib --study study --cells csa_bit_dr pp_and_st
+	$(SIGNOFF) run signoff/study.toml --only logic
 
 clean:
 	rm -rf build

@@ -512,6 +512,227 @@ On track 3 only the Via1 landings long in x fit. A_F, A_T, B_T and PE have one p
 the Metal2 risers block their other columns. Router wires cannot cross the cell on Metal2 between
 x = 2.4 and 7.7 um, where the Metal2 track of x0 and c1 runs, so they pass over it on Metal4.
 
+csa_bit_dr in its dynamic-node form, before layout
+--------------------------------------------------
+
+The array bit is being redrawn in its dynamic-node form. Its schematic, description and Verilog
+model sit in ``study/csa_bit_dr/`` beside the signed-off folded cell, and the static
+product cell pp_and_st in ``study/pp_and_st/``. Neither is drawn yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - P_T, P_F
+     - in
+     - partial product X & Y from pp_and_st, static through the operation
+   * - A_T, A_F, B_T, B_F
+     - in
+     - sum and carry of the stage before
+   * - PE
+     - in
+     - evaluate while high, precharge while low
+   * - S_T, S_F, CO_T, CO_F
+     - out
+     - the dynamic nodes: both rails high while PE is low, and the rail of the false value falls in
+       evaluation (S_T falls when S = 0)
+
+The sum tree is the XOR3 tree of csa_sum_dr with P in place of C, and the carry trees are A.B in
+parallel with P.(A + B) on each rail, each tree with its own inner nodes and only the foot shared.
+Each output has a PE-gated precharge of 0.40 um, and the two outputs of each pair hold each other
+high through cross-coupled pMOS. There are no output inverters and, in the stage 3 and 4 form, no
+inner-node precharges. pp_and_st is a NAND2 (nMOS 0.60 um, pMOS 0.50 um) driving an inverter (nMOS
+0.40 um, pMOS 0.71 um), so P_F = !(X & Y) and P_T = X & Y.
+
+The cell's functions say when an output is not discharged, so they also hold for a spacer, for
+example ``S_T = !(PE & (P_F&A_F&B_F | P_F&A_T&B_T | P_T&A_F&B_T | P_T&A_T&B_F))``. Its role
+``dynamic`` tells the library that the outputs are high while PE is low, and its legal expression
+``!PE | !(P_T & P_F) & !(A_T & A_F) & !(B_T & B_F)`` allows any code while PE is low. ``make
+study`` writes Liberty files with the pins and functions of both cells and runs the sign-off's logic
+check on their schematics at both corners (``signoff/study.toml``). ``signoff validate`` reads the
+description. pp_and_st passes. csa_bit_dr fails 8 of 16 items, on sequences where the tool lets a
+rail of a valid code fall to a spacer while PE is high and another rail then rise. For example, with
+PE high, P goes from 1 to the spacer with B = 0 and then A_T rises, and S_T, which must stay high,
+sits at 0.670 V typical and 0.597 V slow, because the first code discharged inner nodes that A_T
+now joins to S_T. The block never drives such a sequence (P is static, and A and B only lose their
+other rail before PE). With the narrower legal expression of the design review,
+``!PE | (P_T ^ P_F) & (A_T ^ A_F) & (B_T ^ B_F)``, the same run passes all 24 items at both corners.
+The description keeps the plan's legal expression, and step 7 decides between the two on the drawn
+cell.
+
+Count
+~~~~~
+
+``tech/count_csa_bit.py --cell dynamic --limit 300 --seed 1`` counts the cell by the span rule that
+counted the folded one, with the cross-coupled pMOS beside the tree and the four precharges over it
+(``tech/csa_bit_dr_dynamic_count.txt``), and ``--cell pp_and_st`` counts pp_and_st
+(``tech/pp_and_st_count.txt``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width
+     - Sites
+     - Array bit with pp_and_st
+   * - csa_bit_dr, one foot device a strip
+     - 13.06 um (tree span 9.79 um)
+     - 28
+     - 33 sites
+   * - csa_bit_dr, two foot devices a strip
+     - 13.57 um (tree span 10.30 um)
+     - 29
+     - 34 sites
+   * - pp_and_st
+     - 2.04 um
+     - 5
+     -
+   * - folded csa_bit_dr (for comparison)
+     - 19.97 um counted, 23.52 um drawn
+     - 42 counted, 49 drawn
+     - 49
+
+The count escapes a net only where it must leave the tree, for a precharge, a pin or the part beside
+it. The carry series nodes ka and la lie in one column each and have no precharge, so they stay in
+the tree, as a foot in one place does. The folded count escaped every such net as well, and with that
+rule the cell counts 13.88 um (29 sites) and 14.39 um (30 sites)
+(``tech/csa_bit_dr_dynamic_escape_every_net_count.txt``), which are the plan's 29 sites for one foot
+device a strip. The plan's 33 sites for two foot devices a strip are not reproduced by either rule,
+because the second device costs one contacted column (0.51 um) here. The joins above the tree are not
+charged, as for the folded cell.
+
+Stage delay
+~~~~~~~~~~~
+
+``eddy_rows/stage_delay.py`` measures a dynamic cell from PE at half VDD to each falling output at
+50 % and at 25 % of VDD, over the eight codes. Each output carries 1 fF as its dynamic-node load and
+3 fF as its output load. Every code runs twice, from a settled precharge with both rails of every pair
+high (as stages 3 and 4 see them) and back to back after the complementary code, and the worse of the
+two counts. The falling rails are at 25 % of VDD as PE crosses half of VDD. The run
+``python -m eddy_rows.stage_delay csa_bit_dr --cell-dir study --netlist study/csa_bit_dr/csa_bit_dr.cdl
+--feet 2 3 4 --cross 0.15 0.30`` wrote ``study/csa_bit_dr/stage_delay.txt``. In ps, worst code and
+worse start, with the cross-coupled pMOS at W = 0.15 um:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Foot devices
+     - 50 %, typical
+     - 25 %, typical
+     - 50 %, slow
+     - 25 %, slow
+     - 25 % back to back, typical and slow
+   * - 2
+     - 154.8
+     - 201.0
+     - 256.2
+     - 333.1
+     - 181.2, 295.9
+   * - 3
+     - 136.5
+     - 180.0
+     - 224.6
+     - 297.0
+     - 163.6, 266.5
+   * - 4
+     - 127.4
+     - 169.5
+     - 208.8
+     - 279.1
+     - 154.8, 252.0
+   * - folded csa_bit_dr, 2 (rising output at 50 %)
+     - 368
+     -
+     - 619
+     -
+     -
+
+The settled start is the slower one for every code and variant, by 20 ps typical and 37 ps slow with
+two foot devices, and code 000 is the worst (111 ties with it). Cross-coupled pMOS of 0.30 um are
+about 4 % slower than those of 0.15 um and let the node that stays high droop a little further (the
+lowest such node is 87 % of VDD at the slow corner), so the cell takes 0.15 um. Our figures are below
+the plan's (229 and 380 ps settled with two foot devices, 192 and 317 ps with four). Those come from
+a study that is not part of this project, so its start state is not known here, and the bench was not
+tuned toward them.
+
+The foot rule takes the fastest foot that keeps the array bit's count within 34 sites, which is two
+devices in each strip (four in all), 29 + 5 = 34 sites. Under the folded count's escape rule it would
+be one device a strip (29 + 5 = 34 sites, 201 and 333 ps), so the drawing of step 7 settles it: a
+drawn cell that needs escapes on ka and la is 30 sites with four devices and falls back to two. Before layout it reaches 25 % of VDD in
+170 ps typical and 279 ps slow, inside the budget of 263 and 404 ps with 93 and 125 ps to spare
+for layout, and inside the target of 200 and 330 ps. A third device needs a second foot column, as a
+fourth does, so three devices take the width of four and are slower.
+
+Stage 2
+~~~~~~~
+
+Stage 2 is fed by the domino outputs of stage 1, which are low while they precharge, and by P from
+pp_and_st. Its inner nodes therefore keep 0 V from an earlier operation. The charge bench ran the
+schematic (with its foot of four devices) with 1 fF of wiring on every node, the rails low while precharging and P static
+(``--inputs low --static P``), with every rail on time, at the slow and typical corners. In code 001
+(P, A, B) the tree discharges S_F through x1 and c0, and in the next code 111 S_T must stay high while
+A_T and B_T join it to x1 and c0. Its droop in % of VDD, with the rails settled a margin before PE
+(``study/csa_bit_dr/charge_stage2.txt``, and ``charge_stage2_wiring2.txt`` with 2 fF of wiring):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rails before PE
+     - Typical, 1 fF
+     - Slow, 1 fF
+     - Slow, 2 fF
+   * - 0 ps (PE2 at stage 1's 75 % point)
+     - 33.72
+     - 35.25
+     - 42.97
+   * - 117 ps (one chain element at the slow corner)
+     - 7.14
+     - 14.32
+     - 22.60
+   * - 234 ps (two elements)
+     - 1.58
+     - 4.48
+     - 8.79
+   * - 351 ps (three elements)
+     - 0.73
+     - 1.97
+     - 4.34
+
+The droop before layout is about twice what the plan's review found (17.9 % and 6.8 %), with our
+stated wiring. A later PE2 meets the plan's 5 % rule only from two chain elements, and only from
+three once the inner nodes carry 2 fF, which is what layout is likely to add. The stage-2 variant
+was run with all eight inner nodes precharged and then without each precharge in turn
+(``study/csa_bit_dr/charge_inner.txt``, the schematic ``study/csa_bit_dr/csa_bit_dr_inner.cdl``).
+The precharges of x0 and x1 (7.2 % without either) and ka and la (13.1 %) must stay, and those of
+c0, c1, kb and lb may go. With only x0, x1, ka and la precharged
+(``study/csa_bit_dr/csa_bit_dr_stage2.cdl``) the worst droop of any output over every code pair is
+0.13 % at both corners (``study/csa_bit_dr/charge_stage2_variant.txt``).
+
+Both remedies were counted. The variant keeps the four precharges over the tree on the same PE bar
+and escapes x0, x1, ka and la to them, which the span rule counts at 14.39 um, 30 sites with two foot
+devices a strip, one site more than the stage 3 and 4 form (the file's last line applies the 34-site
+limit of the array bit, which does not bind this variant)
+(``tech/count_csa_bit.py --cell dynamic --schematic study/csa_bit_dr/csa_bit_dr_stage2.cdl``, written
+to ``study/csa_bit_dr/stage2_count.txt``). In the demonstrator that is four sites (5.6 um2) for the
+four cells of stage 2. A later PE2 costs no area in the array but two to three chain elements of
+latency on every operation (about 150 to 225 ps typical and 234 to 351 ps slow, some 10 to 15 % of
+the four stages), and two or three of the four elements of a dly_stage. Stage 2 therefore takes the variant, csa_bit_dr with x0, x1, ka and la
+precharged (``study/csa_bit_dr/csa_bit_dr_stage2.cdl``), and PE2 stays at stage 1's tap with zero
+margin. Stages 3 and 4 keep the form without inner-node precharges.
+
+The chosen sizes for step 7 are tree devices of W = 0.40 um, a foot of four 0.40 um devices (two a
+strip), output precharges of 0.40 um, cross-coupled pMOS of 0.15 um (L = 0.13 um), inner-node
+precharges of 0.30 um on x0, x1, ka and la in the stage-2 variant only, and pp_and_st as above.
+
+Stages 3 and 4 see both rails high while precharging, so their inner nodes charge through the tree.
+The bench with ``--inputs high --static P`` on the same schematic (``study/csa_bit_dr/charge_high.txt``)
+gives a worst droop of 6.17 % typical and 7.40 % slow, from the falling rail that is still at 25 % of
+VDD as PE rises. That meets the specification's 10 % but not the plan's 5 %, and it is a droop of the
+tap margin rather than of charge sharing, so the cascade bench of step 10 measures it again with the
+real taps.
+
 Charge sharing and the inner-node precharges
 --------------------------------------------
 

@@ -451,3 +451,100 @@ PE0 serving only the product row, and the routed block's DRC and LVS.
      - Stated in ``block/model.py``. The output latches of step 8 take S_OUT from bit 1.
      - step 8
 
+
+Review of the static-product change
+-----------------------------------
+
+After the folded csa_bit_dr was drawn, the plan moved the partial product into a static NAND2 and
+inverter inside the cell. One reviewer ran that cell before layout and counted it by the span rule,
+and the plan then changed again (next section). From here on, steps are those of the plan's current
+order of work (step 6 is the charge bench and the pre-layout run of the dynamic-node csa_bit_dr,
+step 7 its layout, step 9 the characteriser, step 10 the cascade bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - With W = 0.40 um trees and output inverters the cell cannot meet its delay budget (273 and
+       453 ps before layout with a 0.80 um foot, and layout adds 25 to 67 %)
+     - high
+     - The output inverters go, so the outputs are the dynamic nodes and the budget is the 25 %
+       crossing of the falling rail. The foot is sized before layout.
+     - ``study/csa_bit_dr/stage_delay.txt`` (step 6: two foot devices give 201 and 333 ps at 25 %
+       from a settled precharge, typical and slow); the extracted delays of step 7
+   * - The static-product cell counts 41 sites, not 35
+     - high
+     - The product moves into its own cell pp_and_st, and the output inverters go.
+     - ``tech/pp_and_st_count.txt`` (5 sites) and ``tech/csa_bit_dr_dynamic_count.txt`` (step 6); the
+       drawn widths of step 7
+   * - Single-rail X and Y inside the cell break its Liberty and logic model (X rising in evaluation
+       ends with all four outputs high)
+     - high
+     - P arrives dual-rail from pp_and_st, so every input of the dynamic cell changes only in the way
+       the sign-off's precharge rule allows.
+     - ``study/csa_bit_dr/csa_bit_dr.cdl`` (P_T and P_F inputs) and its logic run in ``make study``
+       (step 6); the sign-off's logic, liberty and arcs items on the drawn cell (steps 7 and 9)
+   * - The latency budget is missed with every stage at its delay budget (17 elements, 1.36 and
+       2.11 ns against 1.156 and 1.811 ns)
+     - medium
+     - The latency is reported against the static path, and the specification's latency row stays a
+       stretch goal.
+     - the cascade bench of step 10
+   * - The area row assumes that the stage-1 cells shrink to their counts
+     - medium
+     - The budget says that the area row stays open until stage 1 is within its budget and the array
+       bit is at or below 34 sites.
+     - pending (``area_per_bit``); steps 7 and 8
+
+Review of the dynamic-node change
+---------------------------------
+
+The plan then took the paper's own form for csa_bit_dr, with the dynamic nodes as outputs held by
+cross-coupled pMOS and P_T and P_F from pp_and_st. One reviewer ran it before layout, ran the sign-off
+tool's state machine on the planned Liberty functions and counted the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The planned description (``legal`` excluding only both rails high, ``S_T = !PE | S``) gives 0
+       for a spacer while the cell holds all four outputs high, and rules out the both-high inputs of
+       stages 3 and 4
+     - high
+     - The functions say when a node is discharged, and ``legal`` allows any code while PE is low.
+       Where the tool cannot take this, a 'tool:' row and the narrower legal (valid codes only while
+       PE is high) stand in.
+     - ``study/csa_bit_dr/cell.toml`` and ``make study`` (step 6): ``signoff validate`` reads it, and
+       the logic run on the schematic fails where the tool lets a valid rail fall to a spacer while PE
+       is high and another rail then rise (S_T at 0.670 V typical), which the block never drives. With
+       the narrower legal the same run passes at both corners. The sign-off of the drawn cell is step 7.
+   * - The first operation after a long precharge is the slowest (inner nodes charged through the
+       tree while every rail is high)
+     - medium
+     - The pre-layout run and the cascade bench measure from a settled precharge and back to back,
+       and size from the worse.
+     - ``study/csa_bit_dr/stage_delay.txt`` (step 6: settled is 20 ps slower typical and 37 ps slower
+       slow at 25 % with two foot devices) and ``tests/test_stage_delay.py`` (both starts in both
+       orders give the same worst); the cascade table of step 10
+   * - The delay budget needs four foot devices, and with them the array bit counts 38 sites
+     - medium
+     - Step 6 runs two, three and four foot devices and takes the fastest foot that keeps the array
+       bit's count within 34 sites.
+     - ``study/csa_bit_dr/stage_delay.txt`` and ``tech/csa_bit_dr_dynamic_count.txt`` (step 6, the foot
+       chosen in ``doc/cells.rst``)
+   * - Stage 2's inner nodes start an operation at 0 V, and the node that must stay high droops by
+       17.9 % of VDD at the slow corner with PE2 at stage 1's 75 % point
+     - medium
+     - Both remedies are counted and simulated, a later PE2 and a stage-2 variant with inner-node
+       precharges, and the cheaper is taken.
+     - ``study/csa_bit_dr/charge_stage2.txt``, ``charge_stage2_wiring2.txt``, ``charge_inner.txt`` and
+       ``charge_stage2_variant.txt`` (step 6, decision in ``doc/cells.rst``); stage 2's droop at its
+       tap in the cascade table of step 10

@@ -11,7 +11,8 @@ from eddy_rows import cdl, library
 from eddy_rows.draw import LAYERS
 from tech.template import PIN_TRACKS, SITE, column_x, rule, track_y
 
-CLASSES = {"tap": "CORE WELLTAP", "filler": "CORE SPACER", "logic": "CORE", "domino": "CORE"}
+CLASSES = {"tap": "CORE WELLTAP", "filler": "CORE SPACER", "logic": "CORE", "domino": "CORE",
+           "dynamic": "CORE"}
 USES = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 

@@ -7,7 +7,7 @@ from eddy_rows import capacitance
 from eddy_rows.capacitance import CapacitanceError
 from eddy_rows.lef import LefError, macro_size
 from eddy_rows.library import (ROOT, LibraryError, cell as library_cell, cells as library_cells,
-                               corners as library_corners)
+                               corners as library_corners, read_cell)
 
 LEF = ROOT / "lef"
 PG_TYPES = {"VDD": "primary_power", "VSS": "primary_ground"}
@@ -77,7 +77,7 @@ def cell_group(cell, area, pin_capacitance):
 
     # Domino cells need the precharge sequence of the block, so synthesis and
     # resizing must never pick them.
-    if cell.role in ("tap", "filler", "domino"):
+    if cell.role in ("tap", "filler", "domino", "dynamic"):
         lines.append("    dont_use : true;")
     if cell.role in ("tap", "filler"):
         lines.append("    dont_touch : true;")
@@ -128,6 +128,27 @@ def write(outdir, cells, lef=LEF, extracted=capacitance.EXTRACTED, runs=capacita
     return written
 
 
+def write_study(outdir, folder, names, corners=None):
+    """Liberty files of cells that have a schematic only (under `folder`), with their pins and functions
+    for the sign-off's logic check. Areas and capacitances are zero, so the files serve no other check."""
+    cells = [read_cell(Path(folder) / name) for name in names]
+    if not cells:
+        raise LibertyError("no cells to write")
+    written = []
+    outdir = Path(outdir)
+    outdir.mkdir(parents=True, exist_ok=True)
+    for corner in corners or library_corners():
+        lines = header(corner)
+        lines[0] = "/* Written by eddy_rows/liberty.py for schematics under study: pins and functions only. */"
+        for cell in cells:
+            lines += cell_group(cell, 0.0, {pin: (0.0, 0.0) for pin in cell.inputs()})
+        lines.append("}")
+        path = outdir / f"eddy_rows_{corner.name}.lib"
+        path.write_text("\n".join(lines) + "\n")
+        written.append(path)
+    return written
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m eddy_rows.liberty",
                                      description="Write the Liberty files of the library, one per corner.")
@@ -137,8 +158,14 @@ def main(argv=None):
     parser.add_argument("--extracted", type=Path, default=capacitance.EXTRACTED,
                         help="folder of CELL.spice (default: build/extracted)")
     parser.add_argument("-j", "--jobs", type=int, help="ngspice runs at a time (default: every core)")
+    parser.add_argument("--study", type=Path,
+                        help="folder of cells with a schematic only: write their pins and functions")
     args = parser.parse_args(argv)
     try:
+        if args.study:
+            for path in write_study(args.outdir, args.study, args.cells or []):
+                print(f"wrote {path}")
+            return
         cells = args.cells or list(library_cells())
         for path in write(args.outdir, cells, lef=args.lef, extracted=args.extracted, workers=args.jobs):
             print(f"wrote {path}")

@@ -1,9 +1,10 @@
+import re
 from pathlib import Path
 
 import pytest
 
 from eddy_rows import stage_delay
-from eddy_rows.library import cell, corners
+from eddy_rows.library import LibraryError, cell, corners
 from eddy_rows.stage_delay import StageDelayError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -379,3 +380,446 @@ def test_measurement_agrees_with_the_waveforms(bit, tmp_path):
     for name in ("S_F", "CO_T"):
         assert max(waves[f"v({name})"]) < 0.1 * corner.vdd
     assert 100e-12 < measured["CO_F"] < measured["S_T"] < 2e-9
+
+
+# dynamic cells
+
+STUDY = ROOT / "study"
+STUDY_CDL = STUDY / "csa_bit_dr" / "csa_bit_dr.cdl"
+FALLING = (CASES / "stage_delay_falling_110.log").read_text()
+SETTLED, BACK = stage_delay.STARTS
+
+
+@pytest.fixture
+def dynamic_bit():
+    return stage_delay.described("csa_bit_dr", STUDY)
+
+
+def slow():
+    return next(corner for corner in corners() if corner.models == "mos_ss")
+
+
+def test_study_cell_is_read_from_its_folder(dynamic_bit):
+    assert dynamic_bit.role == "dynamic" and dynamic_bit.precharge == "PE"
+    assert dynamic_bit.rails == (("P_T", "P_F"), ("A_T", "A_F"), ("B_T", "B_F"))
+    with pytest.raises(LibraryError, match="cannot read"):
+        stage_delay.described("csa_bit_dr", ROOT / "tests" / "cases")
+
+
+def test_falling_rails_follow_the_sum_and_carry(dynamic_bit):
+    assert len(stage_delay.codes(dynamic_bit)) == 8
+    for code in stage_delay.codes(dynamic_bit):
+        p, a, b = (int(bit_) for bit_ in code)
+        s, co = p ^ a ^ b, (p + a + b) >= 2
+        assert stage_delay.falling(dynamic_bit, code) == {"S_T": not s, "S_F": bool(s), "CO_T": not co,
+                                                          "CO_F": co}
+
+
+def test_falling_of_a_domino_cell_raises(bit, dynamic_bit):
+    with pytest.raises(StageDelayError, match="no dynamic cell"):
+        stage_delay.falling(bit, "1100")
+    with pytest.raises(StageDelayError, match="needs one bit"):
+        stage_delay.falling(dynamic_bit, "1100")
+    assert stage_delay.complement("110") == "001"
+
+
+# netlist of a dynamic cell
+
+def feet_of(text):
+    return [line.split() for line in text.splitlines() if line.split()[2:3] == ["PE"] and "nmos" in line]
+
+
+@pytest.mark.parametrize("count", [1, 2, 3, 4])
+def test_two_feet_become_any_count(dynamic_bit, count):
+    text, _ = stage_delay.prepared(STUDY_CDL.read_text(), dynamic_bit, feet=count)
+    feet = feet_of(text)
+    assert [words[0] for words in feet] == ["XMF"] + [f"XMF{number}" for number in range(2, count + 1)]
+    assert all(words[1:] == "foot PE VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1".split() for words in feet)
+
+
+def test_extracted_feet_either_way_round_are_merged(dynamic_bit):
+    text = edit(STUDY_CDL.read_text(), "MF2 foot PE VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1",
+                "MF2 VSS PE foot VSS sg13_lv_nmos ng=1 w=0.40u l=0.13u")
+    netlist, _ = stage_delay.prepared(text, dynamic_bit, feet=3)
+    assert [words[0] for words in feet_of(netlist)] == ["XMF", "XMF2", "XMF3"]
+
+
+WIDER_FOOT = ("MF2 foot PE VSS VSS sg13_lv_nmos w=0.40u", "MF2 foot PE VSS VSS sg13_lv_nmos w=0.80u")
+
+
+@pytest.mark.parametrize("old, new", [WIDER_FOOT,
+                                      ("MF2 foot PE VSS", "MF2 foot2 PE VSS"),
+                                      ("MP1 c1 P_T foot", "MP1 c1 PE foot")])
+def test_feet_that_are_not_copies_raise(dynamic_bit, old, new):
+    count = 5 if old.startswith("MP1") else 4
+    with pytest.raises(StageDelayError, match=f"{count} nMOS with gate PE"):
+        stage_delay.prepared(edit(STUDY_CDL.read_text(), old, new), dynamic_bit, feet=3)
+
+
+def test_cross_coupled_pmos_take_the_width(dynamic_bit):
+    original = STUDY_CDL.read_text().splitlines()
+    text, _ = stage_delay.prepared(STUDY_CDL.read_text(), dynamic_bit, cross=0.30)
+    changed = [line for line in text.splitlines() if line not in original and line[1:] not in original]
+    assert changed == ["XMXST S_T S_F VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1",
+                       "XMXSF S_F S_T VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1",
+                       "XMXCT CO_T CO_F VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1",
+                       "XMXCF CO_F CO_T VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1"] + \
+                      [f"Cload_{name} {name} VSS 1f" for name in ("CO_F", "CO_T", "S_F", "S_T")]
+    assert "XMPST S_T PE VDD VDD sg13_lv_pmos w=0.40u" in text
+
+
+def test_cross_coupled_pmos_with_source_on_the_output(dynamic_bit):
+    text = edit(STUDY_CDL.read_text(), "MXST S_T S_F VDD VDD sg13_lv_pmos w=0.15u",
+                "MXST VDD S_F S_T VDD sg13_lv_pmos W=0.15u")
+    netlist, _ = stage_delay.prepared(text, dynamic_bit, cross=0.30)
+    assert "XMXST VDD S_F S_T VDD sg13_lv_pmos w=0.3u l=0.13u ng=1" in netlist
+
+
+def test_cross_width_needs_cross_coupled_pmos(bit, dynamic_bit):
+    without = "\n".join(line for line in STUDY_CDL.read_text().splitlines() if not line.startswith("MX"))
+    with pytest.raises(StageDelayError, match="no cross-coupled pMOS"):
+        stage_delay.prepared(without, dynamic_bit, cross=0.30)
+    with pytest.raises(StageDelayError, match="no cross-coupled pMOS"):
+        stage_delay.prepared(CDL.read_text(), bit, cross=0.30)
+    garbled = edit(STUDY_CDL.read_text(), "MXCF CO_F CO_T VDD VDD sg13_lv_pmos w=0.15u",
+                   "MXCF CO_F CO_T VDD VDD sg13_lv_pmos")
+    with pytest.raises(StageDelayError, match="MXCF has no w="):
+        stage_delay.prepared(garbled, dynamic_bit, cross=0.30)
+
+
+def test_outputs_carry_both_loads(dynamic_bit, tmp_path):
+    text, nodes = stage_delay.prepared(STUDY_CDL.read_text(), dynamic_bit)
+    assert nodes == ["CO_F", "CO_T", "S_F", "S_T"]
+    assert "Cload_S_T S_T VSS 1f\n.ENDS" in text
+    job = stage_delay.Job("csa_bit_dr", STUDY_CDL, "110", typical(), tmp_path, start=SETTLED, cells=STUDY)
+    deck = stage_delay.deck(job, stage_delay.netlist_ports(STUDY_CDL, dynamic_bit))
+    assert all(f"Cload_{name} {name} 0 3f" in deck for name in nodes)
+
+
+# deck of a dynamic cell
+
+def sources(deck):
+    """{pin: [(ns, V)]} of the PWL sources of a deck."""
+    found = {}
+    for line in deck.splitlines():
+        match = re.fullmatch(r"V(\w+) (\w+) 0 PWL\((.*)\)", line)
+        if match:
+            words = match[3].split()
+            found[match[2]] = [(float(time.rstrip("n")), float(volts)) for time, volts in zip(words[::2], words[1::2])]
+    return found
+
+
+def level(points, time):
+    times = [point[0] for point in points]
+    assert times == sorted(set(times))
+    if time <= times[0]:
+        return points[0][1]
+    for (start, low), (end, high) in zip(points, points[1:]):
+        if start <= time <= end:
+            return low + (high - low) * (time - start) / (end - start)
+    return points[-1][1]
+
+
+def crossings(points, value):
+    return [start + (value - low) / (high - low) * (end - start)
+            for (start, low), (end, high) in zip(points, points[1:])
+            if low != high and min(low, high) <= value <= max(low, high)]
+
+
+def input_deck(cell, code, start, corner, tmp_path):
+    job = stage_delay.Job("csa_bit_dr", STUDY_CDL, code, corner, tmp_path, start=start, cells=STUDY)
+    return sources(stage_delay.deck(job, stage_delay.netlist_ports(STUDY_CDL, cell)))
+
+
+@pytest.mark.parametrize("corner", [typical(), slow()], ids=lambda corner: corner.name)
+@pytest.mark.parametrize("start", [SETTLED, BACK])
+def test_rails_are_at_a_quarter_when_pe_is_at_half(dynamic_bit, tmp_path, corner, start):
+    vdd = corner.vdd
+    waves = input_deck(dynamic_bit, "110", start, corner, tmp_path)
+    assert set(waves) == {"PE", "P_T", "P_F", "A_T", "A_F", "B_T", "B_F"}
+    edges = crossings(waves["PE"], vdd / 2)
+    measured = edges[-1]
+    assert measured == pytest.approx(stage_delay.LAST_RISE + 0.025)
+    assert level(waves["PE"], stage_delay.LAST_RISE) == 0 and level(waves["PE"], stage_delay.LAST_RISE + 0.05) == vdd
+    for name in ("P_F", "A_F", "B_T"):
+        assert level(waves[name], measured) == pytest.approx(0.25 * vdd)
+        assert level(waves[name], measured - 0.045) == pytest.approx(vdd)
+        assert level(waves[name], measured + 0.015) == pytest.approx(0)
+    for name in ("P_T", "A_T", "B_F"):
+        assert level(waves[name], measured) == vdd
+        assert level(waves[name], stage_delay.LAST_STOP) == vdd
+    for points in waves.values():
+        assert points[0] == (0, 0 if points is waves["PE"] else vdd)
+
+    if start == SETTLED:
+        assert len(edges) == 1
+        assert all(time >= measured - 0.046 for points in waves.values() for time, _ in points[1:])
+        return
+
+    # the complementary code first, then both rails high again through 1 ns of precharge
+    first, fall = edges[0], edges[1]
+    assert (first, fall) == (pytest.approx(stage_delay.FIRST_RISE + 0.025), pytest.approx(3.025))
+    assert measured - fall == pytest.approx(stage_delay.PRECHARGE)
+    for name in ("P_T", "A_T", "B_F"):
+        assert level(waves[name], first) == pytest.approx(0.25 * vdd)
+        assert level(waves[name], fall - 0.025) == 0
+        assert level(waves[name], fall + 0.035) == vdd
+    for name in ("P_F", "A_F", "B_T"):
+        assert level(waves[name], first) == vdd
+    assert all(level(points, measured - 0.5) == vdd for name, points in waves.items() if name != "PE")
+
+
+@pytest.mark.parametrize("start, first", [(SETTLED, False), (BACK, True)])
+def test_deck_measures_the_falling_rails_of_the_code(dynamic_bit, tmp_path, start, first):
+    job = stage_delay.Job("csa_bit_dr", STUDY_CDL, "110", slow(), tmp_path, start=start, cells=STUDY)
+    text = stage_delay.deck(job, stage_delay.netlist_ports(STUDY_CDL, dynamic_bit))
+    assert ".measure tran fall50_s_t trig v(PE) val=0.54 td=3.5n rise=1 targ v(S_T) val=0.54 td=3.5n fall=1" in text
+    assert ".measure tran fall25_co_f trig v(PE) val=0.54 td=3.5n rise=1 targ v(CO_F) val=0.27 td=3.5n fall=1" in text
+    assert ".measure tran low_s_f min v(S_F) from=4n to=6n" in text and "fall50_s_f" not in text
+    assert ".measure tran rest_co_t min v(CO_T) from=3.5n to=4n" in text
+    assert (".measure tran first_s_f min v(S_F) from=1n to=3n" in text) == first
+    assert ".lib cornerMOSlv.lib mos_ss" in text and ".option num_threads=1" in text
+
+
+@pytest.mark.parametrize("code, start, message", [("11", SETTLED, "needs one bit"), ("1x0", BACK, "needs one bit"),
+                                                  ("110", "cold", "none of settled")])
+def test_deck_of_a_bad_code_or_start_raises(dynamic_bit, tmp_path, code, start, message):
+    job = stage_delay.Job("csa_bit_dr", STUDY_CDL, code, typical(), tmp_path, start=start, cells=STUDY)
+    with pytest.raises(StageDelayError, match=message):
+        stage_delay.deck(job, stage_delay.netlist_ports(STUDY_CDL, dynamic_bit))
+
+
+def test_plan_gives_each_run_its_own_folder(tmp_path):
+    jobs = stage_delay.plan_falls("csa_bit_dr", STUDY_CDL, corners(), feet=(2, 3), crosses=(0.15, 0.3), out=tmp_path,
+                                  cells=STUDY)
+    assert len(jobs) == len({job.folder for job in jobs}) == 2 * 2 * len(corners()) * 8 * 2
+    job = next(job for job in jobs if job.feet == 3 and job.cross == 0.3 and job.code == "110" and job.start == BACK)
+    assert job.folder == tmp_path / "foot3" / "cross0.3" / job.corner.name / "110" / BACK
+    assert job.cells == STUDY
+    with pytest.raises(StageDelayError, match="no dynamic cell"):
+        stage_delay.plan_falls("csa_bit_dr", CDL, corners(), out=tmp_path)
+    with pytest.raises(StageDelayError, match="needs one bit"):
+        stage_delay.plan_falls("csa_bit_dr", STUDY_CDL, corners(), ["1100"], out=tmp_path, cells=STUDY)
+
+
+# logs of a dynamic cell
+
+def test_good_falling_log(dynamic_bit):
+    found = stage_delay.falls(FALLING, dynamic_bit, "110", BACK, VDD, "case")
+    assert found.delays == {"S_T": (1.238996e-10, 1.757149e-10), "CO_F": (9.032563e-11, 1.271363e-10)}
+    assert found.lowest == {"S_F": 1.065799, "CO_T": 1.16048}
+    assert stage_delay.falls(FALLING, dynamic_bit, "110", SETTLED, VDD, "case") == found
+
+
+@pytest.mark.parametrize("name", ["fall50_s_t", "fall25_co_f", "low_s_f", "rest_co_t", "first_co_t"])
+def test_missing_falling_measurement_raises(dynamic_bit, name):
+    log = "\n".join(line for line in FALLING.splitlines() if not line.startswith(name + " "))
+    assert log != FALLING
+    with pytest.raises(StageDelayError, match=f"gave no {name}"):
+        stage_delay.falls(log, dynamic_bit, "110", BACK, VDD, "case")
+
+
+@pytest.mark.parametrize("old, name", [("1.757149e-10", "fall25_s_t"), ("9.032563e-11", "fall50_co_f"),
+                                       ("1.065799e+00", "low_s_f"), ("1.187099e+00", "rest_co_f"),
+                                       ("6.331460e-07", "first_s_f")])
+@pytest.mark.parametrize("value", ["1.75x7e-10", "failed", "nan"])
+def test_garbled_falling_number_raises(dynamic_bit, old, name, value):
+    with pytest.raises(StageDelayError, match=f"cannot read {name}"):
+        stage_delay.falls(edit(FALLING, old, value), dynamic_bit, "110", BACK, VDD, "case")
+
+
+def test_output_that_never_falls_raises(dynamic_bit):
+    log = (CASES / "stage_delay_falling_no_foot.log").read_text()
+    with pytest.raises(StageDelayError, match="S_T never fell through half VDD"):
+        stage_delay.falls(log, dynamic_bit, "110", SETTLED, VDD, "case")
+    log = edit(FALLING, "fall25_co_f         =  1.271363e-10 targ=  4.152136e-09 trig=  4.025000e-09\n",
+               "Error: measure  fall25_co_f  trig(TARG) : out of interval\n")
+    with pytest.raises(StageDelayError, match="CO_F never fell to 25 % of VDD"):
+        stage_delay.falls(log, dynamic_bit, "110", BACK, VDD, "case")
+
+
+@pytest.mark.parametrize("low, fails", [("6.000010e-01", False), ("6.000000e-01", True), ("4.000000e-01", True)])
+def test_output_that_must_stay_high_limit(dynamic_bit, low, fails):
+    log = edit(FALLING, "low_s_f             =  1.065799e+00", f"low_s_f             =  {low}")
+    if fails:
+        with pytest.raises(StageDelayError, match="S_F fell to 0.[46]00 V but must stay high for code 110"):
+            stage_delay.falls(log, dynamic_bit, "110", BACK, VDD, "case")
+    else:
+        assert stage_delay.falls(log, dynamic_bit, "110", BACK, VDD, "case").lowest["S_F"] == 0.600001
+
+
+@pytest.mark.parametrize("rest, fails", [("1.080010e+00", False), ("1.080000e+00", True)])
+def test_falling_precharge_limit(dynamic_bit, rest, fails):
+    log = edit(FALLING, "rest_co_t           =  1.186799e+00", f"rest_co_t           =  {rest}")
+    if fails:
+        with pytest.raises(StageDelayError, match="CO_T is at 1.080 V before PE rises, not above 90 % of VDD"):
+            stage_delay.falls(log, dynamic_bit, "110", BACK, VDD, "case")
+    else:
+        assert stage_delay.falls(log, dynamic_bit, "110", BACK, VDD, "case").lowest["CO_T"] == 1.16048
+
+
+@pytest.mark.parametrize("first, fails", [("2.999990e-01", False), ("3.000000e-01", True)])
+def test_first_operation_must_fall(dynamic_bit, first, fails):
+    log = edit(FALLING, "first_co_t          =  3.211928e-07", f"first_co_t          =  {first}")
+    if fails:
+        with pytest.raises(StageDelayError, match="CO_T stayed at 0.300 V in the first operation \\(code 001\\)"):
+            stage_delay.falls(log, dynamic_bit, "110", BACK, VDD, "case")
+    else:
+        assert stage_delay.falls(log, dynamic_bit, "110", BACK, VDD, "case").delays
+    assert stage_delay.falls(log, dynamic_bit, "110", SETTLED, VDD, "case").delays
+
+
+@pytest.mark.parametrize("delay", ["0.000000e+00", "-1.000000e-12"])
+def test_falling_delay_must_be_positive(dynamic_bit, delay):
+    with pytest.raises(StageDelayError, match="S_T delay .* is not positive"):
+        stage_delay.falls(edit(FALLING, "1.238996e-10", delay), dynamic_bit, "110", BACK, VDD, "case")
+
+
+def test_falling_log_of_an_unknown_start_raises(dynamic_bit):
+    with pytest.raises(StageDelayError, match="start 'cold'"):
+        stage_delay.falls(FALLING, dynamic_bit, "110", "cold", VDD, "case")
+
+
+# worst of a dynamic cell
+
+def evaluation(s_t, low):
+    return stage_delay.Evaluation({"S_T": s_t, "CO_T": (70e-12, 95e-12)}, {"S_F": low, "CO_F": 1.16})
+
+
+SETTLED_RUN = evaluation((150e-12, 210e-12), 1.18)
+BACK_RUN = evaluation((160e-12, 190e-12), 1.06)
+
+
+@pytest.mark.parametrize("order", [(SETTLED, BACK), (BACK, SETTLED)])
+@pytest.mark.parametrize("slower", [SETTLED, BACK])
+def test_worse_start_is_taken_in_both_orders(order, slower):
+    # the slower start is the later one to 25 %, the other is the later one to 50 % and the lower level
+    faster = BACK if slower == SETTLED else SETTLED
+    runs = {slower: SETTLED_RUN, faster: BACK_RUN}
+    found = stage_delay.worst_falls({("000", start): runs[start] for start in order})
+    Figure = stage_delay.Figure
+    assert found.fall50 == Figure(160e-12, "000", faster, "S_T")
+    assert found.fall25 == Figure(210e-12, "000", slower, "S_T")
+    assert found.fall25_by_start == {slower: Figure(210e-12, "000", slower, "S_T"),
+                                     faster: Figure(190e-12, "000", faster, "S_T")}
+    assert found.lowest == Figure(1.06, "000", faster, "S_F")
+
+
+@pytest.mark.parametrize("order", [("000", "111"), ("111", "000")])
+@pytest.mark.parametrize("starts", [(SETTLED, BACK), (BACK, SETTLED)])
+def test_worst_over_codes_and_starts_in_both_orders(order, starts):
+    # 000 and 111 are mirror images, so they tie exactly
+    runs = {(code, start): SETTLED_RUN if start == SETTLED else BACK_RUN for code in order for start in starts}
+    runs[("011", starts[0])] = runs[("011", starts[1])] = evaluation((100e-12, 120e-12), 1.19)
+    found = stage_delay.worst_falls(runs)
+    assert (found.fall25.value, found.fall25.code, found.fall25.start) == (210e-12, "000", SETTLED)
+    assert (found.fall50.value, found.fall50.code, found.fall50.start) == (160e-12, "000", BACK)
+    assert (found.lowest.code, found.lowest.start) == ("000", BACK)
+
+
+def test_worst_needs_both_starts_of_every_code():
+    with pytest.raises(StageDelayError, match="code 000 has no back-to-back run"):
+        stage_delay.worst_falls({("000", SETTLED): SETTLED_RUN})
+    with pytest.raises(StageDelayError, match="code 111 has no settled run"):
+        stage_delay.worst_falls({("000", SETTLED): SETTLED_RUN, ("000", BACK): BACK_RUN, ("111", BACK): BACK_RUN})
+    with pytest.raises(StageDelayError, match="start 'cold'"):
+        stage_delay.worst_falls({("000", SETTLED): SETTLED_RUN, ("000", BACK): BACK_RUN, ("000", "cold"): BACK_RUN})
+    with pytest.raises(StageDelayError, match="no runs"):
+        stage_delay.worst_falls({})
+    empty = stage_delay.Evaluation({}, {"S_F": 1.1})
+    with pytest.raises(StageDelayError, match="no output fell"):
+        stage_delay.worst_falls({("000", SETTLED): empty, ("000", BACK): empty})
+
+
+# written study of a dynamic cell
+
+def falls_result():
+    return stage_delay.worst_falls({("000", SETTLED): SETTLED_RUN, ("000", BACK): BACK_RUN})
+
+
+def test_fall_study_table(dynamic_bit):
+    results = {(2, 0.15, TYPICAL): falls_result(), (4, 0.3, SLOW): falls_result()}
+    lines = stage_delay.fall_study(dynamic_bit, results, "command", STUDY_CDL, None).splitlines()
+    assert lines[0] == "# Written by eddy_rows/stage_delay.py. Re-run with: command"
+    assert any("1 fF as a dynamic node and 3 fF as an output, 4 fF in all" in line for line in lines)
+    rows = [line.split() for line in lines if not line.startswith("#")]
+    assert rows[1] == ["2", "0.15", TYPICAL, "160.0", "000", "S_T", BACK, "210.0", "000", "S_T", SETTLED,
+                       "210.0", "000", "190.0", "000", "1.060", "000", "S_F", BACK]
+    assert rows[2][:3] == ["4", "0.30", SLOW]
+    with pytest.raises(StageDelayError, match="no results"):
+        stage_delay.fall_study(dynamic_bit, {}, "command", STUDY_CDL, None)
+
+
+def test_command_writes_the_falling_study(tmp_path, monkeypatch):
+    ran = []
+
+    def measure_falls(name, netlist, corners, selected, feet, crosses, out, workers, cells):
+        ran.append((name, feet, crosses, cells, workers))
+        return {(count, width, corner.name): falls_result() for count in feet for width in crosses
+                for corner in corners}
+
+    monkeypatch.setattr(stage_delay, "measure_falls", measure_falls)
+    options = ["csa_bit_dr", "--cell-dir", str(STUDY), "--netlist", str(STUDY_CDL), "--feet", "2", "3",
+               "--cross", "0.15", "0.30", "--out", str(tmp_path), "--study", str(tmp_path / "stage_delay.txt"),
+               "-j", "3"]
+    stage_delay.main(options)
+    assert ran == [("csa_bit_dr", [2, 3], [0.15, 0.30], STUDY, 3)]
+    lines = (tmp_path / "stage_delay.txt").read_text().splitlines()
+    assert lines[0].endswith("Re-run with: python -m eddy_rows.stage_delay " + " ".join(options))
+    rows = [line.split()[:3] for line in lines if not line.startswith("#")][1:]
+    assert rows == [[feet, cross, corner.name] for feet in ("2", "3") for cross in ("0.15", "0.30")
+                    for corner in corners()]
+
+
+@pytest.mark.parametrize("options, message", [(["--summary", "out.txt"], "neither --summary nor --extracted"),
+                                              (["--extracted", str(STUDY_CDL)], "neither --summary nor --extracted"),
+                                              (["--cross", "0"], "widths above 0"),
+                                              (["--cell-dir", str(ROOT / "tests")], "cannot read")])
+def test_command_refuses_a_dynamic_cell_with(tmp_path, monkeypatch, options, message):
+    monkeypatch.setattr(stage_delay, "measure_falls", lambda *args: pytest.fail("measured"))
+    with pytest.raises(SystemExit, match=message):
+        stage_delay.main(["csa_bit_dr", "--cell-dir", str(STUDY), "--netlist", str(STUDY_CDL), "--out", str(tmp_path)]
+                         + options)
+
+
+def test_command_refuses_cross_widths_of_a_domino_cell(tmp_path, monkeypatch):
+    monkeypatch.setattr(stage_delay, "measure", lambda *args: pytest.fail("measured"))
+    with pytest.raises(SystemExit, match="--cross takes a dynamic cell"):
+        stage_delay.main(["csa_bit_dr", "--netlist", str(CDL), "--cross", "0.3", "--out", str(tmp_path)])
+
+
+# one real run of a dynamic cell, measured twice
+
+def falling_crossing(times, volts, level, after):
+    for index in range(1, len(volts)):
+        if times[index] > after and volts[index - 1] > level >= volts[index]:
+            share = (volts[index - 1] - level) / (volts[index - 1] - volts[index])
+            return times[index - 1] + share * (times[index] - times[index - 1])
+    raise AssertionError(f"no falling crossing of {level} V")
+
+
+def test_falling_measurement_agrees_with_the_waveforms(tmp_path):
+    corner = typical()
+    job = stage_delay.Job("csa_bit_dr", STUDY_CDL, "110", corner, tmp_path / "run", 2, BACK, 0.15, STUDY)
+    measured = stage_delay.run(job)
+
+    lines = (job.folder / "waves.txt").read_text().splitlines()
+    columns = list(zip(*[[float(word) for word in line.split()] for line in lines[1:]]))
+    waves = dict(zip(lines[0].split(), columns))
+    times = waves["time"]
+    start = (stage_delay.LAST_RISE - stage_delay.REST_WINDOW) * 1e-9
+    edge = [time for time, before, after in zip(times[1:], waves["v(PE)"], waves["v(PE)"][1:])
+            if before < corner.vdd / 2 <= after][-1]
+    assert edge == pytest.approx((stage_delay.LAST_RISE + stage_delay.PE_RAMP / 2) * 1e-9, abs=3e-12)
+    edge = (stage_delay.LAST_RISE + stage_delay.PE_RAMP / 2) * 1e-9
+
+    assert sorted(measured.delays) == ["CO_F", "S_T"]
+    for name, (half, quarter) in measured.delays.items():
+        wave = waves[f"v({name})"]
+        assert falling_crossing(times, wave, corner.vdd / 2, start) - edge == pytest.approx(half, abs=1e-12)
+        assert falling_crossing(times, wave, corner.vdd / 4, start) - edge == pytest.approx(quarter, abs=1e-12)
+        assert 50e-12 < half < quarter < 1e-9
+    for name, lowest in measured.lowest.items():
+        after = [volts for time, volts in zip(times, waves[f"v({name})"]) if time >= edge]
+        assert min(after) == pytest.approx(lowest, abs=2e-3)
+        assert lowest > corner.vdd / 2
