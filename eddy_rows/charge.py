@@ -12,6 +12,7 @@ from multiprocessing import Pool
 from pathlib import Path
 
 from eddy_rows import capacitance
+from eddy_rows.stage_delay import StageDelayError, evaluate
 from eddy_rows.library import ROOT, Corner, LibraryError, cell as library_cell, corners as library_corners, read_cell
 
 EXTRACTED = ROOT / "build" / "extracted"
@@ -75,13 +76,6 @@ def levels(cell, code):
     for (true, false), bit in zip(cell.rails, code):
         found[true], found[false] = int(bit), 1 - int(bit)
     return found
-
-
-def evaluate(expression, values):
-    if not re.fullmatch(r"[\w\s!&|()]*", expression):
-        raise ChargeError(f"cannot read the function {expression!r}")
-    python = expression.replace("!", " not ").replace("&", " and ").replace("|", " or ")
-    return bool(eval(python, {"__builtins__": {}}, dict(values)))
 
 
 # netlist
@@ -571,7 +565,7 @@ def main(argv=None):
                                         cells_dir=args.cells_dir))
         results = measure(jobs, args.jobs)
         summarize(args, chosen, corners, results, argv)
-    except (ChargeError, LibraryError, capacitance.CapacitanceError) as error:
+    except (ChargeError, StageDelayError, LibraryError, capacitance.CapacitanceError) as error:
         sys.exit(f"charge: {error}")
 
 

@@ -236,17 +236,18 @@ def prepared(text, cell, feet=0, cross=0.0):
     return "\n".join(lines[:start + 1] + body + loads + lines[end:]) + "\n", nodes
 
 
+def deck_head(job, title):
+    return [f"* {job.cell} {title}", f".lib cornerMOSlv.lib {job.corner.models}", ".include cell.spice",
+            f".temp {job.corner.temp:g}", ".option num_threads=1", ""]
+
+
 def deck(job, ports):
     cell = described(job.cell, job.cells)
     if cell.role == "dynamic":
         return falling_deck(job, cell, ports)
     vdd = job.corner.vdd
     outputs = [port.name for port in cell.outputs()]
-    lines = [f"* {job.cell} evaluation delay, {job.corner.name}, code {job.code}",
-             f".lib cornerMOSlv.lib {job.corner.models}",
-             ".include cell.spice",
-             f".temp {job.corner.temp:g}",
-             ".option num_threads=1", ""]
+    lines = deck_head(job, f"evaluation delay, {job.corner.name}, code {job.code}")
 
     # supplies, held inputs and PE
     lines += [f"VVDD VDD 0 {vdd:g}", "VVSS VSS 0 0"]
@@ -317,11 +318,7 @@ def input_waves(cell, code, start, vdd):
 def falling_deck(job, cell, ports):
     vdd = job.corner.vdd
     outputs = [port.name for port in cell.outputs()]
-    lines = [f"* {job.cell} delay to the falling outputs, {job.corner.name}, code {job.code}, {job.start}",
-             f".lib cornerMOSlv.lib {job.corner.models}",
-             ".include cell.spice",
-             f".temp {job.corner.temp:g}",
-             ".option num_threads=1", ""]
+    lines = deck_head(job, f"delay to the falling outputs, {job.corner.name}, code {job.code}, {job.start}")
 
     # The transient starts from the operating point with PE low and every
     # rail high, which is the settled precharge that stages 3 and 4 see.
