@@ -930,7 +930,8 @@ to be chosen by running the bench on the combination that a redraw proposes.
 Build and sign-off time
 -----------------------
 
-On a clean clone with 8 cores, ``.ci/run`` took 4 min 0 s at commit 448c3f0 (pip install, cell
-generation, extraction, the pin capacitance runs, the routed datapath, the unit tests and the whole
-sign-off run with its three planted faults). The plan's CI budget assumed far more, because the
+On a clean clone with 8 cores, ``.ci/run`` took 8 min 31 s at commit 8cdc671 (pip install, cell
+generation, extraction, the pin capacitance runs, the routed datapath, 838 unit tests and the whole
+sign-off run with its three planted faults). The sign-off's charge bench takes 4 min 37 s of it, for
+both corners together. At commit 448c3f0, before the charge bench, it took 4 min 0 s. The plan's CI budget assumed far more, because the
 reference and the block simulation do not exist yet.
