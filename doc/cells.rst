@@ -652,7 +652,9 @@ worse start, with the cross-coupled pMOS at W = 0.15 um:
 The settled start is the slower one for every code and variant, by 20 ps typical and 37 ps slow with
 two foot devices, and code 000 is the worst (111 ties with it). Cross-coupled pMOS of 0.30 um are
 about 4 % slower than those of 0.15 um and let the node that stays high droop a little further (the
-lowest such node is 87 % of VDD at the slow corner), so the cell takes 0.15 um. Our figures are below
+lowest such node is 87 % of VDD at the slow corner), so the cell takes 0.15 um. ``tests/test_stage_delay.py`` repeats the settled run of code 000 with a second deck written by hand
+(PULSE sources and 4 fF outside each output), which gives the same 169.5 and 279.1 ps for S_T and
+75.1 and 118.0 ps for CO_T with four foot devices, within 0.1 ps. Our figures are below
 the plan's (229 and 380 ps settled with two foot devices, 192 and 317 ps with four). Those come from
 a study that is not part of this project, so its start state is not known here, and the bench was not
 tuned toward them.

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from eddy_rows import stage_delay
+from eddy_rows import capacitance, stage_delay
 from eddy_rows.library import LibraryError, cell, corners
 from eddy_rows.stage_delay import StageDelayError
 
@@ -823,3 +823,45 @@ def test_falling_measurement_agrees_with_the_waveforms(tmp_path):
         after = [volts for time, volts in zip(times, waves[f"v({name})"]) if time >= edge]
         assert min(after) == pytest.approx(lowest, abs=2e-3)
         assert lowest > corner.vdd / 2
+
+
+# the falling output against a second deck
+#
+# The same settled operation written by hand: PULSE sources instead of the bench's PWL, the kit's M
+# cards turned into X instances by one substitution, and 4 fF outside each output in place of the
+# bench's 1 fF inside and 3 fF outside. Code 000 lets P_T, A_T and B_T fall, so S_T and CO_T fall.
+
+def second_deck(corner, folder):
+    vdd = corner.vdd
+    netlist = re.sub(r"^M", "XM", STUDY_CDL.read_text(), flags=re.M)
+    pe_start = 2.0
+    rail_start = pe_start + 0.025 - 0.75 * 0.06
+    lines = ["* csa_bit_dr settled operation, second deck", f".lib cornerMOSlv.lib {corner.models}",
+             f".temp {corner.temp:g}", ".include cell.spice", ".option num_threads=1",
+             f"VVDD VDD 0 {vdd:g}", "VVSS VSS 0 0",
+             f"VPE PE 0 PULSE(0 {vdd:g} {pe_start:g}n 50p 50p 10n 20n)"]
+    for name in ("P", "A", "B"):
+        lines += [f"V{name}_T {name}_T 0 PULSE({vdd:g} 0 {rail_start:g}n 60p 60p 10n 20n)",
+                  f"V{name}_F {name}_F 0 {vdd:g}"]
+    lines += ["X1 P_T P_F A_T A_F B_T B_F PE S_T S_F CO_T CO_F VDD VSS csa_bit_dr"]
+    lines += [f"C{name} {name} 0 4f" for name in ("S_T", "S_F", "CO_T", "CO_F")]
+    lines += [".tran 1p 5n 0 2p"]
+    for name in ("S_T", "CO_T"):
+        lines.append(f".measure tran d25_{name.lower()} trig v(PE) val={vdd / 2:g} rise=1 "
+                     f"targ v({name}) val={0.25 * vdd:g} fall=1")
+    lines += [".end"]
+    return netlist, "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("corner", corners(), ids=lambda corner: corner.name)
+def test_falling_delay_against_a_second_deck(dynamic_bit, corner, tmp_path):
+    job = stage_delay.Job("csa_bit_dr", STUDY_CDL, "000", corner, tmp_path / "bench", start="settled", cells=STUDY)
+    bench = stage_delay.run(job)
+
+    netlist, deck = second_deck(corner, tmp_path / "second")
+    log = capacitance.run_ngspice(tmp_path / "second", {"cell.spice": netlist, "deck.sp": deck}, StageDelayError)
+    second = {name: float(value) for name, value in re.findall(r"^d25_(\w+)\s*=\s*(\S+)", log, re.M)}
+    assert sorted(second) == ["co_t", "s_t"]
+    for name in ("S_T", "CO_T"):
+        measured = bench.delays[name][1]
+        assert second[name.lower()] == pytest.approx(measured, rel=0.05), name
