@@ -514,13 +514,19 @@ def run(job):
     return delays(log, cell, job.code, job.corner.vdd, job.folder)
 
 
-def plan(name, netlist, corners, selected=None, feet=(0,), out=RUNS, cells=None):
-    cell = described(name, cells)
-    netlist = Path(netlist)
+def checked_codes(cell, netlist, selected):
+    """The codes to run, after checking the netlist's ports and every code."""
     netlist_ports(netlist, cell)
     chosen = list(selected or codes(cell))
     for code in chosen:
         levels(cell, code)
+    return chosen
+
+
+def plan(name, netlist, corners, selected=None, feet=(0,), out=RUNS, cells=None):
+    cell = described(name, cells)
+    netlist = Path(netlist)
+    chosen = checked_codes(cell, netlist, selected)
     found = []
     for count in feet:
         variant = Path(out) / f"foot{count}" if count else Path(out)
@@ -547,10 +553,7 @@ def plan_falls(name, netlist, corners, selected=None, feet=(0,), crosses=(0.0,),
     if cell.role != "dynamic":
         raise StageDelayError(f"{name} is no dynamic cell")
     netlist = Path(netlist)
-    netlist_ports(netlist, cell)
-    chosen = list(selected or codes(cell))
-    for code in chosen:
-        levels(cell, code)
+    chosen = checked_codes(cell, netlist, selected)
     found = []
     for count in feet:
         for width in crosses:
