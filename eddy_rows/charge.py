@@ -12,8 +12,8 @@ from multiprocessing import Pool
 from pathlib import Path
 
 from eddy_rows import capacitance
-from eddy_rows.stage_delay import StageDelayError, evaluate
-from eddy_rows.library import ROOT, Corner, LibraryError, cell as library_cell, corners as library_corners, read_cell
+from eddy_rows.stage_delay import StageDelayError, described, evaluate
+from eddy_rows.library import ROOT, Corner, LibraryError, cell as library_cell, corners as library_corners
 
 EXTRACTED = ROOT / "build" / "extracted"
 RUNS = ROOT / "build" / "char" / "charge"
@@ -435,11 +435,6 @@ class Job:
     without: tuple = ()
     header: str | None = None
     cells_dir: Path | None = None
-
-
-def described(name, cells_dir=None):
-    """A library cell, or the cell of that name in another folder of cell folders."""
-    return read_cell(Path(cells_dir) / name) if cells_dir else library_cell(name)
 
 
 def run(job):

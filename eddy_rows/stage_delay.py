@@ -101,7 +101,7 @@ def codes(cell):
 
 def levels(cell, code):
     """Input levels (0 or 1) in evaluation for one code."""
-    if cell.role not in ("domino", "dynamic"):
+    if not cell.precharged:
         raise StageDelayError(f"{cell.name} is no domino cell or dynamic cell")
     rail_pins = {name for pair in cell.rails for name in pair}
     free = [name for name in cell.inputs() if name not in rail_pins and name != cell.precharge]
@@ -735,8 +735,8 @@ def main(argv=None):
             netlists["extracted"] = (args.extracted, args.out / "extracted")
         for netlist, _ in netlists.values():
             netlist_ports(netlist, cell)
-        where = {"cells": args.cell_dir} if args.cell_dir else {}
-        results = {kind: measure(args.cell, netlist, corners, args.codes, args.feet or (0,), out, args.jobs, **where)
+        results = {kind: measure(args.cell, netlist, corners, args.codes, args.feet or (0,), out, args.jobs,
+                                 cells=args.cell_dir)
                    for kind, (netlist, out) in netlists.items()}
         words = command_words(argv)
         if args.summary:

@@ -323,7 +323,7 @@ def test_summary_without_an_output_raises(bit):
 def test_command_writes_the_summary(bit, tmp_path, monkeypatch):
     ran = []
 
-    def measure(name, netlist, corners, selected, feet, out, workers):
+    def measure(name, netlist, corners, selected, feet, out, workers, cells=None):
         ran.append((Path(netlist).name, out))
         found = summary_results()[("pre-layout", TYPICAL)]
         return {(0, corner.name): found for corner in corners}
@@ -341,7 +341,7 @@ def test_command_writes_the_summary(bit, tmp_path, monkeypatch):
 
 
 def test_command_writes_the_study_of_the_netlist(tmp_path, monkeypatch):
-    def measure(name, netlist, corners, selected, feet, out, workers):
+    def measure(name, netlist, corners, selected, feet, out, workers, cells=None):
         return {(count, corner.name): {"S_F": (3.6e-10 / count, "1110")} for count in feet for corner in corners}
 
     monkeypatch.setattr(stage_delay, "measure", measure)
