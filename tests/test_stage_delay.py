@@ -865,3 +865,57 @@ def test_falling_delay_against_a_second_deck(dynamic_bit, corner, tmp_path):
     for name in ("S_T", "CO_T"):
         measured = bench.delays[name][1]
         assert second[name.lower()] == pytest.approx(measured, rel=0.05), name
+
+
+# the rising output of a domino cell against a second deck
+#
+# csa_sum_dr's worst pre-layout code 001 from its stage-delay file, written by hand: the CDL body is
+# flattened into the deck, PE is a PULSE, and the 1 fF of each dynamic node and 3 fF of each output
+# are the deck's own capacitors. A, B and C are held at the code's levels.
+
+SUM_CDL = ROOT / "cells" / "csa_sum_dr" / "csa_sum_dr.cdl"
+SUM_FILE = ROOT / "cells" / "csa_sum_dr" / "stage_delay.txt"
+
+
+def committed_sum_delay(corner):
+    """(ps, code) of S_T's pre-layout column at `corner` in the committed stage-delay file."""
+    lines = SUM_FILE.read_text().splitlines()
+    heading = next(line for line in lines if line.startswith("output")).split()[1:]
+    corner_names = next(line for line in lines if "typ_1p20V_25C" in line).split()
+    column = [index for index, (kind, name) in enumerate(zip(heading, corner_names))
+              if kind == "pre-layout" and name == corner.name]
+    assert len(column) == 1
+    words = next(line for line in lines if line.startswith("S_T ")).split()[1:]
+    return float(words[2 * column[0]]), words[2 * column[0] + 1]
+
+
+def rising_second_deck(corner, code):
+    vdd = corner.vdd
+    body = SUM_CDL.read_text().split(".SUBCKT", 1)[1].split(".ENDS", 1)[0].splitlines()[2:]
+    devices = [re.sub(r"^M", "XM", line) for line in body if line.startswith("M")]
+    levels = dict(zip("ABC", code))
+    lines = ["* csa_sum_dr rising output, second deck", f".lib cornerMOSlv.lib {corner.models}",
+             f".temp {corner.temp:g}", ".option num_threads=1", f"VVDD VDD 0 {vdd:g}", "VVSS VSS 0 0",
+             f"VPE PE 0 PULSE(0 {vdd:g} 1n 50p 50p 10n 20n)"]
+    for name, bit in levels.items():
+        lines += [f"V{name}_T {name}_T 0 {vdd * int(bit):g}", f"V{name}_F {name}_F 0 {vdd * (1 - int(bit)):g}"]
+    lines += devices
+    lines += ["Cdt dyn_t 0 1f", "Cdf dyn_f 0 1f", "CST S_T 0 3f", "CSF S_F 0 3f", ".tran 1p 3n 0 2p",
+              f".measure tran rise_st trig v(PE) val={vdd / 2:g} rise=1 targ v(S_T) val={vdd / 2:g} rise=1",
+              f".measure tran peak_sf max v(S_F) from=1n to=3n", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("corner", corners(), ids=lambda corner: corner.name)
+def test_rising_delay_against_a_second_deck(corner, tmp_path):
+    committed, code = committed_sum_delay(corner)
+    assert code == "001"
+    bench = stage_delay.run(stage_delay.Job("csa_sum_dr", SUM_CDL, code, corner, tmp_path / "bench"))
+
+    log = capacitance.run_ngspice(tmp_path / "second", {"deck.sp": rising_second_deck(corner, code)},
+                                  StageDelayError)
+    second = {name: float(value) for name, value in re.findall(r"^(rise_st|peak_sf)\s*=\s*(\S+)", log, re.M)}
+    assert sorted(second) == ["peak_sf", "rise_st"]
+    assert second["peak_sf"] < 0.1 * corner.vdd
+    assert second["rise_st"] * 1e12 == pytest.approx(bench["S_T"] * 1e12, abs=1.0)
+    assert second["rise_st"] * 1e12 == pytest.approx(committed, abs=1.0)
