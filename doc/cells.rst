@@ -133,7 +133,7 @@ more, so a column with escapes in both strips grows to 0.82 um. The keepers and 
 have contacted gates, which cannot share the gate-contact row over the tree, so they form a part of
 the cell beside the tree. The PE-gated precharges sit over the tree on one poly bar.
 
-``tech/count_csa_bit.py`` builds the three trees of the plan (the sum tree with its P level, and the
+``study/count_csa_bit.py`` builds the three trees of the plan (the sum tree with its P level, and the
 two carry trees A.B in parallel with P.(A + B)), each with its own inner nodes and only the foot
 shared, in every series order (128 netlists). ``tests/test_count.py`` checks that every one of them
 computes S and CO for all 16 codes. For each netlist and arrangement the script searches gate orders
@@ -146,8 +146,8 @@ same column. Every inner node and both dynamic nodes of each tree are precharged
 pMOS (10.5 um in pairs) sit over the tree, and the beside part holds four output inverters and four
 keepers (6.43 um of pMOS over 2.85 um of nMOS).
 
-The run ``build/venv/bin/python tech/count_csa_bit.py --limit 150 --seed 1`` wrote
-``tech/csa_bit_dr_count.txt``, which lists both orders in full:
+The run ``build/venv/bin/python study/count_csa_bit.py --limit 150 --seed 1`` wrote
+``study/csa_bit_dr/count_folded.txt``, which lists both orders in full:
 
 .. list-table::
    :header-rows: 1
@@ -565,10 +565,10 @@ cell.
 Count
 ~~~~~
 
-``tech/count_csa_bit.py --cell dynamic --limit 300 --seed 1`` counts the cell by the span rule that
+``study/count_csa_bit.py --cell dynamic --limit 300 --seed 1`` counts the cell by the span rule that
 counted the folded one, with the cross-coupled pMOS beside the tree and the four precharges over it
-(``tech/csa_bit_dr_dynamic_count.txt``), and ``--cell pp_and_st`` counts pp_and_st
-(``tech/pp_and_st_count.txt``):
+(``study/csa_bit_dr/count.txt``), and ``--cell pp_and_st`` counts pp_and_st
+(``study/pp_and_st/count.txt``):
 
 .. list-table::
    :header-rows: 1
@@ -598,7 +598,7 @@ The count escapes a net only where it must leave the tree, for a precharge, a pi
 it. The carry series nodes ka and la lie in one column each and have no precharge, so they stay in
 the tree, as a foot in one place does. The folded count escaped every such net as well, and with that
 rule the cell counts 13.88 um (29 sites) and 14.39 um (30 sites)
-(``tech/csa_bit_dr_dynamic_escape_every_net_count.txt``), which are the plan's 29 sites for one foot
+(``study/csa_bit_dr/count_escape_every_net.txt``), which are the plan's 29 sites for one foot
 device a strip. The plan's 33 sites for two foot devices a strip are not reproduced by either rule,
 because the second device costs one contacted column (0.51 um) here. The joins above the tree are not
 charged, as for the folded cell.
@@ -716,7 +716,7 @@ Both remedies were counted. The variant keeps the four precharges over the tree 
 and escapes x0, x1, ka and la to them, which the span rule counts at 14.39 um, 30 sites with two foot
 devices a strip, one site more than the stage 3 and 4 form (the file's last line applies the 34-site
 limit of the array bit, which does not bind this variant)
-(``tech/count_csa_bit.py --cell dynamic --schematic study/csa_bit_dr/csa_bit_dr_stage2.cdl``, written
+(``study/count_csa_bit.py --cell dynamic --schematic study/csa_bit_dr/csa_bit_dr_stage2.cdl``, written
 to ``study/csa_bit_dr/stage2_count.txt``). In the demonstrator that is four sites (5.6 um2) for the
 four cells of stage 2. A later PE2 costs no area in the array but two to three chain elements of
 latency on every operation (about 150 to 225 ps typical and 234 to 351 ps slow, some 10 to 15 % of

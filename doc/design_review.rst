@@ -175,7 +175,7 @@ merged cell.
        strips (0.82 um instead of 0.51 um), so 26 sites become about 31 before any net is joined
      - high
      - The span count in ``tech/template.py`` charges Metal2 escapes (M2.a + M2.b = 0.41 um each)
-       and an access slot per input, and ``tech/count_csa_bit.py`` assigns the escapes by one rule
+       and an access slot per input, and ``study/count_csa_bit.py`` assigns the escapes by one rule
        in both arrangements.
      - ``tests/test_template.py`` (hand counts of each kind of column), ``tests/test_count.py``;
        the count in ``doc/cells.rst``; the drawn cell, 49 sites against 42 counted, with the joins
@@ -197,7 +197,7 @@ merged cell.
      - medium
      - The count places them in a part beside the tree. Only the PE-gated precharges, joined by one
        poly bar, sit over the tree.
-     - ``tests/test_template.py`` (pMOS beside the tree), ``tech/count_csa_bit.py``; the drawn cell's
+     - ``tests/test_template.py`` (pMOS beside the tree), ``study/count_csa_bit.py``; the drawn cell's
        output stages beside the tree and its precharge row over it (sign-off drc, lvs and logic)
 
 Review of the template edge
@@ -225,7 +225,7 @@ tapcell's checkerboard and the 0.71 um pMOS band.
      - high
      - Both arrangements are counted first, and the edge moves only if two strips win by three sites
        or more. They won by three sites (45 against 42), so the edge is at 1.65 um in every cell.
-     - ``tech/count_csa_bit.py`` run in ``doc/cells.rst``; ``tests/test_template.py`` (edge, bands
+     - ``study/count_csa_bit.py`` run in ``doc/cells.rst``; ``tests/test_template.py`` (edge, bands
        and two-strip rows); sign-off drc, abutment and lvs of the redrawn cells and of csa_bit_dr in
        two strips
    * - The free Metal1 wire between the strips is no router track: a Via1 on track 2 breaks M1.b to
@@ -479,7 +479,7 @@ step 7 its layout, step 9 the characteriser, step 10 the cascade bench).
    * - The static-product cell counts 41 sites, not 35
      - high
      - The product moves into its own cell pp_and_st, and the output inverters go.
-     - ``tech/pp_and_st_count.txt`` (5 sites) and ``tech/csa_bit_dr_dynamic_count.txt`` (step 6); the
+     - ``study/pp_and_st/count.txt`` (5 sites) and ``study/csa_bit_dr/count.txt`` (step 6); the
        drawn widths of step 7
    * - Single-rail X and Y inside the cell break its Liberty and logic model (X rising in evaluation
        ends with all four outputs high)
@@ -538,7 +538,7 @@ tool's state machine on the planned Liberty functions and counted the cell.
      - medium
      - Step 6 runs two, three and four foot devices and takes the fastest foot that keeps the array
        bit's count within 34 sites.
-     - ``study/csa_bit_dr/stage_delay.txt`` and ``tech/csa_bit_dr_dynamic_count.txt`` (step 6, the foot
+     - ``study/csa_bit_dr/stage_delay.txt`` and ``study/csa_bit_dr/count.txt`` (step 6, the foot
        chosen in ``doc/cells.rst``)
    * - Stage 2's inner nodes start an operation at 0 V, and the node that must stay high droops by
        17.9 % of VDD at the slow corner with PE2 at stage 1's 75 % point

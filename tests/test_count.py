@@ -6,9 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from tech import count_csa_bit as count
+from study import count_csa_bit as count
 from tech import template as t
-from tech.count_csa_bit import FOOT, RAIL, Order
+from study.count_csa_bit import FOOT, RAIL, Order
 
 
 # the counted trees compute the cell
@@ -108,7 +108,7 @@ def test_span_needs_a_column_for_every_input():
 # the written count and the decision it makes
 
 CASES = Path(__file__).parent / "cases"
-COUNT_FILE = Path(count.__file__).with_name("csa_bit_dr_count.txt")
+COUNT_FILE = Path(count.__file__).parent / "csa_bit_dr" / "count_folded.txt"
 
 
 @pytest.mark.parametrize("one, two, moves", [(45, 42, True), (45, 43, False), (42, 45, False), (40, 36, True)])
@@ -279,8 +279,8 @@ def test_bands_that_cannot_share_columns_fail():
 
 # the written counts
 
-TECH = Path(count.__file__).parent
-PRODUCT_FILE = TECH / "pp_and_st_count.txt"
+STUDY = Path(count.__file__).parent
+PRODUCT_FILE = STUDY / "pp_and_st" / "count.txt"
 
 
 def strip_edges(order, lane):
@@ -288,10 +288,10 @@ def strip_edges(order, lane):
             for column, labels in enumerate(order.labels) if labels[lane]]
 
 
-@pytest.mark.parametrize("name, every_net", [("csa_bit_dr_dynamic_count.txt", False),
-                                              ("csa_bit_dr_dynamic_escape_every_net_count.txt", True)])
+@pytest.mark.parametrize("name, every_net", [("count.txt", False),
+                                              ("count_escape_every_net.txt", True)])
 def test_written_dynamic_count_holds(name, every_net):
-    text = (TECH / name).read_text()
+    text = (STUDY / "csa_bit_dr" / name).read_text()
     assert ("--escape-every-net" in text.splitlines()[0]) == every_net
     arrangements = count.read(text)
     assert set(arrangements) == set(count.FEET.values())
@@ -315,7 +315,7 @@ def test_written_dynamic_count_holds(name, every_net):
 
 
 def test_dynamic_count_without_risers_fails():
-    text = (TECH / "csa_bit_dr_dynamic_count.txt").read_text()
+    text = (STUDY / "csa_bit_dr" / "count.txt").read_text()
     garbled = "\n".join(line for line in text.splitlines() if "risers:" not in line)
     with pytest.raises(ValueError, match="risers"):
         count.read(garbled)

@@ -402,7 +402,7 @@ def edge_moves(one_strip_sites, two_strip_sites, margin=3):
 
 # csa_bit_dr in its dynamic-node form
 
-STUDY = Path(__file__).resolve().parents[1] / "study"
+STUDY = Path(__file__).resolve().parent
 BIT_CDL = STUDY / "csa_bit_dr" / "csa_bit_dr.cdl"
 PRODUCT_CDL = STUDY / "pp_and_st" / "pp_and_st.cdl"
 BIT_INPUTS = ["P_T", "P_F", "A_T", "A_F", "B_T", "B_F", "PE"]
@@ -635,7 +635,7 @@ def main_bit(args):
         option += " --escape-every-net"
     _, product_sites, _ = product_count()
     best = best_arrangements(list(bit_jobs(args.limit, args.seed, parts)), args.workers)
-    print(f"# Written by tech/count_csa_bit.py --cell dynamic{option} --limit {args.limit} --seed {args.seed}.")
+    print(f"# Written by study/count_csa_bit.py --cell dynamic{option} --limit {args.limit} --seed {args.seed}.")
     if parts.joined is None:
         print("# Escapes: every net but the rail and a lone foot, as in the folded count.")
     else:
@@ -669,14 +669,14 @@ def main(argv=None):
                         help="with --cell dynamic, count this variant of the schematic")
     args = parser.parse_args(argv)
     if args.cell == "pp_and_st":
-        print("# Written by tech/count_csa_bit.py --cell pp_and_st.")
+        print("# Written by study/count_csa_bit.py --cell pp_and_st.")
         print(describe_product(*product_count()))
         return 0
     if args.cell == "dynamic":
         return main_bit(args)
 
     best = best_arrangements(list(jobs(args.limit, args.seed)), args.workers)
-    print(f"# Written by tech/count_csa_bit.py --limit {args.limit} --seed {args.seed}.")
+    print(f"# Written by study/count_csa_bit.py --limit {args.limit} --seed {args.seed}.")
     for arrangement in ("one strip", "two strips"):
         if arrangement not in best:
             print(f"{arrangement}: no order found", file=sys.stderr)
