@@ -19,7 +19,8 @@ DESCRIPTION = "cell.toml"
 ROLES = ("tap", "filler", "logic", "domino", "dynamic")
 KEYS = {"role", "function", "precharge", "legal"}
 NAME = re.compile(r"[A-Za-z_]\w*")
-RAIL_PAIR = re.compile(r"!\(\s*(\w+)\s*&\s*(\w+)\s*\)")
+# a pair is written !(X_T & X_F), which allows the spacer, or (X_T ^ X_F), which allows valid codes only
+RAIL_PAIR = re.compile(r"!\(\s*(\w+)\s*&\s*(\w+)\s*\)|\(\s*(\w+)\s*\^\s*(\w+)\s*\)")
 
 
 class LibraryError(Exception):
@@ -80,8 +81,8 @@ def precharge_pin(expression, inputs, where):
 
 
 def rail_pairs(expression, inputs, where, precharge=None):
-    """(true, false) pairs of a legal expression written as !(X_T & X_F) & !(Y_T & Y_F) ..., or for a
-    dynamic cell as !PE | !(X_T & X_F) & ..., which allows any code while it precharges."""
+    """(true, false) pairs of a legal expression written as !(X_T & X_F) & (Y_T ^ Y_F) ..., or for a
+    dynamic cell as !PE | (X_T ^ X_F) & ..., which allows any code while it precharges."""
     if precharge is not None:
         found = re.fullmatch(rf"\s*!\s*{re.escape(precharge)}\s*\|(.*)", expression)
         if not found:
@@ -93,8 +94,8 @@ def rail_pairs(expression, inputs, where, precharge=None):
     for term in terms:
         found = RAIL_PAIR.fullmatch(term)
         if not found:
-            raise LibraryError(f"{where}: cannot read {term!r} of legal as !(TRUE & FALSE)")
-        pairs.append((found[1], found[2]))
+            raise LibraryError(f"{where}: cannot read {term!r} of legal as !(TRUE & FALSE) or (TRUE ^ FALSE)")
+        pairs.append((found[1], found[2]) if found[1] else (found[3], found[4]))
     used = [name for pair in pairs for name in pair]
     if len(set(used)) != len(used) or not set(used) <= set(inputs):
         raise LibraryError(f"{where}: legal must pair distinct inputs, not {expression!r}")

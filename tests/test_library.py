@@ -57,6 +57,24 @@ def test_dynamic_description(case_cells):
     assert cell.rails == (("A_T", "A_F"), ("B_T", "B_F"))
 
 
+@pytest.mark.parametrize("legal", ["!PE | (A_T ^ A_F) & (B_T ^ B_F)", "!PE | !(A_T & A_F) & (B_T ^ B_F)",
+                                   "!PE | ( A_T^A_F ) & !( B_T&B_F )"])
+def test_dynamic_legal_of_valid_codes(case_cells, legal):
+    edit(case_cells / "and2_dr" / "cell.toml", 'role = "domino"', 'role = "dynamic"')
+    edit(case_cells / "and2_dr" / "cell.toml", '"!(A_T & A_F) & !(B_T & B_F)"', f'"{legal}"')
+    cell = library.read_cells(case_cells)["and2_dr"]
+    assert cell.rails == (("A_T", "A_F"), ("B_T", "B_F"))
+
+
+@pytest.mark.parametrize("legal", ["!PE | (A_T | A_F) & (B_T ^ B_F)", "!PE | !(A_T ^ A_F) & (B_T ^ B_F)",
+                                   "!PE | (A_T ^ A_F ^ B_T) & (B_T ^ B_F)", "!PE | (A_T ^ A_F) & (A_T ^ B_F)"])
+def test_garbled_legal_of_valid_codes(case_cells, legal):
+    edit(case_cells / "and2_dr" / "cell.toml", 'role = "domino"', 'role = "dynamic"')
+    edit(case_cells / "and2_dr" / "cell.toml", '"!(A_T & A_F) & !(B_T & B_F)"', f'"{legal}"')
+    with pytest.raises(LibraryError, match="cannot read|distinct inputs"):
+        library.read_cells(case_cells)
+
+
 def test_domino_legal_takes_no_precharge_term(case_cells):
     edit(case_cells / "and2_dr" / "cell.toml", 'legal = "!(A_T', 'legal = "!PE | !(A_T')
     with pytest.raises(LibraryError, match="cannot read '!PE | !"):
