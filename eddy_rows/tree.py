@@ -2,7 +2,9 @@
 left to right, Metal2 lines from its contacts to Metal3 lanes, a PE-gated precharge row over it and the
 output inverters and keepers beside it."""
 import itertools
-from dataclasses import dataclass
+from dataclasses import dataclass, field
+
+import klayout.db as db
 
 from eddy_rows import cdl
 from eddy_rows.draw import Cell, Gate, Node, neck, pad
@@ -25,6 +27,8 @@ LOWER_VIA = t.LOWER_PAD[0] + rule("V1.c") + rule("V1.a") // 2 + 40
 UPPER_VIA = t.UPPER_PAD[1] - rule("V1.c") - rule("V1.a") // 2 - 40
 PAD = 330
 TRACK5 = t.track_y(5)
+# a poly arch joins two columns of one input over the gate contact of the column between them
+ARCH = (t.GATE_ROW + t.GATE_PAD // 2 + rule("Gat.b"), t.GATE_ROW + t.GATE_PAD // 2 + rule("Gat.b") + t.L_MIN)
 GATE_TOP = t.UPPER_STRIP[1] + rule("Gat.c")
 # a one-strip cell reaches its rail on a Via1 over a Metal1 tab from the VSS rail, below the free wire
 RAIL_VIA = t.RAIL_WIDTH // 2 + rule("M1.b") + rule("V1.a") // 2
@@ -39,6 +43,8 @@ VIA_REACH = rule("V1.a") // 2 + rule("V1.c1")
 LANDING_HEIGHT = rule("V1.a") + 2 * rule("V1.c")
 # drain Metal1 runs M1.b clear of the track-5 joins below and of the VDD rail above
 DRAIN_ROW = (TRACK5 + HALF + rule("M1.b"), t.HEIGHT - t.RAIL_WIDTH // 2 - rule("M1.b"))
+# a net on Metal1 under the precharge row, whose Via1 landings keep M1.b to the drains
+CHANNEL = DRAIN_ROW[0] - rule("M1.b") - LANDING_HEIGHT // 2
 
 # output stages beside the tree
 N_CONTACT = 745
@@ -64,8 +70,13 @@ class Design:
     access: dict
     precharged: dict
     tree: list
-    left_stages: list
-    right_stages: list
+    left_stages: list = field(default_factory=list)
+    right_stages: list = field(default_factory=list)
+    left_pairs: list = field(default_factory=list)
+    right_pairs: list = field(default_factory=list)
+    arched: dict = field(default_factory=dict)
+    plain: tuple = ()
+    drain_reach: int = SHIFT
 
     def __post_init__(self):
         schematic = cdl.cell(self.name)
@@ -77,14 +88,25 @@ class Design:
             return found.pop()
 
         stages = self.left_stages + self.right_stages
+        pairs = self.left_pairs + self.right_pairs
+        if bool(stages) == bool(pairs):
+            raise ValueError(f"{self.name}: a cell has output stages or cross-coupled pairs beside its tree")
         self.tree_w, self.tree_l = size(*self.tree)
         self.widths = {net: size(*devices)[0] for net, devices in self.precharged.items()}
         for net, devices in self.precharged.items():
             if size(*devices)[1] != t.L_MIN:
                 raise ValueError(f"the precharge of {net} is not of the least length")
-        self.keeper = size(*[device for stage in stages for device in stage[2]])
-        self.inv_p = size(*[device for stage in stages for device in stage[3]])
-        self.inv_n = size(*[device for stage in stages for device in stage[4]])
+        for name, (first, second) in self.arched.items():
+            if second - first < 2 or self.columns[first] != name or self.columns[second] != name:
+                raise ValueError(f"{self.name}: arch of {name} must join two of its columns with one between")
+            if self.access.get(name) != first:
+                raise ValueError(f"{self.name}: {name} is reached at the contacted column {first} of its arch")
+        if stages:
+            self.keeper = size(*[device for stage in stages for device in stage[2]])
+            self.inv_p = size(*[device for stage in stages for device in stage[3]])
+            self.inv_n = size(*[device for stage in stages for device in stage[4]])
+        else:
+            self.cross = size(*[device for pair in pairs for device in pair[2:]])
         if self.lower is None:
             self.lower = ["-"] * len(self.upper)
             self.bands = {"upper": (t.NMOS_TOP - self.tree_w, t.NMOS_TOP)}
@@ -95,11 +117,15 @@ class Design:
         if len(self.upper) != len(self.columns) + 1 or len(self.lower) != len(self.upper):
             raise ValueError(f"{self.name}: each strip has one node more than there are columns")
         self.poly_bottom = min(band[0] for band in self.bands.values()) - rule("Gat.c")
-        self.n_inv = (N_CONTACT - self.inv_n[0] // 2, N_CONTACT + self.inv_n[0] // 2, self.inv_n[1])
-        self.inverter_pad = self.n_inv[1] + rule("Cnt.e") + CONT // 2
-        self.p_full = (t.PMOS_TOP - self.inv_p[0], t.PMOS_TOP, self.inv_p[1])
-        self.p_keep = (t.PMOS_BOTTOM, t.PMOS_BOTTOM + self.keeper[0], self.keeper[1])
-        self.stage_width = 2 * t.CONTACTED_END + self.inv_p[1] + self.keeper[1] + t.CONTACTED_GAP
+        if stages:
+            self.n_inv = (N_CONTACT - self.inv_n[0] // 2, N_CONTACT + self.inv_n[0] // 2, self.inv_n[1])
+            self.inverter_pad = self.n_inv[1] + rule("Cnt.e") + CONT // 2
+            self.p_full = (t.PMOS_TOP - self.inv_p[0], t.PMOS_TOP, self.inv_p[1])
+            self.p_keep = (t.PMOS_BOTTOM, t.PMOS_BOTTOM + self.keeper[0], self.keeper[1])
+            self.stage_width = 2 * t.CONTACTED_END + self.inv_p[1] + self.keeper[1] + t.CONTACTED_GAP
+        else:
+            self.p_cross = (t.PMOS_BOTTOM, t.PMOS_BOTTOM + self.cross[0], self.cross[1])
+            self.stage_width = 2 * t.CONTACTED_END + 2 * self.cross[1] + t.CONTACTED_GAP
 
     @property
     def two_strips(self):
@@ -154,20 +180,29 @@ class Plan:
     @staticmethod
     def slots(design, j):
         """Contact places of node j, left to right: (members, has a Metal2 line, apart from the one before
-        by an active break)."""
+        by an active break). A strip broken at j puts its left net in the left group and its right net in
+        the right one, and a strip that is not broken there joins the right group. Every lined net of a
+        group takes a place of its own."""
         upper, lower = nets_of(design.upper[j]), nets_of(design.lower[j])
-        lined = lambda net: net not in ("foot", "VSS", "-")
-        with_lower = lambda members: members + [("lower", lower[0])] if lower[0] != "-" else members
-        if len(lower) == 2:
-            first, second = [("lower", lower[0])], [("lower", lower[1]), ("upper", upper[0])]
-            return [(first, lined(lower[0]), False),
-                    (second, any(lined(net) for _, net in second), True)]
-        if len(upper) == 2:
-            first, second = [("upper", upper[0])], with_lower([("upper", upper[1])])
-            return [(first, lined(upper[0]), False), (second, any(lined(net) for _, net in second), True)]
-        if lined(lower[0]) and lined(upper[0]):
-            return [([("lower", lower[0])], True, False), ([("upper", upper[0])], True, False)]
-        return [(with_lower([("upper", upper[0])]), lined(lower[0]) or lined(upper[0]), False)]
+        lined = lambda net: net not in ("foot", "VSS", "-") and net not in design.plain
+        groups = [[], []]
+        for strip, nets in (("lower", lower), ("upper", upper)):
+            if nets == ["-"]:
+                continue
+            if len(nets) == 2:
+                groups[0].append((strip, nets[0]))
+                groups[1].append((strip, nets[1]))
+            else:
+                groups[1].append((strip, nets[0]))
+        found = []
+        for index, members in enumerate(group for group in groups if group):
+            own = [member for member in members if lined(member[1])]
+            rest = [member for member in members if not lined(member[1])]
+            places = [[member] for member in own] or [[]]
+            places[0] = places[0] + rest
+            for number, place in enumerate(places):
+                found.append((place, bool(own), index > 0 and number == 0))
+        return found
 
 
 def grid(x):
@@ -195,7 +230,7 @@ def draw_tree(cell, design, plan):
         cell.box("Activ", start, bottom, run_of(plan, strip, len(nodes) - 1)[1], top)
         contact_y = LOWER_CONTACT if strip == "lower" else UPPER_CONTACT
         for (s, j, net), x in plan.contact.items():
-            if s == strip:
+            if s == strip and net not in design.plain:
                 cell.contact(x, contact_y)
 
     # gate columns through the strips
@@ -210,7 +245,7 @@ def main_pads(cell, design, plan):
     foot = []
     for (strip, j, net), x in plan.contact.items():
         bottom, top = rows[strip]
-        if net == "VSS":
+        if net == "VSS" or net in design.plain:
             continue
         cell.m1(x - PAD // 2, bottom, x + PAD // 2, top)
         if net == "foot":
@@ -279,14 +314,28 @@ def pack(spans):
     return found
 
 
-def lane_plan(spans):
-    """Metal3 lane y of each net."""
+def lane_plan(spans, track5=None):
+    """{net: (layer, y)} of the nets that run along the cell: Metal3 lanes, and where the lanes run out and
+    `track5` gives the Metal1 spans already on track 5, Metal1 under the precharge row beside them."""
     found = pack(spans)
-    for net, lane in found.items():
-        if lane >= len(LANES):
-            x1, x2 = spans[net]
-            raise ValueError(f"no Metal3 lane is free for {net} from {x1} to {x2}")
-    return {net: LANES[lane] for net, lane in found.items()}
+    if max(found.values(), default=-1) < len(LANES):
+        return {net: ("Metal3", LANES[lane]) for net, lane in found.items()}
+    if track5 is not None:
+        for count in (1, 2):
+            for nets in itertools.combinations(sorted(spans), count):
+                metal = [(spans[net][0] - VIA_REACH, spans[net][1] + VIA_REACH) for net in nets]
+                others = list(track5) + metal
+                if not all(apart(span, other) for span in metal for other in others if other is not span):
+                    continue
+                rest = {net: span for net, span in spans.items() if net not in nets}
+                lanes = pack(rest)
+                if max(lanes.values(), default=-1) < len(LANES):
+                    plan = {net: ("Metal3", LANES[lane]) for net, lane in lanes.items()}
+                    plan.update({net: ("Metal1", CHANNEL) for net in nets})
+                    return plan
+    net = next(net for net, lane in found.items() if lane >= len(LANES))
+    x1, x2 = spans[net]
+    raise ValueError(f"no Metal3 lane is free for {net} from {x1} to {x2}")
 
 
 # precharge row
@@ -323,25 +372,26 @@ def drain_metal(line_x, x):
     return low, high
 
 
-def facing(drains, keep_out, widths):
+def facing(drains, keep_out, widths, drift=SHIFT, gate_out=()):
     """A PE-gated pMOS for each drain line, packed left to right. Each device is (line x, contact x, side):
-    its drain contact may sit up to SHIFT off its line, joined to it on Metal1, and its gate and VDD
+    its drain contact may sit up to `drift` off its line, joined to it on Metal1, and its gate and VDD
     contact lie on that side. A device facing left shares the VDD contact of a right-facing one before it
-    when both are of one width."""
+    when both are of one width. No device reaches into `keep_out`, and no gate into `gate_out`."""
     reach = CONT // 2 + rule("Cnt.c")
     device = 2 * DEVICE_REACH
     placed, boxes, metal, vdd_of = [], [], [], []
 
-    def clear(low, high):
-        return all(high <= a or low >= b for a, b in keep_out)
+    def clear(low, high, spans=keep_out):
+        return all(high <= a or low >= b for a, b in spans)
 
     for line_x in drains:
         best = None
-        for shift in range(-SHIFT, SHIFT + 1, t.GRID * 6):
+        for shift in range(-drift, drift + 1, t.GRID * 6):
             x = line_x + shift
             for side in (-1, 1):
                 low, high = (x - reach, x + device + reach) if side > 0 else (x - device - reach, x + reach)
-                if not clear(low, high):
+                gate = x + side * DEVICE_REACH
+                if not clear(low, high) or not clear(gate - t.L_MIN // 2, gate + t.L_MIN // 2, gate_out):
                     continue
                 if boxes and placed[-1][2] > 0 and side < 0 and x - placed[-1][1] >= 2 * device \
                         and widths[line_x] == widths[placed[-1][0]]:
@@ -451,21 +501,78 @@ def stage(cell, design, left, out, dyn, mirror):
     return dyn_node.x, [p_items[1], p_items[3]], column
 
 
+# Gate contacts of a cross-coupled pair sit in the empty nMOS band under it: the true rail's on
+# track 2 and the false rail's on track 3, each joined on Metal1 to the drain of the other rail.
+PAIR_Y = {"true": t.track_y(2), "false": t.track_y(3)}
+
+
+def pair(cell, design, left, true, false):
+    """Cross-coupled pMOS of one rail pair from x = left, true drain on the left: returns the x of the two
+    rails' lines, {net: x}, and the pMOS gates."""
+    items = [Node(true, [P_CONTACT]), Gate(false, *design.p_cross), Node("VDD", [P_CONTACT]),
+             Gate(true, *design.p_cross), Node(false, [P_CONTACT])]
+    cell.strip(left, items, along="x")
+    true_node, false_gate, vdd, true_gate, false_node = items
+
+    # each gate drops to its contact, which a Metal1 bar joins to the other drain's line
+    for gate, node, net, side in ((true_gate, true_node, true, "true"), (false_gate, false_node, false, "false")):
+        y = PAIR_Y[side]
+        pad(cell, gate, gate.x, y)
+        low, high = sorted((gate.x, node.x))
+        bar = (low - VIA_REACH, y - HALF, high + VIA_REACH, y + HALF)
+        cell.m1(*bar)
+        cell.label(net, *bar)
+        via(cell, node.x, y)
+        via(cell, node.x, P_CONTACT)
+        # the drain's landing runs M1.b short of the VDD line and outwards from there far enough for M1.d
+        inner = vdd.x - COVER - rule("M1.b") if node is true_node else vdd.x + COVER + rule("M1.b")
+        outer = inner - area_length(LANDING_HEIGHT) if node is true_node else inner + area_length(LANDING_HEIGHT)
+        low, high = sorted((inner, outer))
+        cell.m1(min(low, node.x - VIA_REACH), P_CONTACT - LANDING_HEIGHT // 2, max(high, node.x + VIA_REACH),
+                P_CONTACT + LANDING_HEIGHT // 2)
+    cell.vline(vdd.x, P_CONTACT - COVER, t.HEIGHT)
+    return {true: true_node.x, false: false_node.x}, [false_gate, true_gate]
+
+
+def pair_cuts(gates):
+    """Active cut back beside each short cross-coupled gate, above the cut of neck(), so that the contacted
+    nodes on both sides keep Act.b across the poly end cap and still enclose their contacts by Cnt.c."""
+    aside = max(0, -(-(rule("Act.b") - t.L_MIN) // 2 // t.GRID) * t.GRID)
+    top = P_CONTACT + CONT // 2 + rule("Cnt.c")
+    return [(gate.left - aside, gate.top, gate.right + aside, top) for gate in gates]
+
+
+def pair_lines(design, left, true, false):
+    """Line x of each rail of a pair drawn from x = left, as pair() draws them."""
+    reach = CONT // 2 + rule("Cnt.c")
+    return {true: left + reach, false: left + design.stage_width - reach}
+
+
+def pair_left(left):
+    """The first place at or right of `left` where a pair's middle node, which its pins are reached over,
+    sits on a routing track."""
+    middle = CONT // 2 + rule("Cnt.c") + 2 * DEVICE_REACH
+    return -(-(left + middle) // t.SITE) * t.SITE - middle
+
+
 def lanes_needed(spans):
     return max(pack(spans).values(), default=-1) + 1
 
 
-def drains(design, lines, keep_out, fixed):
+def drains(design, lines, keep_out, fixed, gate_out=()):
     """Precharge drain line of each precharged net, one of its own lines, chosen so that the row fits and the
     nets need the fewest Metal3 lanes, then the shortest; fixed holds other places each net must reach."""
     nets = sorted(design.widths)
     own = [sorted(x for x, name in lines.items() if name == net) for net in nets]
+    missing = [net for net, xs in zip(nets, own) if not xs]
+    if missing:
+        raise ValueError(f"{design.name}: precharged {' '.join(missing)} has no line in the tree")
     best, furthest = None, None
     for choice in itertools.product(*own):
         taken = dict(zip(choice, nets))
         xs = sorted(taken)
         try:
-            devices = facing(xs, keep_out, {x: design.widths[taken[x]] for x in xs})
+            devices = facing(xs, keep_out, {x: design.widths[taken[x]] for x in xs}, design.drain_reach, gate_out)
         except RowError as error:
             if furthest is None or error.placed > furthest.placed:
                 furthest = error
@@ -482,57 +589,124 @@ def drains(design, lines, keep_out, fixed):
     return best[1], best[2]
 
 
+def sides(design):
+    """(kind, entry) of the blocks left and right of the tree, output stages or cross-coupled pairs."""
+    return ([("stage", entry) for entry in design.left_stages] + [("pair", entry) for entry in design.left_pairs],
+            [("stage", entry) for entry in design.right_stages] + [("pair", entry) for entry in design.right_pairs])
+
+
+def place_sides(design, blocks, start):
+    lefts, x = [], start
+    for kind, _ in blocks:
+        if kind == "pair":
+            x = pair_left(x)
+        lefts.append(x)
+        x += design.stage_width + t.BREAK
+    return lefts
+
+
+def side_lines(design, blocks, lefts, mirror):
+    """{net: (x, [y of its vias])} of the lines that each block takes to the lanes."""
+    reach = CONT // 2 + rule("Cnt.c")
+    found = {}
+    for (kind, entry), x in zip(blocks, lefts):
+        if kind == "stage":
+            line_x = x + reach if mirror else x + design.stage_width - reach
+            found[entry[1]] = (line_x, [design.inverter_pad, P_CONTACT])
+        else:
+            for net, line_x in pair_lines(design, x, entry[0], entry[1]).items():
+                found[net] = (line_x, [PAIR_Y["true" if net == entry[0] else "false"], P_CONTACT])
+    return found
+
+
+def arches(design, plan):
+    """x spans of the poly arches over the gate row."""
+    half = design.tree_l // 2
+    return {net: (plan.gate_x[first] - half, plan.gate_x[second] + half) for net, (first, second) in design.arched.items()}
+
+
 def floorplan(design):
-    """Stage and tree positions, widened before a node wherever the precharge row over the tree needs room."""
+    """Side and tree positions, widened before a node wherever the precharge row over the tree needs room."""
     reach = CONT // 2 + rule("Cnt.c")
     width = design.stage_width
-    stage_lefts = [EDGE + k * (width + t.BREAK) for k in range(len(design.left_stages))]
-    tree_left = stage_lefts[-1] + width + t.BREAK
+    left_blocks, right_blocks = sides(design)
+    left_lefts = place_sides(design, left_blocks, EDGE)
+    tree_left = left_lefts[-1] + width + t.BREAK if left_lefts else EDGE
     extra = {}
     for _ in range(ROOM_TRIES):
         plan = Plan(design, tree_left + reach, extra)
-        right_lefts = [plan.right + reach + t.BREAK + k * (width + t.BREAK) for k in range(len(design.right_stages))]
-        dyn_lines = {stage[1]: x + width - reach for stage, x in zip(design.left_stages, stage_lefts)}
-        dyn_lines.update({stage[1]: x + reach for stage, x in zip(design.right_stages, right_lefts)})
-        lines = {x: net for (_, _, net), x in plan.contact.items() if net not in ("foot", "VSS")}
+        right_lefts = place_sides(design, right_blocks, plan.right + reach + t.BREAK)
+        fixed = side_lines(design, left_blocks, left_lefts, False)
+        fixed.update(side_lines(design, right_blocks, right_lefts, True))
+        lines = {x: net for (_, _, net), x in plan.contact.items() if net not in ("foot", "VSS") + tuple(design.plain)}
         pe_x = plan.gate_x[design.access["PE"]]
         keep_out = [(pe_x - design.tree_l // 2 - rule("Gat.d"), pe_x + design.tree_l // 2 + rule("Gat.d")),
-                    (-10 ** 6, tree_left), (right_lefts[0] - t.BREAK, 10 ** 6)]
+                    (-10 ** 6, tree_left), (right_lefts[0] - t.BREAK if right_lefts else plan.right + reach, 10 ** 6)]
+        # a precharge gate keeps Gat.b to an arch, which it would otherwise cross on its way to the bar
+        gate_out = [(low - rule("Gat.b"), high + rule("Gat.b")) for low, high in arches(design, plan).values()]
         try:
-            taken, devices = drains(design, lines, keep_out, {net: [x] for net, x in dyn_lines.items()})
+            taken, devices = drains(design, lines, keep_out, {net: [x] for net, (x, _) in fixed.items()}, gate_out)
         except RowError as error:
             node = next(j for (_, j, _), x in plan.contact.items() if x == error.line_x)
             extra[node] = extra.get(node, 0) + ROOM_STEP
             continue
-        return plan, stage_lefts, right_lefts, dyn_lines, lines, taken, devices
+        return plan, (left_blocks, left_lefts), (right_blocks, right_lefts), fixed, lines, taken, devices
     raise ValueError(f"the precharge row found no room in {ROOM_TRIES} tries")
 
 
+def track5_joins(design, plan):
+    """{input: gate x} of the inputs whose columns join on Metal1 along track 5."""
+    joined = {}
+    for k, net in enumerate(design.columns):
+        if net in design.bridged or net in design.arched or net == "PE":
+            continue
+        joined.setdefault(net, []).append(plan.gate_x[k])
+    spans = sorted((min(xs), max(xs)) for xs in joined.values() if len(xs) > 1)
+    for first, second in zip(spans, spans[1:]):
+        if first[1] + 2 * HALF + rule("M1.b") > second[0]:
+            raise ValueError(f"{design.name}: inputs joined on track 5 overlap at {second[0]}")
+    return joined
+
+
+def places_spans(places):
+    return {net: (min(xs), max(xs)) for net, xs in places.items() if len(xs) > 1}
+
+
 def build(design):
-    plan, stage_lefts, right_lefts, dyn_lines, lines, taken, devices = floorplan(design)
-    width = right_lefts[-1] + design.stage_width + EDGE
+    plan, (left_blocks, left_lefts), (right_blocks, right_lefts), fixed, lines, taken, devices = floorplan(design)
+    width = (right_lefts[-1] + design.stage_width if right_lefts else plan.right + CONT // 2 + rule("Cnt.c")) + EDGE
     cell = Cell(design.name, -(-width // t.SITE))
     cell.frame()
 
-    # output stages
-    stage_gates, columns = [], []
-    for stages, lefts, mirror in ((design.left_stages, stage_lefts, False),
-                                  (design.right_stages, right_lefts, True)):
-        for (out, dyn, *_), x in zip(stages, lefts):
-            dyn_x, gates, column = stage(cell, design, x, out, dyn, mirror)
-            if dyn_x != dyn_lines[dyn]:
-                raise ValueError(f"the {dyn} line of its stage lies at {dyn_x}, the plan has {dyn_lines[dyn]}")
+    # output stages or cross-coupled pairs beside the tree
+    stage_gates, columns, cuts = [], [], []
+    for blocks, lefts, mirror in ((left_blocks, left_lefts, False), (right_blocks, right_lefts, True)):
+        for (kind, entry), x in zip(blocks, lefts):
+            if kind == "stage":
+                out, dyn, *_ = entry
+                line_x, gates, column = stage(cell, design, x, out, dyn, mirror)
+                columns.append(column)
+                drawn = {dyn: line_x}
+            else:
+                drawn, gates = pair(cell, design, x, entry[0], entry[1])
+                cuts += pair_cuts(gates)
+            for net, line_x in drawn.items():
+                if line_x != fixed[net][0]:
+                    raise ValueError(f"the {net} line of its block lies at {line_x}, the plan has {fixed[net][0]}")
             stage_gates += gates
-            columns.append(column)
     # neck() rebuilds the whole active layer, so it runs before the tree is drawn
     neck(cell, stage_gates, columns)
+    if cuts:
+        active = cell.region("Activ") - db.Region([db.Box(*box) for box in cuts])
+        cell.top.shapes(cell.index["Activ"]).clear()
+        cell.top.shapes(cell.index["Activ"]).insert(active)
 
     # tree
     draw_tree(cell, design, plan)
     main_pads(cell, design, plan)
     contact_y = {"lower": LOWER_VIA, "upper": UPPER_VIA}
     for (strip, _, net), x in plan.contact.items():
-        if net not in ("foot", "VSS"):
+        if net not in ("foot", "VSS") + tuple(design.plain):
             via(cell, x, contact_y[strip])
 
     # precharge row and the PE bar, joined to the foot column
@@ -548,19 +722,26 @@ def build(design):
         places.setdefault(net, set()).add(x)
     for x, net in taken.items():
         places.setdefault(net, set()).add(x)
-    for net, x in dyn_lines.items():
+    for net, (x, _) in fixed.items():
         places.setdefault(net, set()).add(x)
     spans = {net: (min(xs), max(xs)) for net, xs in places.items() if len(xs) > 1}
-    lane_of = lane_plan(spans)
+    joined = track5_joins(design, plan)
+    lane_of = lane_plan(spans, [(min(xs) - HALF, max(xs) + HALF) for xs in joined.values() if len(xs) > 1])
     land = rule("V2.a") // 2 + rule("M3.c1")
     for net, (x1, x2) in spans.items():
-        y = lane_of[net]
+        layer, y = lane_of[net]
+        if layer == "Metal1":
+            cell.m1(x1 - VIA_REACH, y - LANDING_HEIGHT // 2, x2 + VIA_REACH, y + LANDING_HEIGHT // 2)
+            for x in places[net]:
+                via(cell, x, y)
+            continue
         cell.box("Metal3", x1 - land, y - rule("M3.a") // 2, x2 + land, y + rule("M3.a") // 2)
         for x in places[net]:
             via2(cell, x, y)
 
     # Metal2 lines: pad or stage via, lane and drain
-    starts = {x: contact_y[strip] for (strip, j, net), x in plan.contact.items() if net not in ("foot", "VSS")}
+    starts = {x: contact_y[strip] for (strip, j, net), x in plan.contact.items()
+              if net not in ("foot", "VSS") + tuple(design.plain)}
     for net, xs in places.items():
         for x in xs:
             ys = []
@@ -570,35 +751,38 @@ def build(design):
                 ys.append(P_CONTACT)
                 via(cell, x, P_CONTACT)
             if net in lane_of:
-                ys.append(lane_of[net])
-            if x == dyn_lines.get(net):
-                ys += [design.inverter_pad, P_CONTACT]
+                ys.append(lane_of[net][1])
+            if net in fixed and x == fixed[net][0]:
+                ys += fixed[net][1]
             if len(ys) > 1:
                 line(cell, x, min(ys), max(ys))
 
-    # gate row: contacts, bridges and the track-5 joins
+    # gate row: contacts, bridges, arches and the track-5 joins
+    for net, (low, high) in arches(design, plan).items():
+        cell.poly(low, ARCH[0], high, ARCH[1])
+        for k in design.arched[net]:
+            x = plan.gate_x[k]
+            cell.poly(x - half, GATE_TOP, x + half, ARCH[0])
+    uncontacted = {design.arched[net][1] for net in design.arched}
     for k, x in enumerate(plan.gate_x):
         bridged = [pair for pair in design.bridged.values() if k in pair]
-        if bridged and k != bridged[0][0]:
+        if (bridged and k != bridged[0][0]) or k in uncontacted:
             continue
         cell.gate_contact(x, t.GATE_ROW, m1_along="x")
         cell.poly(x - t.GATE_PAD // 2, t.GATE_ROW - t.GATE_PAD // 2, x + t.GATE_PAD // 2, t.GATE_ROW + t.GATE_PAD // 2)
         if bridged:
             other = plan.gate_x[bridged[0][1]]
             cell.poly(x, t.GATE_ROW - t.GATE_PAD // 2, other + half, t.GATE_ROW + t.GATE_PAD // 2)
-    joined = {}
-    for k, net in enumerate(design.columns):
-        if net in design.bridged or net == "PE":
-            continue
-        joined.setdefault(net, []).append(plan.gate_x[k])
     for net, xs in joined.items():
         if len(xs) < 2:
             continue
         for x in xs:
             cell.m1(x - HALF, t.GATE_ROW, x + HALF, TRACK5 + HALF)
         cell.m1(min(xs) - HALF, TRACK5 - HALF, max(xs) + HALF, TRACK5 + HALF)
-    # pins: gate contacts reach up to track 5, those under a track-5 join grow sideways instead
+    # pins: gate contacts reach up to track 5, those under a track-5 join or a Metal1 net grow sideways instead
     spans = [(min(xs) - HALF, max(xs) + HALF) for xs in joined.values() if len(xs) > 1]
+    spans += [(low - VIA_REACH, high + VIA_REACH) for net, (low, high) in places_spans(places).items()
+              if lane_of.get(net, ("",))[0] == "Metal1"]
     for net, k in design.access.items():
         x = plan.gate_x[k]
         if any(low <= x <= high for low, high in spans) and not (net in joined and len(joined[net]) > 1):

@@ -29,7 +29,7 @@ def test_spans_keep_m1b(second, clear):
 
 def test_nets_apart_share_a_lane():
     lanes = tree.lane_plan({"a": (0, 1000), "b": (1000 + GAP, 3000)})
-    assert lanes["a"] == lanes["b"] == tree.LANES[0]
+    assert lanes["a"] == lanes["b"] == ("Metal3", tree.LANES[0])
 
 
 def test_nets_one_grid_step_too_close_take_two_lanes():
@@ -54,13 +54,17 @@ def test_lanes_sit_on_inner_metal3_tracks():
 
 def test_plan_keeps_lines_and_breaks_apart():
     plan = tree.Plan(DESIGN, 0)
-    xs = sorted(x for (_, _, net), x in plan.contact.items() if net not in ("foot", "VSS"))
+    xs = sorted(x for (_, _, net), x in plan.contact.items() if net not in ("foot", "VSS") + DESIGN.plain)
     assert min(b - a for a, b in zip(xs, xs[1:])) >= rule("M2.a") + rule("M2.b")
-    for j, node in enumerate(DESIGN.lower):
-        nets = node.split("|")
-        if len(nets) == 2:
-            assert plan.contact[("lower", j, nets[1])] - plan.contact[("lower", j, nets[0])] >= \
-                rule("Cnt.a") + 2 * rule("Cnt.c") + rule("Act.b")
+    breaks = 0
+    for strip, nodes in (("lower", DESIGN.lower), ("upper", DESIGN.upper)):
+        for j, node in enumerate(nodes):
+            nets = node.split("|")
+            if len(nets) == 2:
+                breaks += 1
+                assert plan.contact[(strip, j, nets[1])] - plan.contact[(strip, j, nets[0])] >= \
+                    rule("Cnt.a") + 2 * rule("Cnt.c") + rule("Act.b")
+    assert breaks == 5
 
 
 def test_reached_gates_sit_on_routing_tracks():
@@ -79,7 +83,101 @@ def test_every_precharged_net_has_one_drain_on_its_own_line():
 
 
 def test_drawn_width():
-    assert tree.build(DESIGN).sites == 49
+    assert tree.build(DESIGN).sites == 37
+
+
+def test_stage_two_variant_keeps_the_order_and_draws_its_inner_precharges():
+    variant = one_strip("csa_bit_ip_dr")
+    assert (variant.columns, variant.upper, variant.lower) == (DESIGN.columns, DESIGN.upper, DESIGN.lower)
+    _, _, _, _, _, taken, _ = tree.floorplan(variant)
+    assert sorted(taken.values()) == ["CO_F", "CO_T", "S_F", "S_T", "ka", "la", "x0", "x1"]
+    assert tree.build(variant).sites == 41
+
+
+def test_lone_nodes_take_no_line():
+    plan, _, _, _, lines, _, _ = tree.floorplan(DESIGN)
+    assert set(DESIGN.plain) == {"ka", "la"}
+    assert not set(lines.values()) & set(DESIGN.plain)
+
+
+# arches and the precharge gates
+
+def test_arch_must_join_two_columns_of_its_input_over_one():
+    with pytest.raises(ValueError, match="arch of B_F"):
+        tree.Design(name=DESIGN.name, columns=DESIGN.columns, upper=DESIGN.upper, lower=DESIGN.lower,
+                    bridged=DESIGN.bridged, access=DESIGN.access, precharged=DESIGN.precharged, tree=DESIGN.tree,
+                    left_pairs=DESIGN.left_pairs, right_pairs=DESIGN.right_pairs, arched={"B_F": (2, 3)},
+                    plain=DESIGN.plain)
+
+
+def test_arch_pin_is_its_contacted_column():
+    with pytest.raises(ValueError, match="reached at the contacted column"):
+        tree.Design(name=DESIGN.name, columns=DESIGN.columns, upper=DESIGN.upper, lower=DESIGN.lower,
+                    bridged=DESIGN.bridged, access=dict(DESIGN.access, B_F=4), precharged=DESIGN.precharged,
+                    tree=DESIGN.tree, left_pairs=DESIGN.left_pairs, right_pairs=DESIGN.right_pairs,
+                    arched=DESIGN.arched, plain=DESIGN.plain)
+
+
+def test_precharge_gate_keeps_out_of_an_arch_span():
+    # with no drift the device at 1000 faces left, its gate at 1000 - DEVICE_REACH
+    assert tree.facing([1000], [], {1000: 400}, 0) == [(1000, 1000, -1)]
+    edge = 1000 - tree.DEVICE_REACH + t.L_MIN // 2
+    assert tree.facing([1000], [], {1000: 400}, 0, [(edge, edge + 500)]) == [(1000, 1000, -1)]
+    # one grid step closer the span takes the gate, and no other place is left
+    with pytest.raises(tree.RowError):
+        tree.facing([1000], [], {1000: 400}, 0, [(edge - t.GRID, edge + 500)])
+
+
+# Metal1 under the precharge row where the lanes run out
+
+def test_one_net_past_the_lanes_runs_on_metal1_where_track_5_is_free():
+    spans = {f"net{index}": (index, 5000) for index in range(len(tree.LANES) + 1)}
+    plan = tree.lane_plan(spans, [])
+    assert sorted(layer for layer, _ in plan.values()).count("Metal1") == 1
+    assert [y for layer, y in plan.values() if layer == "Metal1"] == [tree.CHANNEL]
+
+
+def test_metal1_overflow_keeps_m1b_to_a_track_5_join():
+    spans = {f"net{index}": (1000 + index, 5000) for index in range(len(tree.LANES) + 1)}
+    # a join whose end keeps M1.b to the landing of every span passes, one grid step closer fails
+    reach = tree.VIA_REACH
+    for track5, clear in (([(0, 1000 - reach - rule("M1.b"))], True),
+                          ([(0, 1000 + len(tree.LANES) - reach - rule("M1.b") + t.GRID)], False)):
+        if clear:
+            assert "Metal1" in [layer for layer, _ in tree.lane_plan(spans, track5).values()]
+        else:
+            with pytest.raises(ValueError, match="no Metal3 lane"):
+                tree.lane_plan(spans, track5)
+
+
+def test_two_overlapping_nets_past_the_lanes_fail():
+    spans = {f"net{index}": (index, 5000) for index in range(len(tree.LANES) + 2)}
+    with pytest.raises(ValueError, match="no Metal3 lane"):
+        tree.lane_plan(spans, [])
+
+
+# cross-coupled pairs
+
+def test_pair_cuts_give_act_b_across_a_least_length_gate():
+    from eddy_rows.draw import Gate
+    gate = Gate("S_F", t.PMOS_BOTTOM, t.PMOS_BOTTOM + 150)
+    gate.x = 1000
+    (low, bottom, high, top), = tree.pair_cuts([gate])
+    assert high - low >= rule("Act.b") and high - low - rule("Act.b") < 2 * t.GRID + 1
+    # the contact beside the gate keeps Cnt.c inside what is left
+    contact_right = gate.left - rule("Cnt.f")
+    assert low - contact_right >= rule("Cnt.c")
+    assert bottom == gate.top and top == tree.P_CONTACT + rule("Cnt.a") // 2 + rule("Cnt.c")
+
+
+def test_tree_without_a_block_on_the_right_reaches_the_lanes():
+    # both pairs on the left: the floorplan runs to the lanes, which cannot hold this order
+    with pytest.raises(ValueError, match="no Metal3 lane"):
+        tree.build(tree.Design(name=DESIGN.name, columns=DESIGN.columns, upper=DESIGN.upper,
+                               lower=DESIGN.lower, bridged=DESIGN.bridged, access=DESIGN.access,
+                               precharged=DESIGN.precharged, tree=DESIGN.tree,
+                               left_pairs=DESIGN.left_pairs + DESIGN.right_pairs, arched=DESIGN.arched,
+                               plain=DESIGN.plain, drain_reach=DESIGN.drain_reach))
 
 
 # one-strip designs of the same generator
