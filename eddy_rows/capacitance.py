@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from multiprocessing import Pool
 from pathlib import Path
 
-from eddy_rows.library import ROOT, Corner, cell as library_cell
+from eddy_rows.library import RAIL_PAIR, ROOT, Corner, cell as library_cell
 
 EXTRACTED = ROOT / "build" / "extracted"
 RUNS = ROOT / "build" / "char" / "capacitance"
@@ -61,6 +61,11 @@ def subckt_ports(netlist, cell):
     return ports
 
 
+def valid_only(cell):
+    """Rail pairs whose legal term (TRUE ^ FALSE) allows valid codes only while the cell evaluates."""
+    return {(found[3], found[4]) for found in RAIL_PAIR.finditer(cell.legal) if found[3]}
+
+
 def side_states(cell, pin):
     """Levels of the other inputs while `pin` swings, each one a state the cell allows.
 
@@ -68,6 +73,8 @@ def side_states(cell, pin):
     own pair, whose other rail stays low. The precharge pin is not a side
     input because the bench drives it as a sequence.
     """
+    if cell.role == "dynamic" and pin != cell.precharge:
+        return precharge_states(cell, pin)
     rail_pins = {name for pair in cell.rails for name in pair}
     free = [name for name in cell.inputs() if name not in rail_pins and name not in (pin, cell.precharge)]
     coded = [pair for pair in cell.rails if pin not in pair]
@@ -84,6 +91,19 @@ def side_states(cell, pin):
     return states
 
 
+def precharge_states(cell, pin):
+    """Side states of a rail of a dynamic cell, which swings while the precharge pin holds it low.
+
+    A dynamic cell's legal expression allows valid codes only while it
+    evaluates, so a lone rail can move only in precharge, where every level of
+    every other rail is legal. Stages 3 and 4 hold both rails of a pair high
+    there and stage 2 holds both low, so all four levels of each pair count.
+    """
+    others = [name for name in cell.inputs() if name not in (pin, cell.precharge)]
+    return [tuple(sorted({**dict(zip(others, bits)), cell.precharge: 0}.items()))
+            for bits in itertools.product((0, 1), repeat=len(others))]
+
+
 def ramp(start, stop, vdd):
     return f"PWL(0 0 {start:g}n 0 {start + RAMP:g}n {vdd:g} {stop:g}n {vdd:g} {stop + RAMP:g}n 0)"
 
@@ -94,7 +114,7 @@ def deck(job):
     high = [name for name, level in job.side if level] or ["none"]
     lines = [f"* {job.cell} {job.pin} input capacitance, {job.corner.name}, side inputs high: {' '.join(high)}",
              f".lib cornerMOSlv.lib {job.corner.models}",
-             f".include {job.netlist.resolve()}",
+             ".include cell.spice",
              f".temp {job.corner.temp:g}"]
 
     # ngspice ignores OMP_NUM_THREADS and spreads the PSP device evaluation
@@ -104,9 +124,10 @@ def deck(job):
     # supplies and inputs
     lines += [f"VVDD VDD 0 {vdd:g}", "VVSS VSS 0 0", f"V{job.pin} {job.pin} 0 {ramp(PIN_RISE, PIN_FALL, vdd)}"]
 
-    # The precharge pin is high across the rising window and low before the
-    # falling one, so a measured rail only rises in evaluation.
-    if cell.precharge and cell.precharge != job.pin:
+    # The precharge pin of a domino cell is high across the rising window and
+    # low before the falling one, so a measured rail only rises in evaluation.
+    # A dynamic cell's rails move in precharge, where the side states hold it.
+    if cell.precharge and cell.precharge != job.pin and cell.precharge not in dict(job.side):
         lines.append(f"V{cell.precharge} {cell.precharge} 0 {ramp(PE_RISE, PE_FALL, vdd)}")
     lines += [f"V{name} {name} 0 {vdd * level:g}" for name, level in job.side]
     lines += [f"X1 {' '.join(job.ports)} {job.cell}", ""]
@@ -176,8 +197,14 @@ def run_ngspice(folder, files, error, timeout=TIMEOUT_S):
     return log
 
 
+def kit_instances(text):
+    """A netlist with the CDL's M cards called as X instances, because the kit's MOS models are subcircuits."""
+    return re.sub(r"^M", "XM", text, flags=re.M | re.I)
+
+
 def run(job):
-    log = run_ngspice(job.folder, {"deck.sp": deck(job)}, CapacitanceError)
+    files = {"cell.spice": kit_instances(job.netlist.read_text()), "deck.sp": deck(job)}
+    log = run_ngspice(job.folder, files, CapacitanceError)
     return charges(log, job.folder)
 
 

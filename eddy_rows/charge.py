@@ -463,11 +463,13 @@ def read_netlist(path, cell):
 
 def plans(cell, inputs="low", static=(), margin_ps=0.0, late_ps=LATE * 1000, on_time=False):
     """The walk with every rail on time and, where inputs precharge low, one walk for each rail arriving
-    late."""
+    late. A late rail leaves its pair at the spacer after PE, so only pairs whose legal term allows the
+    spacer in evaluation get late walks."""
     static_pins = {name for pair in cell.rails if pair[0].rsplit("_", 1)[0] in static for name in pair}
+    valid = capacitance.valid_only(cell)
     late = [None]
     if inputs == "low" and not on_time:
-        late += [name for pair in cell.rails for name in pair if name not in static_pins]
+        late += [name for pair in cell.rails if pair not in valid for name in pair if name not in static_pins]
     return [Plan(cell.name, rail, inputs, tuple(static), margin_ps, late_ps) for rail in late]
 
 
@@ -507,18 +509,26 @@ def report(cell, netlist, droop, glitch):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m eddy_rows.charge",
-                                     description="Worst droop of the dynamic nodes and glitch on the outputs of "
-                                                 "dynamic cells over charge-sharing sequences.")
-    parser.add_argument("cells", nargs="+")
+    parser = argparse.ArgumentParser(
+        prog="python -m eddy_rows.charge",
+        description="Worst droop of the dynamic nodes and glitch on the outputs of dynamic cells over charge-sharing "
+                    "sequences.",
+        epilog="With --signoff each cell is written as CELL, CELL:INPUTS or CELL:INPUTS:PAIRS. INPUTS is low or "
+               "high, the level of the rails while the cell precharges, and the PAIRS, separated by commas, hold "
+               "their code through precharge. A domino cell takes low unless told, and a dynamic cell must be told. "
+               "The block's precharge conditions are csa_bit_dr:high:P (stages 3 and 4, fed by csa_bit_dr outputs) "
+               "and csa_bit_ip_dr:low:P (stage 2, fed by domino outputs). Late-rail walks are run only for pairs "
+               "whose legal term allows the spacer while PE is high.")
+    parser.add_argument("cells", nargs="+", help="cells to run, with --signoff each with its condition")
     parser.add_argument("--netlist", type=Path,
                         help="netlist holding the cell (default: build/extracted/CELL.spice)")
     parser.add_argument("--cells-dir", type=Path, help="read the cells from this folder, not from cells/")
     parser.add_argument("--pair", nargs=2, metavar=("FIRST", "NEXT"),
                         help="report only the operations of code NEXT after code FIRST")
-    parser.add_argument("--wiring", type=float, default=0.0, help="fF of wiring added on every node")
-    parser.add_argument("--inputs", choices=["low", "high"], default="low",
-                        help="rails while precharging: low (after a domino stage) or both high")
+    parser.add_argument("--wiring", type=float, default=0.0,
+                        help="fF of wiring added on every node, with --signoff too for a run on schematics")
+    parser.add_argument("--inputs", choices=["low", "high"],
+                        help="rails while precharging: low (after a domino stage, the default) or both high")
     parser.add_argument("--static", nargs="+", default=[],
                         help="rail pairs (by name, such as P) that hold their code through precharge")
     parser.add_argument("--margin-ps", type=float, nargs="+", default=[0.0],
@@ -533,7 +543,8 @@ def main(argv=None):
     parser.add_argument("--table", type=Path, help="write the precharge table here")
     parser.add_argument("--report", type=Path, help="write the printed figures here too")
     parser.add_argument("--signoff", action="store_true",
-                        help="run as the sign-off's bench, on SIGNOFF_NETLIST at SIGNOFF_CORNER, printing glitch_pct")
+                        help="run as the sign-off's bench, on SIGNOFF_NETLIST at SIGNOFF_CORNER, printing one "
+                             "glitch_pct line a cell")
     parser.add_argument("-j", "--jobs", type=int, help="ngspice runs at a time (default: every core)")
     args = parser.parse_args(argv)
 
@@ -541,6 +552,10 @@ def main(argv=None):
         if args.signoff:
             signoff_bench(args)
             return
+        conditioned = [name for name in args.cells if ":" in name]
+        if conditioned:
+            raise ChargeError(f"a condition after the cell name ({conditioned[0]}) goes with --signoff, and "
+                              "otherwise --inputs and --static give it")
         corners = chosen_corners(args.corners)
         variants = [tuple(args.without)]
         chosen = {name: described(name, args.cells_dir) for name in args.cells}
@@ -553,7 +568,7 @@ def main(argv=None):
             for without in cell_variants:
                 folder = args.out / name / ("without_" + "_".join(without) if without else "all")
                 for corner, margin in itertools.product(corners, args.margin_ps):
-                    for plan in plans(cell, args.inputs, args.static, margin, on_time=args.on_time):
+                    for plan in plans(cell, args.inputs or "low", args.static, margin, on_time=args.on_time):
                         late = plan.late or "none"
                         place = folder / corner.name / (f"margin{margin:g}" if len(args.margin_ps) > 1 else "") / late
                         jobs.append(Job(name, plan, corner, path, place, args.wiring, without,
@@ -625,8 +640,41 @@ def chosen_corners(names):
     return corners
 
 
+def condition(word):
+    """(cell name, inputs, static pairs) of a --signoff cell written CELL, CELL:INPUTS or CELL:INPUTS:PAIRS."""
+    name, *given = word.split(":")
+    if len(given) > 2 or any(not part for part in given):
+        raise ChargeError(f"cannot read {word!r} as CELL, CELL:INPUTS or CELL:INPUTS:PAIRS")
+    cell = library_cell(name)
+    if not cell.precharged:
+        raise ChargeError(f"{name} is no domino or dynamic cell")
+
+    # A dynamic cell sits in stages whose inputs precharge low and in stages
+    # whose inputs precharge high, so its condition is stated, never assumed.
+    if not given and cell.role == "dynamic":
+        raise ChargeError(f"{name} is a dynamic cell, so --signoff needs the level of its inputs while it "
+                          f"precharges, as in {name}:high or {name}:low")
+    inputs = given[0] if given else "low"
+    if inputs not in ("low", "high"):
+        raise ChargeError(f"{word}: inputs precharge low or high, not {inputs!r}")
+    static = tuple(given[1].split(",")) if len(given) > 1 else ()
+    if any(not pair for pair in static):
+        raise ChargeError(f"cannot read the static pairs of {word!r}")
+    return name, inputs, static
+
+
+# options that --signoff takes in its cells' conditions, or not at all
+NOT_WITH_SIGNOFF = ("netlist", "cells_dir", "pair", "inputs", "static", "on_time", "without", "each_precharge",
+                    "corners", "table", "report")
+
+
 def signoff_bench(args):
     """The sign-off's bench: every named cell at the sign-off's corner, one glitch_pct line a cell."""
+    given = [f"--{name.replace('_', '-')}" for name in NOT_WITH_SIGNOFF if getattr(args, name)]
+    if args.margin_ps != [0.0]:
+        given.append("--margin-ps")
+    if given:
+        raise ChargeError(f"--signoff takes no {' '.join(given)}, because each cell carries its own condition")
     environment = {key: os.environ.get(f"SIGNOFF_{key}") for key in ("NETLIST", "HEADER", "DIR", "CORNER", "VDD")}
     missing = [f"SIGNOFF_{key}" for key, value in environment.items() if not value]
     if missing:
@@ -638,20 +686,32 @@ def signoff_bench(args):
     corner = Corner(environment["CORNER"], "", vdd, float("nan"))
     folder = Path(environment["DIR"]).resolve()
     header = str(Path(environment["HEADER"]).resolve())
-    jobs = []
-    for name in args.cells:
+    path = Path(environment["NETLIST"]).resolve()
+
+    # every cell and its walks are checked before the first run
+    chosen = [condition(word) for word in args.cells]
+    names = [name for name, _, _ in chosen]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise ChargeError(f"--signoff names {' '.join(twice)} twice")
+    jobs, netlists = [], {}
+    for name, inputs, static in chosen:
         cell = library_cell(name)
-        for plan in plans(cell):
-            jobs.append(Job(name, plan, corner, Path(environment["NETLIST"]).resolve(),
-                            folder / name / (plan.late or "none"), header=header))
+        netlists[name] = prepared(read_netlist(path, cell), cell, args.wiring)
+        for plan in plans(cell, inputs, static):
+            waveforms(cell, plan, vdd)
+            jobs.append(Job(name, plan, corner, path, folder / name / (plan.late or "none"), args.wiring,
+                            header=header))
+
     results = measure(jobs, args.jobs)
-    for name in args.cells:
+    for name, inputs, static in chosen:
         cell = library_cell(name)
-        netlist = prepared(read_netlist(environment["NETLIST"], cell), cell)
         runs = [(job.plan, corner.name, measured) for job, measured in results if job.cell == name]
         droop, glitch = worst(runs)
-        print("\n".join(report(cell, netlist, droop, glitch)))
-        print(f"glitch_pct = {percent(cell_glitch(netlist, droop, glitch))}")
+        held = f", {' '.join(static)} static" if static else ""
+        print(f"{name}, inputs {inputs} while precharging{held}")
+        print("\n".join(report(cell, netlists[name], droop, glitch)))
+        print(f"glitch_pct = {percent(cell_glitch(netlists[name], droop, glitch))}")
 
 
 if __name__ == "__main__":

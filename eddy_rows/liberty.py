@@ -156,7 +156,9 @@ def main(argv=None):
     parser.add_argument("--cells", nargs="+", help="cells to write (default: every cell under cells/)")
     parser.add_argument("--lef", type=Path, default=LEF, help="folder of CELL.lef (default: lef)")
     parser.add_argument("--extracted", type=Path, default=capacitance.EXTRACTED,
-                        help="folder of CELL.spice (default: build/extracted)")
+                        help="folder of CELL.spice, an extracted netlist or a CDL (default: build/extracted)")
+    parser.add_argument("--runs", type=Path, default=capacitance.RUNS,
+                        help="folder of the capacitance run folders (default: build/char/capacitance)")
     parser.add_argument("-j", "--jobs", type=int, help="ngspice runs at a time (default: every core)")
     parser.add_argument("--study", type=Path,
                         help="folder of cells with a schematic only: write their pins and functions")
@@ -167,7 +169,8 @@ def main(argv=None):
                 print(f"wrote {path}")
             return
         cells = args.cells or list(library_cells())
-        for path in write(args.outdir, cells, lef=args.lef, extracted=args.extracted, workers=args.jobs):
+        for path in write(args.outdir, cells, lef=args.lef, extracted=args.extracted, runs=args.runs,
+                          workers=args.jobs):
             print(f"wrote {path}")
     except (LibertyError, LibraryError, CapacitanceError) as error:
         sys.exit(f"liberty: {error}")

@@ -44,6 +44,10 @@ OUTPUT_LOAD = "3f"
 DYNAMIC_NODE = re.compile(r"dyn_\w+", re.I)
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
 
+# A dynamic cell's delay to 25 % of VDD after extraction may not exceed the
+# static bit's (OpenSTA on the freely mapped full-adder bit), in ps.
+FALL_BUDGET_PS = {"typ_1p20V_25C": 263, "slow_1p08V_125C": 404}
+
 
 class StageDelayError(Exception):
     pass
@@ -219,6 +223,15 @@ def prepared(text, cell, feet=0, cross=0.0):
     # the node's load here and the output load in the deck.
     if cell.role == "dynamic":
         nodes = sorted(port.name for port in cell.outputs())
+
+        # An extractor that loses an output's label leaves the port on no
+        # device, and its load would then hang on a net of its own.
+        joined = {word.lower() for line in body if line[:1].upper() == "X" and len(line.split()) > 5
+                  for word in (line.split()[1], line.split()[3])}
+        unjoined = [node for node in nodes if node.lower() not in joined]
+        if unjoined:
+            raise StageDelayError(f"{cell.name}: outputs {' '.join(unjoined)} are the drain or source of no "
+                                  "transistor")
         loads = [f"Cload_{node} {node} VSS {DYNAMIC_LOAD}" for node in nodes]
         return "\n".join(lines[:start + 1] + body + loads + lines[end:]) + "\n", nodes
 
@@ -502,6 +515,14 @@ def netlist_ports(netlist, cell):
         raise StageDelayError(str(error)) from error
 
 
+def parasitics(netlist, cell):
+    """Refuse an extracted netlist whose subcircuit holds no capacitor, as a schematic given in its place would."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    body = re.search(rf"^\.subckt\s+{re.escape(cell.name)}\s.*?^\.ends\b", text, re.M | re.I | re.S)
+    if not body or not re.search(r"^C\S*\s", body[0], re.M | re.I):
+        raise StageDelayError(f"{netlist}: subcircuit {cell.name} holds no capacitor, so it is no extracted netlist")
+
+
 def run(job):
     """{output: delay in s} of one job, or its Evaluation for a dynamic cell."""
     cell = described(job.cell, job.cells)
@@ -605,48 +626,92 @@ def study(cell, results, command, netlist, selected):
     return "\n".join(rows) + "\n"
 
 
-def fall_study(cell, results, command, netlist, selected):
-    """Worst falling delays of a dynamic cell for each variant and corner of `results`."""
-    if not results:
-        raise StageDelayError("no results to write")
+def fall_notes(cell, command, sources, selected, extracted=False):
     rails = "".join(true.split("_")[0] for true, _ in cell.rails)
     load = int(DYNAMIC_LOAD[:-1]) + int(OUTPUT_LOAD[:-1])
-    notes = [f"# Written by eddy_rows/stage_delay.py. Re-run with: {command}",
-             f"# Netlist {netlist}, codes {rails} {' '.join(selected or codes(cell))}.",
-             f"# The outputs are the dynamic nodes, so each carries {DYNAMIC_LOAD[:-1]} fF as a dynamic node and "
-             f"{OUTPUT_LOAD[:-1]} fF as an output, {load} fF in all.",
-             f"# Delays run from PE at half VDD (linear ramp of {PE_RAMP * 1000:g} ps) to the falling output at "
-             f"50 % and {FALLEN * 100:g} % of VDD.",
-             f"# The falling rails ramp down linearly in {RAIL_RAMP * 1000:g} ps and are at {RAIL_AT_PE * 100:g} % "
-             "of VDD as PE crosses half VDD.",
-             "# A settled run starts from the operating point with PE low and both rails of every pair high.",
-             f"# A back-to-back run follows one operation of the complementary code and {PRECHARGE:g} ns of "
-             "precharge, in which the rails return high as PE falls.",
-             "# Each figure is the worst over the codes and both starts, unless its heading names the start, "
-             f"with the code ({rails}), output and start that give it.",
-             "# lowest high is the lowest level of an output that must stay high.",
-             "# Each foot copy is a separate instance whose diffusion the models estimate alone, "
-             "so a drain shared in the layout is not credited."]
-    heading = ["foot", "cross um", "corner", "50 % ps", rails, "output", "start", "25 % ps", rails, "output",
-               "start"] + [item for start in STARTS for item in (f"{start} 25 % ps", rails)] + \
-              ["lowest high V", rails, "output", "start"]
-    numbers = {3, 7, 11, 13, 15}
+    added = (" On an extracted netlist the dynamic-node load is added to the parasitics, because the design review "
+             "gives the load per node.") if extracted else ""
+    return [f"# Written by eddy_rows/stage_delay.py. Re-run with: {command}",
+            f"# {sources}, codes {rails} {' '.join(selected or codes(cell))}.",
+            f"# The outputs are the dynamic nodes, so each carries {DYNAMIC_LOAD[:-1]} fF as a dynamic node and "
+            f"{OUTPUT_LOAD[:-1]} fF as an output, {load} fF in all.{added}",
+            f"# Delays run from PE at half VDD (linear ramp of {PE_RAMP * 1000:g} ps) to the falling output at "
+            f"50 % and {FALLEN * 100:g} % of VDD.",
+            f"# The falling rails ramp down linearly in {RAIL_RAMP * 1000:g} ps and are at {RAIL_AT_PE * 100:g} % "
+            "of VDD as PE crosses half VDD.",
+            "# A settled run starts from the operating point with PE low and both rails of every pair high.",
+            f"# A back-to-back run follows one operation of the complementary code and {PRECHARGE:g} ns of "
+            "precharge, in which the rails return high as PE falls.",
+            "# Each figure is the worst over the codes and both starts, unless its heading names the start, "
+            f"with the code ({rails}), output and start that give it.",
+            "# lowest high is the lowest level of an output that must stay high."]
+
+
+def fall_table(cell, keys, results):
+    """Aligned lines of Falls, one row for each entry of `results`, whose keys are the first columns
+    under the headings `keys`."""
+    rails = "".join(true.split("_")[0] for true, _ in cell.rails)
+    heading = list(keys) + ["50 % ps", rails, "output", "start", "25 % ps", rails, "output", "start"] + \
+        [item for start in STARTS for item in (f"{start} 25 % ps", rails)] + ["lowest high V", rails, "output", "start"]
+    numbers = {len(keys) + offset for offset in (0, 4, 8, 10, 12)}
 
     def delay(figure):
         return [f"{figure.value * 1e12:.1f}", figure.code, figure.output, figure.start]
 
     rows = [heading]
-    for (feet, cross, corner), found in results.items():
+    for key, found in results:
         by_start = [item for start in STARTS for item in (f"{found.fall25_by_start[start].value * 1e12:.1f}",
                                                            found.fall25_by_start[start].code)]
         lowest = found.lowest
-        rows.append([str(feet or "-"), f"{cross:.2f}" if cross else "-", corner] + delay(found.fall50)
-                    + delay(found.fall25) + by_start + [f"{lowest.value:.3f}", lowest.code, lowest.output,
-                                                        lowest.start])
+        rows.append(list(key) + delay(found.fall50) + delay(found.fall25) + by_start
+                    + [f"{lowest.value:.3f}", lowest.code, lowest.output, lowest.start])
     widths = [max(len(row[column]) for row in rows) for column in range(len(heading))]
-    lines = ["  ".join(word.rjust(width) if column in numbers else word.ljust(width)
-                       for column, (word, width) in enumerate(zip(row, widths))).rstrip() for row in rows]
-    return "\n".join(notes + lines) + "\n"
+    return ["  ".join(word.rjust(width) if column in numbers else word.ljust(width)
+                      for column, (word, width) in enumerate(zip(row, widths))).rstrip() for row in rows]
+
+
+def fall_study(cell, results, command, netlist, selected):
+    """Worst falling delays of a dynamic cell for each variant and corner of `results`."""
+    if not results:
+        raise StageDelayError("no results to write")
+    notes = fall_notes(cell, command, f"Netlist {netlist}", selected)
+    notes.append("# Each foot copy is a separate instance whose diffusion the models estimate alone, "
+                 "so a drain shared in the layout is not credited.")
+    rows = [((str(feet or "-"), f"{cross:.2f}" if cross else "-", corner), found)
+            for (feet, cross, corner), found in results.items()]
+    return "\n".join(notes + fall_table(cell, ("foot", "cross um", "corner"), rows)) + "\n"
+
+
+def tenths_up(seconds):
+    """A delay in ps rounded up to 0.1 ps, so that a figure past a budget is printed past it."""
+    return math.ceil(round(seconds * 1e13, 6)) / 10
+
+
+def fall_summary(cell, results, command, netlists, selected):
+    """Worst falling delays of a dynamic cell, one row for each (netlist kind, corner) of `results`,
+    and the extracted delay to 25 % of VDD against its budget at every corner of the budget."""
+    if not results:
+        raise StageDelayError("no results to summarize")
+    unknown = sorted({corner for _, corner in results} - set(FALL_BUDGET_PS))
+    if unknown:
+        raise StageDelayError(f"no stage-delay budget for corner {' '.join(unknown)}")
+    sources = "Netlists: " + ", ".join(f"{kind} {path}" for kind, path in netlists.items())
+    notes = fall_notes(cell, command, sources, selected, extracted=True)
+    notes.append(f"# The budget is the static bit's delay to {FALLEN * 100:g} % of VDD after extraction, and its line "
+                 "gives the extracted figure rounded up to 0.1 ps.")
+    lines = notes + fall_table(cell, ("netlist", "corner"), [(key, found) for key, found in results.items()])
+
+    width = max(len(name) for name in FALL_BUDGET_PS)
+    for corner, budget in FALL_BUDGET_PS.items():
+        found = results.get(("extracted", corner))
+        if found is None:
+            lines.append(f"budget  {corner:<{width}}  at most {budget} ps, not measured after extraction, missed")
+            continue
+        value = tenths_up(found.fall25.value)
+        verdict = "met" if value <= budget else "missed"
+        lines.append(f"budget  {corner:<{width}}  at most {budget} ps, extracted {value:.1f} ps "
+                     f"({found.fall25.code} {found.fall25.output} {found.fall25.start}), {verdict}")
+    return "\n".join(lines) + "\n"
 
 
 def summary(cell, results, command, netlists, selected):
@@ -693,7 +758,8 @@ def main(argv=None):
     parser.add_argument("--netlist", type=Path, required=True,
                         help="CDL or other netlist of the cell, the pre-layout column of --summary")
     parser.add_argument("--extracted", type=Path,
-                        help="extracted netlist, measured as well with its run folders in OUT/extracted")
+                        help="extracted netlist (flat, with parasitic capacitors), measured as well with its run "
+                             "folders in OUT/extracted")
     parser.add_argument("--out", type=Path, default=RUNS, help="folder of the run folders")
     parser.add_argument("--corners", nargs="+", help="corner names (default: every corner)")
     parser.add_argument("--codes", nargs="+", help="codes, one bit per rail pair (default: every code)")
@@ -703,7 +769,8 @@ def main(argv=None):
                         help="variants of a dynamic cell with its cross-coupled pMOS at these widths in um")
     parser.add_argument("--study", type=Path, help="write the worst delay of each variant and corner here")
     parser.add_argument("--summary", type=Path,
-                        help="write the worst delay of each output, netlist and corner here")
+                        help="write the worst delay of each output, netlist and corner here, or for a dynamic "
+                             "cell its worst falling delays and the budget after extraction (needs --extracted)")
     parser.add_argument("-j", "--jobs", type=int, default=MOST_WORKERS,
                         help=f"ngspice runs at a time (at most {MOST_WORKERS})")
     args = parser.parse_args(argv)
@@ -733,8 +800,10 @@ def main(argv=None):
         netlists = {"pre-layout": (args.netlist, args.out)}
         if args.extracted:
             netlists["extracted"] = (args.extracted, args.out / "extracted")
-        for netlist, _ in netlists.values():
+        for kind, (netlist, _) in netlists.items():
             netlist_ports(netlist, cell)
+            if kind == "extracted":
+                parasitics(netlist, cell)
         results = {kind: measure(args.cell, netlist, corners, args.codes, args.feet or (0,), out, args.jobs,
                                  cells=args.cell_dir)
                    for kind, (netlist, out) in netlists.items()}
@@ -765,15 +834,41 @@ def command_words(argv):
 
 
 def falling_study(args, cell, corners, argv):
-    if args.summary or args.extracted:
-        raise StageDelayError("a dynamic cell takes neither --summary nor --extracted")
-    netlist_ports(args.netlist, cell)
-    results = measure_falls(args.cell, args.netlist, corners, args.codes, args.feet or (0,), args.cross or (0.0,),
-                            args.out, args.jobs, args.cell_dir)
-    text = fall_study(cell, results, shlex.join(command_words(argv)), args.netlist, args.codes)
+    if args.study and args.extracted:
+        raise StageDelayError("--study covers the --netlist only, so it takes no --extracted")
+    if args.extracted and (args.feet or args.cross):
+        raise StageDelayError("--extracted takes the cell as drawn, without --feet or --cross")
+    if args.summary and not args.extracted:
+        raise StageDelayError("--summary of a dynamic cell judges its budget after extraction, so it needs --extracted")
+    missing = [name for name in FALL_BUDGET_PS if name not in {corner.name for corner in corners}]
+    if args.summary and missing:
+        raise StageDelayError(f"--summary judges the budget at every corner, and --corners leaves out "
+                              f"{' '.join(missing)}")
+
+    netlists = {"pre-layout": (args.netlist, args.out)}
+    if args.extracted:
+        netlists["extracted"] = (args.extracted, args.out / "extracted")
+    for kind, (netlist, _) in netlists.items():
+        netlist_ports(netlist, cell)
+        if kind == "extracted":
+            parasitics(netlist, cell)
+        prepared(netlist.read_text(), cell)
+    results = {kind: measure_falls(args.cell, netlist, corners, args.codes, args.feet or (0,), args.cross or (0.0,),
+                                   out, args.jobs, args.cell_dir)
+               for kind, (netlist, out) in netlists.items()}
+
+    words = shlex.join(command_words(argv))
+    if args.extracted:
+        rows = {(kind, corner): found for kind, variants in results.items()
+                for (_, _, corner), found in variants.items()}
+        text = fall_summary(cell, rows, words, {kind: netlist for kind, (netlist, _) in netlists.items()}, args.codes)
+    else:
+        text = fall_study(cell, results["pre-layout"], words, args.netlist, args.codes)
     print(text, end="")
     if args.study:
         args.study.write_text(text)
+    if args.summary:
+        args.summary.write_text(text)
 
 
 if __name__ == "__main__":

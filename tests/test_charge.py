@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from eddy_rows import charge
+from eddy_rows import capacitance, charge
 from eddy_rows.charge import ChargeError
 from eddy_rows.library import cell, corners
 
@@ -377,6 +377,152 @@ def test_signoff_bench_needs_its_environment(monkeypatch):
         monkeypatch.delenv(f"SIGNOFF_{key}", raising=False)
     with pytest.raises(SystemExit, match="--signoff needs SIGNOFF_NETLIST"):
         charge.main(["--signoff", "pp_and_dr"])
+
+
+# conditions of the sign-off's bench
+
+@pytest.mark.parametrize("word, expected", [("csa_sum_dr", ("csa_sum_dr", "low", ())),
+                                            ("csa_sum_dr:high", ("csa_sum_dr", "high", ())),
+                                            ("csa_bit_dr:high:P", ("csa_bit_dr", "high", ("P",))),
+                                            ("csa_bit_ip_dr:low:P,A", ("csa_bit_ip_dr", "low", ("P", "A")))])
+def test_condition_of_a_cell(word, expected):
+    assert charge.condition(word) == expected
+
+
+@pytest.mark.parametrize("word, message", [("csa_bit_dr", "csa_bit_dr:high or csa_bit_dr:low"),
+                                           ("csa_bit_dr:middle", "low or high, not 'middle'"),
+                                           ("csa_bit_dr:high:", "cannot read"),
+                                           ("csa_bit_dr:high:P,", "cannot read the static pairs"),
+                                           ("csa_bit_dr:high:P:A", "cannot read"),
+                                           ("inv_1:low", "no domino or dynamic cell")])
+def test_condition_that_cannot_be_read_raises(word, message):
+    with pytest.raises(ChargeError, match=message):
+        charge.condition(word)
+
+
+def test_late_rails_only_where_the_legal_term_allows_the_spacer():
+    library = cell("csa_bit_ip_dr")
+    assert capacitance.valid_only(library) == {("P_T", "P_F"), ("A_T", "A_F"), ("B_T", "B_F")}
+    assert [plan.late for plan in charge.plans(library, "low", ("P",))] == [None]
+
+    # the study's description lets a rail be the spacer while PE is high
+    study = charge.described("csa_bit_dr", ROOT / "study")
+    assert capacitance.valid_only(study) == set()
+    assert [plan.late for plan in charge.plans(study, "low", ("P",))] == [None, "A_T", "A_F", "B_T", "B_F"]
+
+
+def signoff_environment(monkeypatch, tmp_path, netlist):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "typ_1p20V_25C")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+
+
+def bit_netlists(tmp_path):
+    """The two dynamic cells' CDLs in one file, as the sign-off joins its cells' netlists."""
+    path = tmp_path / "cells.spice"
+    path.write_text("".join((ROOT / "cells" / name / f"{name}.cdl").read_text() for name in BITS))
+    return path
+
+
+BITS = ("csa_bit_dr", "csa_bit_ip_dr")
+
+
+@pytest.mark.parametrize("order", [BITS, BITS[::-1]])
+def test_signoff_bench_runs_each_dynamic_cell_in_its_condition(monkeypatch, capsys, tmp_path, order):
+    signoff_environment(monkeypatch, tmp_path, bit_netlists(tmp_path))
+    planned = []
+    droops = {"csa_bit_dr": (0.0741, 0.0262), "csa_bit_ip_dr": (0.0013, 0.0021)}
+
+    def measure(jobs, workers=None):
+        planned.extend(jobs)
+        found = []
+        for job in jobs:
+            high, low = droops[job.cell]
+            found.append((job, [charge.Operation("010", "111", {"S_T": high, "CO_F": low}, {}),
+                                charge.Operation("101", "000", {"S_F": low, "CO_T": high / 2}, {})]))
+        return found
+
+    monkeypatch.setattr(charge, "measure", measure)
+    words = {"csa_bit_dr": "csa_bit_dr:high:P", "csa_bit_ip_dr": "csa_bit_ip_dr:low:P"}
+    charge.main(["--signoff"] + [words[name] for name in order])
+    assert [(job.cell, job.plan.inputs, job.plan.static, job.plan.late, job.plan.margin_ps) for job in planned] == \
+        [(name, "high" if name == "csa_bit_dr" else "low", ("P",), None, 0.0) for name in order]
+    assert all(job.folder == tmp_path / job.cell / "none" and job.header == str(tmp_path / "header.spice")
+               for job in planned)
+    printed = capsys.readouterr().out.splitlines()
+    figures = [line for line in printed if line.startswith("glitch_pct")]
+    assert figures == [{"csa_bit_dr": "glitch_pct = 7.41", "csa_bit_ip_dr": "glitch_pct = 0.21"}[name]
+                       for name in order]
+    assert "csa_bit_dr, inputs high while precharging, P static" in printed
+
+
+@pytest.mark.parametrize("options, message", [
+    (["--inputs", "high"], "takes no --inputs"), (["--static", "P"], "takes no --static"),
+    (["--margin-ps", "117"], "takes no --margin-ps"), (["--on-time"], "takes no --on-time"),
+    (["--netlist", str(PP_CDL)], "takes no --netlist")])
+def test_signoff_bench_refuses_the_conditions_of_the_plain_bench(monkeypatch, tmp_path, options, message):
+    signoff_environment(monkeypatch, tmp_path, bit_netlists(tmp_path))
+    monkeypatch.setattr(charge, "measure", lambda *args: pytest.fail("measured"))
+    with pytest.raises(SystemExit, match=message):
+        charge.main(["--signoff", "csa_bit_dr:high:P"] + options)
+
+
+@pytest.mark.parametrize("cells, message", [
+    (["csa_bit_dr"], "needs the level of its inputs"),
+    (["csa_bit_dr:high:P", "csa_bit_dr:low:P"], "names csa_bit_dr twice"),
+    (["csa_bit_dr:high:Q"], "no rail pair Q"),
+    (["pp_and_dr"], "no subcircuit pp_and_dr")])
+def test_signoff_bench_checks_every_cell_before_a_run(monkeypatch, tmp_path, cells, message):
+    signoff_environment(monkeypatch, tmp_path, bit_netlists(tmp_path))
+    monkeypatch.setattr(charge, "measure", lambda *args: pytest.fail("measured"))
+    with pytest.raises(SystemExit, match=message):
+        charge.main(["--signoff"] + cells)
+
+
+def test_plain_bench_refuses_a_condition():
+    with pytest.raises(SystemExit, match="goes with --signoff"):
+        charge.main(["csa_bit_dr:high:P", "--netlist", str(PP_CDL)])
+
+
+@pytest.mark.parametrize("log, waves, message", [("", False, "wrote no waveforms"),
+                                                 ("Error: unknown subckt: sg13_lv_nmos\n", True, "ngspice reported"),
+                                                 ("", "time v(PE)\n", "columns")])
+def test_run_with_a_missing_or_garbled_ngspice_output_fails(monkeypatch, tmp_path, log, waves, message):
+    def run_ngspice(folder, files, error, timeout):
+        folder.mkdir(parents=True)
+        if waves:
+            (folder / "waves.txt").write_text(waves if isinstance(waves, str) else "time v(PE)\n0 0\n")
+        return log
+
+    monkeypatch.setattr(capacitance, "run_ngspice", run_ngspice)
+    job = charge.Job("pp_and_dr", charge.Plan("pp_and_dr"), typical(), PP_CDL, tmp_path / "run")
+    with pytest.raises(ChargeError, match=message):
+        charge.run(job)
+
+
+def study_worst(path, corner):
+    """Largest droop in % of the committed study report at one corner."""
+    lines = path.read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.endswith(f"every precharge, {corner}"))
+    rows = itertools.takewhile(lambda line: line.startswith("  ") or line.startswith("csa_bit_dr:"), lines[start + 1:])
+    return max(float(line.split()[2]) for line in rows if line.strip().startswith("droop"))
+
+
+def test_signoff_bench_repeats_the_studies_of_both_conditions(monkeypatch, capsys, tmp_path):
+    # With 1 fF of wiring on every node, the sign-off's runs of the two dynamic cells on their CDLs are the
+    # study's runs of the same schematics (charge_high.txt and charge_stage2_variant.txt).
+    signoff_environment(monkeypatch, tmp_path, bit_netlists(tmp_path))
+    (tmp_path / "header.spice").write_text(".lib cornerMOSlv.lib mos_tt\n.temp 25\n")
+    charge.main(["--signoff", "--wiring", "1", "-j", "2", "csa_bit_dr:high:P", "csa_bit_ip_dr:low:P"])
+    figures = [float(line.split()[-1]) for line in capsys.readouterr().out.splitlines()
+               if line.startswith("glitch_pct")]
+    study = ROOT / "study" / "csa_bit_dr"
+    expected = [study_worst(study / "charge_high.txt", "typ_1p20V_25C"),
+                study_worst(study / "charge_stage2_variant.txt", "typ_1p20V_25C")]
+    assert expected == [6.17, 0.13]
+    assert figures == pytest.approx(expected, abs=0.02)
 
 
 def test_unknown_corner_raises():

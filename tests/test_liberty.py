@@ -3,20 +3,22 @@ import os
 import re
 import subprocess
 import sys
+from multiprocessing import Pool
 from pathlib import Path
 
 import pytest
 
 from eddy_rows import capacitance, liberty
 from eddy_rows.capacitance import CapacitanceError
-from eddy_rows.library import LibraryError, cell, cells, corners
+from eddy_rows.library import LibraryError, cell, cells, corners, drawn_cells, read_cell
 from eddy_rows.liberty import LibertyError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
-# domino cells are written from the schematic further down
-WRITTEN_CELLS = [name for name, described in cells().items() if described.role != "domino"]
+# domino and dynamic cells are written from their schematics further down
+WRITTEN_CELLS = [name for name, described in drawn_cells().items() if described.role not in ("domino", "dynamic")]
+FOLDED = CASES / "folded" / "csa_bit_dr"
 
 
 def run(command, **options):
@@ -29,14 +31,20 @@ def corner(name):
 
 @pytest.fixture(scope="session")
 def extracted(tmp_path_factory):
+    """A folder of CELL.spice from signoff extract and lef/CELL.lef from our LEF writer, for every written cell.
+    The committed lef/ lags behind a newly drawn cell until its views are copied, so the test writes its own."""
     folder = tmp_path_factory.mktemp("extracted")
+    (folder / "lef").mkdir()
     python = os.environ.get("PYTHON_EXE", sys.executable)
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
     for name in WRITTEN_CELLS:
-        if not cell(name).inputs():
-            continue
         layout = run([python, f"cells/{name}/layout.py", f"build/gds/{name}.gds"], env=environment)
         assert layout.returncode == 0, layout.stderr
+        lef = run([python, "eddy_rows/lef.py", f"build/gds/{name}.gds", f"cells/{name}/{name}.cdl",
+                   str(folder / "lef" / f"{name}.lef")], env=environment)
+        assert lef.returncode == 0, lef.stderr
+        if not cell(name).inputs():
+            continue
         extraction = run(["signoff", "extract", "signoff/eddy_rows.toml", name, "--to", str(folder),
                           "--out", str(folder / "log")])
         assert extraction.returncode == 0, extraction.stdout + extraction.stderr
@@ -46,7 +54,8 @@ def extracted(tmp_path_factory):
 @pytest.fixture(scope="session")
 def written(extracted, tmp_path_factory):
     folder = tmp_path_factory.mktemp("lib")
-    paths = liberty.write(folder / "lib", WRITTEN_CELLS, extracted=extracted, runs=folder / "char")
+    paths = liberty.write(folder / "lib", WRITTEN_CELLS, lef=extracted / "lef", extracted=extracted,
+                          runs=folder / "char", workers=3)
     return {path.name: path for path in paths}
 
 
@@ -142,8 +151,9 @@ def test_lef_of_another_macro_raises():
 # missing netlists
 
 def test_missing_netlist_raises(tmp_path):
+    lef = lefs(tmp_path / "lef", {name: 1.44 for name in WRITTEN_CELLS})
     with pytest.raises(CapacitanceError, match="no extracted netlist .*inv_1.spice"):
-        liberty.write(tmp_path / "lib", WRITTEN_CELLS, extracted=tmp_path, runs=tmp_path / "char")
+        liberty.write(tmp_path / "lib", WRITTEN_CELLS, lef=lef, extracted=tmp_path, runs=tmp_path / "char")
     assert not (tmp_path / "lib").exists()
 
 
@@ -230,7 +240,7 @@ def test_domino_deck_evaluates_before_the_rail_rises():
 
 def test_csa_sum_dr_on_schematic(tmp_path):
     paths = liberty.write(tmp_path / "lib", ["csa_sum_dr"], lef=ROOT / "lef",
-                          extracted=CASES / "csa_sum_dr_schematic", runs=tmp_path / "char",
+                          extracted=CASES / "csa_sum_dr_schematic", runs=tmp_path / "char", workers=3,
                           corners=[corner("typ_1p20V_25C")])
     text = paths[0].read_text()
     sum_cell = cell("csa_sum_dr")
@@ -241,6 +251,184 @@ def test_csa_sum_dr_on_schematic(tmp_path):
 
     # two A devices against one C device
     assert rise["A_T"] > 1.3 * rise["C_T"]
+
+
+# the array bit: pp_and_st and the dynamic cells
+
+NEW_CELLS = ["pp_and_st", "csa_bit_dr", "csa_bit_ip_dr"]
+DYNAMIC = ["csa_bit_dr", "csa_bit_ip_dr"]
+
+
+def schematics(folder, names):
+    """A folder of CELL.spice that holds each cell's CDL, in place of its extracted netlist."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in names:
+        (folder / f"{name}.spice").write_text((ROOT / "cells" / name / f"{name}.cdl").read_text())
+    return folder
+
+
+def lefs(folder, widths):
+    """A LEF of each cell with nothing but its SIZE, for the area."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, width in widths.items():
+        (folder / f"{name}.lef").write_text(f"VERSION 5.8 ;\nMACRO {name}\n  CLASS CORE ;\n"
+                                            f"  SIZE {width:.3f} BY 2.940 ;\n  SITE eddy_site ;\nEND {name}\n"
+                                            "END LIBRARY\n")
+    return folder
+
+
+def legal(described, levels):
+    return evaluate(described.legal, levels)
+
+
+@pytest.mark.parametrize("name", DYNAMIC)
+def test_dynamic_rail_swings_in_precharge_over_every_legal_side_state(name):
+    described = cell(name)
+    for pin in [rail for pair in described.rails for rail in pair]:
+        states = [dict(state) for state in capacitance.side_states(described, pin)]
+        others = [other for other in described.inputs() if other not in (pin, "PE")]
+        assert len(states) == 2 ** len(others) == 32
+        assert len({tuple(sorted(state.items())) for state in states}) == 32
+        for state in states:
+            assert state["PE"] == 0 and set(state) == set(others) | {"PE"}
+            assert legal(described, state | {pin: 0}) and legal(described, state | {pin: 1})
+
+        # the same swing with PE high would leave a pair at the spacer or both high
+        assert not all(legal(described, state | {"PE": 1, pin: level}) for state in states for level in (0, 1))
+
+
+@pytest.mark.parametrize("name", DYNAMIC)
+def test_dynamic_precharge_pin_evaluates_valid_codes(name):
+    described = cell(name)
+    states = [dict(state) for state in capacitance.side_states(described, "PE")]
+    assert len(states) == 8
+    for state in states:
+        assert legal(described, state | {"PE": 1})
+        assert all(state[true] + state[false] == 1 for true, false in described.rails)
+
+
+def test_dynamic_rail_deck_holds_the_precharge(tmp_path):
+    folder = schematics(tmp_path / "netlists", ["csa_bit_dr"])
+    jobs = capacitance.jobs(["csa_bit_dr"], [corner("typ_1p20V_25C")], extracted=folder, runs=tmp_path / "char")
+    rail = next(job for job in jobs if job.pin == "A_T")
+    text = capacitance.deck(rail)
+    assert "VPE PE 0 0\n" in text and "VPE PE 0 PWL" not in text
+    assert f"VA_T A_T 0 {capacitance.ramp(capacitance.PIN_RISE, capacitance.PIN_FALL, 1.2)}" in text
+    precharge = next(job for job in jobs if job.pin == "PE")
+    swing = capacitance.ramp(capacitance.PIN_RISE, capacitance.PIN_FALL, 1.2)
+    assert f"VPE PE 0 {swing}" in capacitance.deck(precharge)
+    assert len(jobs) == 6 * 32 + 8
+
+
+def test_cdl_is_called_as_kit_instances():
+    text = capacitance.kit_instances((ROOT / "cells" / "pp_and_st" / "pp_and_st.cdl").read_text())
+    assert "\nXMNX P_F X n1 VSS sg13_lv_nmos" in text and not re.search(r"^M", text, re.M)
+    extracted = "X0 VSS PE foot VSS sg13_lv_nmos w=0.4u l=0.13u\n"
+    assert capacitance.kit_instances(extracted) == extracted
+
+
+def test_new_cells_in_liberty(tmp_path, monkeypatch):
+    # the capacitances are stand-ins here; the runs below measure them
+    def measure(names, corners, extracted, runs, workers):
+        return {entry.name: {name: {pin: (1e-3 * (index + 1), 0.5e-3 * (index + 1))
+                                    for index, pin in enumerate(cell(name).inputs())} for name in names}
+                for entry in corners}
+
+    monkeypatch.setattr(capacitance, "measure", measure)
+    widths = {"pp_and_st": 2.40, "csa_bit_dr": 13.92, "csa_bit_ip_dr": 14.40}
+    paths = liberty.write(tmp_path / "lib", NEW_CELLS[::-1], lef=lefs(tmp_path / "lef", widths),
+                          extracted=tmp_path, runs=tmp_path / "char")
+    for path in paths:
+        text = path.read_text()
+        assert [found for found in re.findall(r"cell \((\w+)\)", text)] == NEW_CELLS
+        assert "timing" not in text
+        for name in NEW_CELLS:
+            group = text.split(f"cell ({name}) {{", 1)[1].split("\n  cell (", 1)[0]
+            assert f"area : {widths[name] * 2.94:.6g};" in group
+            assert ("dont_use : true;" in group) == (name in DYNAMIC)
+            described = cell(name)
+            for index, pin in enumerate(described.inputs()):
+                pins = pin_group(text, name, pin)
+                assert attribute(pins, "direction") == "input"
+                assert float(attribute(pins, "capacitance")) == pytest.approx(1e-3 * (index + 1))
+                assert float(attribute(pins, "fall_capacitance")) == pytest.approx(0.5e-3 * (index + 1))
+            for port in described.outputs():
+                pins = pin_group(text, name, port.name)
+                assert attribute(pins, "direction") == "output"
+                assert attribute(pins, "function") == f'"{port.function}"'
+                assert "capacitance" not in pins
+
+
+def test_pp_and_st_is_a_static_and():
+    outputs = {port.name: port.function for port in cell("pp_and_st").outputs()}
+    for x, y in itertools.product((0, 1), repeat=2):
+        assert evaluate(outputs["P_T"], {"X": x, "Y": y}) == bool(x & y)
+        assert evaluate(outputs["P_F"], {"X": x, "Y": y}) == (not x & y)
+
+
+@pytest.mark.parametrize("name", DYNAMIC)
+def test_dynamic_cell_is_high_unless_discharged(name):
+    outputs = {port.name: port.function for port in cell(name).outputs()}
+    for p, a, b in itertools.product((0, 1), repeat=3):
+        code = {"P_T": p, "P_F": 1 - p, "A_T": a, "A_F": 1 - a, "B_T": b, "B_F": 1 - b}
+        total = p + a + b
+        expected = {"S_T": total % 2 == 1, "S_F": total % 2 == 0, "CO_T": total >= 2, "CO_F": total < 2}
+        for output, function in outputs.items():
+            assert evaluate(function, code | {"PE": 1}) == expected[output], (output, p, a, b)
+
+    # while PE is low every code holds both rails of each output high, the spacer and both rails high too
+    for levels in itertools.product((0, 1), repeat=6):
+        inputs = dict(zip(["P_T", "P_F", "A_T", "A_F", "B_T", "B_F"], levels)) | {"PE": 0}
+        assert all(evaluate(function, inputs) for function in outputs.values())
+
+
+# pp_and_st X against a hand calculation
+#
+# X drives the upper nMOS of the NAND2 stack (W 0.60 um) and one of its parallel pMOS (W 0.50 um), with
+# the oxides and overlaps of the inv_1 calculation above: gate 1.202 + 1.139 fF, overlap 0.378 + 0.287 fF,
+# sum 3.01 fF. With Y high the stack's lower device grounds n1. We accept 0.5 to 0.9 of the sum, as for
+# inv_1.
+
+def hand_nand_capacitance_pf(oxide_scale):
+    total = 0.0
+    for width, length, toxo, lov in [(0.60e-6, 0.13e-6, 2.2404e-9, 20.42e-9), (0.50e-6, 0.13e-6, 1.9704e-9, 16.40e-9)]:
+        total += EPSILON_OX / (toxo * oxide_scale) * width * (length + 2 * lov)
+    return total * 1e12
+
+
+def test_pp_and_st_on_schematic(tmp_path):
+    assert hand_nand_capacitance_pf(1.0) == pytest.approx(3.01e-3, rel=0.005)
+    widths = {"pp_and_st": 2.40}
+    paths = liberty.write(tmp_path / "lib", ["pp_and_st"], lef=lefs(tmp_path / "lef", widths),
+                          extracted=schematics(tmp_path / "netlists", ["pp_and_st"]), runs=tmp_path / "char",
+                          workers=3)
+    for path, oxide_scale in zip(paths, (1.0, 1.04)):
+        text = path.read_text()
+        hand = hand_nand_capacitance_pf(oxide_scale)
+        for pin in ("X", "Y"):
+            measured = float(attribute(pin_group(text, "pp_and_st", pin), "capacitance"))
+            assert 0.5 * hand <= measured <= 0.9 * hand, f"{pin} {measured * 1e3:.3f} fF against {hand * 1e3:.3f} fF"
+
+
+# A_T of csa_bit_ip_dr over its 32 precharge states
+#
+# A_T gates four nMOS of W 0.40 um (two of the sum tree's A level and two of the carry trees). Their
+# overlaps alone give 4 x 2 x 20.42 nm x 0.40 um x 15.41 fF/um2 = 1.01 fF, and gate and overlaps together
+# 4 x 0.40 um x (0.13 + 2 x 0.02042) um x 15.41 fF/um2 = 4.21 fF. In precharge x0, x1 and ka are held at
+# VDD, so those channels are partly off and the worst state must lie between the two bounds.
+
+def test_dynamic_rail_capacitance_on_schematic(tmp_path):
+    folder = schematics(tmp_path / "netlists", ["csa_bit_ip_dr"])
+    jobs = [job for job in capacitance.jobs(["csa_bit_ip_dr"], [corner("typ_1p20V_25C")], extracted=folder,
+                                            runs=tmp_path / "char") if job.pin == "A_T"]
+    assert len(jobs) == 32
+    with Pool(3) as pool:
+        measured = pool.map(capacitance.run, jobs, chunksize=1)
+    rise, fall = capacitance.worst(measured, 1.2)
+    for value in (rise, fall):
+        assert 1.01e-3 < value < 4.21e-3, f"{value * 1e3:.3f} fF"
+    spread = [charge / 1.2 for pair in measured for charge in pair]
+    assert max(spread) > min(spread), "every side state gave the same charge"
 
 
 # functions
@@ -261,7 +449,9 @@ def test_csa_sum_dr_is_dual_rail_xor3():
 
 
 def test_csa_bit_dr_is_a_carry_save_bit_with_its_product():
-    outputs = {port.name: port.function for port in cell("csa_bit_dr").outputs()}
+    # the folded cell of step 4, whose functions held the product X & Y
+    folded = read_cell(FOLDED)
+    outputs = {port.name: port.function for port in folded.outputs()}
     for x, y, a, b, pe in itertools.product((0, 1), repeat=5):
         levels = {"X_T": x, "X_F": 1 - x, "Y_T": y, "Y_F": 1 - y, "A_T": a, "A_F": 1 - a,
                   "B_T": b, "B_F": 1 - b, "PE": pe}
@@ -271,7 +461,7 @@ def test_csa_bit_dr_is_a_carry_save_bit_with_its_product():
         assert evaluate(outputs["S_F"], levels) == bool(pe and not product ^ a ^ b)
         assert evaluate(outputs["CO_T"], levels) == bool(pe and carry)
         assert evaluate(outputs["CO_F"], levels) == bool(pe and not carry)
-    spacer = {name: 0 for name in cell("csa_bit_dr").inputs()} | {"PE": 1}
+    spacer = {name: 0 for name in folded.inputs()} | {"PE": 1}
     assert not any(evaluate(function, spacer) for function in outputs.values())
 
 
@@ -298,7 +488,8 @@ def test_pp_and_dr_is_a_dual_rail_and():
 # library description
 
 def test_library_cells():
-    assert list(cells()) == ["tap_1", "fill_1", "inv_1", "csa_bit_dr", "csa_carry_dr", "csa_sum_dr", "pp_and_dr"]
+    assert list(cells()) == ["tap_1", "fill_1", "inv_1", "pp_and_st", "csa_carry_dr", "csa_sum_dr", "pp_and_dr",
+                             "csa_bit_dr", "csa_bit_ip_dr"]
     assert [port.name for port in cell("csa_sum_dr").ports] == \
         ["A_T", "A_F", "B_T", "B_F", "C_T", "C_F", "PE", "S_T", "S_F", "VDD", "VSS"]
     assert cell("tap_1").inputs() == [] and cell("tap_1").supplies() == ["VDD", "VSS"]

@@ -9,14 +9,17 @@ from eddy_rows.stage_delay import StageDelayError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-CDL = ROOT / "cells" / "csa_bit_dr" / "csa_bit_dr.cdl"
+FOLDED = CASES / "folded"
+CDL = FOLDED / "csa_bit_dr" / "csa_bit_dr.cdl"
 GOOD = (CASES / "stage_delay_1100.log").read_text()
 VDD = 1.2
 
 
+# the folded csa_bit_dr of step 4 is the domino cell with the most rail pairs
+
 @pytest.fixture
 def bit():
-    return cell("csa_bit_dr")
+    return stage_delay.described("csa_bit_dr", FOLDED)
 
 
 def typical():
@@ -134,12 +137,13 @@ def test_netlist_of_another_cell_raises(bit):
 
 def test_missing_netlist_raises(tmp_path):
     with pytest.raises(StageDelayError, match="no netlist"):
-        stage_delay.plan("csa_bit_dr", tmp_path / "csa_bit_dr.cdl", [typical()], out=tmp_path)
+        stage_delay.plan("csa_bit_dr", tmp_path / "csa_bit_dr.cdl", [typical()], out=tmp_path, cells=FOLDED)
 
 
 def test_command_names_the_missing_netlist(tmp_path):
     with pytest.raises(SystemExit, match="no netlist"):
-        stage_delay.main(["csa_bit_dr", "--netlist", str(tmp_path / "missing.spice"), "--out", str(tmp_path)])
+        stage_delay.main(["csa_bit_dr", "--cell-dir", str(FOLDED), "--netlist", str(tmp_path / "missing.spice"),
+                          "--out", str(tmp_path)])
 
 
 @pytest.mark.parametrize("options, message", [(["--feet", "2", "--summary"], "without --feet"),
@@ -147,24 +151,26 @@ def test_command_names_the_missing_netlist(tmp_path):
 def test_command_refuses_options_that_do_not_go_together(tmp_path, options, message):
     out = tmp_path / "out.txt"
     with pytest.raises(SystemExit, match=message):
-        stage_delay.main(["csa_bit_dr", "--netlist", str(CDL), "--out", str(tmp_path)] + options + [str(out)])
+        stage_delay.main(["csa_bit_dr", "--cell-dir", str(FOLDED), "--netlist", str(CDL), "--out", str(tmp_path)]
+                         + options + [str(out)])
     assert not out.exists()
 
 
 def test_command_names_a_missing_extracted_netlist_before_any_run(tmp_path, monkeypatch):
     monkeypatch.setattr(stage_delay, "measure", lambda *args: pytest.fail("measured before the check"))
     with pytest.raises(SystemExit, match="no netlist"):
-        stage_delay.main(["csa_bit_dr", "--netlist", str(CDL), "--extracted", str(tmp_path / "missing.spice"),
-                          "--out", str(tmp_path)])
+        stage_delay.main(["csa_bit_dr", "--cell-dir", str(FOLDED), "--netlist", str(CDL), "--extracted",
+                          str(tmp_path / "missing.spice"), "--out", str(tmp_path)])
 
 
 def test_unknown_corner_raises(tmp_path):
     with pytest.raises(SystemExit, match="no corner nokit"):
-        stage_delay.main(["csa_bit_dr", "--netlist", str(CDL), "--corners", "nokit", "--out", str(tmp_path)])
+        stage_delay.main(["csa_bit_dr", "--cell-dir", str(FOLDED), "--netlist", str(CDL), "--corners", "nokit",
+                          "--out", str(tmp_path)])
 
 
 def test_deck_measures_the_rails_of_the_code(bit, tmp_path):
-    job = stage_delay.Job("csa_bit_dr", CDL, "1100", typical(), tmp_path)
+    job = stage_delay.Job("csa_bit_dr", CDL, "1100", typical(), tmp_path, cells=FOLDED)
     text = stage_delay.deck(job, stage_delay.netlist_ports(CDL, bit))
     assert ".measure tran delay_s_t trig v(PE) val=0.6 rise=1 targ v(S_T) val=0.6 rise=1" in text
     assert ".measure tran peak_s_f max v(S_F)" in text and ".measure tran delay_co_f" in text
@@ -330,8 +336,9 @@ def test_command_writes_the_summary(bit, tmp_path, monkeypatch):
 
     monkeypatch.setattr(stage_delay, "measure", measure)
     (tmp_path / "csa_bit_dr.spice").write_text(extracted())
-    options = ["csa_bit_dr", "--netlist", str(CDL), "--extracted", str(tmp_path / "csa_bit_dr.spice"),
-               "--out", str(tmp_path / "runs"), "--summary", str(tmp_path / "stage_delay.txt")]
+    options = ["csa_bit_dr", "--cell-dir", str(FOLDED), "--netlist", str(CDL), "--extracted",
+               str(tmp_path / "csa_bit_dr.spice"), "--out", str(tmp_path / "runs"), "--summary",
+               str(tmp_path / "stage_delay.txt")]
     stage_delay.main(options)
     assert ran == [("csa_bit_dr.cdl", tmp_path / "runs"), ("csa_bit_dr.spice", tmp_path / "runs" / "extracted")]
     lines = (tmp_path / "stage_delay.txt").read_text().splitlines()
@@ -345,8 +352,8 @@ def test_command_writes_the_study_of_the_netlist(tmp_path, monkeypatch):
         return {(count, corner.name): {"S_F": (3.6e-10 / count, "1110")} for count in feet for corner in corners}
 
     monkeypatch.setattr(stage_delay, "measure", measure)
-    stage_delay.main(["csa_bit_dr", "--netlist", str(CDL), "--out", str(tmp_path), "--corners", TYPICAL,
-                      "--feet", "1", "2", "--study", str(tmp_path / "study.txt")])
+    stage_delay.main(["csa_bit_dr", "--cell-dir", str(FOLDED), "--netlist", str(CDL), "--out", str(tmp_path),
+                      "--corners", TYPICAL, "--feet", "1", "2", "--study", str(tmp_path / "study.txt")])
     rows = [line.split() for line in (tmp_path / "study.txt").read_text().splitlines()[-2:]]
     assert rows == [["1", TYPICAL, "360.0", "S_F", "1110"], ["2", TYPICAL, "180.0", "S_F", "1110"]]
 
@@ -363,7 +370,7 @@ def crossing(times, volts, level):
 
 def test_measurement_agrees_with_the_waveforms(bit, tmp_path):
     corner = typical()
-    job = stage_delay.Job("csa_bit_dr", CDL, "1100", corner, tmp_path / "run")
+    job = stage_delay.Job("csa_bit_dr", CDL, "1100", corner, tmp_path / "run", cells=FOLDED)
     measured = stage_delay.run(job)
 
     lines = (job.folder / "waves.txt").read_text().splitlines()
@@ -597,7 +604,7 @@ def test_plan_gives_each_run_its_own_folder(tmp_path):
     assert job.folder == tmp_path / "foot3" / "cross0.3" / job.corner.name / "110" / BACK
     assert job.cells == STUDY
     with pytest.raises(StageDelayError, match="no dynamic cell"):
-        stage_delay.plan_falls("csa_bit_dr", CDL, corners(), out=tmp_path)
+        stage_delay.plan_falls("csa_bit_dr", CDL, corners(), out=tmp_path, cells=FOLDED)
     with pytest.raises(StageDelayError, match="needs one bit"):
         stage_delay.plan_falls("csa_bit_dr", STUDY_CDL, corners(), ["1100"], out=tmp_path, cells=STUDY)
 
@@ -771,21 +778,224 @@ def test_command_writes_the_falling_study(tmp_path, monkeypatch):
                     for corner in corners()]
 
 
-@pytest.mark.parametrize("options, message", [(["--summary", "out.txt"], "neither --summary nor --extracted"),
-                                              (["--extracted", str(STUDY_CDL)], "neither --summary nor --extracted"),
-                                              (["--cross", "0"], "widths above 0"),
-                                              (["--cell-dir", str(ROOT / "tests")], "cannot read")])
+# the extracted netlist is written into the run's folder where an option names EXTRACTED
+@pytest.mark.parametrize("options, message", [
+    (["--summary", "out.txt"], "needs --extracted"),
+    (["--extracted", "EXTRACTED", "--feet", "2"], "without --feet or --cross"),
+    (["--extracted", "EXTRACTED", "--cross", "0.3"], "without --feet or --cross"),
+    (["--extracted", "EXTRACTED", "--study", "out.txt"], "no --extracted"),
+    (["--extracted", "EXTRACTED", "--summary", "out.txt", "--corners", "typ_1p20V_25C"],
+     "leaves out slow_1p08V_125C"),
+    (["--extracted", str(STUDY_CDL)], "holds no capacitor, so it is no extracted netlist"),
+    (["--cross", "0"], "widths above 0"),
+    (["--cell-dir", str(ROOT / "tests")], "cannot read")])
 def test_command_refuses_a_dynamic_cell_with(tmp_path, monkeypatch, options, message):
     monkeypatch.setattr(stage_delay, "measure_falls", lambda *args: pytest.fail("measured"))
+    (tmp_path / "csa_bit_dr.spice").write_text(dynamic_extracted())
+    written = {"EXTRACTED": str(tmp_path / "csa_bit_dr.spice"), "out.txt": str(tmp_path / "out.txt")}
+    options = [written.get(word, word) for word in options]
     with pytest.raises(SystemExit, match=message):
         stage_delay.main(["csa_bit_dr", "--cell-dir", str(STUDY), "--netlist", str(STUDY_CDL), "--out", str(tmp_path)]
                          + options)
+    assert not (tmp_path / "out.txt").exists()
 
 
 def test_command_refuses_cross_widths_of_a_domino_cell(tmp_path, monkeypatch):
     monkeypatch.setattr(stage_delay, "measure", lambda *args: pytest.fail("measured"))
     with pytest.raises(SystemExit, match="--cross takes a dynamic cell"):
-        stage_delay.main(["csa_bit_dr", "--netlist", str(CDL), "--cross", "0.3", "--out", str(tmp_path)])
+        stage_delay.main(["csa_bit_dr", "--cell-dir", str(FOLDED), "--netlist", str(CDL), "--cross", "0.3",
+                          "--out", str(tmp_path)])
+
+
+# a dynamic cell after extraction
+#
+# The library's csa_bit_dr as signoff extract writes it: flat, with the schematic's port order and net
+# names, numbered X instances with drain and source swapped, diffusion parameters and parasitic
+# capacitors, one of them coupling S_T to x1.
+
+LIBRARY_CDL = ROOT / "cells" / "csa_bit_dr" / "csa_bit_dr.cdl"
+WIRING = ["C0 S_T VSS 1.62e-15", "C1 S_F VSS 1.58e-15", "C2 CO_T VSS 9.1e-16", "C3 CO_F VSS 8.8e-16",
+          "C4 x0 VSS 1.1e-15", "C5 x1 VSS 1.2e-15", "C6 S_T x1 2.1e-16"]
+
+
+@pytest.fixture
+def library_bit():
+    return cell("csa_bit_dr")
+
+
+def dynamic_extracted():
+    text = LIBRARY_CDL.read_text()
+    header = next(line for line in text.splitlines() if line.startswith(".SUBCKT")).replace(".SUBCKT", ".subckt")
+    lines = ["* csa_bit_dr, extracted by Magic", header]
+    devices = [line.split() for line in text.splitlines() if line.startswith("M")]
+    for number, (_, drain, gate, source, bulk, model, width, *_) in enumerate(devices):
+        lines.append(f"X{number} {source} {gate} {drain} {bulk} {model} ad=0.136p pd=1.48u as=0.136p ps=1.48u "
+                     f"{width} l=0.13u pre_layout=0")
+    return "\n".join(lines + WIRING + [".ends csa_bit_dr"]) + "\n"
+
+
+def test_dynamic_extracted_netlist_keeps_its_parasitics_and_gains_the_loads(library_bit):
+    text, nodes = stage_delay.prepared(dynamic_extracted(), library_bit)
+    assert nodes == ["CO_F", "CO_T", "S_F", "S_T"]
+    body = text.split(".subckt csa_bit_dr")[1].split(".ends")[0]
+    assert "\nX0 VSS PE foot VSS sg13_lv_nmos ad=0.136p" in body and "\nXX" not in body
+    assert "\n".join(WIRING) in body
+    assert body.rstrip().endswith("Cload_CO_F CO_F VSS 1f\nCload_CO_T CO_T VSS 1f\nCload_S_F S_F VSS 1f\n"
+                                  "Cload_S_T S_T VSS 1f")
+
+
+def test_dynamic_output_on_no_device_raises(library_bit):
+    # an extractor that lost the label of S_T names its node after a position
+    header, body = dynamic_extracted().split("\n", 2)[1:]
+    text = header + "\n" + body.replace(" S_T ", " a_1082_412# ")
+    with pytest.raises(StageDelayError, match="outputs S_T are the drain or source of no transistor"):
+        stage_delay.prepared(text, library_bit)
+
+
+@pytest.mark.parametrize("old, new", [(" CO_F VDD VSS\n", " VDD VSS\n"), (" CO_F VDD VSS\n", " CO_X VDD VSS\n")])
+def test_extracted_netlist_without_a_port_raises(tmp_path, monkeypatch, old, new):
+    monkeypatch.setattr(stage_delay, "measure_falls", lambda *args: pytest.fail("measured"))
+    netlist = tmp_path / "csa_bit_dr.spice"
+    netlist.write_text(edit(dynamic_extracted(), old, new))
+    with pytest.raises(SystemExit, match="ports .* differ from the library's"):
+        stage_delay.main(["csa_bit_dr", "--netlist", str(LIBRARY_CDL), "--extracted", str(netlist),
+                          "--out", str(tmp_path), "--summary", str(tmp_path / "stage_delay.txt")])
+    assert not (tmp_path / "stage_delay.txt").exists()
+
+
+def test_extracted_run_carries_the_parasitics_and_the_loads(library_bit, tmp_path):
+    # code 000 lets S_T fall, whose wiring of 1.6 fF and coupling to x1 must slow it
+    netlist = tmp_path / "csa_bit_dr.spice"
+    netlist.write_text(dynamic_extracted())
+    found = {}
+    for kind, path in (("pre-layout", LIBRARY_CDL), ("extracted", netlist)):
+        job = stage_delay.Job("csa_bit_dr", path, "000", typical(), tmp_path / kind, start=SETTLED)
+        found[kind] = stage_delay.run(job)
+    spice = (tmp_path / "extracted" / "cell.spice").read_text()
+    assert "C6 S_T x1 2.1e-16" in spice and "Cload_S_T S_T VSS 1f" in spice
+    assert sorted(found["extracted"].delays) == ["CO_T", "S_T"]
+    for name in ("S_T", "CO_T"):
+        before, after = found["pre-layout"].delays[name][1], found["extracted"].delays[name][1]
+        assert before < after < 2 * before, name
+
+
+# summary of a dynamic cell
+
+def worst_of(quarter, code="000"):
+    """Falls whose worst delay to 25 % is `quarter`, in code `code` from a settled start."""
+    runs = {("000", SETTLED): evaluation((150e-12, 200e-12), 1.18), ("000", BACK): evaluation((160e-12, 190e-12), 1.06)}
+    runs[(code, SETTLED)] = evaluation((150e-12, quarter), 1.18)
+    runs.setdefault((code, BACK), evaluation((140e-12, 180e-12), 1.10))
+    return stage_delay.worst_falls(runs)
+
+
+def fall_results(typical_ps=210.0, slow_ps=350.0):
+    return {("pre-layout", TYPICAL): worst_of(170e-12), ("pre-layout", SLOW): worst_of(280e-12),
+            ("extracted", TYPICAL): worst_of(typical_ps * 1e-12, "101"),
+            ("extracted", SLOW): worst_of(slow_ps * 1e-12, "101")}
+
+
+def budget_lines(text):
+    return [line for line in text.splitlines() if line.startswith("budget")]
+
+
+def test_fall_summary_table(library_bit):
+    text = stage_delay.fall_summary(library_bit, fall_results(), "command",
+                                    {"pre-layout": LIBRARY_CDL, "extracted": "csa_bit_dr.spice"}, None)
+    lines = text.splitlines()
+    assert lines[0] == "# Written by eddy_rows/stage_delay.py. Re-run with: command"
+    assert lines[1].startswith(f"# Netlists: pre-layout {LIBRARY_CDL}, extracted csa_bit_dr.spice, codes PAB 000")
+    assert any("added to the parasitics" in line for line in lines if line.startswith("#"))
+    rows = [line.split() for line in lines if not line.startswith(("#", "budget"))]
+    assert rows[0][:7] == ["netlist", "corner", "50", "%", "ps", "PAB", "output"]
+    assert [row[:2] for row in rows[1:]] == [["pre-layout", TYPICAL], ["pre-layout", SLOW], ["extracted", TYPICAL],
+                                             ["extracted", SLOW]]
+    assert rows[3] == ["extracted", TYPICAL, "160.0", "000", "S_T", BACK, "210.0", "101", "S_T", SETTLED,
+                       "210.0", "101", "190.0", "000", "1.060", "000", "S_F", BACK]
+    assert budget_lines(text) == [
+        f"budget  {TYPICAL}    at most 263 ps, extracted 210.0 ps (101 S_T settled), met",
+        f"budget  {SLOW}  at most 404 ps, extracted 350.0 ps (101 S_T settled), met"]
+
+
+@pytest.mark.parametrize("typical_ps, slow_ps, verdicts", [
+    (263.0, 404.0, ["met", "met"]),
+    (263.0001, 404.0, ["missed", "met"]),
+    (263.0, 404.0001, ["met", "missed"]),
+    (262.95, 404.05, ["met", "missed"])])
+def test_figure_just_past_the_budget_misses_it(library_bit, typical_ps, slow_ps, verdicts):
+    text = stage_delay.fall_summary(library_bit, fall_results(typical_ps, slow_ps), "command", {}, None)
+    lines = budget_lines(text)
+    assert [line.rsplit(", ", 1)[1] for line in lines] == verdicts
+    # a missed budget is printed past it
+    for line, budget, verdict in zip(lines, (263, 404), verdicts):
+        printed = float(re.search(r"extracted (\S+) ps", line)[1])
+        assert (printed > budget) == (verdict == "missed")
+
+
+@pytest.mark.parametrize("order", [("000", "101"), ("101", "000")])
+def test_budget_takes_the_worse_code_in_both_orders(library_bit, order):
+    quarters = {"000": 250e-12, "101": 270e-12}
+    runs = {}
+    for code in order:
+        runs[(code, SETTLED)] = evaluation((150e-12, quarters[code]), 1.18)
+        runs[(code, BACK)] = evaluation((140e-12, quarters[code] - 20e-12), 1.10)
+    results = fall_results()
+    results[("extracted", TYPICAL)] = stage_delay.worst_falls(runs)
+    line = budget_lines(stage_delay.fall_summary(library_bit, results, "command", {}, None))[0]
+    assert line.endswith("extracted 270.0 ps (101 S_T settled), missed")
+
+
+def test_fall_summary_without_an_extracted_corner_misses_the_budget(library_bit):
+    results = fall_results()
+    del results[("extracted", SLOW)]
+    lines = budget_lines(stage_delay.fall_summary(library_bit, results, "command", {}, None))
+    assert lines[1] == f"budget  {SLOW}  at most 404 ps, not measured after extraction, missed"
+    results[("extracted", "fast_1p32V_m40C")] = worst_of(100e-12)
+    with pytest.raises(StageDelayError, match="no stage-delay budget for corner fast_1p32V_m40C"):
+        stage_delay.fall_summary(library_bit, results, "command", {}, None)
+    with pytest.raises(StageDelayError, match="no results"):
+        stage_delay.fall_summary(library_bit, {}, "command", {}, None)
+
+
+def test_command_writes_the_dynamic_summary(tmp_path, monkeypatch):
+    ran = []
+
+    def measure_falls(name, netlist, corners, selected, feet, crosses, out, workers, cells):
+        ran.append((name, Path(netlist).name, out, feet, crosses, cells))
+        kind = "extracted" if out.name == "extracted" else "pre-layout"
+        return {(0, 0.0, corner.name): fall_results()[(kind, corner.name)] for corner in corners}
+
+    monkeypatch.setattr(stage_delay, "measure_falls", measure_falls)
+    netlist = tmp_path / "csa_bit_dr.spice"
+    netlist.write_text(dynamic_extracted())
+    options = ["csa_bit_dr", "--netlist", str(LIBRARY_CDL), "--extracted", str(netlist), "--out",
+               str(tmp_path / "runs"), "--summary", str(tmp_path / "stage_delay.txt"), "-j", "3"]
+    stage_delay.main(options)
+    assert ran == [("csa_bit_dr", "csa_bit_dr.cdl", tmp_path / "runs", (0,), (0.0,), None),
+                   ("csa_bit_dr", "csa_bit_dr.spice", tmp_path / "runs" / "extracted", (0,), (0.0,), None)]
+    text = (tmp_path / "stage_delay.txt").read_text()
+    assert text.splitlines()[0].endswith("Re-run with: python -m eddy_rows.stage_delay " + " ".join(options))
+    assert [line.rsplit(", ", 1)[1] for line in budget_lines(text)] == ["met", "met"]
+
+
+@pytest.mark.parametrize("log, message", [("", "gave no"),
+                                          (FALLING.replace("1.757149e-10", "1.7x57e-10"), "cannot read"),
+                                          ("Error: no such vector v(s_t)\n", "ngspice reported")])
+def test_command_with_a_missing_or_garbled_ngspice_output_fails(tmp_path, monkeypatch, log, message):
+    # the pre-layout runs measure, and every extracted run gets the broken log
+    def run_ngspice(folder, files, error, timeout):
+        if "extracted" in folder.parts:
+            return log
+        return real(folder, files, error, timeout)
+
+    real = capacitance.run_ngspice
+    monkeypatch.setattr(capacitance, "run_ngspice", run_ngspice)
+    netlist = tmp_path / "csa_bit_dr.spice"
+    netlist.write_text(dynamic_extracted())
+    with pytest.raises(SystemExit, match=message):
+        stage_delay.main(["csa_bit_dr", "--netlist", str(LIBRARY_CDL), "--extracted", str(netlist), "--codes", "110",
+                          "--corners", TYPICAL, "--out", str(tmp_path / "runs"), "-j", "2"])
+    assert (tmp_path / "runs" / TYPICAL / "110" / SETTLED / "ngspice.log").is_file()
 
 
 # one real run of a dynamic cell, measured twice
