@@ -57,12 +57,12 @@ THREADS ?= $(shell nproc)
 block: build/block/$(BLOCK).gds build/block/report.txt build/block/area.txt
 
 build/block/$(BLOCK).v: $(DESCRIPTION) block/generate.py block/model.py eddy_rows/library.py eddy_rows/cdl.py \
-		$(foreach cell,$(CELLS),cells/$(cell)/cell.toml cells/$(cell)/$(cell).cdl)
+		$(wildcard cells/*/cell.toml cells/*/*.cdl)
 	$(PYTHON) -m block.generate $(DESCRIPTION) $@
 
 build/block/final.odb build/block/final.def &: build/block/$(BLOCK).v block/flow.tcl $(LEF) tech/tracks.tcl \
 		tech/eddy_site.lef
-	TOP=$(BLOCK) OUT=build/block NETLIST=$< TECH_LEF=$(TECH_LEF) CELL_LEFS="$(LEF)" \
+	TOP=$(BLOCK) OUT=build/block NETLIST=$< TECH_LEF=$(TECH_LEF) CELL_LEFS="$(LEF)" UTILISATION=70 \
 		openroad -exit -no_init -threads $(THREADS) block/flow.tcl > build/block/flow.log 2>&1 \
 		|| { tail -20 build/block/flow.log; exit 1; }
 
@@ -72,8 +72,8 @@ build/block/$(BLOCK).gds: build/block/final.def block/merge_gds.py $(GDS) $(LEF)
 build/block/report.txt: build/block/final.def block/report.py
 	$(PYTHON) block/report.py $< --lef $(LEF) --log build/block/flow.log > $@
 
-build/block/area.txt: build/block/final.def block/area.py $(LEF)
-	$(PYTHON) -m block.area $< --lef $(LEF) --out $@
+build/block/area.txt: build/block/final.def block/area.py block/generate.py $(DESCRIPTION) $(LEF)
+	$(PYTHON) -m block.area $< --lef $(LEF) --description $(DESCRIPTION) --out $@
 
 # copy the built views over the committed ones
 views: lef lib

@@ -1,19 +1,21 @@
-"""Datapath cell area a carry-save bit of a placed or routed block, from its DEF and the cell LEFs."""
+"""Datapath cell area a carry-save bit of a placed or routed block, from its DEF, the cell LEFs and its
+description."""
 import argparse
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from block import generate
 from block.report import ReportError, placement, sizes
 from eddy_rows import library
 from eddy_rows.lef import LefError
 
-# static references a bit in um2: the kit's hand-mapped bit and the freely mapped slice
-HAND_MAPPED = 59.9
-FREE_MAPPED = 54.8
+ROOT = Path(__file__).resolve().parents[1]
+DESCRIPTION = ROOT / "block" / "datapath.toml"
 
-SUM_CELLS = ("csa_sum_dr", "csa_bit_dr")
-ARRAY_CELL = "csa_bit_dr"
+# static references in um2: the freely mapped slice a bit, and its full-adder bit with the AND
+FREE_SLICE = 54.66
+FREE_BIT = 54.43
 
 
 class AreaError(ReportError):
@@ -21,13 +23,28 @@ class AreaError(ReportError):
 
 
 @dataclass(frozen=True)
+class Bit:
+    """One kind of carry-save bit: its cells in description order, the stages made of it and its area
+    in um2."""
+    cells: tuple
+    stages: tuple
+    area: float
+
+    @property
+    def name(self):
+        return " + ".join(self.cells)
+
+
+@dataclass(frozen=True)
 class Figures:
-    """Areas in um2. `references` holds the static references a bit, smallest first."""
+    """Areas in um2. `references` holds the static references a bit, smallest first. The array bit is
+    the bit of the last stage, which a deeper array repeats."""
     counts: dict
     bits: int
     area: float
     references: tuple
-    array_bit: float
+    kinds: tuple
+    array_bit: Bit
     array_reference: float
 
     @property
@@ -37,10 +54,6 @@ class Figures:
     @property
     def ratio(self):
         return self.per_bit / self.references[0]
-
-
-def datapath_cells():
-    return {name for name, cell in library.cells().items() if cell.role == "domino"}
 
 
 def cell_areas(lef_texts):
@@ -67,35 +80,61 @@ def positive(values, what):
     return values
 
 
-def figures(def_text, lef_texts, references=(HAND_MAPPED, FREE_MAPPED), array_reference=HAND_MAPPED,
-            datapath=None):
+def datapath(description):
+    """{instance: (cell, stage, bit)} of the cells that the description's [[stage]] entries place."""
+    try:
+        netlist = generate.netlist(description)
+    except generate.BlockError as error:
+        raise AreaError(f"description: {error}") from error
+    return {item.name: (item.cell, item.stage, item.bit) for item in netlist.instances if item.stage is not None}
+
+
+def figures(def_text, lef_texts, description, references=(FREE_SLICE,), array_reference=FREE_BIT):
     references = tuple(sorted(positive(references, "reference")))
     array_reference = positive([array_reference], "array reference")[0]
-    datapath = datapath_cells() if datapath is None else set(datapath)
-    missing = set(SUM_CELLS) - datapath
-    if missing:
-        raise AreaError(f"{', '.join(sorted(missing))} is no datapath cell")
+    wanted = datapath(description)
+    datapath_cells = {cell for cell, _, _ in wanted.values()}
 
     areas = cell_areas(lef_texts)
     _, _, placed = placement(def_text, lef_texts)
-    if ARRAY_CELL not in areas:
-        raise AreaError(f"no LEF for {ARRAY_CELL}, the array bit")
 
-    # datapath instances
-    counts, total = {}, 0
+    # datapath instances, each placed once under its own name
+    found = {}
     for item in placed:
-        if item.cell not in datapath:
-            continue
-        if areas[item.cell] <= 0:
-            raise AreaError(f"{item.cell} has no area in its LEF")
-        counts[item.cell] = counts.get(item.cell, 0) + 1
-        total += areas[item.cell]
-    bits = sum(counts.get(cell, 0) for cell in SUM_CELLS)
-    if not bits:
-        raise AreaError(f"no carry-save bit in the block (no {' or '.join(SUM_CELLS)})")
+        if item.name in wanted:
+            if item.name in found:
+                raise AreaError(f"{item.name} is placed twice")
+            if item.cell != wanted[item.name][0]:
+                raise AreaError(f"{item.name} is placed as {item.cell}, but the description makes it "
+                                f"{wanted[item.name][0]}")
+            if areas[item.cell] <= 0:
+                raise AreaError(f"{item.cell} has no area in its LEF")
+            found[item.name] = item.cell
+        elif item.cell in datapath_cells:
+            raise AreaError(f"{item.name} is a {item.cell} that the description does not place")
+    missing = sorted(set(wanted) - set(found))
+    if missing:
+        raise AreaError(f"datapath cells of the description not placed ({len(missing)} of {len(wanted)}): "
+                        f"{' '.join(missing[:5])}{' ...' if len(missing) > 5 else ''}")
 
-    return Figures(dict(sorted(counts.items())), bits, total / 1e6, references, areas[ARRAY_CELL] / 1e6,
-                   array_reference)
+    # one carry-save bit a stage and bit, grouped by the cells it is made of
+    positions = {}
+    for name, (cell, stage, bit) in wanted.items():
+        positions.setdefault((stage, bit), []).append(cell)
+    made_of = {}
+    for (stage, _), cells in sorted(positions.items()):
+        made_of.setdefault(tuple(cells), set()).add(stage)
+    kinds = sorted((Bit(cells, tuple(sorted(numbers)), sum(areas[cell] for cell in cells) / 1e6)
+                    for cells, numbers in made_of.items()), key=lambda kind: kind.stages)
+    last = max(stage for stage, _ in positions)
+    array_bit = next(kind for kind in kinds if last in kind.stages)
+
+    counts = {}
+    for cell in found.values():
+        counts[cell] = counts.get(cell, 0) + 1
+    total = sum(areas[cell] for cell in found.values())
+    return Figures(dict(sorted(counts.items())), len(positions), total / 1e6, references, tuple(kinds),
+                   array_bit, array_reference)
 
 
 def table(found):
@@ -107,8 +146,11 @@ def table(found):
     for index, reference in enumerate(found.references):
         note = "smaller reference" if index == 0 and len(found.references) > 1 else ""
         rows.append((f"ratio to {reference:.2f} um2", f"{found.per_bit / reference:.2f}", note))
-    rows += [(f"array bit {ARRAY_CELL}", f"{found.array_bit:.2f}", "um2"),
-             (f"array bit to {found.array_reference:.2f} um2", f"{found.array_bit / found.array_reference:.2f}", "")]
+    for kind in found.kinds:
+        label = "stage" if len(kind.stages) == 1 else "stages"
+        rows.append((f"bit of {label} {', '.join(map(str, kind.stages))}", f"{kind.area:.2f}", f"um2  {kind.name}"))
+    rows.append((f"array bit to {found.array_reference:.2f} um2", f"{found.array_bit.area / found.array_reference:.2f}",
+                 found.array_bit.name))
     label = max(len(row[0]) for row in rows)
     value = max(len(row[1]) for row in rows)
     return "".join(f"{name:<{label}}  {number:>{value}}  {note}".rstrip() + "\n" for name, number, note in rows)
@@ -118,18 +160,23 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m block.area", description=__doc__)
     parser.add_argument("def_file")
     parser.add_argument("--lef", nargs="+", required=True)
-    parser.add_argument("--reference", nargs="+", type=float, default=[HAND_MAPPED, FREE_MAPPED],
+    parser.add_argument("--description", type=Path, default=DESCRIPTION,
+                        help="stage description of the block, block/datapath.toml unless given")
+    parser.add_argument("--reference", nargs="+", type=float, default=[FREE_SLICE],
                         help="static area a bit in um2, the smallest is the one the ratio divides by")
+    parser.add_argument("--array-reference", type=float, default=FREE_BIT,
+                        help="static full-adder bit in um2, against which the array bit is given")
     parser.add_argument("--out", type=Path, help="also write the table to this file")
     args = parser.parse_args(argv)
     try:
+        description = generate.read(args.description)
         found = figures(Path(args.def_file).read_text(), [Path(path).read_text() for path in args.lef],
-                        args.reference)
+                        description, args.reference, args.array_reference)
         text = table(found)
         if args.out:
             args.out.parent.mkdir(parents=True, exist_ok=True)
             args.out.write_text(text)
-    except (OSError, ReportError, library.LibraryError) as error:
+    except (OSError, ReportError, generate.BlockError, library.LibraryError) as error:
         print(f"area: {error}", file=sys.stderr)
         return 1
     print(text, end="")

@@ -1,4 +1,4 @@
-"""Structural Verilog of a carry-save block from its stage description (block/chain.toml)."""
+"""Structural Verilog of a carry-save block from its stage description (block/datapath.toml)."""
 import argparse
 import re
 import sys
@@ -25,9 +25,12 @@ class BlockError(Exception):
 
 @dataclass
 class Instance:
+    """A cell of a [[stage]] entry knows its stage and bit. The PE buffers have neither."""
     name: str
     cell: str
     pins: dict = field(default_factory=dict)
+    stage: int | None = None
+    bit: int | None = None
 
 
 @dataclass
@@ -134,7 +137,7 @@ def read_entries(description, depth):
         if not isinstance(early, bool):
             raise BlockError(f"{where}: early must be true or false, not {early!r}")
         if early and not cell.precharge:
-            raise BlockError(f"{where}: early needs a domino cell, and {cell.name} has no precharge")
+            raise BlockError(f"{where}: early needs a domino or dynamic cell, and {cell.name} has no precharge")
         wires = {key: value for key, value in table.items() if key not in STAGE_KEYS}
         for key, wire in wires.items():
             if not isinstance(wire, dict):
@@ -147,8 +150,9 @@ def read_entries(description, depth):
         names = [entry.name for entry in found if stage in entry.stages]
         if not names:
             raise BlockError(f"no [[stage]] describes stage {stage}")
-        if len(set(names)) != len(names):
-            raise BlockError(f"stage {stage} holds two cells named {names[0] or '(unnamed)'}; give each a name")
+        twice = sorted({name for name in names if names.count(name) > 1})
+        if twice:
+            raise BlockError(f"stage {stage} holds two cells named {twice[0] or '(unnamed)'}; give each a name")
     return found
 
 
@@ -295,7 +299,7 @@ class Builder:
     def instance(self, entry, entry_index, stage, bit, precharge):
         cell = entry.cell
         name = self.instance_name(entry, stage, bit)
-        instance = Instance(name, cell.name)
+        instance = Instance(name, cell.name, stage=stage, bit=bit)
         where = f"{entry.where} ({cell.name}) stage {stage} bit {bit}"
 
         # inputs from the wires, then the precharge
@@ -310,7 +314,8 @@ class Builder:
                 instance.pins[pin] = net
         if cell.precharge:
             if stage not in precharge:
-                raise BlockError(f"{where}: {cell.name} is a domino cell but the description has no [precharge]")
+                raise BlockError(f"{where}: {cell.name} is released by {cell.precharge} but the description "
+                                 "has no [precharge]")
             instance.pins[cell.precharge] = precharge[stage - entry.early]
         missing = [pin for pin in cell.inputs() if pin not in instance.pins]
         if missing:

@@ -14,7 +14,7 @@ ALIGNMENT = {"A": ("sums", 1), "B": ("carries", 0)}
 @dataclass(frozen=True)
 class Stage:
     """Bit i of every field is bit i of the stage. The products of stage 1 are the pp_and_dr outputs,
-    those of later stages are folded into csa_bit_dr and have no net."""
+    those of later stages the pp_and_st outputs beside each carry-save bit."""
     products: tuple
     sums: tuple
     carries: tuple

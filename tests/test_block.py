@@ -84,9 +84,10 @@ def chain_model(width, depth, product=True):
     """What drives each input pin and output port of the chain. Stage 1 takes A, B and C of every bit
     from ports. Later stages take A from the previous sum one bit up (a port at the top bit) and B from
     the previous sum of the same bit. A csa_sum_dr stage takes C from a port. With product set, the last
-    stage is csa_bit_dr instead, with X from a port per bit and Y from one port for the stage, and its
-    carries are outputs as well as its sums. PE comes through two inverters."""
-    assert depth > 1 or not product, "a csa_bit_dr stage needs a stage before it"
+    stage is csa_bit_ip_dr instead, with P from a pp_and_st beside it, whose X comes from a port per bit
+    and Y from one port for the stage, and its carries are outputs as well as its sums. PE comes through
+    two inverters."""
+    assert depth > 1 or not product, "a carry-save stage needs a stage before it"
     inputs, outputs = {}, {}
     for stage in range(1, depth + 1):
         inputs[(f"pe{stage}_buf0", "A")] = ("port", f"pe{stage}")
@@ -107,7 +108,9 @@ def chain_model(width, depth, product=True):
                 upper = previous_sum(bit + 1) if bit + 1 < width else port("a")
                 sources = {"A": upper, "B": previous_sum(bit)}
                 if carry_save:
-                    sources |= {"X": port("x", f"b{bit}_"), "Y": port("y", f"s{stage}_")}
+                    sources["P"] = {rail: (f"{instance}_product", f"P_{rail}") for rail in "TF"}
+                    inputs[(f"{instance}_product", "X")] = ("port", f"b{bit}_x")
+                    inputs[(f"{instance}_product", "Y")] = ("port", f"s{stage}_y")
                 else:
                     sources["C"] = port("c")
             for pair, rails in sources.items():
@@ -146,20 +149,23 @@ def test_chain_command_writes_the_netlist(tmp_path):
         [f"pe{stage}_buf{index}" for stage in range(1, 6) for index in range(2)]
     assert sorted(name for name, (cell, _) in instances.items() if cell == "csa_sum_dr") == \
         [f"s{stage}_b{bit}" for stage in range(1, 5) for bit in range(4)]
-    assert sorted(name for name, (cell, _) in instances.items() if cell == "csa_bit_dr") == \
+    assert sorted(name for name, (cell, _) in instances.items() if cell == "csa_bit_ip_dr") == \
         [f"s5_b{bit}" for bit in range(4)]
-    assert len(instances) == 5 * 2 + 4 * 4 + 4
+    assert sorted(name for name, (cell, _) in instances.items() if cell == "pp_and_st") == \
+        [f"s5_b{bit}_product" for bit in range(4)]
+    assert len(instances) == 5 * 2 + 4 * 4 + 4 + 4
     assert not [pin for _, pins in instances.values() for pin in pins if pin in ("VDD", "VSS")]
 
     # ports and internal nets
-    assert sum(kind == "input" for kind in ports.values()) == 5 + 4 * 6 + 3 * (4 * 2 + 2) + (4 * 2 + 2 + 2)
+    assert sum(kind == "input" for kind in ports.values()) == 5 + 4 * 6 + 3 * (4 * 2 + 2) + (2 + 4 + 1)
     assert sum(kind == "output" for kind in ports.values()) == 4 * 2 + 4 * 2 + 4 * 2
-    assert len(re.findall(r"^\s*wire\s", text, re.M)) == 5 * 2 + 4 * 4 * 2 + 4 * 4 - 24
+    assert len(re.findall(r"^\s*wire\s", text, re.M)) == 5 * 2 + 4 * 4 * 2 + 4 * 4 + 4 * 2 - 24
     assert model_differences(path, 4, 5) == []
 
 
-# A depth of 1 has no stage to feed A and B of a csa_bit_dr stage, so there the entry and its carries are
-# dropped and stage 1 is the whole chain. Every deeper chain keeps csa_bit_dr as its last stage.
+# A depth of 1 has no stage to feed A and B of a carry-save stage, so there its entries and carries are
+# dropped and stage 1 is the whole chain. Every deeper chain keeps pp_and_st and csa_bit_ip_dr as its
+# last stage.
 @pytest.mark.parametrize("width, depth", [(1, 1), (1, 3), (2, 1), (2, 2), (5, 2), (3, 6)])
 def test_other_sizes_match_the_model(tmp_path, width, depth):
     path = edited(tmp_path, "width = 4\ndepth = 5", f"width = {width}\ndepth = {depth}")
@@ -184,7 +190,7 @@ def test_wrong_offset_is_caught_by_the_model(tmp_path):
 
 
 def test_wrong_offset_in_the_last_stage_is_caught_by_the_model(tmp_path):
-    entry = 'Y = { port = "y", scope = "stage" }\nA = { from = "S", offset = '
+    entry = 'P = { from = "product.P", back = 0 }\nA = { from = "S", offset = '
     found = model_differences(write(edited(tmp_path, entry + "1", entry + "0"), tmp_path), 4, 5)
     assert len(found) == 4 * 2
     assert all(re.match(r"\('s5_b[0-3]', 'A_[TF]'\)", line) for line in found)
@@ -194,7 +200,10 @@ def test_wrong_offset_in_the_last_stage_is_caught_by_the_model(tmp_path):
 @pytest.mark.parametrize("old, new, found", [
     (".B_T(s1_b2_s_t),\n    .B_F(s1_b2_s_f)", ".B_T(s1_b2_s_f),\n    .B_F(s1_b2_s_t)",
      ["('s2_b2', 'B_F')", "('s2_b2', 'B_T')"]),
-    (".X_T(b1_x_t),\n    .X_F(b1_x_f)", ".X_T(b1_x_f),\n    .X_F(b1_x_t)", ["('s5_b1', 'X_F')", "('s5_b1', 'X_T')"]),
+    (".P_T(s5_b1_product_p_t),\n    .P_F(s5_b1_product_p_f),\n    .A_T",
+     ".P_T(s5_b1_product_p_f),\n    .P_F(s5_b1_product_p_t),\n    .A_T",
+     ["('s5_b1', 'P_F')", "('s5_b1', 'P_T')"]),
+    (".X(b1_x),\n    .Y(s5_y)", ".X(b2_x),\n    .Y(s5_y)", ["('s5_b1_product', 'X')"]),
     (".CO_T(s5_b2_co_t),\n    .CO_F(s5_b2_co_f)", ".CO_T(s5_b2_co_f),\n    .CO_F(s5_b2_co_t)",
      ["s5_b2_co_f", "s5_b2_co_t"]),
 ])
@@ -264,12 +273,18 @@ def test_bad_description(tmp_path, case, message):
     ("bits = [0]", "bits = [4]", "bit 4 is outside 0 to 3"),
     ('from = "CO"\nstages = [5]', 'from = "CO"\nstages = [6]', "stage 6 holds no cell"),
     ('from = "CO"\nstages = [5]', 'from = "CO"\nstages = [4]', "csa_sum_dr has no output pin or pair CO"),
-    ('X = { port = "x", scope = "bit" }', 'X_T = { port = "x", scope = "bit" }', "X_T is one rail of the pair X"),
-    ('X = { port = "x", scope = "bit" }\n', "", "input X_T X_F of csa_bit_dr is not wired"),
+    ('P = { from = "product.P", back = 0 }', 'P_T = { from = "product.P", back = 0 }', "P_T is one rail of the pair P"),
+    ('P = { from = "product.P", back = 0 }\n', "", "input P_T P_F of csa_bit_ip_dr is not wired"),
+    ('P = { from = "product.P", back = 0 }', 'P = { from = "product.P" }', "stage 4 holds no cell product"),
+    ('X = { port = "x", scope = "bit" }\n', "", "input X of pp_and_st is not wired"),
+    ('X = { port = "x", scope = "bit" }', 'X = { from = "S" }', "S and the pin it drives are not both pairs"),
     ('Y = { port = "y", scope = "stage" }', 'Y = { from = "CO" }', "csa_sum_dr has no output pin or pair CO"),
-    ('scope = "stage" }', 'scope = "stage" }\nC = { port = "c" }', "csa_bit_dr has no input pin or pair C"),
-    ('stages = [5]\ncell = "csa_bit_dr"', 'stages = [6]\ncell = "csa_bit_dr"', "stage 6 is outside 1 to 5"),
-    ('stages = [5]\ncell = "csa_bit_dr"', 'stages = [4, 5]\ncell = "csa_bit_dr"',
+    ('scope = "stage" }', 'scope = "stage" }\nP = { port = "p" }', "pp_and_st has no input pin or pair P"),
+    ('B = { from = "S", offset = 0 }\n\n# bit 0', 'B = { from = "S", offset = 0 }\nC = { port = "c" }\n\n# bit 0',
+     "csa_bit_ip_dr has no input pin or pair C"),
+    ('name = "product"\n', 'name = "product"\nearly = true\n', "early needs a domino or dynamic cell"),
+    ('stages = [5]\ncell = "csa_bit_ip_dr"', 'stages = [6]\ncell = "csa_bit_ip_dr"', "stage 6 is outside 1 to 5"),
+    ('stages = [5]\ncell = "csa_bit_ip_dr"', 'stages = [4, 5]\ncell = "csa_bit_ip_dr"',
      "stage 4 holds two cells named \\(unnamed\\)"),
     ('width = 4', 'width = 4\nheight = 2', "unknown keys height"),
     ('B = { from = "S", offset = 0 }', 'B = { from = "S", back = true }', "back must be 0"),
@@ -304,7 +319,8 @@ def test_command_fails_with_the_message(tmp_path):
 
 def chain_values(values, width, depth):
     """{(stage, bit, output): value} of every cell from the input port values. Every stage but the last
-    is an XOR3. The last adds P = X & Y to A and B and gives the majority of the three on CO."""
+    is an XOR3. The last adds P = X & Y from its pp_and_st to A and B and gives the majority of the three
+    on CO."""
     found = {}
     for stage in range(1, depth + 1):
         for bit in range(width):
@@ -319,7 +335,8 @@ def chain_values(values, width, depth):
             if stage < depth:
                 found[(stage, bit, "s")] = a ^ b ^ port("c")
                 continue
-            product = values[f"b{bit}_x_t"] & values[f"s{stage}_y_t"]
+            product = values[f"b{bit}_x"] & values[f"s{stage}_y"]
+            found[(stage, bit, "product_p")] = product
             found[(stage, bit, "s")] = product ^ a ^ b
             found[(stage, bit, "co")] = int(product + a + b >= 2)
     return found
@@ -347,36 +364,42 @@ def test_chain_simulates_the_model(tmp_path):
     netlist = write(CHAIN, tmp_path)
     text = netlist.read_text()
     _, ports, _ = parse(text)
-    rails = sorted(name[:-2] for name, kind in ports.items() if kind == "input" and name.endswith("_t"))
+    inputs = [name for name, kind in ports.items() if kind == "input" and not name.startswith("pe")]
+    rails = sorted(name[:-2] for name in inputs if name.endswith("_t"))
+    singles = sorted(name for name in inputs if not name.endswith(("_t", "_f")))
+    assert singles == [f"b{bit}_x" for bit in range(width)] + [f"s{depth}_y"]
 
     # We watch every cell output, not only the ports, so the inner sums of stages 1 to 4 are checked too.
     probes = [name for kind, name in DECLARATION.findall(text) if kind != "input" and not name.startswith("pe")]
     assert sorted(probes) == sorted(f"s{stage}_b{bit}_{output}_{rail}" for stage in range(1, depth + 1)
-                                    for bit in range(width) for output in ("s", "co")[:1 + (stage == depth)]
+                                    for bit in range(width)
+                                    for output in (("s",) if stage < depth else ("product_p", "s", "co"))
                                     for rail in "tf")
     assert {name for name, kind in ports.items() if kind == "output"} == set(chain_model(width, depth)[1])
 
-    # dual-rail codes: all zeros, all ones, then seeded ones
+    # dual-rail codes and single bits: all zeros, all ones, then seeded ones
     generator = random.Random(SEED)
-    bits = [[0] * len(rails), [1] * len(rails)]
-    bits += [[generator.randint(0, 1) for _ in rails] for _ in range(CODES - 2)]
+    bits = [[0] * (len(rails) + len(singles)), [1] * (len(rails) + len(singles))]
+    bits += [[generator.randint(0, 1) for _ in rails + singles] for _ in range(CODES - 2)]
     codes = [{**{f"{rail}_t": bit for rail, bit in zip(rails, row)},
-              **{f"{rail}_f": 1 - bit for rail, bit in zip(rails, row)}} for row in bits]
+              **{f"{rail}_f": 1 - bit for rail, bit in zip(rails, row)},
+              **dict(zip(singles, row[len(rails):]))} for row in bits]
 
     bench = tmp_path / "testbench.v"
     bench.write_text(bench_source(ports, probes, codes, depth))
     stdout = simulate(bench, [netlist], tmp_path)
 
-    # a stage's outputs hold the spacer until its PE rises, then the code of its value
+    # Until its PE rises a csa_sum_dr stage holds both rails low and the last stage both rails high. The
+    # products are static, so they hold their code from the start.
     lines = [line.split() for line in stdout.splitlines() if re.fullmatch(r"\d+ \d+ [01]+", line)]
     assert len(lines) == len(codes) * (depth + 1)
     counts = set()
     for number, step, shown in lines:
         expected_values = chain_values(codes[int(number)], width, depth)
         for name, value in zip(probes, shown, strict=True):
-            stage, bit, output, rail = re.fullmatch(r"s(\d+)_b(\d+)_(s|co)_([tf])", name).groups()
-            if int(stage) > int(step):
-                expected = 0
+            stage, bit, output, rail = re.fullmatch(r"s(\d+)_b(\d+)_(s|co|product_p)_([tf])", name).groups()
+            if int(stage) > int(step) and output != "product_p":
+                expected = int(int(stage) == depth)
             else:
                 expected = expected_values[(int(stage), int(bit), output)] ^ (rail == "f")
             assert int(value) == expected, f"code {number} after pe{step}: {name} is {value}"

@@ -1,26 +1,42 @@
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from block import area
+from block import area, generate
 from block.area import AreaError
 from block.report import ReportError
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = (ROOT / "tests" / "cases" / "area_cells.lef").read_text()
+DATAPATH = ROOT / "block" / "datapath.toml"
+CHAIN = ROOT / "block" / "chain.toml"
 
-# areas of tests/cases/area_cells.lef in nm2
-SUM, CARRY, AND, BIT = 4800 * 2940, 3840 * 2940, 1920 * 2940, 9600 * 2940
-OTHERS = ["inv_1", "tap_1", "fill_1"]
+# areas of tests/cases/area_cells.lef in um2
+SUM, CARRY, AND = 4.800 * 2.940, 3.840 * 2.940, 1.920 * 2.940
+BIT, INNER, STATIC = 9.600 * 2.940, 10.560 * 2.940, 2.400 * 2.940
+OTHERS = [("TAP_0", "tap_1"), ("TAP_1", "tap_1"), ("FILLER_0", "fill_1"), ("FILLER_1", "fill_1")]
+
+
+def description(path=DATAPATH, *edits):
+    text = path.read_text()
+    for old, new in edits:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    return tomllib.loads(text)
+
+
+def instances(parsed):
+    return [(item.name, item.cell) for item in generate.netlist(parsed).instances]
 
 
 def block(cells):
     """A placed DEF with the cells side by side in one row, written here so that no DEF is committed."""
     lines, x = [], 0
-    for index, cell in enumerate(cells):
-        lines.append(f"    - u{index} {cell} + PLACED ( {x} 0 ) N ;")
-        x += 9600
+    for name, cell in cells:
+        lines.append(f"    - {name} {cell} + PLACED ( {x} 0 ) N ;")
+        x += 10560
     return "\n".join(["VERSION 5.8 ;", "DESIGN test ;", "UNITS DISTANCE MICRONS 1000 ;",
                       f"DIEAREA ( 0 0 ) ( {x + 480} 2940 ) ;",
                       f"ROW ROW_0 eddy_site 0 0 N DO {x // 480 + 1} BY 1 STEP 480 0 ;",
@@ -31,131 +47,221 @@ def without(macro, text=CELLS):
     return re.sub(rf"^MACRO {macro}\n.*?^END {macro}\n", "", text, flags=re.M | re.S)
 
 
-HAND = ["csa_sum_dr", "csa_sum_dr", "csa_carry_dr", "pp_and_dr", "csa_bit_dr"]
-SMALL = ["csa_sum_dr", "csa_carry_dr"]
-LARGE = ["csa_bit_dr"]
+DESCRIPTION = description()
+PLACED = instances(DESCRIPTION) + OTHERS
 
 
-def test_datapath_is_the_domino_role():
-    found = area.datapath_cells()
-    assert {"csa_sum_dr", "csa_carry_dr", "pp_and_dr", "csa_bit_dr"} <= found
-    assert not found & set(OTHERS)
+def figures(cells=PLACED, lefs=(CELLS,), parsed=DESCRIPTION, **options):
+    return area.figures(block(cells), list(lefs), parsed, **options)
 
 
-def test_hand_summed_block():
-    found = area.figures(block(HAND + OTHERS), [CELLS])
-    # 2 x 14.112 + 11.2896 + 5.6448 + 28.224 = 73.3824 um2 over 3 bits
-    assert found.counts == {"csa_bit_dr": 1, "csa_carry_dr": 1, "csa_sum_dr": 2, "pp_and_dr": 1}
-    assert found.bits == 3
-    assert found.area == pytest.approx(73.3824)
-    assert found.per_bit == pytest.approx(24.4608)
-    assert found.ratio == pytest.approx(24.4608 / 54.8)
-    assert found.array_bit == pytest.approx(28.224)
-    assert found.array_reference == 59.9
+# hand sums
+
+def test_hand_summed_datapath():
+    found = figures()
+    assert found.counts == {"csa_bit_dr": 8, "csa_bit_ip_dr": 4, "csa_carry_dr": 4, "csa_sum_dr": 4,
+                            "pp_and_dr": 4, "pp_and_st": 12}
+    assert found.bits == 16
+    # 4 x 31.0464 + 4 x 38.1024 + 8 x 35.28 = 558.8352 um2
+    assert found.area == pytest.approx(4 * (AND + SUM + CARRY) + 4 * (STATIC + INNER) + 8 * (STATIC + BIT))
+    assert found.area == pytest.approx(558.8352)
+    assert found.per_bit == pytest.approx(34.9272)
+    assert found.ratio == pytest.approx(34.9272 / 54.66)
+    assert [(kind.cells, kind.stages) for kind in found.kinds] == [
+        (("pp_and_dr", "csa_sum_dr", "csa_carry_dr"), (1,)),
+        (("pp_and_st", "csa_bit_ip_dr"), (2,)),
+        (("pp_and_st", "csa_bit_dr"), (3, 4))]
+    assert [kind.area for kind in found.kinds] == pytest.approx([31.0464, 38.1024, 35.28])
+    assert found.array_bit.cells == ("pp_and_st", "csa_bit_dr")
+    assert found.array_bit.area == pytest.approx(35.28)
+    assert found.array_reference == 54.43
 
 
-def test_other_cells_do_not_count():
-    bare = area.figures(block(HAND), [CELLS])
-    padded = area.figures(block(OTHERS * 3 + HAND + OTHERS), [CELLS])
-    assert padded == bare
+def test_chain_counts_a_bit_a_stage():
+    parsed = description(CHAIN)
+    found = figures(instances(parsed), parsed=parsed)
+    assert found.bits == 20
+    assert found.area == pytest.approx(16 * SUM + 4 * (STATIC + INNER))
+    assert [(kind.name, kind.stages) for kind in found.kinds] == \
+        [("csa_sum_dr", (1, 2, 3, 4)), ("pp_and_st + csa_bit_ip_dr", (5,))]
+    assert found.array_bit.name == "pp_and_st + csa_bit_ip_dr"
 
 
-def test_unequal_blocks_in_either_order():
-    small, large = block(SMALL), block(LARGE)
-    expected = [(SUM + CARRY) / 1e6, BIT / 1e6]
-    first = [area.figures(text, [CELLS]).per_bit for text in (small, large)]
-    second = [area.figures(text, [CELLS]).per_bit for text in (large, small)]
-    assert first == pytest.approx(expected)
-    assert second == pytest.approx(expected[::-1])
+# The array bit is the kind of the last stage, whichever kind comes first by stage.
+def test_array_bit_is_that_of_the_last_stage():
+    parsed = description(CHAIN, ("stages = [2, 3, 4]", "stages = [2, 3, 5]"),
+                         ('stages = [5]\ncell = "pp_and_st"', 'stages = [4]\ncell = "pp_and_st"'),
+                         ('stages = [5]\ncell = "csa_bit_ip_dr"', 'stages = [4]\ncell = "csa_bit_ip_dr"'),
+                         ('from = "CO"\nstages = [5]', 'from = "CO"\nstages = [4]'))
+    found = figures(instances(parsed), parsed=parsed)
+    assert [(kind.name, kind.stages) for kind in found.kinds] == \
+        [("csa_sum_dr", (1, 2, 3, 5)), ("pp_and_st + csa_bit_ip_dr", (4,))]
+    assert found.array_bit.name == "csa_sum_dr"
+    assert found.array_bit.area == pytest.approx(SUM)
 
 
-@pytest.mark.parametrize("references", [(59.9, 54.8), (54.8, 59.9)])
+def test_array_bit_follows_the_cell_of_the_last_stages():
+    parsed = description(DATAPATH, ('stages = [2]\ncell = "csa_bit_ip_dr"', 'stages = [2]\ncell = "csa_bit_dr"'),
+                         ('stages = [3, 4]\ncell = "csa_bit_dr"', 'stages = [3, 4]\ncell = "csa_bit_ip_dr"'))
+    found = figures(instances(parsed) + OTHERS, parsed=parsed)
+    assert found.array_bit.cells == ("pp_and_st", "csa_bit_ip_dr")
+    assert found.array_bit.area == pytest.approx(STATIC + INNER)
+    assert found.area == pytest.approx(4 * (AND + SUM + CARRY) + 4 * (STATIC + BIT) + 8 * (STATIC + INNER))
+
+
+def test_other_cells_and_the_order_do_not_count():
+    bare = figures(instances(DESCRIPTION))
+    assert figures(OTHERS * 2 + PLACED + [("spare", "inv_1")]) == bare
+    assert figures(list(reversed(PLACED))) == bare
+
+
+# references
+
+@pytest.mark.parametrize("references", [(59.9, 54.66), (54.66, 59.9)])
 def test_ratio_takes_the_smaller_reference(references):
-    found = area.figures(block(LARGE), [CELLS], references)
-    assert found.references == (54.8, 59.9)
-    assert found.ratio == pytest.approx(28.224 / 54.8)
+    found = figures(references=references)
+    assert found.references == (54.66, 59.9)
+    assert found.ratio == pytest.approx(34.9272 / 54.66)
 
 
 def test_one_reference():
-    found = area.figures(block(LARGE), [CELLS], [59.9])
-    assert found.ratio == pytest.approx(28.224 / 59.9)
+    assert figures(references=[59.9]).ratio == pytest.approx(34.9272 / 59.9)
+    assert figures(references=[1e-3]).ratio == pytest.approx(34927.2)
 
 
-@pytest.mark.parametrize("references", [(), (59.9, 0.0), (-54.8,), (float("nan"),)])
+@pytest.mark.parametrize("references", [(), (59.9, 0.0), (-54.66,), (float("nan"),)])
 def test_bad_reference_fails(references):
     with pytest.raises(AreaError, match="reference"):
-        area.figures(block(LARGE), [CELLS], references)
+        figures(references=references)
 
 
-def test_one_sum_cell_is_one_bit():
-    found = area.figures(block(["csa_carry_dr", "pp_and_dr", "csa_sum_dr"]), [CELLS])
-    assert found.bits == 1
-    assert found.per_bit == pytest.approx((SUM + CARRY + AND) / 1e6)
+@pytest.mark.parametrize("reference", [0.0, -54.43, float("nan")])
+def test_bad_array_reference_fails(reference):
+    with pytest.raises(AreaError, match="array reference must be positive"):
+        figures(array_reference=reference)
 
 
-def test_block_without_a_bit_fails():
-    with pytest.raises(AreaError, match="no carry-save bit"):
-        area.figures(block(["csa_carry_dr", "pp_and_dr"] + OTHERS), [CELLS])
+# placement against the description
 
+def test_missing_datapath_cell_fails():
+    with pytest.raises(AreaError, match="not placed \\(1 of 36\\): s3_b2$"):
+        figures([item for item in PLACED if item[0] != "s3_b2"])
+
+
+# The message names at most five missing cells.
+@pytest.mark.parametrize("count, names", [
+    (5, "s2_b0_product s2_b1_product s2_b2_product s2_b3_product s3_b0_product"),
+    (6, "s2_b0_product s2_b1_product s2_b2_product s2_b3_product s3_b0_product ...")])
+def test_missing_datapath_cells_are_listed(count, names):
+    missing = [f"s{stage}_b{bit}_product" for stage in (2, 3) for bit in range(4)][:count]
+    with pytest.raises(AreaError, match=f"not placed \\({count} of 36\\): {re.escape(names)}$"):
+        figures([item for item in PLACED if item[0] not in missing])
+
+
+def test_datapath_cell_of_the_wrong_kind_fails():
+    cells = [(name, "csa_bit_ip_dr" if name == "s3_b1" else cell) for name, cell in PLACED]
+    with pytest.raises(AreaError, match="s3_b1 is placed as csa_bit_ip_dr, but the description makes it csa_bit_dr"):
+        figures(cells)
+
+
+def test_datapath_cell_the_description_lacks_fails():
+    with pytest.raises(AreaError, match="spare is a pp_and_st that the description does not place"):
+        figures(PLACED + [("spare", "pp_and_st")])
+
+
+def test_datapath_cell_placed_twice_fails():
+    with pytest.raises(AreaError, match="s4_b3 is placed twice"):
+        figures(PLACED + [("s4_b3", "csa_bit_dr")])
+
+
+def test_unwirable_description_fails():
+    parsed = description(DATAPATH, ('P = { from = "product.P", back = 0 }\nA = { from = "S"',
+                                    'A = { from = "S"'))
+    with pytest.raises(AreaError, match="description: .*input P_T P_F of csa_bit_dr is not wired"):
+        figures(parsed=parsed)
+
+
+# LEF sizes
 
 def test_cell_without_lef_fails():
-    lefs = [without("csa_carry_dr")]
-    assert area.figures(block(LARGE), lefs).bits == 1
-    with pytest.raises(ReportError, match="no LEF for csa_carry_dr"):
-        area.figures(block(SMALL), lefs)
+    with pytest.raises(ReportError, match="no LEF for pp_and_st"):
+        figures(lefs=[without("pp_and_st")])
 
 
 def test_other_cell_without_lef_fails():
     with pytest.raises(ReportError, match="no LEF for tap_1"):
-        area.figures(block(LARGE + OTHERS), [without("tap_1")])
-
-
-def test_array_bit_needs_its_lef():
-    with pytest.raises(AreaError, match="no LEF for csa_bit_dr"):
-        area.figures(block(SMALL), [without("csa_bit_dr")])
+        figures(lefs=[without("tap_1")])
 
 
 @pytest.mark.parametrize("size", ["SIZE 4.800 BY ;", "SIZE 4.8x0 BY 2.940 ;", "SIZE -4.800 BY 2.940 ;"])
 def test_garbled_size_fails(size):
-    text = CELLS.replace("SIZE 4.800 BY 2.940 ;", size)
     with pytest.raises(AreaError, match="csa_sum_dr: cannot read"):
-        area.figures(block(LARGE), [text])
+        figures(lefs=[CELLS.replace("SIZE 4.800 BY 2.940 ;", size)])
 
 
 def test_zero_size_fails():
-    text = CELLS.replace("SIZE 4.800 BY 2.940 ;", "SIZE 0.000 BY 2.940 ;")
     with pytest.raises(AreaError, match="csa_sum_dr has no area"):
-        area.figures(block(SMALL), [text])
+        figures(lefs=[CELLS.replace("SIZE 4.800 BY 2.940 ;", "SIZE 0.000 BY 2.940 ;")])
 
 
 def test_macro_given_twice():
-    same = area.figures(block(SMALL), [CELLS, CELLS])
-    assert same.per_bit == pytest.approx((SUM + CARRY) / 1e6)
+    assert figures(lefs=[CELLS, CELLS]) == figures()
     wider = CELLS.replace("SIZE 4.800 BY 2.940 ;", "SIZE 5.280 BY 2.940 ;")
     with pytest.raises(AreaError, match="csa_sum_dr is given twice"):
-        area.figures(block(SMALL), [CELLS, wider])
+        figures(lefs=[CELLS, wider])
 
 
 def test_component_count_must_match():
-    text = block(SMALL).replace("COMPONENTS 2 ;", "COMPONENTS 3 ;")
+    text = block(PLACED).replace(f"COMPONENTS {len(PLACED)} ;", f"COMPONENTS {len(PLACED) + 1} ;")
     with pytest.raises(ReportError, match="components"):
-        area.figures(text, [CELLS])
+        area.figures(text, [CELLS], DESCRIPTION)
+
+
+# command line
+
+def command_files(tmp_path):
+    def_file, lef_file = tmp_path / "block.def", tmp_path / "cells.lef"
+    def_file.write_text(block(PLACED))
+    lef_file.write_text(CELLS)
+    return def_file, lef_file
 
 
 def test_command_line_writes_the_table(tmp_path, capsys):
-    def_file, lef_file, out = tmp_path / "block.def", tmp_path / "cells.lef", tmp_path / "area.txt"
-    def_file.write_text(block(HAND + OTHERS))
-    lef_file.write_text(CELLS)
-    assert area.main([str(def_file), "--lef", str(lef_file), "--reference", "54.8", "59.9", "--out", str(out)]) == 0
+    def_file, lef_file = command_files(tmp_path)
+    out = tmp_path / "area.txt"
+    assert area.main([str(def_file), "--lef", str(lef_file), "--description", str(DATAPATH),
+                      "--reference", "59.9", "54.66", "--out", str(out)]) == 0
     printed = capsys.readouterr().out
     assert out.read_text() == printed
-    assert re.search(r"^area a bit +24\.46  um2$", printed, re.M)
-    assert re.search(r"^ratio to 54\.80 um2 +0\.45  smaller reference$", printed, re.M)
-    assert re.search(r"^array bit to 59\.90 um2 +0\.47$", printed, re.M)
+    assert re.search(r"^carry-save bits +16$", printed, re.M)
+    assert re.search(r"^area a bit +34\.93  um2$", printed, re.M)
+    assert re.search(r"^ratio to 54\.66 um2 +0\.64  smaller reference$", printed, re.M)
+    assert re.search(r"^ratio to 59\.90 um2 +0\.58$", printed, re.M)
+    assert re.search(r"^bit of stage 1 +31\.05  um2  pp_and_dr \+ csa_sum_dr \+ csa_carry_dr$", printed, re.M)
+    assert re.search(r"^bit of stages 3, 4 +35\.28  um2  pp_and_st \+ csa_bit_dr$", printed, re.M)
+    assert re.search(r"^array bit to 54\.43 um2 +0\.65  pp_and_st \+ csa_bit_dr$", printed, re.M)
 
 
-def test_command_line_reports_a_missing_file(tmp_path, capsys):
-    lef_file = tmp_path / "cells.lef"
-    lef_file.write_text(CELLS)
-    assert area.main([str(tmp_path / "none.def"), "--lef", str(lef_file)]) == 1
-    assert "none.def" in capsys.readouterr().err
+def test_command_line_takes_the_datapath_by_default(tmp_path, capsys):
+    def_file, lef_file = command_files(tmp_path)
+    assert area.main([str(def_file), "--lef", str(lef_file), "--array-reference", "35.28"]) == 0
+    printed = capsys.readouterr().out
+    assert re.search(r"^ratio to 54\.66 um2 +0\.64$", printed, re.M)
+    assert re.search(r"^array bit to 35\.28 um2 +1\.00  pp_and_st \+ csa_bit_dr$", printed, re.M)
+
+
+@pytest.mark.parametrize("missing", ["def", "description"])
+def test_command_line_reports_a_missing_file(tmp_path, capsys, missing):
+    def_file, lef_file = command_files(tmp_path)
+    arguments = [str(tmp_path / "none.def") if missing == "def" else str(def_file), "--lef", str(lef_file)]
+    if missing == "description":
+        arguments += ["--description", str(tmp_path / "none.toml")]
+    assert area.main(arguments) == 1
+    assert f"none.{'def' if missing == 'def' else 'toml'}" in capsys.readouterr().err
+
+
+def test_command_line_reports_a_garbled_description(tmp_path, capsys):
+    def_file, lef_file = command_files(tmp_path)
+    garbled = ROOT / "tests" / "cases" / "block_garbled.toml"
+    assert area.main([str(def_file), "--lef", str(lef_file), "--description", str(garbled)]) == 1
+    assert "cannot read" in capsys.readouterr().err

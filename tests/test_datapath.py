@@ -15,6 +15,7 @@ INSTANCE = re.compile(r"^  (\w+) (\w+) \((.*?)\);", re.S | re.M)
 CONNECTION = re.compile(r"\.(\w+)\((\w+)\)")
 DECLARATION = re.compile(r"^  (input|output|wire) (\w+);", re.M)
 PROBE = re.compile(r"s(\d)_b(\d)_(?:product_p|sum_s|carry_co|s|co)_[tf]")
+ARRAY_CELLS = {2: "csa_bit_ip_dr", 3: "csa_bit_dr", 4: "csa_bit_dr"}
 SEED = 11
 PAIRS = 4
 
@@ -113,27 +114,31 @@ def test_datapath_netlist(tmp_path):
         [f"pe{stage}_buf{index}" for stage in range(depth + 1) for index in range(2)]
     for cell, role in [("pp_and_dr", "product"), ("csa_sum_dr", "sum"), ("csa_carry_dr", "carry")]:
         assert [name for kind, name in cells if kind == cell] == [f"s1_b{bit}_{role}" for bit in range(width)]
-    assert [name for cell, name in cells if cell == "csa_bit_dr"] == \
-        [f"s{stage}_b{bit}" for stage in range(2, depth + 1) for bit in range(width)]
-    assert len(found) == 2 * (depth + 1) + 3 * width + (depth - 1) * width
+    assert [name for cell, name in cells if cell == "pp_and_st"] == \
+        [f"s{stage}_b{bit}_product" for stage in range(2, depth + 1) for bit in range(width)]
+    for array_cell in sorted(set(ARRAY_CELLS.values())):
+        assert [name for cell, name in cells if cell == array_cell] == \
+            [f"s{stage}_b{bit}" for stage, kind in ARRAY_CELLS.items() for bit in range(width) if kind == array_cell]
+    assert len(found) == 2 * (depth + 1) + 3 * width + 2 * (depth - 1) * width
 
-    # each row of cells on its own PE, the product row on PE0
+    # each row of precharged cells on its own PE, the product row of stage 1 on PE0
     for name, (cell, pins) in found.items():
-        if cell == "inv_1":
+        if cell in ("inv_1", "pp_and_st"):
+            assert "PE" not in pins, name
             continue
         stage = int(name[1]) - name.endswith("_product")
         assert pins["PE"] == f"pe{stage}_buf", name
 
-    # ports
+    # ports, where stages 2 to 4 take only the true rail of Y because pp_and_st reads one rail
     ports = {name: kind for kind, name in DECLARATION.findall(text) if kind != "wire"}
-    rails = [name[:-2] for name in ports if name.endswith("_t")]
-    assert sorted(rails) == sorted(
-        [f"b{bit}_{pair}" for bit in range(width) for pair in ("x", "s_in", "c_in")]
-        + [f"s{stage}_y" for stage in range(1, depth + 1)] + [f"s{stage}_zero" for stage in range(2, depth + 1)]
-        + ["s1_b0_sum_s"] + [f"s{stage}_b0_s" for stage in range(2, depth + 1)]
-        + [f"s{depth}_b{bit}_{output}" for bit in range(1, width) for output in ("s", "co")] + [f"s{depth}_b0_co"])
-    assert sorted(name for name in ports if not name.endswith(("_t", "_f"))) == \
-        [f"pe{stage}" for stage in range(depth + 1)]
+    pairs = ([f"b{bit}_{pair}" for bit in range(width) for pair in ("x", "s_in", "c_in")]
+             + ["s1_y"] + [f"s{stage}_zero" for stage in range(2, depth + 1)]
+             + ["s1_b0_sum_s"] + [f"s{stage}_b0_s" for stage in range(2, depth + 1)]
+             + [f"s{depth}_b{bit}_{output}" for bit in range(1, width) for output in ("s", "co")]
+             + [f"s{depth}_b0_co"])
+    assert sorted(ports) == sorted([pair + rail for pair in pairs for rail in ("_t", "_f")]
+                                   + [f"s{stage}_y_t" for stage in range(2, depth + 1)]
+                                   + [f"pe{stage}" for stage in range(depth + 1)])
 
 
 def test_datapath_follows_the_model_alignment(tmp_path):
@@ -145,6 +150,10 @@ def test_datapath_follows_the_model_alignment(tmp_path):
     for stage in range(2, model.DEPTH + 1):
         for bit in range(model.WIDTH):
             _, pins = found[f"s{stage}_b{bit}"]
+            product = f"s{stage}_b{bit}_product"
+            assert (found[product][1]["X"], found[product][1]["Y"]) == (f"b{bit}_x_t", f"s{stage}_y_t")
+            for rail in "TF":
+                assert driver[pins[f"P_{rail}"]] == (product, f"P_{rail}")
             for pair, (output, offset) in model.ALIGNMENT.items():
                 role, pin = cells[output]
                 source = f"s{stage - 1}_b{bit + offset}" + (f"_{role}" if stage == 2 else "")
@@ -186,7 +195,13 @@ def test_without_early_cells_there_is_no_pe0(tmp_path):
     ('cell = "pp_and_dr"\nname = "product"\nearly = true\nX = { port = "x", scope = "bit" }\n'
      'Y = { port = "y", scope = "stage" }',
      'cell = "inv_1"\nname = "product"\nearly = true\nA = { port = "x", scope = "bit" }',
-     "early needs a domino cell, and inv_1 has no precharge"),
+     "early needs a domino or dynamic cell, and inv_1 has no precharge"),
+    ('cell = "pp_and_st"\nname = "product"\n', 'cell = "pp_and_st"\nname = "product"\nearly = true\n',
+     "early needs a domino or dynamic cell, and pp_and_st has no precharge"),
+    ('Y = { port = "y_t", scope = "stage" }', 'Y = { port = "y", scope = "stage" }\nP_T = { port = "p" }',
+     "pp_and_st has no input pin or pair P_T"),
+    ('X = { port = "x_t", scope = "bit" }', 'X = { from = "sum.S" }',
+     "sum.S and the pin it drives are not both pairs or both single"),
     ('module = "csa_datapath"', 'module = "csa_datapath"\nwidth = 4', "gives width alone"),
     ('module = "csa_datapath"', 'module = "csa_datapath"\ndepth = 4', "gives depth alone"),
     ('module = "csa_datapath"', 'module = "csa_datapath"\nwidth = 4\ndepth = 3', "stage 4 is outside 1 to 3"),
@@ -200,6 +215,8 @@ def test_without_early_cells_there_is_no_pe0(tmp_path):
     ('B = { from = "carry.CO", offset = 0 }', 'B = { from = "carry.S", offset = 0 }',
      "csa_carry_dr has no output pin or pair S"),
     ("stages = [2]\n", "stages = [2, 3]\n", "stage 3 holds two cells named \\(unnamed\\)"),
+    ('stages = [2, 3, 4]\ncell = "pp_and_st"', 'stages = [1, 2, 3, 4]\ncell = "pp_and_st"',
+     "stage 1 holds two cells named product"),
     ("early = true", "early = true\nearly = false", "cannot read"),
 ])
 def test_unwirable_datapath(tmp_path, old, new, message):
@@ -228,7 +245,9 @@ def port_values(ports, x, y, sum_in, carry_in):
 
 
 def expected_levels(probes, operation):
-    """{step: levels of the probes}. Step 0 has every PE low, step 1 raises PE0 and step k + 1 raises PEk."""
+    """{step: levels of the probes}. Step 0 has every PE low, step 1 raises PE0 and step k + 1 raises PEk.
+    Until its PE rises a stage holds both rails low in stage 1 (domino) and high in later stages (dynamic
+    nodes). The static products of stages 2 to 4 are valid from step 0."""
     found = model.stages(*operation)
     steps = {}
     for step in range(model.DEPTH + 2):
@@ -236,11 +255,12 @@ def expected_levels(probes, operation):
         for name in probes:
             stage, bit = int(name[1]), int(name[4])
             if "_product_" in name:
-                release, value = 1, found[0].products[bit]
+                release, value = (1 if stage == 1 else 0), found[stage - 1].products[bit]
             else:
                 release = stage + 1
                 value = (found[stage - 1].carries if "co_" in name else found[stage - 1].sums)[bit]
-            levels.append("0" if step < release else str(value ^ name.endswith("_f")))
+            precharged = "0" if stage == 1 else "1"
+            levels.append(precharged if step < release else str(value ^ name.endswith("_f")))
         steps[step] = "".join(levels)
     return steps
 
@@ -282,6 +302,18 @@ def swapped_neighbours(text):
     return text
 
 
+def exchanged_products(text):
+    """X of the partial products of s2_b1 and s2_b2 exchanged."""
+    lower, upper = (instances(text)[f"s2_b{bit}_product"][1]["X"] for bit in (1, 2))
+    return rewire(rewire(text, "s2_b1_product", "X", upper), "s2_b2_product", "X", lower)
+
+
+def crossed_zero(text):
+    """The rails of the dual-rail zero crossed at A of the top bit of stage 4, so it reads as a one."""
+    text = rewire(text, f"s4_b{model.WIDTH - 1}", "A_T", "s4_zero_f")
+    return rewire(text, f"s4_b{model.WIDTH - 1}", "A_F", "s4_zero_t")
+
+
 def crossed_rails(text):
     """The product rails crossed at C of one csa_carry_dr."""
     text = rewire(text, "s1_b2_carry", "C_T", "s1_b2_product_p_f")
@@ -293,7 +325,8 @@ def early_adder(text):
     return rewire(text, "s1_b0_sum", "PE", "pe0_buf")
 
 
-MUTANTS = {"neighbours": swapped_neighbours, "rails": crossed_rails, "early": early_adder}
+MUTANTS = {"neighbours": swapped_neighbours, "products": exchanged_products, "zero": crossed_zero,
+           "rails": crossed_rails, "early": early_adder}
 
 
 @pytest.fixture(scope="module")
@@ -309,7 +342,7 @@ def simulation(tmp_path_factory):
     # We watch every cell output, not only the ports, so the product row and the inner stages are checked.
     probes = [name for kind, name in DECLARATION.findall(text) if kind != "input" and not name.startswith("pe")]
     assert all(PROBE.fullmatch(name) for name in probes)
-    assert len(probes) == 2 * (3 * model.WIDTH + 2 * model.WIDTH * (model.DEPTH - 1))
+    assert len(probes) == 2 * 3 * model.WIDTH * model.DEPTH
 
     copies = {"good": "csa_datapath"}
     sources = [netlist]
@@ -377,6 +410,30 @@ def test_swapped_neighbours_fail(simulation):
     assert {probe[:4] for _, _, probe in found} <= {"s3_b", "s4_b"}
     assert {probe for _, step, probe in found if step == 4} == \
         {f"s3_b{bit}_{output}_{rail}" for bit in (1, 2) for output in ("s", "co") for rail in "tf"}
+
+
+def test_exchanged_products_fail(simulation):
+    _, found, _, differences = simulation
+    wrong = differences["products"]
+    products = {f"s2_b{bit}_product_p_{rail}" for bit in (1, 2) for rail in "tf"}
+    assert wrong
+    assert min(step for _, step, _ in wrong) == 0
+    assert {probe for _, step, probe in wrong if step < 3} == products
+    assert {probe for _, step, probe in wrong if step == 3} == \
+        products | {f"s2_b{bit}_{output}_{rail}" for bit in (1, 2) for output in ("s", "co") for rail in "tf"}
+    for number in {number for number, _, _ in wrong}:
+        x, y, _, _ = found[number]
+        assert (x >> 1 & 1) != (x >> 2 & 1) and y >> 1 & 1, found[number]
+
+
+def test_crossed_zero_fails(simulation):
+    _, found, _, differences = simulation
+    top = model.WIDTH - 1
+    assert differences["zero"]
+    assert {(step, probe) for _, step, probe in differences["zero"]} == \
+        {(model.DEPTH + 1, f"s4_b{top}_{output}_{rail}") for output in ("s", "co") for rail in "tf"}
+    # a one on A flips the sum of every operation
+    assert {number for number, _, probe in differences["zero"] if "_s_" in probe} == set(range(len(found)))
 
 
 def test_crossed_rails_fail(simulation):

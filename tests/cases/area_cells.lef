@@ -25,6 +25,18 @@ MACRO csa_bit_dr
   SITE eddy_site ;
 END csa_bit_dr
 
+MACRO csa_bit_ip_dr
+  CLASS CORE ;
+  SIZE 10.560 BY 2.940 ;
+  SITE eddy_site ;
+END csa_bit_ip_dr
+
+MACRO pp_and_st
+  CLASS CORE ;
+  SIZE 2.400 BY 2.940 ;
+  SITE eddy_site ;
+END pp_and_st
+
 MACRO inv_1
   CLASS CORE ;
   SIZE 1.440 BY 2.940 ;

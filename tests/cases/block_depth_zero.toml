@@ -1,4 +1,4 @@
-# block/chain.toml with no stages
+# the csa_sum_dr stages of block/chain.toml with no stages
 module = "csa_chain"
 width = 4
 depth = 0

@@ -1,4 +1,4 @@
-# block/chain.toml with C of stage 1 left unwired
+# the csa_sum_dr stages of block/chain.toml with C of stage 1 left unwired
 module = "csa_chain"
 width = 4
 depth = 4

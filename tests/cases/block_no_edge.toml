@@ -1,4 +1,4 @@
-# block/chain.toml without the port for the top bit's A
+# the csa_sum_dr stages of block/chain.toml without the port for the top bit's A
 module = "csa_chain"
 width = 4
 depth = 4

@@ -1,4 +1,4 @@
-# block/chain.toml with a wire to D, which csa_sum_dr lacks
+# the csa_sum_dr stages of block/chain.toml with a wire to D, which csa_sum_dr lacks
 module = "csa_chain"
 width = 4
 depth = 4

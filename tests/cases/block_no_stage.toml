@@ -1,4 +1,4 @@
-# block/chain.toml with cells in a fifth stage of four
+# the csa_sum_dr stages of block/chain.toml with cells in a fifth stage of four
 module = "csa_chain"
 width = 4
 depth = 4

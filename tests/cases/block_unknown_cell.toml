@@ -1,4 +1,4 @@
-# block/chain.toml with a stage-1 cell that is not in the library
+# the csa_sum_dr stages of block/chain.toml with a stage-1 cell that is not in the library
 module = "csa_chain"
 width = 4
 depth = 4

@@ -1,4 +1,4 @@
-# block/chain.toml with no bits
+# the csa_sum_dr stages of block/chain.toml with no bits
 module = "csa_chain"
 width = 0
 depth = 4

@@ -1,4 +1,4 @@
-# block/chain.toml with A taken from the own bit instead of the upper neighbour
+# the csa_sum_dr stages of block/chain.toml with A taken from the own bit instead of the upper neighbour
 module = "csa_chain"
 width = 4
 depth = 4
