@@ -77,6 +77,7 @@ class Design:
     arched: dict = field(default_factory=dict)
     plain: tuple = ()
     drain_reach: int = SHIFT
+    opposed: tuple = ()
 
     def __post_init__(self):
         schematic = cdl.cell(self.name)
@@ -314,11 +315,37 @@ def pack(spans):
     return found
 
 
-def lane_plan(spans, track5=None):
+def overlap(first, second):
+    return max(0, min(first[1], second[1]) - max(first[0], second[0]))
+
+
+def lane_order(spans, found, opposed=()):
+    """found with its lanes renumbered so that nets on neighbouring lanes run side by side as little as
+    they can, a pair in `opposed` (two rails that switch apart) counting three times. Ties keep the
+    packed order."""
+    count = max(found.values(), default=-1) + 1
+    opposed = {frozenset(pair) for pair in opposed}
+    members = [[net for net, lane in found.items() if lane == index] for index in range(count)]
+
+    def cost(first, second):
+        return sum(overlap(spans[a], spans[b]) * (3 if frozenset((a, b)) in opposed else 1)
+                   for a in members[first] for b in members[second])
+
+    if count > 8:
+        return found
+    best = min(itertools.permutations(range(count)),
+               key=lambda order: sum(cost(a, b) for a, b in zip(order, order[1:])))
+    place = {lane: index for index, lane in enumerate(best)}
+    return {net: place[lane] for net, lane in found.items()}
+
+
+def lane_plan(spans, track5=None, opposed=()):
     """{net: (layer, y)} of the nets that run along the cell: Metal3 lanes, and where the lanes run out and
-    `track5` gives the Metal1 spans already on track 5, Metal1 under the precharge row beside them."""
+    `track5` gives the Metal1 spans already on track 5, Metal1 under the precharge row beside them. The
+    lanes are ordered by lane_order()."""
     found = pack(spans)
     if max(found.values(), default=-1) < len(LANES):
+        found = lane_order(spans, found, opposed)
         return {net: ("Metal3", LANES[lane]) for net, lane in found.items()}
     if track5 is not None:
         for count in (1, 2):
@@ -330,6 +357,7 @@ def lane_plan(spans, track5=None):
                 rest = {net: span for net, span in spans.items() if net not in nets}
                 lanes = pack(rest)
                 if max(lanes.values(), default=-1) < len(LANES):
+                    lanes = lane_order(rest, lanes, opposed)
                     plan = {net: ("Metal3", LANES[lane]) for net, lane in lanes.items()}
                     plan.update({net: ("Metal1", CHANNEL) for net in nets})
                     return plan
@@ -372,14 +400,15 @@ def drain_metal(line_x, x):
     return low, high
 
 
-def facing(drains, keep_out, widths, drift=SHIFT, gate_out=()):
+def facing(drains, keep_out, widths, drift=SHIFT, gate_out=(), metal_out=()):
     """A PE-gated pMOS for each drain line, packed left to right. Each device is (line x, contact x, side):
     its drain contact may sit up to `drift` off its line, joined to it on Metal1, and its gate and VDD
     contact lie on that side. A device facing left shares the VDD contact of a right-facing one before it
-    when both are of one width. No device reaches into `keep_out`, and no gate into `gate_out`."""
+    when both are of one width. No device reaches into `keep_out`, no gate into `gate_out`, and every drain's
+    Metal1 keeps M1.b to the spans of `metal_out`."""
     reach = CONT // 2 + rule("Cnt.c")
     device = 2 * DEVICE_REACH
-    placed, boxes, metal, vdd_of = [], [], [], []
+    placed, boxes, metal, vdd_of = [], [], list(metal_out), []
 
     def clear(low, high, spans=keep_out):
         return all(high <= a or low >= b for a, b in spans)
@@ -501,9 +530,10 @@ def stage(cell, design, left, out, dyn, mirror):
     return dyn_node.x, [p_items[1], p_items[3]], column
 
 
-# Gate contacts of a cross-coupled pair sit in the empty nMOS band under it: the true rail's on
-# track 2 and the false rail's on track 3, each joined on Metal1 to the drain of the other rail.
-PAIR_Y = {"true": t.track_y(2), "false": t.track_y(3)}
+# Gate contacts of a cross-coupled pair sit under it: the true rail's on track 2 and the false rail's on
+# track 4, each joined on Metal1 to the drain of the other rail. Both pins are reached on the pair's one
+# free Metal2 track, so their Via1 landings sit two tracks apart.
+PAIR_Y = {"true": t.track_y(2), "false": t.track_y(4)}
 
 
 def pair(cell, design, left, true, false):
@@ -524,14 +554,17 @@ def pair(cell, design, left, true, false):
         cell.label(net, *bar)
         via(cell, node.x, y)
         via(cell, node.x, P_CONTACT)
-        # the drain's landing runs M1.b short of the VDD line and outwards from there far enough for M1.d
-        inner = vdd.x - COVER - rule("M1.b") if node is true_node else vdd.x + COVER + rule("M1.b")
-        outer = inner - area_length(LANDING_HEIGHT) if node is true_node else inner + area_length(LANDING_HEIGHT)
-        low, high = sorted((inner, outer))
-        cell.m1(min(low, node.x - VIA_REACH), P_CONTACT - LANDING_HEIGHT // 2, max(high, node.x + VIA_REACH),
-                P_CONTACT + LANDING_HEIGHT // 2)
+        # the drain's landing grows up to the drain row's top and to both sides, far enough for M1.d
+        cell.m1(*pair_landing(node.x))
     cell.vline(vdd.x, P_CONTACT - COVER, t.HEIGHT)
     return {true: true_node.x, false: false_node.x}, [false_gate, true_gate]
+
+
+def pair_landing(x):
+    """Metal1 box of a pair drain's Via1 landing at its contact, long enough for M1.d."""
+    bottom = P_CONTACT - LANDING_HEIGHT // 2
+    half = max(VIA_REACH, area_length(DRAIN_ROW[1] - bottom) // 2)
+    return x - half, bottom, x + half, DRAIN_ROW[1]
 
 
 def pair_cuts(gates):
@@ -559,7 +592,7 @@ def lanes_needed(spans):
     return max(pack(spans).values(), default=-1) + 1
 
 
-def drains(design, lines, keep_out, fixed, gate_out=()):
+def drains(design, lines, keep_out, fixed, gate_out=(), metal_out=()):
     """Precharge drain line of each precharged net, one of its own lines, chosen so that the row fits and the
     nets need the fewest Metal3 lanes, then the shortest; fixed holds other places each net must reach."""
     nets = sorted(design.widths)
@@ -572,7 +605,8 @@ def drains(design, lines, keep_out, fixed, gate_out=()):
         taken = dict(zip(choice, nets))
         xs = sorted(taken)
         try:
-            devices = facing(xs, keep_out, {x: design.widths[taken[x]] for x in xs}, design.drain_reach, gate_out)
+            devices = facing(xs, keep_out, {x: design.widths[taken[x]] for x in xs}, design.drain_reach, gate_out,
+                             metal_out)
         except RowError as error:
             if furthest is None or error.placed > furthest.placed:
                 furthest = error
@@ -642,10 +676,15 @@ def floorplan(design):
         pe_x = plan.gate_x[design.access["PE"]]
         keep_out = [(pe_x - design.tree_l // 2 - rule("Gat.d"), pe_x + design.tree_l // 2 + rule("Gat.d")),
                     (-10 ** 6, tree_left), (right_lefts[0] - t.BREAK if right_lefts else plan.right + reach, 10 ** 6)]
+        # the drains keep M1.b to the pairs' drain landings in the same row
+        landings = [pair_landing(x)[::2] for blocks, lefts in ((left_blocks, left_lefts), (right_blocks, right_lefts))
+                    for (kind, entry), left in zip(blocks, lefts) if kind == "pair"
+                    for x in pair_lines(design, left, entry[0], entry[1]).values()]
         # a precharge gate keeps Gat.b to an arch, which it would otherwise cross on its way to the bar
         gate_out = [(low - rule("Gat.b"), high + rule("Gat.b")) for low, high in arches(design, plan).values()]
         try:
-            taken, devices = drains(design, lines, keep_out, {net: [x] for net, (x, _) in fixed.items()}, gate_out)
+            taken, devices = drains(design, lines, keep_out, {net: [x] for net, (x, _) in fixed.items()}, gate_out,
+                                    landings)
         except RowError as error:
             node = next(j for (_, j, _), x in plan.contact.items() if x == error.line_x)
             extra[node] = extra.get(node, 0) + ROOM_STEP
@@ -726,7 +765,11 @@ def build(design):
         places.setdefault(net, set()).add(x)
     spans = {net: (min(xs), max(xs)) for net, xs in places.items() if len(xs) > 1}
     joined = track5_joins(design, plan)
-    lane_of = lane_plan(spans, [(min(xs) - HALF, max(xs) + HALF) for xs in joined.values() if len(xs) > 1])
+    # PE is reached on track 5, since the VSS line beside its column blocks a router's Via1 below, so no
+    # Metal1 net runs over its pin there
+    pe_pin = (plan.gate_x[design.access["PE"]] - HALF, plan.gate_x[design.access["PE"]] + HALF)
+    lane_of = lane_plan(spans, [(min(xs) - HALF, max(xs) + HALF) for xs in joined.values() if len(xs) > 1] + [pe_pin],
+                        design.opposed)
     land = rule("V2.a") // 2 + rule("M3.c1")
     for net, (x1, x2) in spans.items():
         layer, y = lane_of[net]

@@ -372,3 +372,12 @@ def test_clear_on_each_layer_but_not_both():
                                           "    LAYER Metal2 ;\n      RECT 0.000 1.820 1.440 2.020 ;\n  END\nEND inv_1\n")
     assert lef.crowded_pins(text, "inv_1") == [] and lef.blocked_pins(text, "inv_1") == []
     assert lef.unusable_pins(text, "inv_1") == ["A"]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the check takes each pin alone, so two pins whose only "
+                                       "clear access points share one Metal2 column 0.42 um apart pass it, "
+                                       "although no router can use both")
+def test_pins_that_can_only_share_one_metal2_column_fail():
+    # S_T on track 2 and S_F on track 3 are each clear only at x = 0.96 um
+    text = (ROOT / "tests/cases/csa_bit_dr_pair_pins_one_column.lef").read_text()
+    assert lef.unusable_pins(text, "csa_bit_dr") != []

@@ -46,6 +46,26 @@ def test_more_nets_than_lanes_fail():
     assert tree.lanes_needed(spans) == len(tree.LANES) + 1
 
 
+def test_opposed_rails_take_lanes_that_are_not_neighbours():
+    # packed left edge first, a and b would take lanes 0 and 1 side by side
+    for first, second in (("a", "b"), ("b", "a")):
+        spans = {first: (0, 5000), second: (10, 5000), "quiet": (20, 5000)}
+        lanes = tree.lane_plan(spans, opposed=[(first, second)])
+        assert abs(tree.LANES.index(lanes[first][1]) - tree.LANES.index(lanes[second][1])) == 2
+
+
+def test_lane_order_weighs_the_overlap():
+    # side by side a and b run 1000, a and c 4000, b and c 2000: the order a b c runs 3000 in all
+    spans = {"a": (0, 4000), "b": (3000, 5000), "c": (0, 5000)}
+    found = tree.lane_order(spans, {"a": 0, "b": 1, "c": 2})
+    order = sorted(found, key=found.get)
+    assert order in (["a", "b", "c"], ["c", "b", "a"])
+    # with b and c opposed their 2000 counts three times, so b a c (5000) beats a b c (7000)
+    found = tree.lane_order(spans, {"a": 0, "b": 1, "c": 2}, opposed=[("b", "c")])
+    order = sorted(found, key=found.get)
+    assert order in (["b", "a", "c"], ["c", "a", "b"])
+
+
 def test_lanes_sit_on_inner_metal3_tracks():
     assert tree.LANES == [t.track_y(k) for k in range(1, t.TRACKS)]
 
@@ -126,6 +146,21 @@ def test_precharge_gate_keeps_out_of_an_arch_span():
     # one grid step closer the span takes the gate, and no other place is left
     with pytest.raises(tree.RowError):
         tree.facing([1000], [], {1000: 400}, 0, [(edge - t.GRID, edge + 500)])
+
+
+def test_drain_metal_keeps_m1b_to_a_pair_landing():
+    # the left-facing device at 1000 has its drain Metal1 from tree.drain_metal(1000, 1000)
+    low, high = tree.drain_metal(1000, 1000)
+    clear = [(high + rule("M1.b"), high + rule("M1.b") + 400)]
+    assert tree.facing([1000], [], {1000: 400}, 0, metal_out=clear) == [(1000, 1000, -1)]
+    with pytest.raises(tree.RowError):
+        tree.facing([1000], [], {1000: 400}, 0, metal_out=[(high + rule("M1.b") - t.GRID, high + 600)])
+
+
+def test_pair_landing_meets_m1d():
+    low, bottom, high, top = tree.pair_landing(1000)
+    assert (high - low) * (top - bottom) >= rule("M1.d") and top == tree.DRAIN_ROW[1]
+    assert low <= 1000 - tree.VIA_REACH and high >= 1000 + tree.VIA_REACH
 
 
 # Metal1 under the precharge row where the lanes run out

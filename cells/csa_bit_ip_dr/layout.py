@@ -26,6 +26,8 @@ DESIGN = Design(
     right_pairs=[("CO_T", "CO_F", "MXCT", "MXCF")],
     # the arches keep the precharge gates off three columns each, so a drain may sit up to 1.2 um off its line
     drain_reach=1200,
+    # rails that switch apart keep off neighbouring Metal3 lanes where they can
+    opposed=(("S_T", "S_F"), ("CO_T", "CO_F"), ("x0", "x1"), ("c0", "c1"), ("ka", "kb"), ("la", "lb")),
 )
 
 if __name__ == "__main__":
