@@ -80,9 +80,8 @@ library (eddy_rows_slow_1p08V_125C) {
       function : "!A";
     }
   }
-  cell (csa_bit_dr) {
-    area : 69.1488;
-    dont_use : true;
+  cell (pp_and_st) {
+    area : 7.056;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -91,101 +90,33 @@ library (eddy_rows_slow_1p08V_125C) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    pin (X_T) {
+    pin (X) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00156168;
-      rise_capacitance : 0.00156168;
-      fall_capacitance : 0.00103558;
+      capacitance : 0.00225313;
+      rise_capacitance : 0.00225307;
+      fall_capacitance : 0.00225313;
     }
-    pin (X_F) {
+    pin (Y) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00152435;
-      rise_capacitance : 0.00152435;
-      fall_capacitance : 0.00102526;
+      capacitance : 0.00228163;
+      rise_capacitance : 0.00228163;
+      fall_capacitance : 0.00223981;
     }
-    pin (Y_T) {
-      direction : input;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      capacitance : 0.00160355;
-      rise_capacitance : 0.00160355;
-      fall_capacitance : 0.00102967;
-    }
-    pin (Y_F) {
-      direction : input;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      capacitance : 0.00155146;
-      rise_capacitance : 0.00155146;
-      fall_capacitance : 0.00104523;
-    }
-    pin (A_T) {
-      direction : input;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      capacitance : 0.00294923;
-      rise_capacitance : 0.00294923;
-      fall_capacitance : 0.00208506;
-    }
-    pin (A_F) {
-      direction : input;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      capacitance : 0.00298601;
-      rise_capacitance : 0.00298601;
-      fall_capacitance : 0.00208495;
-    }
-    pin (B_T) {
-      direction : input;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      capacitance : 0.00426523;
-      rise_capacitance : 0.00426523;
-      fall_capacitance : 0.00290557;
-    }
-    pin (B_F) {
-      direction : input;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      capacitance : 0.00417643;
-      rise_capacitance : 0.00417643;
-      fall_capacitance : 0.00289048;
-    }
-    pin (PE) {
-      direction : input;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      capacitance : 0.00921294;
-      rise_capacitance : 0.00921294;
-      fall_capacitance : 0.0091214;
-    }
-    pin (S_T) {
+    pin (P_T) {
       direction : output;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      function : "PE & (X_T&Y_T&A_T&B_T | X_T&Y_T&A_F&B_F | (X_F|Y_F)&A_T&B_F | (X_F|Y_F)&A_F&B_T)";
+      function : "X & Y";
     }
-    pin (S_F) {
+    pin (P_F) {
       direction : output;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      function : "PE & (X_T&Y_T&A_T&B_F | X_T&Y_T&A_F&B_T | (X_F|Y_F)&A_T&B_T | (X_F|Y_F)&A_F&B_F)";
-    }
-    pin (CO_T) {
-      direction : output;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      function : "PE & (A_T&B_T | X_T&Y_T&(A_T|B_T))";
-    }
-    pin (CO_F) {
-      direction : output;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      function : "PE & (A_F&B_F | (X_F|Y_F)&(A_F|B_F))";
+      function : "!(X & Y)";
     }
   }
   cell (csa_carry_dr) {
@@ -410,6 +341,190 @@ library (eddy_rows_slow_1p08V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "PE & (X_F | Y_F)";
+    }
+  }
+  cell (csa_bit_dr) {
+    area : 52.2144;
+    dont_use : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (P_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00108613;
+      rise_capacitance : 0.00100222;
+      fall_capacitance : 0.00108613;
+    }
+    pin (P_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0011415;
+      rise_capacitance : 0.00105074;
+      fall_capacitance : 0.0011415;
+    }
+    pin (A_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00244781;
+      rise_capacitance : 0.00244781;
+      fall_capacitance : 0.00242118;
+    }
+    pin (A_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00217214;
+      rise_capacitance : 0.00217214;
+      fall_capacitance : 0.00213904;
+    }
+    pin (B_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00251991;
+      rise_capacitance : 0.00245887;
+      fall_capacitance : 0.00251991;
+    }
+    pin (B_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00244681;
+      rise_capacitance : 0.00239787;
+      fall_capacitance : 0.00244681;
+    }
+    pin (PE) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00648771;
+      rise_capacitance : 0.00648771;
+      fall_capacitance : 0.00628999;
+    }
+    pin (S_T) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!(PE & (P_F&A_F&B_F | P_F&A_T&B_T | P_T&A_F&B_T | P_T&A_T&B_F))";
+    }
+    pin (S_F) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!(PE & (P_T&A_F&B_F | P_F&A_T&B_F | P_F&A_F&B_T | P_T&A_T&B_T))";
+    }
+    pin (CO_T) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!(PE & (A_F&B_F | P_F&(A_F|B_F)))";
+    }
+    pin (CO_F) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!(PE & (A_T&B_T | P_T&(A_T|B_T)))";
+    }
+  }
+  cell (csa_bit_ip_dr) {
+    area : 57.8592;
+    dont_use : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (P_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00107875;
+      rise_capacitance : 0.000998981;
+      fall_capacitance : 0.00107875;
+    }
+    pin (P_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00113458;
+      rise_capacitance : 0.00105032;
+      fall_capacitance : 0.00113458;
+    }
+    pin (A_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0023459;
+      rise_capacitance : 0.00231944;
+      fall_capacitance : 0.0023459;
+    }
+    pin (A_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00207085;
+      rise_capacitance : 0.00203327;
+      fall_capacitance : 0.00207085;
+    }
+    pin (B_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00264105;
+      rise_capacitance : 0.00264105;
+      fall_capacitance : 0.00263656;
+    }
+    pin (B_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0023849;
+      rise_capacitance : 0.0023849;
+      fall_capacitance : 0.00237657;
+    }
+    pin (PE) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00830236;
+      rise_capacitance : 0.00830236;
+      fall_capacitance : 0.00810117;
+    }
+    pin (S_T) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!(PE & (P_F&A_F&B_F | P_F&A_T&B_T | P_T&A_F&B_T | P_T&A_T&B_F))";
+    }
+    pin (S_F) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!(PE & (P_T&A_F&B_F | P_F&A_T&B_F | P_F&A_F&B_T | P_T&A_T&B_T))";
+    }
+    pin (CO_T) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!(PE & (A_F&B_F | P_F&(A_F|B_F)))";
+    }
+    pin (CO_F) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!(PE & (A_T&B_T | P_T&(A_T|B_T)))";
     }
   }
 }

@@ -80,9 +80,8 @@ library (eddy_rows_typ_1p20V_25C) {
       function : "!A";
     }
   }
-  cell (csa_bit_dr) {
-    area : 69.1488;
-    dont_use : true;
+  cell (pp_and_st) {
+    area : 7.056;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -91,101 +90,33 @@ library (eddy_rows_typ_1p20V_25C) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    pin (X_T) {
+    pin (X) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00163157;
-      rise_capacitance : 0.00163157;
-      fall_capacitance : 0.00104639;
+      capacitance : 0.00232739;
+      rise_capacitance : 0.00232732;
+      fall_capacitance : 0.00232739;
     }
-    pin (X_F) {
+    pin (Y) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00159034;
-      rise_capacitance : 0.00159034;
-      fall_capacitance : 0.0010357;
+      capacitance : 0.00235907;
+      rise_capacitance : 0.00235907;
+      fall_capacitance : 0.00231533;
     }
-    pin (Y_T) {
-      direction : input;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      capacitance : 0.00164718;
-      rise_capacitance : 0.00164718;
-      fall_capacitance : 0.00104022;
-    }
-    pin (Y_F) {
-      direction : input;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      capacitance : 0.00161804;
-      rise_capacitance : 0.00161804;
-      fall_capacitance : 0.00105567;
-    }
-    pin (A_T) {
-      direction : input;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      capacitance : 0.00301421;
-      rise_capacitance : 0.00301421;
-      fall_capacitance : 0.00210683;
-    }
-    pin (A_F) {
-      direction : input;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      capacitance : 0.00303251;
-      rise_capacitance : 0.00303251;
-      fall_capacitance : 0.00210699;
-    }
-    pin (B_T) {
-      direction : input;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      capacitance : 0.00437053;
-      rise_capacitance : 0.00437053;
-      fall_capacitance : 0.00292584;
-    }
-    pin (B_F) {
-      direction : input;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      capacitance : 0.00428729;
-      rise_capacitance : 0.00428729;
-      fall_capacitance : 0.00291109;
-    }
-    pin (PE) {
-      direction : input;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      capacitance : 0.00951175;
-      rise_capacitance : 0.00951175;
-      fall_capacitance : 0.00942617;
-    }
-    pin (S_T) {
+    pin (P_T) {
       direction : output;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      function : "PE & (X_T&Y_T&A_T&B_T | X_T&Y_T&A_F&B_F | (X_F|Y_F)&A_T&B_F | (X_F|Y_F)&A_F&B_T)";
+      function : "X & Y";
     }
-    pin (S_F) {
+    pin (P_F) {
       direction : output;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      function : "PE & (X_T&Y_T&A_T&B_F | X_T&Y_T&A_F&B_T | (X_F|Y_F)&A_T&B_T | (X_F|Y_F)&A_F&B_F)";
-    }
-    pin (CO_T) {
-      direction : output;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      function : "PE & (A_T&B_T | X_T&Y_T&(A_T|B_T))";
-    }
-    pin (CO_F) {
-      direction : output;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      function : "PE & (A_F&B_F | (X_F|Y_F)&(A_F|B_F))";
+      function : "!(X & Y)";
     }
   }
   cell (csa_carry_dr) {
@@ -410,6 +341,190 @@ library (eddy_rows_typ_1p20V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "PE & (X_F | Y_F)";
+    }
+  }
+  cell (csa_bit_dr) {
+    area : 52.2144;
+    dont_use : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (P_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00111519;
+      rise_capacitance : 0.00101885;
+      fall_capacitance : 0.00111519;
+    }
+    pin (P_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00116275;
+      rise_capacitance : 0.00106074;
+      fall_capacitance : 0.00116275;
+    }
+    pin (A_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00248203;
+      rise_capacitance : 0.00248203;
+      fall_capacitance : 0.0024705;
+    }
+    pin (A_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00220606;
+      rise_capacitance : 0.00220606;
+      fall_capacitance : 0.0021867;
+    }
+    pin (B_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00258857;
+      rise_capacitance : 0.00252281;
+      fall_capacitance : 0.00258857;
+    }
+    pin (B_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00252241;
+      rise_capacitance : 0.0024654;
+      fall_capacitance : 0.00252241;
+    }
+    pin (PE) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00671848;
+      rise_capacitance : 0.00671848;
+      fall_capacitance : 0.00652699;
+    }
+    pin (S_T) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!(PE & (P_F&A_F&B_F | P_F&A_T&B_T | P_T&A_F&B_T | P_T&A_T&B_F))";
+    }
+    pin (S_F) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!(PE & (P_T&A_F&B_F | P_F&A_T&B_F | P_F&A_F&B_T | P_T&A_T&B_T))";
+    }
+    pin (CO_T) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!(PE & (A_F&B_F | P_F&(A_F|B_F)))";
+    }
+    pin (CO_F) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!(PE & (A_T&B_T | P_T&(A_T|B_T)))";
+    }
+  }
+  cell (csa_bit_ip_dr) {
+    area : 57.8592;
+    dont_use : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (P_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00111188;
+      rise_capacitance : 0.00101046;
+      fall_capacitance : 0.00111188;
+    }
+    pin (P_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00116341;
+      rise_capacitance : 0.00106075;
+      fall_capacitance : 0.00116341;
+    }
+    pin (A_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00237114;
+      rise_capacitance : 0.00234218;
+      fall_capacitance : 0.00237114;
+    }
+    pin (A_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00209636;
+      rise_capacitance : 0.00205455;
+      fall_capacitance : 0.00209636;
+    }
+    pin (B_T) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00267918;
+      rise_capacitance : 0.00267844;
+      fall_capacitance : 0.00267918;
+    }
+    pin (B_F) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00242157;
+      rise_capacitance : 0.00242157;
+      fall_capacitance : 0.00241922;
+    }
+    pin (PE) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00858833;
+      rise_capacitance : 0.00858833;
+      fall_capacitance : 0.00839775;
+    }
+    pin (S_T) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!(PE & (P_F&A_F&B_F | P_F&A_T&B_T | P_T&A_F&B_T | P_T&A_T&B_F))";
+    }
+    pin (S_F) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!(PE & (P_T&A_F&B_F | P_F&A_T&B_F | P_F&A_F&B_T | P_T&A_T&B_T))";
+    }
+    pin (CO_T) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!(PE & (A_F&B_F | P_F&(A_F|B_F)))";
+    }
+    pin (CO_F) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!(PE & (A_T&B_T | P_T&(A_T|B_T)))";
     }
   }
 }

@@ -34,8 +34,10 @@ def edit(path, old, new):
 
 def test_committed_cells():
     cells = library.read_cells()
-    assert list(cells) == ["tap_1", "fill_1", "inv_1", "csa_bit_dr", "csa_carry_dr", "csa_sum_dr", "pp_and_dr"]
-    assert [cell.role for cell in cells.values()] == ["tap", "filler", "logic"] + ["domino"] * 4
+    assert list(cells) == ["tap_1", "fill_1", "inv_1", "pp_and_st", "csa_carry_dr", "csa_sum_dr", "pp_and_dr",
+                           "csa_bit_dr", "csa_bit_ip_dr"]
+    assert [cell.role for cell in cells.values()] == ["tap", "filler", "logic", "logic"] + ["domino"] * 3 + \
+        ["dynamic"] * 2
     assert [(port.name, port.function) for port in cells["inv_1"].outputs()] == [("Y", "!A")]
 
 
