@@ -48,9 +48,14 @@ outputs are the dynamic nodes themselves (no inverter), an output glitches by it
      - the sign-off's bench, see below
 
 The sign-off runs the bench as ``[[bench]] charge`` of ``signoff/eddy_rows.toml`` once a corner on
-its own extracted netlists of csa_sum_dr, csa_carry_dr, pp_and_dr and csa_bit_dr, and the bench
-prints one ``glitch_pct`` line a cell, rounded up to 0.01 %. The specification's charge_glitch row
-holds each of them to 10 % of VDD.
+its own extracted netlists of csa_sum_dr, csa_carry_dr, pp_and_dr, csa_bit_dr and csa_bit_ip_dr, and
+the bench prints one ``glitch_pct`` line a cell, rounded up to 0.01 %. Each cell runs in the
+condition of its place in the block, written after its name as ``CELL:INPUTS:PAIRS``: csa_bit_dr as
+``csa_bit_dr:high:P`` (stages 3 and 4, whose inputs are high while they precharge, with P static from
+pp_and_st) and csa_bit_ip_dr as ``csa_bit_ip_dr:low:P`` (stage 2, fed by stage 1's domino outputs,
+which are low while they precharge). A domino cell without a condition runs with its inputs low, and
+a dynamic cell must be given one. The specification's charge_glitch row holds each of them to 10 % of
+VDD, which both dynamic-node cells miss after extraction (``doc/cells.rst``).
 
 ``tests/test_charge.py`` checks the droop of one run against a hand calculation. pp_and_dr is taken
 with the precharge of m and the keeper of dyn_t out of its extracted netlist. Code 11 leaves m at

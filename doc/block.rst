@@ -4,8 +4,8 @@ Routed block
 The routed block is the demonstrator's four-by-four carry-save datapath, described below under
 "Demonstrator datapath". ``block/generate.py`` writes its netlist from ``block/datapath.toml``, and
 ``make block`` places and routes it. The four-bit chain of ``block/chain.toml`` (four csa_sum_dr
-stages and one csa_bit_dr stage), which was routed before the stage-1 cells were drawn, stays as a
-description that the generator's tests use.
+stages and one carry-save stage, now of csa_bit_ip_dr with a pp_and_st each), which was routed before
+the stage-1 cells were drawn, stays as a description that the generator's tests use.
 
 Flow
 ----
@@ -20,8 +20,9 @@ Flow
    * - Libraries
      - the kit's technology LEF, ``tech/eddy_site.lef`` and the freshly built cell LEFs
    * - Floorplan
-     - rows of ``eddy_site`` at 45 % utilisation, the core on the Metal1 and Metal2 track grids,
-       the project's own ``tech/tracks.tcl``
+     - rows of ``eddy_site`` at 70 % core utilisation (``UTILISATION=70`` in the Makefile, as densely
+       as a user would place an array), the core on the Metal1 and Metal2 track grids, the project's
+       own ``tech/tracks.tcl``
    * - Taps
      - ``tapcell`` with tap_1 as tap and end cap, at most 36 um apart
    * - Power
@@ -41,10 +42,10 @@ Flow
 Results
 -------
 
-Every figure on this page but the CI time was made at commit 3e17ae2 on an 8-core machine, by one
-``make -j8 all`` run (``block/report.py`` and ``block/area.py`` on ``build/block/final.def`` and
-``build/block/flow.log``) and then ``signoff run signoff/eddy_rows.toml`` on that build, whose routed
-item gives the sign-off row.
+Every figure on this page was made on the working tree of step 7 (the cells and views of commit 8b96f93) on
+an 8-core machine: ``make block THREADS=2`` (``block/report.py`` and ``block/area.py`` on
+``build/block/final.def`` and ``build/block/flow.log``), and then ``signoff run
+signoff/eddy_rows.toml`` on that build, whose routed item gives the sign-off row.
 
 .. list-table::
    :header-rows: 1
@@ -52,24 +53,21 @@ item gives the sign-off row.
    * - Figure
      - Value
    * - Die
-     - 62.88 x 64.26 um, 18 rows
+     - 50.88 x 49.56 um, 13 rows
    * - Cells
-     - 12 csa_bit_dr, 4 csa_sum_dr, 4 csa_carry_dr, 4 pp_and_dr, 10 inv_1, 46 tap_1 (end caps and
-       taps inside the rows), 1012 fill_1
+     - 8 csa_bit_dr, 4 csa_bit_ip_dr, 12 pp_and_st, 4 csa_sum_dr, 4 csa_carry_dr, 4 pp_and_dr, 10 inv_1,
+       33 tap_1 (end caps and taps inside the rows), 226 fill_1
    * - Utilisation
-     - 49.3 % of the rows, fillers left out
+     - 70 % of the core asked; 79.8 % of the rows, fillers left out, as ``block/report.py`` counts it
    * - Tap reach in the row
-     - 26.16 um at most from a point of a cell to the centre of the nearest tap in its own row
-       (s1_b2_product)
+     - 20.16 um at most from a point of a cell to the centre of the nearest tap in its own row
+       (pe2_buf1)
    * - Routing
-     - 4001 um of wire, 842 vias, 0 violations after the last detailed-routing pass
+     - 3379 um of wire, 932 vias, 0 violations after the last detailed-routing pass
    * - Flow time
-     - 49 s of detailed routing on 8 threads
-   * - CI time
-     - 3 min 55 s, the clean-clone ``.ci/run`` of commit 3e17ae2
+     - 68 s of detailed routing on 2 threads
    * - Sign-off
-     - routed item passed (9 of 9 items): DRC with zero errors (main and extra rules) and LVS clean,
-       every row cell in it
+     - routed item passed (11 of 11 items): DRC with zero errors and LVS clean, every row cell in it
 
 ``tapcell`` places taps at most 36 um apart in a row, besides the end caps. The reach in the row is
 above the kit's 20 um (LU.a), but the kit's deck counts the ties of the neighbouring rows too, and the
@@ -87,10 +85,13 @@ Demonstrator datapath
 ``block/datapath.toml`` describes the demonstrator's four-by-four carry-save datapath, and
 ``block/model.py`` is its reference model. Stage 1 forms the partial products X[i] & Y[0] in four
 pp_and_dr on PE0 and adds them to the incoming pair in four csa_sum_dr and four csa_carry_dr on PE1,
-with S_IN[i] on A, C_IN[i] on B and the product on C. Stage k (2 to 4) is four csa_bit_dr on PE k,
-which fold in X & Y[k - 1]. Bit i takes A from the previous sum one bit up and B from the previous
-carry of the same bit, and the top bit takes a dual-rail zero from ports until tiehi and tielo exist.
-Bit 0 of each stage's sum is a product bit P[k - 1], and the model checks
+with S_IN[i] on A, C_IN[i] on B and the product on C. Stage k (2 to 4) is four pp_and_st, which form
+X[i] & Y[k - 1] statically from the net that drives X_T in stage 1 and the true rail of Y, and four
+carry-save bits on PE k: csa_bit_ip_dr in stage 2, whose inputs come from stage 1's domino outputs
+and are low while they precharge, and csa_bit_dr in stages 3 and 4. Bit i takes A from the previous
+sum one bit up and B from the previous carry of the same bit, and the top bit takes a dual-rail zero
+from ports until tiehi and tielo exist. Bit 0 of each stage's sum is a product bit P[k - 1], and the
+model checks
 
    P + 16 ((S_OUT >> 1) + C_OUT) = X Y + S_IN + C_IN
 
@@ -99,17 +100,21 @@ the product row gets PE0. A description that gives neither width nor depth takes
 
 ``tests/test_datapath.py`` writes the netlist, simulates it with iverilog and the cells' Verilog
 models for every X and Y (256 pairs) with six (S_IN, C_IN) pairs (all zeros, all ones and four from
-a fixed seed) and compares every cell output after each PE step with the model. Three wrongly wired
-copies (A and B of two neighbouring csa_bit_dr swapped, a product's rails crossed at a carry cell, a
-sum cell on PE0) run beside it and each must fail. The simulation has no delays, so it checks
-function and the spacer before each PE, not timing. The routed netlist is this one.
+a fixed seed) and compares every cell output after each PE step with the model. The outputs of stage
+1 are low while their stage precharges and those of stages 2 to 4 high, so the model gives each
+output its precharge level until its own PE rises, and the value after it. Five wrongly wired copies
+run beside it and each must fail: A and B of two neighbouring csa_bit_dr swapped, X of two
+neighbouring pp_and_st exchanged, the rails of the top bit's dual-rail zero crossed in stage 4, a
+product's rails crossed at a carry cell, and a sum cell on PE0. The simulation has no delays, so it
+checks function and the precharge levels before each PE, not timing. The routed netlist is this one.
 
 Area
 ----
 
-``block/area.py`` reads the placed DEF and the cells' LEF sizes and divides the datapath cell area
-(the domino cells) by the number of carry-save bits (one csa_sum_dr or csa_bit_dr a bit). On the
-routed datapath of the same run (``build/block/area.txt``, written by ``make block``):
+``block/area.py`` reads the placed DEF, the cells' LEF sizes and the datapath description, divides
+the datapath cell area (the product, sum and carry cells) by the number of carry-save bits, and gives
+each stage's bit beside it. On the routed datapath of the run above (``build/block/area.txt``,
+written by ``make block``):
 
 .. list-table::
    :header-rows: 1
@@ -117,27 +122,30 @@ routed datapath of the same run (``build/block/area.txt``, written by ``make blo
    * - Figure
      - Value
    * - Datapath cells
-     - 12 csa_bit_dr, 4 csa_carry_dr, 4 csa_sum_dr, 4 pp_and_dr
+     - 8 csa_bit_dr, 4 csa_bit_ip_dr, 12 pp_and_st, 4 csa_carry_dr, 4 csa_sum_dr, 4 pp_and_dr
    * - Datapath area
-     - 1219.28 um2 over 16 carry-save bits
+     - 1123.32 um2 over 16 carry-save bits
    * - Area a bit
-     - 76.20 um2
-   * - Against the smaller static reference (about 54.8 um2, the freely mapped slice)
-     - 1.39
-   * - Against the hand-mapped static bit (59.9 um2)
-     - 1.27
-   * - Array bit (csa_bit_dr alone) against the static full-adder bit
-     - 69.15 um2, 1.15
+     - 70.21 um2, 1.28 of the freely mapped static slice's 54.66 um2 a bit
+   * - Stage-1 bit (pp_and_dr, csa_sum_dr, csa_carry_dr)
+     - 97.37 um2
+   * - Stage-2 bit (pp_and_st, csa_bit_ip_dr)
+     - 64.92 um2
+   * - Stage-3 and stage-4 bit, the array bit (pp_and_st, csa_bit_dr)
+     - 59.27 um2, 1.09 of the freely mapped full-adder bit's 54.43 um2
 
-A hand sum of the LEF sizes gives the same area: 12 x 69.1488 + 4 x 40.9248 + 4 x 29.6352 +
-4 x 26.8128 = 1219.28 um2. The datapath is well above both references, so the area row stays on
-the miss list. Stage 1 costs 97.37 um2 a bit in three separate cells (29 + 21 + 19 sites), and each
-csa_bit_dr 69.15 um2. The plan's next levers (a half-adder cell on the three top bits, two-strip
-stage-1 cells) start from these figures. The 54.8 um2 is still the plan's estimate, until the static
-reference of step 10 is built and routed.
+Both references are the figures of the plan ("Budgets"), which the project maps itself in step 8. A
+hand sum of the LEF sizes gives the same area: 8 x 52.2144 + 4 x 57.8592 + 12 x 7.056 +
+4 x 40.9248 + 4 x 29.6352 + 4 x 26.8128 = 1123.32 um2. The array bit is 42 sites (37 + 5) against the
+plan's 34, and stage 1 still takes 69 sites a bit, so the area row stays on the miss list
+(``eddy_rows:spec:area_per_bit``). Against the folded cell's datapath (76.20 um2 a bit, with
+csa_bit_dr at 69.15 um2) the block is 5.99 um2 a bit smaller, and the array bit 9.88 um2.
 
 The router reaches every csa_sum_dr pin through the access points listed in ``doc/cells.rst``, and
-every pin of the other domino cells on a gate contact that sits on a Metal2 track. Those cells cover
+every input pin of the other domino and dynamic cells on a gate contact that sits on a Metal2 track.
+The first run of step 7 stopped in pin access (DRT-0085) on csa_bit_dr and csa_bit_ip_dr, whose two
+pins of each cross-coupled pair could be reached only on one Metal2 column, 0.42 um apart; the pair's
+false rail then moved to track 4 (``doc/cells.rst``). Those cells cover
 their lanes with Metal3 OBS, so router wires cross them on the edge tracks, on Metal4 and Metal5, or
 go round them. The
 first runs stopped on A_F (no access point), and later ones left Metal2 spacing errors where the

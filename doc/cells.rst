@@ -106,22 +106,39 @@ sign-off's lef check (``signoff run signoff/eddy_rows.toml``, figure ``CELL.area
      - 10 sites
      - 19 sites, 9.12 um
      - 26.81 um2
-   * - csa_bit_dr
+   * - pp_and_st
+     - 2.04 um, 5 sites
+     - 5 sites
+     - 5 sites, 2.40 um
+     - 7.06 um2
+   * - csa_bit_dr (dynamic-node form)
+     - 13.57 um, 29 sites
+     - 32 sites
+     - 37 sites, 17.76 um
+     - 52.21 um2
+   * - csa_bit_ip_dr
+     - 14.39 um, 30 sites
+     - (no budget of its own)
+     - 41 sites, 19.68 um
+     - 57.86 um2
+   * - folded csa_bit_dr (replaced)
      - 19.97 um, 42 sites (two strips, see below)
      - 38 sites, target 35
      - 49 sites, 23.52 um
      - 69.15 um2
 
 The widths above are from the sign-off run on the redrawn cells at the 1.65 um edge
-(``signoff run signoff/eddy_rows.toml``). tap_1, fill_1, inv_1 and csa_sum_dr kept their widths.
+(``signoff run signoff/eddy_rows.toml``). tap_1, fill_1, inv_1 and csa_sum_dr kept their widths. The
+rows of pp_and_st, csa_bit_dr and csa_bit_ip_dr are from the sign-off run of step 7, and the folded
+cell's from the run before it was replaced.
 
 By count alone the three separate datapath cells take 17 + 17 + 10 = 44 sites, or 62.1 um2 a
 carry-save bit, against 59.9 um2 for the kit's two xor2_1, one a21o_1 and two and2_1, and the drawn
 csa_sum_dr is four sites over its count. The area row of the specification therefore rests on the
 merged cell csa_bit_dr, counted below.
 
-csa_bit_dr count and the well edge
-----------------------------------
+csa_bit_dr count and the well edge (folded form)
+------------------------------------------------
 
 Before csa_bit_dr is drawn, its width was counted in both arrangements of the plan by one rule,
 ``Span`` and ``least_width_parts`` in ``tech/template.py``. A tree span is a row of gate columns.
@@ -177,197 +194,19 @@ inner node is precharged here, so almost every two-strip column needs escapes in
 
 The count charges no room for the horizontal joins of escaped nets above the tree, nor for the
 Metal1 that joins the keepers and inverters to the dynamic nodes, so a drawn cell will be wider. The
-budget of 38 sites and the target of 35 stand. The drawn cell is described next.
+budget of 38 sites and the target of 35 stood for the folded cell, which is described next.
 
-csa_bit_dr floorplan
---------------------
+The folded csa_bit_dr (replaced in step 7)
+------------------------------------------
 
-csa_bit_dr is drawn on 49 sites (23.52 um, 69.15 um2) in the counted arrangement: two nMOS strips of
-W = 0.40 um, the two carry trees in the upper strip and the sum tree in the lower one, sharing their
-gate columns. Its width is seven sites over the count and eleven over the budget of 38, so the cell is
-kept and listed as a miss (``release1:csa_bit_dr_width``). The figures come from the sign-off run
-``signoff run signoff/eddy_rows.toml`` (lef check, ``csa_bit_dr.area_um2``).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Part
-     - x (um)
-     - Contents
-   * - Left stages
-     - 0.105 to 3.215
-     - CO_T and S_T output inverters and keepers (1.45 um each, Act.b apart)
-   * - Tree
-     - 3.425 to 20.085
-     - 13 gate columns in both strips, 23 contacts on Metal2 lines, the foot column at the right end
-   * - Precharge row over the tree
-     - 3.425 to 18.80
-     - 14 PE-gated pMOS (10 inner nodes at W = 0.30 um, four dynamic nodes at 0.40 um) on one poly bar
-   * - Right stages
-     - 20.295 to 23.405
-     - S_F and CO_F output inverters and keepers, mirrored
-
-The gate order is not the counted one. Counted, the two-strip order Y_T X_T B_T A_T A_F B_F A_T B_T
-PE Y_F X_F B_F A_F puts up to ten nets over one gate column that must run along the cell (six inner
-and dynamic nets and four inputs whose two columns lie apart), while the row has room for six
-Metal3 lanes and one Metal1 join on track 5. The drawn order is
-
-.. code-block:: text
-
-   upper: kb Y_T kp1 X_T dyn_ct B_T ka1 A_T foot A_T kb B_T foot B_F lb A_F foot A_F la1 B_F dyn_cf X_F lb Y_F dyn_cf,foot PE VSS
-   lower: foot Y_T pt1 X_T c1 B_T x0 A_T dyn_t,dyn_f A_T x1 B_T c0 B_F x0 A_F dyn_f,dyn_t A_F x1 B_F c1,foot X_F c0 Y_F foot PE VSS
-
-Nodes and gates alternate, and a comma marks an active break. The devices and series orders are
-those of the count (carry trees with A.B as B over A, and P over A + B). Both A_T columns and both A_F columns are neighbours, so each pair shares one gate contact on
-a poly bridge. B_T and B_F join on track 5 over disjoint spans. The inner and dynamic nets then need
-six lanes at most, which is what the row holds. The foot takes the last column in both strips, two
-devices of W = 0.40 um, as the pre-layout run below chose.
-
-Every tree contact has a Via1 and a Metal2 line. Lines carry a node to its Metal3 lane, and one line
-of each precharged net runs on up to its precharge drain. Lines keep M2.a + M2.b apart, and the two
-lines of one node keep 0.51 um, so that both can end on a precharge drain. A gate whose input is
-reached by a router keeps a router's Via1 M2.b clear of the lines beside it, and sits on a Metal2
-routing track (x a multiple of 0.48 um), because the router's tracks start at the cell's origin. The foot joins on the free Metal1 wire between the pad rows. The generator packs the
-tree from the left, and would widen it before a node where the precharge row lacks room for a
-drain, its VDD contact and their Metal1. Packed without the track rule the tree spans 14.0 um and
-the row then needs 1.7 um more, while with the track rule (2.7 um) the row fits with no more room. The lanes sit on the router's Metal3 tracks 1 to 6 (y = 0.42 to 2.52 um), so
-each takes one track and both edge tracks stay free.
-
-Every signal pin has at least one access point where a router's Via1 fits with both its landings
-clear (``tests/test_lef.py``):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Pin
-     - Access points (x, y in um)
-   * - Y_T, X_T, B_T, A_T
-     - (4.32, 1.68), (5.76, 1.68), (7.20, 1.68), (8.64, 1.68)
-   * - B_F, A_F, X_F, Y_F
-     - (11.52, 1.68), (12.96, 1.68), (16.80, 1.68) and (16.80, 2.10), (18.24, 1.68)
-   * - PE
-     - (19.68, 2.10)
-   * - S_T, CO_T
-     - (0.48, 1.68), (0.96, 1.68); (1.92, 0.84 to 2.10), (2.40, 1.68)
-   * - S_F, CO_F
-     - (21.12, 1.68), (21.60, 0.84 to 2.10); (22.56, 1.68), (23.04, 1.68)
-
-PE is reached on track 5 only, because the VSS line of the last node passes 0.155 um from its gate
-below track 4.
-
-The cell therefore uses Metal3 inside, which the plan did not foresee. Its LEF covers the lanes with
-Metal3 OBS, one rectangle a segment, so a router crosses the tree span on Metal3 only on the edge
-tracks and where a lane has a gap, and elsewhere on Metal4 and Metal5. The routed block below passes with it.
-
-Where the room goes, against the count (19.97 um):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Part
-     - Counted
-     - Drawn
-   * - Tree span
-     - 13.12 um
-     - 16.66 um, of which 2.7 um puts the reached gates on routing tracks
-   * - Output stages with Act.b between and to the tree
-     - 6.43 um (4 inverters and keepers)
-     - 6.64 um
-   * - Side keep-outs and rounding to sites
-     - 0.42 um
-     - 0.24 um
-
-The array bit (csa_bit_dr alone) is 69.15 um2, 1.15 of the kit's static full-adder bit
-(59.9 um2), where the plan expected 0.90 at 38 sites. With stage 1 at 21 + 19 + 10 sites a bit and
-stages 2 to 4 at 49, the planned block averages 49.25 sites, 69.5 um2 a bit, 1.27 of the smaller
-static reference (about 54.8 um2). Both stay on the miss list until the levers of the plan are
-taken.
-
-csa_bit_dr foot and stage delay
--------------------------------
-
-The foot carries the current of all three trees, so its width was set by a pre-layout run of the
-schematic before the layout was drawn, at both corners and on the worst codes of the plan
-(XYAB = 1100 and 1110), with 1 fF on each dynamic node and 3 fF on each output
-(``cells/csa_bit_dr/foot_study.txt``, written by ``eddy_rows/stage_delay.py``):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Foot
-     - Typical
-     - Slow
-   * - one device of W = 0.40 um (one strip)
-     - 494 ps
-     - 832 ps
-   * - two devices (one column in both strips)
-     - 365 ps
-     - 612 ps
-   * - four devices (two columns in both strips)
-     - 309 ps
-     - 517 ps
-
-The second device gains 26 % for no extra column, and the next two gain another 16 % for a column
-of 0.51 to 0.82 um, so the cell has two foot devices (MF and MF2) in one column at the right end of
-the tree. The keepers (W = 0.15 um, L = 0.26 um), the output inverters (pMOS 0.71 um, nMOS 0.30 um)
-and the precharges (0.40 um on the dynamic nodes, 0.30 um on the inner nodes) keep the plan's first
-sizes until the cascade and charge benches set them.
-
-The stage delay is measured from PE crossing half of VDD to each rising output crossing half of VDD,
-the worst over all 16 codes, with the same loads (on the extracted netlist the 1 fF is added to the
-node's own wiring). The run that wrote ``cells/csa_bit_dr/stage_delay.txt`` gives, in ps:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Output
-     - Schematic, typical
-     - Schematic, slow
-     - Extracted, typical
-     - Extracted, slow
-   * - S_T
-     - 353 (1100)
-     - 591 (1100)
-     - 615 (1100)
-     - 1058 (1100)
-   * - S_F
-     - 368 (1101)
-     - 619 (1101)
-     - 584 (1101)
-     - 1010 (1101)
-   * - CO_T
-     - 280 (1101)
-     - 465 (1101)
-     - 367 (1101)
-     - 625 (1101)
-   * - CO_F
-     - 230 (0110)
-     - 382 (0110)
-     - 301 (0110)
-     - 512 (0110)
-   * - Template study, two strips
-     - 348
-     - 577
-     -
-     -
-   * - Template study, one strip
-     - 288
-     - 472
-     -
-     -
-
-The template-study rows (348 and 577 ps, 288 and 472 ps) are the figures of the plan's template
-study. Its deck is not in this project and was not rerun here, so they are no second simulation of
-our measurement. Before layout the cell is 6 to 7 % slower than the study's two-strip figures. The
-check on the measurement that we did run is in the script's tests, which compare its ``.meas``
-result with a crossing search on the written waveforms of the same run. After extraction the sum outputs are 1.7 times slower. The layout puts 5.3 and 5.8 fF of
-wiring on dyn_t and dyn_f, 3.1 and 2.8 fF on dyn_ct and dyn_cf, and 3.4 to 5.2 fF on the inner nodes
-c1, c0, x0 and x1, all of which discharge through the five-high sum stack. Without the added 1 fF the
-extracted S_T is 582 ps typical and 1001 ps slow, so the plan's stage budget of about 350 and 580 ps
-is missed by the wiring of the drawn cell, not by the loads of the bench. The wiring capacitances and the
-run without the added 1 fF come from the 47-site layout of commit 9be0cea, before the reached gates
-moved onto routing tracks. The table is from the 49-site cell. The precharge edge and the falling outputs were not
-measured.
+The first csa_bit_dr held its partial product and four output inverters with keepers, and every
+inner node was precharged (14 precharges). It was drawn on 49 sites (23.52 um, 69.15 um2) in two
+strips of W = 0.40 um, with six Metal3 lanes and one track-5 join, a foot of two devices chosen by a
+pre-layout run (494, 365 and 309 ps typical for one, two and four devices), and its extracted stage
+from PE to the rising S_T took 615 ps typical and 1058 ps slow (368 and 619 ps before layout). Its
+layout generator, foot study and stage-delay file stand in the repository as of commit 4c66715. The
+plan then replaced it by the dynamic-node form described in the next sections, which step 7 drew in
+its place.
 
 csa_carry_dr and pp_and_dr
 --------------------------
@@ -427,7 +266,7 @@ from ``eddy_rows/stage_delay.py`` on the schematic and on the extracted netlist)
      - 118 ps
      - 188 ps
 
-Their short trees gain only 8 to 11 % from layout, where csa_bit_dr gains 67 %.
+Their short trees gain only 8 to 11 % from layout, where the folded csa_bit_dr gained 67 %.
 
 csa_sum_dr floorplan
 --------------------
@@ -515,9 +354,10 @@ x = 2.4 and 7.7 um, where the Metal2 track of x0 and c1 runs, so they pass over 
 csa_bit_dr in its dynamic-node form, before layout
 --------------------------------------------------
 
-The array bit is being redrawn in its dynamic-node form. Its schematic, description and Verilog
-model sit in ``study/csa_bit_dr/`` beside the signed-off folded cell, and the static
-product cell pp_and_st in ``study/pp_and_st/``. Neither is drawn yet.
+This section gives the pre-layout run of step 6. Its schematic, description and Verilog model were
+written in ``study/csa_bit_dr/``, and those of the static product cell pp_and_st in
+``study/pp_and_st/``. Step 7 copied both into ``cells/`` and drew them; the drawn cells are described
+under "csa_bit_dr, csa_bit_ip_dr and pp_and_st, drawn" below.
 
 .. list-table::
    :header-rows: 1
@@ -734,6 +574,227 @@ gives a worst droop of 6.17 % typical and 7.40 % slow, from the falling rail tha
 VDD as PE rises. That meets the specification's 10 % but not the plan's 5 %, and it is a droop of the
 tap margin rather than of charge sharing, so the cascade bench of step 10 measures it again with the
 real taps.
+
+csa_bit_dr, csa_bit_ip_dr and pp_and_st, drawn
+----------------------------------------------
+
+Step 7 drew csa_bit_dr in the form and sizes of the pre-layout run above, its stage-2 variant
+csa_bit_ip_dr (the same cell with x0, x1, ka and la precharged by 0.30 um pMOS) and pp_and_st. The
+two trees come from ``eddy_rows/tree.py``, pp_and_st from its own generator.
+
+csa_bit_dr floorplan
+~~~~~~~~~~~~~~~~~~~~
+
+csa_bit_dr is drawn on 37 sites (17.76 um, 52.21 um2), csa_bit_ip_dr on 41 (19.68 um, 57.86 um2)
+(``signoff run signoff/eddy_rows.toml``, figures ``csa_bit_dr.area_um2`` and
+``csa_bit_ip_dr.area_um2``). x in um for csa_bit_dr:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - x (um)
+     - Contents
+   * - Left pair
+     - 0.30 to 1.62
+     - the cross-coupled pMOS of S_T and S_F (W = 0.15 um), drains outside and VDD in the middle
+   * - Tree
+     - 1.83 to 15.80
+     - 12 gate columns through both nMOS strips of W = 0.40 um: the sum tree in the upper strip, both
+       carry trees in the lower one, the foot (four devices) in the last two columns
+   * - Precharge row over the tree
+     - 1.83 to 12.65
+     - four PE-gated pMOS of W = 0.40 um on S_T, S_F, CO_T and CO_F, on one poly bar
+   * - Right pair
+     - 16.14 to 17.46
+     - the cross-coupled pMOS of CO_T and CO_F
+
+The gate order, with a comma for an active break (upper strip first, nodes and gates alternating):
+
+.. code-block:: text
+
+   upper: S_T A_F x0,S_F A_F x1 B_F c1,foot P_F c0 B_F x0 A_T S_F,c0 B_T x1 A_T S_T,x0 B_T c1 P_T foot PE VSS PE foot
+   lower: lb  A_F foot   A_F la B_F CO_T    P_F lb B_F foot A_T kb   B_T foot A_T ka   B_T CO_F P_T kb,foot PE VSS PE foot
+
+Each column carries one input in both strips, and an input with two columns must be joined inside
+the cell: A_F's two neighbouring columns share one gate contact on a poly bridge, B_F and A_T join
+over one column each on a poly arch above the gate-contact row, B_T joins on Metal1 along track 5,
+and PE's two columns share a bridge. The order was chosen by a search over the column orders of the
+ten tree inputs (226,800), leaving out those whose duplicate inputs cannot be joined in those three
+ways (36,048 kept), laying each strip out as a chain of its devices with the fewest breaks, and drawing
+with the generator, in every placement of the two pairs, the 3,000 strip layouts with the fewest
+Metal2 lines by a quick estimate. The narrowest that drew is kept. The search ran as a script outside
+the repository, which is not committed; the order and its joins stand in
+``cells/csa_bit_dr/layout.py``. None drew narrower than 36 sites, and the 36-site ones were left
+because their Metal1 net over the PE column blocks PE's only access point (PE is reached on track 5,
+as in the folded cell, because the VSS line of the next node passes below).
+
+The generator gained what the form needs: the cross-coupled pairs beside the tree (their gate contacts
+in the empty nMOS band, the true rail's on track 2 and the false rail's on track 4, each joined on
+Metal1 to the other rail's drain), the poly arches (a precharge gate keeps Gat.b to an arch, so a
+drain may sit up to 1.2 um off its line), lone nodes that take no line (ka and la, which join only
+their two devices), and up to two nets on Metal1 under the precharge row where the six Metal3 lanes
+run out and track 5 is free (c0 and lb here). Every other net that runs along the cell takes a Metal3
+lane on tracks 1 to 6, as in the folded cell, and its LEF covers them with Metal3 OBS.
+
+Where the room goes, against the count of 13.57 um (29 sites):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Counted
+     - Drawn
+   * - Tree span
+     - 10.30 um
+     - 13.97 um, of which 2.95 um puts the seven reached gates on Metal2 routing tracks with a router's
+       Via1 clear of the lines beside them (11.01 um without that rule), and the rest is five active
+       breaks (two in the count) and a Metal2 line for every lined net at a node
+   * - Pairs with Act.b to the tree
+     - 2 x 1.32 um
+     - 2 x 1.32 um, 0.21 um between each pair and the tree
+   * - Side keep-outs and rounding to sites
+     - 0.21 um
+     - 0.30 and 0.30 um
+
+The cell is five sites over the budget of 32 drawn and eight over its count, and stays listed
+(``release1:csa_bit_dr_width``): the reached gates on routing tracks take five of the eight sites.
+csa_bit_ip_dr, in the same order, needs four more precharges over the tree and lines for ka and la,
+and is 41 sites against its count of 30 (``release1:csa_bit_ip_dr_width``).
+
+Pin access
+~~~~~~~~~~
+
+Every signal pin has an access point where a router's Via1 fits with both its landings clear
+(``tests/test_lef.py``). The inputs are reached on track 4 at their gate contacts (A_F 3.36,
+B_F 5.28, P_F 6.72, A_T 8.64, B_T 10.56, P_T 13.44 um) and PE on track 5 at 14.88 um. Each pair has
+one free Metal2 track, over its VDD contact, so both of its pins are reached there, S_T at
+(0.96, 0.84) and S_F at (0.96, 1.68), CO_T at (16.80, 0.84) and CO_F at (16.80, 1.68). The first
+drawing had the false rail's bar on track 3, whose Via1 landing then lay 0.42 um above the true rail's
+on the same track, and the router found no valid access pattern for instances of both cells and
+stopped (DRT-0085). Our pin check takes each pin alone and passes that drawing, which stands in
+``tests/test_lef.py`` as a listed miss.
+
+pp_and_st
+~~~~~~~~~
+
+pp_and_st is drawn on 5 sites (2.40 um, 7.06 um2), its count: a NAND2 of MNX and MNY in series
+(0.60 um) and MPX and MPY in parallel (0.50 um), and the inverter MNI (0.40 um) and MPI (0.71 um) on
+the same three gate columns, X reached at (0.48, 1.68), Y at (1.44, 1.68), P_F at x = 0.96 um and P_T
+at x = 1.92 um on tracks 2 to 5. It passes the sign-off's original check, so it equals no kit cell.
+
+Sign-off
+~~~~~~~~
+
+pp_and_st, csa_bit_dr and csa_bit_ip_dr pass DRC, abutment, LVS, pex, LEF, original and logic at both
+corners (``signoff run signoff/eddy_rows.toml`` on the build of commit 8b96f93; the items that
+failed in that run are the ones ``signoff/pending`` lists). The sign-off describes the dynamic-node cells as the plan does: precharge
+``!PE``, functions that say when a node is not discharged, and the narrower legal expression of the
+design review, ``!PE | (P_T ^ P_F) & (A_T ^ A_F) & (B_T ^ B_F)``, which the logic check takes, so no
+'tool:' row was needed. The sneak-path fault (``tests/faults/sneak_path.patch``) joins the carry
+tree's kb to the sum tree's c1 in the schematic and the layout; LVS still passes and the logic check
+of S_F fails, as its [[fault]] entry requires.
+
+Extracted stage delay
+~~~~~~~~~~~~~~~~~~~~~
+
+``eddy_rows/stage_delay.py`` ran both cells on their schematics and on the sign-off's extracted
+netlists, PE at half VDD to the falling output at 50 % and 25 % of VDD, worst over the eight codes
+and both starts, each output with 1 fF as a dynamic node and 3 fF as an output
+(``python -m eddy_rows.stage_delay CELL --netlist cells/CELL/CELL.cdl --extracted
+build/extracted/CELL.spice --out build/char/stage_delay/CELL -j 2 --summary
+cells/CELL/stage_delay.txt``, which wrote ``cells/csa_bit_dr/stage_delay.txt`` and
+``cells/csa_bit_ip_dr/stage_delay.txt``). In ps, with the code (PAB) that gives each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and netlist
+     - 50 %, typical
+     - 25 %, typical
+     - 50 %, slow
+     - 25 %, slow
+     - lowest output that stays high, typical and slow
+   * - csa_bit_dr, schematic
+     - 127.4 (000)
+     - 169.5 (000)
+     - 208.8 (000)
+     - 279.1 (000)
+     - 1.068 and 0.954 V
+   * - csa_bit_dr, extracted
+     - 183.9 (011)
+     - 259.6 (011)
+     - 307.6 (011)
+     - 433.6 (011)
+     - 0.809 and 0.709 V
+   * - csa_bit_ip_dr, schematic
+     - 141.4 (000)
+     - 184.3 (010)
+     - 232.1 (000)
+     - 304.1 (010)
+     - 1.123 and 1.005 V
+   * - csa_bit_ip_dr, extracted
+     - 215.4 (011)
+     - 295.2 (011)
+     - 363.5 (011)
+     - 496.0 (011)
+     - 0.912 and 0.815 V
+
+The budget is the static bit's delay to 25 % of VDD after extraction, at most 263 ps typical and
+404 ps slow. Extracted, csa_bit_dr meets it at the typical corner (259.7 ps, rounded up) and misses
+it at the slow one (433.7 ps), and csa_bit_ip_dr misses both (295.3 and 496.1 ps). Both misses are
+listed (``release1:csa_bit_dr_delay``, ``release1:csa_bit_ip_dr_delay``). The worst start is the
+settled one for csa_bit_dr and back to back for csa_bit_ip_dr, whose precharged inner nodes add
+load to the sum stack.
+
+Coupling on the dynamic outputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The outputs are the dynamic nodes, so a droop of the one that must stay high reaches the next stage
+unbuffered. The charge bench (``doc/benches.rst``) ran the extracted netlists in the block's
+conditions, csa_bit_dr with its inputs high while precharging and P static (``python -m
+eddy_rows.charge csa_bit_dr --netlist build/extracted/csa_bit_dr.spice --inputs high --static P``),
+csa_bit_ip_dr with its inputs low (``--inputs low --static P``). ``eddy_rows/coupling.py`` lists the
+coupling between signal nets of each extracted netlist and writes a copy with every such capacitor
+split into two of the same value to VSS, one on each net, and the same runs on those copies
+(``--netlist`` the copy) separate the coupling from the load. Worst droop over every code pair, in %
+of VDD:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and netlist
+     - Typical
+     - Slow
+   * - csa_bit_dr, schematic (step 6, ``study/csa_bit_dr/charge_high.txt``)
+     - 6.17
+     - 7.40
+   * - csa_bit_dr, extracted
+     - 32.89 (S_F, 111 then 000)
+     - 34.79 (S_F, 111 then 000)
+   * - csa_bit_dr, extracted, coupling to VSS
+     - 4.26 (CO_F)
+     - 5.80 (CO_F)
+   * - csa_bit_ip_dr, extracted
+     - 35.15 (S_F, 100 then 000)
+     - 32.30 (S_F, 100 then 000)
+   * - csa_bit_ip_dr, extracted, coupling to VSS
+     - 0.43
+     - 0.39
+
+So the droop is coupling. The sum and carry nets run side by side on neighbouring Metal3 lanes over
+most of the cell, and in every code some of them fall while the output that stays high floats, joined
+through the tree to other lanes. The largest pairs in csa_bit_dr (``python -m eddy_rows.coupling
+build/extracted/csa_bit_dr.spice csa_bit_dr``) are c1 and x0 (1.41 fF), CO_T and x0 (1.31 fF), S_T
+and c1 (1.30 fF), S_F and x1 (1.20 fF) and CO_T and x1 (1.12 fF). Ordering the lanes so that the two
+rails of each pair are not neighbours (``opposed`` in the design) raised the lowest high output of the
+stage-delay bench from 0.694 to 0.809 V typical and from 0.600 to 0.709 V slow, because S_T and S_F
+had been neighbours over 7.6 um (2.04 fF) in the drawing before it, but that is not enough. Cross-coupled pMOS of 0.30 and
+0.60 um, tried on a copy of the extracted netlist, leave the typical droop at 32.45 and 29.89 %,
+because the coupling acts before the falling rail turns them on. The charge glitch of the
+specification (at most 10 %) is therefore missed by both cells and listed
+(``eddy_rows:spec:charge_glitch``); what is needed is a floorplan that keeps switching lines off the
+outputs and their tree nodes, and that is not drawn yet.
 
 Charge sharing and the inner-node precharges
 --------------------------------------------

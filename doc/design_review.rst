@@ -475,19 +475,23 @@ step 7 its layout, step 9 the characteriser, step 10 the cascade bench).
      - The output inverters go, so the outputs are the dynamic nodes and the budget is the 25 %
        crossing of the falling rail. The foot is sized before layout.
      - ``study/csa_bit_dr/stage_delay.txt`` (step 6: two foot devices give 201 and 333 ps at 25 %
-       from a settled precharge, typical and slow); the extracted delays of step 7
+       from a settled precharge, typical and slow); ``cells/csa_bit_dr/stage_delay.txt`` (step 7:
+       extracted, 259.7 ps typical within 263 and 433.7 ps slow over 404, listed as
+       ``release1:csa_bit_dr_delay``)
    * - The static-product cell counts 41 sites, not 35
      - high
      - The product moves into its own cell pp_and_st, and the output inverters go.
      - ``study/pp_and_st/count.txt`` (5 sites) and ``study/csa_bit_dr/count.txt`` (step 6); the
-       drawn widths of step 7
+       drawn widths of step 7 in ``doc/cells.rst`` (pp_and_st 5 sites, csa_bit_dr 37 against 32,
+       listed as ``release1:csa_bit_dr_width``)
    * - Single-rail X and Y inside the cell break its Liberty and logic model (X rising in evaluation
        ends with all four outputs high)
      - high
      - P arrives dual-rail from pp_and_st, so every input of the dynamic cell changes only in the way
        the sign-off's precharge rule allows.
      - ``study/csa_bit_dr/csa_bit_dr.cdl`` (P_T and P_F inputs) and its logic run in ``make study``
-       (step 6); the sign-off's logic, liberty and arcs items on the drawn cell (steps 7 and 9)
+       (step 6); the sign-off's logic items on the drawn cells, which pass at both corners (step 7),
+       and its liberty and arcs items (step 9)
    * - The latency budget is missed with every stage at its delay budget (17 elements, 1.36 and
        2.11 ns against 1.156 and 1.811 ns)
      - medium
@@ -498,7 +502,8 @@ step 7 its layout, step 9 the characteriser, step 10 the cascade bench).
      - medium
      - The budget says that the area row stays open until stage 1 is within its budget and the array
        bit is at or below 34 sites.
-     - pending (``area_per_bit``); steps 7 and 8
+     - pending (``area_per_bit``: after step 7 the routed datapath is 70.21 um2 a bit and the array
+       bit 59.27 um2, 1.28 and 1.09 of the references); step 8
 
 Review of the dynamic-node change
 ---------------------------------
@@ -525,7 +530,9 @@ tool's state machine on the planned Liberty functions and counted the cell.
      - ``study/csa_bit_dr/cell.toml`` and ``make study`` (step 6): ``signoff validate`` reads it, and
        the logic run on the schematic fails where the tool lets a valid rail fall to a spacer while PE
        is high and another rail then rise (S_T at 0.670 V typical), which the block never drives. With
-       the narrower legal the same run passes at both corners. The sign-off of the drawn cell is step 7.
+       the narrower legal the same run passes at both corners. The drawn cells carry the narrower legal,
+       and the sign-off's logic check passes on both at both corners (step 7), so no 'tool:' row is
+       open.
    * - The first operation after a long precharge is the slowest (inner nodes charged through the
        tree while every rail is high)
      - medium
@@ -548,3 +555,35 @@ tool's state machine on the planned Liberty functions and counted the cell.
      - ``study/csa_bit_dr/charge_stage2.txt``, ``charge_stage2_wiring2.txt``, ``charge_inner.txt`` and
        ``charge_stage2_variant.txt`` (step 6, decision in ``doc/cells.rst``); stage 2's droop at its
        tap in the cascade table of step 10
+
+Findings of step 7
+------------------
+
+Drawing and routing the dynamic-node cells found two faults of the floorplan that no review had named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The output that must stay high droops by 32.89 % typical and 34.79 % slow in the extracted
+       csa_bit_dr (35.15 % in csa_bit_ip_dr), against 6.17 and 7.40 % before layout, because its
+       tree nets couple to the falling ones on neighbouring Metal3 lanes
+     - high
+     - None yet. The lanes are ordered so that the two rails of a pair are not neighbours, which
+       raised the lowest high output from 0.694 to 0.809 V typical; wider cross-coupled pMOS do not
+       help. A floorplan that keeps switching lines off the outputs is still to be drawn.
+     - the charge bench on the extracted netlists and on copies with the coupling moved to VSS
+       (``eddy_rows/coupling.py``, figures in ``doc/cells.rst``); pending
+       (``eddy_rows:spec:charge_glitch``)
+   * - Both pins of a cross-coupled pair can be reached only on one Metal2 column, 0.42 um apart, so
+       the router finds no access pattern (DRT-0085)
+     - high
+     - The false rail's bar moves from track 3 to track 4, so the two Via1 landings sit 0.84 um apart.
+     - the routed datapath of ``doc/block.rst`` (zero violations at 70 % utilisation, the sign-off's
+       routed item); ``tests/test_lef.py`` keeps the first drawing as a listed miss of our pin check,
+       which takes each pin alone
+

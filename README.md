@@ -28,10 +28,12 @@ SIGNOFF PASS is signed off. Items that are not met yet are listed, each with its
 | csa_sum_dr | 21 | dual-rail XOR3 sum, footed domino, both rails low while PE is low |
 | csa_carry_dr | 29 | dual-rail majority CO of A, B and C, footed domino |
 | pp_and_dr | 19 | dual-rail AND P = X & Y, footed domino |
-| csa_bit_dr | 49 | carry-save bit with its partial product: P = X & Y, S = P ^ A ^ B, CO = majority(P, A, B) |
+| pp_and_st | 5 | static partial product P_T = X & Y and P_F = !(X & Y), a NAND2 and an inverter |
+| csa_bit_dr | 37 | carry-save bit S = P ^ A ^ B, CO = majority(P, A, B); the outputs are the dynamic nodes, both rails high while PE is low, held by cross-coupled pMOS |
+| csa_bit_ip_dr | 41 | csa_bit_dr with its inner nodes x0, x1, ka and la precharged too, for stage 2, whose inputs are low while they precharge |
 
-csa_carry_dr, pp_and_dr and csa_bit_dr are drawn by one generator (`eddy_rows/tree.py`) and use
-Metal3 inside. The sign-off and the LEF tests take the cells that have a layout generator.
+csa_carry_dr, pp_and_dr, csa_bit_dr and csa_bit_ip_dr are drawn by one generator (`eddy_rows/tree.py`)
+and use Metal3 inside. The sign-off and the LEF tests take the cells that have a layout generator.
 
 The row template, the rule table and the drawn widths are described in `doc/cells.rst`.
 
@@ -41,9 +43,9 @@ glitch on its outputs. The sign-off runs it as its `charge` bench, and `doc/cell
 glitch of each cell without each inner-node precharge.
 
 A folder `cells/CELL/` with a `cell.toml` and a `CELL.cdl` is a cell of the library. The description
-gives the role (tap, filler, logic or domino) and the Liberty function of each output. A domino cell
-also gives its precharge and legal expressions, as the sign-off configuration repeats them, and the
-`!(X_T & X_F)` terms of legal name its dual-rail input pairs. Ports, directions and device sizes are
+gives the role (tap, filler, logic, domino or dynamic) and the Liberty function of each output. A
+domino or dynamic cell also gives its precharge and legal expressions, as the sign-off configuration
+repeats them, and the `!(X_T & X_F)` or `(X_T ^ X_F)` terms of legal name its dual-rail input pairs. Ports, directions and device sizes are
 read from the CDL, so they are not repeated in the description. For example, csa_sum_dr has:
 
     role = "domino"
@@ -58,7 +60,7 @@ The cells are listed by role in that order and then by name.
 |---|---|
 | tech/ | rule table and its generator, row template, SITE LEF, OpenROAD tracks file |
 | cells/CELL/ | layout generator, CDL, Verilog model and description (cell.toml) of each cell |
-| eddy_rows/ | drawing helpers, LEF writer, Liberty writer, pin capacitance, stage delay and charge-sharing runs |
+| eddy_rows/ | drawing helpers, LEF writer, Liberty writer, pin capacitance, stage delay and charge-sharing runs, coupling in extracted netlists |
 | block/ | block generator, stage descriptions (the demonstrator's datapath, which `make` routes, and an earlier chain), reference model, OpenROAD flow, GDS merge, block and area figures, picture (`doc/block.rst`) |
 | study/ | schematics, descriptions and Verilog models of cells sized before they are drawn, with their runs, and the span-rule count of csa_bit_dr and pp_and_st (`study/count_csa_bit.py`); `make study` runs the sign-off's logic check on them |
 | lef/, lib/ | committed views, written by `make views` |
