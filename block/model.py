@@ -1,4 +1,5 @@
 """Reference model of the demonstrator's carry-save datapath, bit by bit."""
+import random
 from dataclasses import dataclass
 
 WIDTH = 4
@@ -84,3 +85,12 @@ def value(outcome, depth=DEPTH):
     Bit 0 of S_OUT is also P[depth - 1], so we drop it and count the rest of S_OUT and all of C_OUT at
     2**depth. A following block of the array takes S_OUT >> 1 as its S_IN and C_OUT as its C_IN."""
     return outcome.product + (((outcome.sum >> 1) + outcome.carry) << depth)
+
+
+def operations(seed, pairs, width=WIDTH, depth=DEPTH):
+    """Every X and Y with the (S_IN, C_IN) pairs all zeros, all ones and `pairs` more drawn from `seed`."""
+    generator = random.Random(seed)
+    top = (1 << width) - 1
+    carry_save = [(0, 0), (top, top)] + [(generator.randint(0, top), generator.randint(0, top)) for _ in range(pairs)]
+    return [(x, y, sum_in, carry_in) for sum_in, carry_in in carry_save
+            for x in range(1 << width) for y in range(1 << depth)]

@@ -20,16 +20,6 @@ SEED = 11
 PAIRS = 4
 
 
-def carry_save_inputs():
-    """(S_IN, C_IN) pairs: both all zeros, both all ones, then seeded ones."""
-    generator = random.Random(SEED)
-    top = (1 << model.WIDTH) - 1
-    return [(0, 0), (top, top)] + [(generator.randint(0, top), generator.randint(0, top)) for _ in range(PAIRS)]
-
-
-def operations():
-    return [(x, y, sum_in, carry_in) for sum_in, carry_in in carry_save_inputs()
-            for x in range(1 << model.WIDTH) for y in range(1 << model.DEPTH)]
 
 
 def write(tmp_path, text=None, name="csa_datapath.v"):
@@ -64,7 +54,7 @@ def driver_of(text):
 # reference model
 
 def test_model_identity():
-    for x, y, sum_in, carry_in in operations():
+    for x, y, sum_in, carry_in in model.operations(SEED, PAIRS):
         outcome = model.result(model.stages(x, y, sum_in, carry_in))
         assert model.value(outcome) == x * y + sum_in + carry_in, (x, y, sum_in, carry_in)
         assert outcome.product + (outcome.sum >> 1 << model.DEPTH) + (outcome.carry << model.DEPTH) == \
@@ -352,7 +342,7 @@ def simulation(tmp_path_factory):
         path.write_text(mutate(text).replace("module csa_datapath (", f"module {copies[tag]} ("))
         sources.append(path)
 
-    found = operations()
+    found = model.operations(SEED, PAIRS)
     vectors = directory / "vectors.txt"
     bench, data = bench_source(list(copies.values()), inputs, probes, len(found), vectors)
     rows = []
@@ -448,3 +438,10 @@ def test_early_adder_fails(simulation):
     _, found, _, differences = simulation
     assert differences["early"] == {(number, 1, f"s1_b0_sum_s_{rail}") for number, operation in enumerate(found)
                                     for rail in "tf" if model.stages(*operation)[0].sums[0] ^ (rail == "f")}
+
+
+def test_operations_cover_every_operand_with_fixed_pairs():
+    found = model.operations(SEED, PAIRS)
+    assert len(found) == 256 * (2 + PAIRS) and found == model.operations(SEED, PAIRS)
+    assert {(x, y) for x, y, _, _ in found} == {(x, y) for x in range(16) for y in range(16)}
+    assert [pair for pair in dict.fromkeys((s, c) for _, _, s, c in found)][:2] == [(0, 0), (15, 15)]
