@@ -20,7 +20,7 @@ LIB := $(CORNERS:%=build/lib/eddy_rows_%.lib)
 
 .SECONDEXPANSION:
 
-.PHONY: all cells lef extract lib block views test pytest signoff pending study clean
+.PHONY: all cells lef extract lib block reference views test pytest signoff pending study clean
 
 all: cells lef extract lib block
 
@@ -72,8 +72,14 @@ build/block/$(BLOCK).gds: build/block/final.def block/merge_gds.py $(GDS) $(LEF)
 build/block/report.txt: build/block/final.def block/report.py
 	$(PYTHON) block/report.py $< --lef $(LEF) --log build/block/flow.log > $@
 
-build/block/area.txt: build/block/final.def block/area.py block/generate.py $(DESCRIPTION) $(LEF)
-	$(PYTHON) -m block.area $< --lef $(LEF) --description $(DESCRIPTION) --out $@
+build/block/area.txt: build/block/final.def block/area.py block/generate.py $(DESCRIPTION) $(LEF) build/static/report.txt
+	$(PYTHON) -m block.area $< --lef $(LEF) --description $(DESCRIPTION) --static build/static/report.txt --out $@
+
+# static reference slice, mapped by Yosys and ABC on the kit's typical Liberty
+reference: build/static/report.txt
+
+build/static/report.txt: reference/static.py reference/static_slice.v
+	$(PYTHON) -m reference.static --out build/static --report $@
 
 # copy the built views over the committed ones
 views: lef lib

@@ -9,11 +9,13 @@ from block import generate
 from block.report import ReportError, placement, sizes
 from eddy_rows import library
 from eddy_rows.lef import LefError
+from reference import static
 
 ROOT = Path(__file__).resolve().parents[1]
 DESCRIPTION = ROOT / "block" / "datapath.toml"
 
-# static references in um2: the freely mapped slice a bit, and its full-adder bit with the AND
+# the plan's static references in um2, for calls that give none: the freely mapped slice a bit, and its
+# full-adder bit with the AND
 FREE_SLICE = 54.66
 FREE_BIT = 54.43
 
@@ -162,21 +164,33 @@ def main(argv=None):
     parser.add_argument("--lef", nargs="+", required=True)
     parser.add_argument("--description", type=Path, default=DESCRIPTION,
                         help="stage description of the block, block/datapath.toml unless given")
-    parser.add_argument("--reference", nargs="+", type=float, default=[FREE_SLICE],
+    parser.add_argument("--static", type=Path,
+                        help="report of python -m reference.static, whose area a bit and full-adder bit are "
+                             "the references")
+    parser.add_argument("--reference", nargs="+", type=float,
                         help="static area a bit in um2, the smallest is the one the ratio divides by")
-    parser.add_argument("--array-reference", type=float, default=FREE_BIT,
+    parser.add_argument("--array-reference", type=float,
                         help="static full-adder bit in um2, against which the array bit is given")
     parser.add_argument("--out", type=Path, help="also write the table to this file")
     args = parser.parse_args(argv)
     try:
+        if args.static and (args.reference or args.array_reference):
+            raise AreaError("give the references either as --static or as --reference and --array-reference")
+        if args.static:
+            per_bit, bit = static.read_report(args.static.read_text())
+            references, array_reference = [per_bit], bit
+        elif args.reference and args.array_reference:
+            references, array_reference = args.reference, args.array_reference
+        else:
+            raise AreaError("no static reference: give --static REPORT, or --reference and --array-reference")
         description = generate.read(args.description)
         found = figures(Path(args.def_file).read_text(), [Path(path).read_text() for path in args.lef],
-                        description, args.reference, args.array_reference)
+                        description, references, array_reference)
         text = table(found)
         if args.out:
             args.out.parent.mkdir(parents=True, exist_ok=True)
             args.out.write_text(text)
-    except (OSError, ReportError, generate.BlockError, library.LibraryError) as error:
+    except (OSError, ReportError, generate.BlockError, library.LibraryError, static.StaticError) as error:
         print(f"area: {error}", file=sys.stderr)
         return 1
     print(text, end="")

@@ -108,13 +108,44 @@ neighbouring pp_and_st exchanged, the rails of the top bit's dual-rail zero cros
 product's rails crossed at a carry cell, and a sum cell on PE0. The simulation has no delays, so it
 checks function and the precharge levels before each PE, not timing. The routed netlist is this one.
 
+Static reference slice
+----------------------
+
+``reference/static_slice.v`` describes the datapath of ``block/model.py`` in plain Verilog without a clock.
+Module ``static_slice`` (ports X, Y, S_IN, C_IN, P, S_OUT and C_OUT) holds an AND partial product and a
+full adder of XOR and majority expressions in every column of every stage, and ``full_adder_bit`` is
+one such carry-save bit. ``make reference``, which ``make block`` runs for the area figures, calls
+``python -m reference.static --out build/static --report build/static/report.txt``, which maps each with Yosys (``synth -flatten -top``, then ``abc -liberty`` on the PDK's
+``sg13g2_stdcell_typ_1p20V_25C.lib`` with the script ``+strash;&get,-n;&fraig,-x;&put;scorr;dc2;strash;dch,-f;map,-a``,
+then ``opt_clean``) and reads the area from ``stat -liberty``. ``tests/test_static.py`` simulates the
+mapped slice with the PDK's cell models against the model for every X and Y with six (S_IN, C_IN) pairs
+and checks the area against a sum of the PDK's LEF sizes. That command with Yosys 0.69+post gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Slice
+     - 885.43 um2 in 104 cells, 55.34 um2 a carry-save bit
+   * - Full-adder bit
+     - 54.43 um2: two nand2_1, nor2_1, nor2b_1, o21ai_1 and xnor2_1
+
+The bit matches the plan, but the slice is 10.89 um2 (0.68 um2 a bit) above the plan's 874.54 um2.
+ABC keeps 18 inv_1 (97.98 um2) in the slice, while the bit needs none.
+The plan names no ABC script. This one is Yosys' own script for a Liberty with ``dretime`` left out
+and ``map,-a`` in place of ``&nf``, and it was fixed before any other was tried. Two others, tried
+afterwards, give 896.28 um2 (``+strash;map,-a``) and 899.94 um2 (``+strash;dch,-f;map,-a``) for
+the slice and the same 54.43 um2 for the bit, so the figure above is the smallest of the three.
+The measured figures replace the plan's estimates in the area figures below.
+
 Area
 ----
 
 ``block/area.py`` reads the placed DEF, the cells' LEF sizes and the datapath description, divides
 the datapath cell area (the product, sum and carry cells) by the number of carry-save bits, and gives
-each stage's bit beside it. On the routed datapath of the run above (``build/block/area.txt``,
-written by ``make block``):
+each stage's bit beside it. ``make block`` passes it the report of the static slice above as its
+references. On the routed datapath of the run above (``build/block/area.txt``):
 
 .. list-table::
    :header-rows: 1
@@ -126,16 +157,15 @@ written by ``make block``):
    * - Datapath area
      - 1123.32 um2 over 16 carry-save bits
    * - Area a bit
-     - 70.21 um2, 1.28 of the freely mapped static slice's 54.66 um2 a bit
+     - 70.21 um2, 1.27 of the measured static slice's 55.34 um2 a bit
    * - Stage-1 bit (pp_and_dr, csa_sum_dr, csa_carry_dr)
      - 97.37 um2
    * - Stage-2 bit (pp_and_st, csa_bit_ip_dr)
      - 64.92 um2
    * - Stage-3 and stage-4 bit, the array bit (pp_and_st, csa_bit_dr)
-     - 59.27 um2, 1.09 of the freely mapped full-adder bit's 54.43 um2
+     - 59.27 um2, 1.09 of the measured full-adder bit's 54.43 um2
 
-Both references are the figures of the plan ("Budgets"), which the project maps itself in step 8. A
-hand sum of the LEF sizes gives the same area: 8 x 52.2144 + 4 x 57.8592 + 12 x 7.056 +
+A hand sum of the LEF sizes gives the same area: 8 x 52.2144 + 4 x 57.8592 + 12 x 7.056 +
 4 x 40.9248 + 4 x 29.6352 + 4 x 26.8128 = 1123.32 um2. The array bit is 42 sites (37 + 5) against the
 plan's 34, and stage 1 still takes 69 sites a bit, so the area row stays on the miss list
 (``eddy_rows:spec:area_per_bit``). Against the folded cell's datapath (76.20 um2 a bit, with

@@ -652,7 +652,8 @@ Where the room goes, against the count of 13.57 um (29 sites):
        breaks (two in the count) and a Metal2 line for every lined net at a node
    * - Pairs with Act.b to the tree
      - 2 x 1.32 um
-     - 2 x 1.32 um, 0.21 um between each pair and the tree
+     - 2 x 1.32 um, 0.21 um from the left pair to the tree and 0.345 um from the tree to the right
+       pair, whose middle contact sits on a routing track
    * - Side keep-outs and rounding to sites
      - 0.21 um
      - 0.30 and 0.30 um

@@ -230,7 +230,7 @@ def test_command_line_writes_the_table(tmp_path, capsys):
     def_file, lef_file = command_files(tmp_path)
     out = tmp_path / "area.txt"
     assert area.main([str(def_file), "--lef", str(lef_file), "--description", str(DATAPATH),
-                      "--reference", "59.9", "54.66", "--out", str(out)]) == 0
+                      "--reference", "59.9", "54.66", "--array-reference", "54.43", "--out", str(out)]) == 0
     printed = capsys.readouterr().out
     assert out.read_text() == printed
     assert re.search(r"^carry-save bits +16$", printed, re.M)
@@ -244,7 +244,7 @@ def test_command_line_writes_the_table(tmp_path, capsys):
 
 def test_command_line_takes_the_datapath_by_default(tmp_path, capsys):
     def_file, lef_file = command_files(tmp_path)
-    assert area.main([str(def_file), "--lef", str(lef_file), "--array-reference", "35.28"]) == 0
+    assert area.main([str(def_file), "--lef", str(lef_file), "--reference", "54.66", "--array-reference", "35.28"]) == 0
     printed = capsys.readouterr().out
     assert re.search(r"^ratio to 54\.66 um2 +0\.64$", printed, re.M)
     assert re.search(r"^array bit to 35\.28 um2 +1\.00  pp_and_st \+ csa_bit_dr$", printed, re.M)
@@ -253,7 +253,8 @@ def test_command_line_takes_the_datapath_by_default(tmp_path, capsys):
 @pytest.mark.parametrize("missing", ["def", "description"])
 def test_command_line_reports_a_missing_file(tmp_path, capsys, missing):
     def_file, lef_file = command_files(tmp_path)
-    arguments = [str(tmp_path / "none.def") if missing == "def" else str(def_file), "--lef", str(lef_file)]
+    arguments = [str(tmp_path / "none.def") if missing == "def" else str(def_file), "--lef", str(lef_file),
+                 "--reference", "54.66", "--array-reference", "54.43"]
     if missing == "description":
         arguments += ["--description", str(tmp_path / "none.toml")]
     assert area.main(arguments) == 1
@@ -263,5 +264,40 @@ def test_command_line_reports_a_missing_file(tmp_path, capsys, missing):
 def test_command_line_reports_a_garbled_description(tmp_path, capsys):
     def_file, lef_file = command_files(tmp_path)
     garbled = ROOT / "tests" / "cases" / "block_garbled.toml"
-    assert area.main([str(def_file), "--lef", str(lef_file), "--description", str(garbled)]) == 1
+    assert area.main([str(def_file), "--lef", str(lef_file), "--description", str(garbled), "--reference", "54.66",
+                      "--array-reference", "54.43"]) == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+STATIC_REPORT = """slice area            885.43  um2
+carry-save bits           16
+area a bit             55.34  um2
+full-adder bit area    54.43  um2
+"""
+
+
+def test_command_line_takes_the_measured_static_slice(tmp_path, capsys):
+    def_file, lef_file = command_files(tmp_path)
+    report = tmp_path / "report.txt"
+    report.write_text(STATIC_REPORT)
+    assert area.main([str(def_file), "--lef", str(lef_file), "--static", str(report)]) == 0
+    printed = capsys.readouterr().out
+    assert re.search(r"^ratio to 55\.34 um2 +0\.63$", printed, re.M)
+    assert re.search(r"^array bit to 54\.43 um2 +0\.65  pp_and_st \+ csa_bit_dr$", printed, re.M)
+
+
+@pytest.mark.parametrize("references, message", [
+    ([], "no static reference"),
+    (["--reference", "54.66"], "no static reference"),
+    (["--static", "REPORT", "--reference", "54.66"], "either as --static"),
+    (["--static", "MISSING"], "missing.txt"),
+    (["--static", "SHORT"], "no line full-adder bit area"),
+])
+def test_command_line_needs_one_set_of_references(tmp_path, capsys, references, message):
+    def_file, lef_file = command_files(tmp_path)
+    (tmp_path / "report.txt").write_text(STATIC_REPORT)
+    (tmp_path / "short.txt").write_text(STATIC_REPORT.splitlines()[2] + "\n")
+    names = {"REPORT": "report.txt", "MISSING": "missing.txt", "SHORT": "short.txt"}
+    arguments = [str(tmp_path / names[word]) if word in names else word for word in references]
+    assert area.main([str(def_file), "--lef", str(lef_file)] + arguments) == 1
+    assert message in capsys.readouterr().err
