@@ -399,8 +399,8 @@ sits at 0.670 V typical and 0.597 V slow, because the first code discharged inne
 now joins to S_T. The block never drives such a sequence (P is static, and A and B only lose their
 other rail before PE). With the narrower legal expression of the design review,
 ``!PE | (P_T ^ P_F) & (A_T ^ A_F) & (B_T ^ B_F)``, the same run passes all 24 items at both corners.
-The description keeps the plan's legal expression, and step 7 decides between the two on the drawn
-cell.
+The study's description kept the wider expression. The drawn cells of step 7 carry the narrower one,
+which the plan now states as the block's contract, and pass the logic check with it.
 
 Count
 ~~~~~
