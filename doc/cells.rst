@@ -659,7 +659,8 @@ Where the room goes, against the count of 13.57 um (29 sites):
      - 0.30 and 0.30 um
 
 The cell is five sites over the budget of 32 drawn and eight over its count, and stays listed
-(``release1:csa_bit_dr_width``): the reached gates on routing tracks take five of the eight sites.
+(``release1:csa_bit_dr_width``): the reached gates on routing tracks take about six of the eight
+sites.
 csa_bit_ip_dr, in the same order, needs four more precharges over the tree and lines for ka and la,
 and is 41 sites against its count of 30 (``release1:csa_bit_ip_dr_width``).
 
@@ -672,7 +673,7 @@ B_F 5.28, P_F 6.72, A_T 8.64, B_T 10.56, P_T 13.44 um) and PE on track 5 at 14.8
 one free Metal2 track, over its VDD contact, so both of its pins are reached there, S_T at
 (0.96, 0.84) and S_F at (0.96, 1.68), CO_T at (16.80, 0.84) and CO_F at (16.80, 1.68). The first
 drawing had the false rail's bar on track 3, whose Via1 landing then lay 0.42 um above the true rail's
-on the same track, and the router found no valid access pattern for instances of both cells and
+in the same Metal2 column, and the router found no valid access pattern for instances of both cells and
 stopped (DRT-0085). Our pin check takes each pin alone and passes that drawing, which stands in
 ``tests/test_lef.py`` as a listed miss.
 
