@@ -623,11 +623,20 @@ and PE's two columns share a bridge. The order was chosen by a search over the c
 ten tree inputs (226,800), leaving out those whose duplicate inputs cannot be joined in those three
 ways (36,048 kept), laying each strip out as a chain of its devices with the fewest breaks, and drawing
 with the generator, in every placement of the two pairs, the 3,000 strip layouts with the fewest
-Metal2 lines by a quick estimate. The narrowest that drew is kept. The search ran as a script outside
-the repository, which is not committed; the order and its joins stand in
-``cells/csa_bit_dr/layout.py``. None drew narrower than 36 sites, and the 36-site ones were left
-because their Metal1 net over the PE column blocks PE's only access point (PE is reached on track 5,
-as in the folded cell, because the VSS line of the next node passes below).
+Metal2 lines by a quick estimate. The narrowest that drew is kept. ``study/order_csa_bit.py --keep 3000
+--jobs 7 --rows 150`` runs the search and wrote ``study/csa_bit_dr/order.txt``, and
+``tests/test_order.py`` checks that the drawn design is one of its designs. The search first ran as a
+script outside the repository, from which the drawn order was taken, and the committed script repeats
+it. None drew narrower than 36 sites. The first 36-site orders ran a Metal1 net over the PE column,
+which blocks PE's only access point (PE is reached on track 5, as in the folded cell, because the VSS
+line of the next node passes below), so the generator now keeps that net off PE's pin. With that, the
+36-site orders draw with every pin reachable, and the first of them
+(``B_F P_F B_F A_F A_F B_T A_T A_T B_T P_T``, carry trees upper) was drawn, extracted and run: it
+reaches 25 % of VDD in 277.1 ps typical and 463.1 ps slow and droops by up to 40.44 % typical and
+43.08 % slow in the charge bench, against 259.7, 433.7, 32.89 and 34.79 for the drawn 37-site order.
+One site (1.41 um2) did not pay for missing the typical delay budget and the larger droop, so the cell
+keeps the 37-site order. The other 36-site orders were not extracted. The search checks neither pin
+access nor delay.
 
 The generator gained what the form needs: the cross-coupled pairs beside the tree (their gate contacts
 in the empty nMOS band, the true rail's on track 2 and the false rail's on track 4, each joined on

@@ -63,7 +63,7 @@ The cells are listed by role in that order and then by name.
 | eddy_rows/ | drawing helpers, LEF writer, Liberty writer, pin capacitance, stage delay and charge-sharing runs, coupling in extracted netlists |
 | block/ | block generator, stage descriptions (the demonstrator's datapath, which `make` routes, and an earlier chain), reference model, OpenROAD flow, GDS merge, block and area figures, picture (`doc/block.rst`) |
 | reference/ | the static reference slice in Verilog and its mapping by Yosys and ABC on the kit's typical Liberty (`make reference`) |
-| study/ | schematics, descriptions and Verilog models of cells sized before they are drawn, with their runs, and the span-rule count of csa_bit_dr and pp_and_st (`study/count_csa_bit.py`); `make study` runs the sign-off's logic check on them |
+| study/ | schematics, descriptions and Verilog models of cells sized before they are drawn, with their runs, the span-rule count of csa_bit_dr and pp_and_st (`study/count_csa_bit.py`) and the search for csa_bit_dr's gate order (`study/order_csa_bit.py`); `make study` runs the sign-off's logic check on them |
 | lef/, lib/ | committed views, written by `make views` |
 | signoff/ | sign-off configuration, locked specification, pending list |
 | tests/ | unit tests; tests/cases holds our own inputs, tests/faults the planted bugs |
