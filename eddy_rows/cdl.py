@@ -36,6 +36,13 @@ class Subcircuit:
                 return device
         raise CdlError(f"{self.name} has no device {name}")
 
+    def shared_size(self, *names):
+        """(w, l) in nm of devices that are drawn alike, which must agree."""
+        sizes = {(self.device(name).w, self.device(name).l) for name in names}
+        if len(sizes) != 1:
+            raise CdlError(f"{self.name}: {', '.join(names)} are drawn alike but differ in size: {sorted(sizes)}")
+        return sizes.pop()
+
 
 def statements(text):
     """(line number, line) with '+' lines joined to the line before, which may be a *.PININFO comment."""

@@ -1,6 +1,6 @@
-"""Domino cells whose nMOS tree sits in one strip or in two strips that share gate columns: the tree packed
-left to right, Metal2 lines from its contacts to Metal3 lanes, a PE-gated precharge row over it and the
-output inverters and keepers beside it."""
+"""Dynamic-node cells whose nMOS tree sits in two strips that share gate columns: the tree packed left to
+right, Metal2 lines from its contacts to Metal3 lanes, a PE-gated precharge row over it and the
+cross-coupled pMOS pairs beside it."""
 import itertools
 from dataclasses import dataclass, field
 
@@ -30,8 +30,6 @@ TRACK5 = t.track_y(5)
 # a poly arch joins two columns of one input over the gate contact of the column between them
 ARCH = (t.GATE_ROW + t.GATE_PAD // 2 + rule("Gat.b"), t.GATE_ROW + t.GATE_PAD // 2 + rule("Gat.b") + t.L_MIN)
 GATE_TOP = t.UPPER_STRIP[1] + rule("Gat.c")
-# a one-strip cell reaches its rail on a Via1 over a Metal1 tab from the VSS rail, below the free wire
-RAIL_VIA = t.RAIL_WIDTH // 2 + rule("M1.b") + rule("V1.a") // 2
 
 # pMOS precharge row over the tree, gates from a PE bar along the top
 P_CONTACT = t.CONTACT_HIGH
@@ -46,9 +44,7 @@ DRAIN_ROW = (TRACK5 + HALF + rule("M1.b"), t.HEIGHT - t.RAIL_WIDTH // 2 - rule("
 # a net on Metal1 under the precharge row, whose Via1 landings keep M1.b to the drains
 CHANNEL = DRAIN_ROW[0] - rule("M1.b") - LANDING_HEIGHT // 2
 
-# output stages beside the tree
-N_CONTACT = 745
-P_CONTACT_LOW = P_CONTACT - CONT - rule("Cnt.b")
+# pairs beside the tree
 EDGE = t.ACTIVE_SIDE
 # widening before a node, and how often the floorplan may widen
 ROOM_STEP = 12 * t.GRID
@@ -58,10 +54,10 @@ ROOM_TRIES = 100
 @dataclass
 class Design:
     """A tree cell. upper and lower give the nets of the nodes between the gate columns, a node with two
-    nets being an active break; lower is None for a tree in one strip. bridged pairs neighbouring
-    columns of one input on one gate contact, access names the column where each input's pin is reached,
-    precharged lists the devices that precharge each net, tree the nMOS of the strips, and each output
-    stage is (output, dynamic node, keeper, inverter pMOS, inverter nMOS) with device names."""
+    nets being an active break. bridged pairs neighbouring columns of one input on one gate contact,
+    access names the column where each input's pin is reached, precharged lists the devices that
+    precharge each net, tree the nMOS of the strips, and each pair is (true rail, false rail, pMOS whose
+    drain is the true rail, pMOS whose drain is the false rail)."""
     name: str
     columns: list
     upper: list
@@ -70,8 +66,6 @@ class Design:
     access: dict
     precharged: dict
     tree: list
-    left_stages: list = field(default_factory=list)
-    right_stages: list = field(default_factory=list)
     left_pairs: list = field(default_factory=list)
     right_pairs: list = field(default_factory=list)
     arched: dict = field(default_factory=dict)
@@ -80,18 +74,10 @@ class Design:
     opposed: tuple = ()
 
     def __post_init__(self):
-        schematic = cdl.cell(self.name)
-
-        def size(*names):
-            found = {(schematic.device(name).w, schematic.device(name).l) for name in names}
-            if len(found) != 1:
-                raise ValueError(f"{', '.join(names)} are drawn alike but differ in size: {sorted(found)}")
-            return found.pop()
-
-        stages = self.left_stages + self.right_stages
+        size = cdl.cell(self.name).shared_size
         pairs = self.left_pairs + self.right_pairs
-        if bool(stages) == bool(pairs):
-            raise ValueError(f"{self.name}: a cell has output stages or cross-coupled pairs beside its tree")
+        if not pairs:
+            raise ValueError(f"{self.name}: a cell has cross-coupled pairs beside its tree")
         self.tree_w, self.tree_l = size(*self.tree)
         self.widths = {net: size(*devices)[0] for net, devices in self.precharged.items()}
         for net, devices in self.precharged.items():
@@ -102,35 +88,15 @@ class Design:
                 raise ValueError(f"{self.name}: arch of {name} must join two of its columns with one between")
             if self.access.get(name) != first:
                 raise ValueError(f"{self.name}: {name} is reached at the contacted column {first} of its arch")
-        if stages:
-            self.keeper = size(*[device for stage in stages for device in stage[2]])
-            self.inv_p = size(*[device for stage in stages for device in stage[3]])
-            self.inv_n = size(*[device for stage in stages for device in stage[4]])
-        else:
-            self.cross = size(*[device for pair in pairs for device in pair[2:]])
-        if self.lower is None:
-            self.lower = ["-"] * len(self.upper)
-            self.bands = {"upper": (t.NMOS_TOP - self.tree_w, t.NMOS_TOP)}
-        else:
-            if self.tree_w != t.STRIP_WIDTH:
-                raise ValueError(f"tree devices are {self.tree_w} nm wide, the template's strips {t.STRIP_WIDTH} nm")
-            self.bands = {"lower": t.LOWER_STRIP, "upper": t.UPPER_STRIP}
+        self.cross = size(*[device for pair in pairs for device in pair[2:]])
+        if self.tree_w != t.STRIP_WIDTH:
+            raise ValueError(f"tree devices are {self.tree_w} nm wide, the template's strips {t.STRIP_WIDTH} nm")
+        self.bands = {"lower": t.LOWER_STRIP, "upper": t.UPPER_STRIP}
         if len(self.upper) != len(self.columns) + 1 or len(self.lower) != len(self.upper):
             raise ValueError(f"{self.name}: each strip has one node more than there are columns")
         self.poly_bottom = min(band[0] for band in self.bands.values()) - rule("Gat.c")
-        if stages:
-            self.n_inv = (N_CONTACT - self.inv_n[0] // 2, N_CONTACT + self.inv_n[0] // 2, self.inv_n[1])
-            self.inverter_pad = self.n_inv[1] + rule("Cnt.e") + CONT // 2
-            self.p_full = (t.PMOS_TOP - self.inv_p[0], t.PMOS_TOP, self.inv_p[1])
-            self.p_keep = (t.PMOS_BOTTOM, t.PMOS_BOTTOM + self.keeper[0], self.keeper[1])
-            self.stage_width = 2 * t.CONTACTED_END + self.inv_p[1] + self.keeper[1] + t.CONTACTED_GAP
-        else:
-            self.p_cross = (t.PMOS_BOTTOM, t.PMOS_BOTTOM + self.cross[0], self.cross[1])
-            self.stage_width = 2 * t.CONTACTED_END + 2 * self.cross[1] + t.CONTACTED_GAP
-
-    @property
-    def two_strips(self):
-        return "lower" in self.bands
+        self.p_cross = (t.PMOS_BOTTOM, t.PMOS_BOTTOM + self.cross[0], self.cross[1])
+        self.pair_width = 2 * t.CONTACTED_END + 2 * self.cross[1] + t.CONTACTED_GAP
 
 
 def nets_of(node):
@@ -257,19 +223,14 @@ def main_pads(cell, design, plan):
                 cell.m1(x - HALF, t.WIRE[1], x + HALF, bottom)
     cell.m1(min(foot) - HALF, t.WIRE[0], max(foot) + HALF, t.WIRE[1])
 
-    # rail node: a lower contact goes straight down, an upper one on a line to the lower pad or a rail tab
+    # rail node: a lower contact goes straight down, an upper one on a line to the lower pad
     for (strip, j, net), x in plan.contact.items():
         if net != "VSS" or strip != "upper":
             continue
         low, high = t.LOWER_PAD
         cell.m1(x - PAD // 2, t.UPPER_PAD[0], x + PAD // 2, t.UPPER_PAD[1])
         via(cell, x, UPPER_VIA)
-        lower_x = plan.contact.get(("lower", j, "VSS"))
-        if lower_x is None:
-            cell.m1(x - VIA_REACH, 0, x + VIA_REACH, RAIL_VIA + LANDING_HEIGHT // 2)
-            via(cell, x, RAIL_VIA)
-            line(cell, x, RAIL_VIA, UPPER_VIA)
-            continue
+        lower_x = plan.contact[("lower", j, "VSS")]
         cell.m1(lower_x - PAD // 2, 0, lower_x + PAD // 2, high)
         cell.m1(lower_x - PAD // 2, low, x + PAD // 2, high)
         via(cell, x, LOWER_VIA)
@@ -483,53 +444,6 @@ def draw_precharge(cell, devices, widths):
     return gates
 
 
-def stage(cell, design, left, out, dyn, mirror):
-    """Output inverter and keeper of one rail from x = left; returns the x of the dyn line, the pMOS
-    gates and the gate column that the two inverter devices share."""
-    full = [[P_CONTACT_LOW, P_CONTACT]]
-    p_items = [Node(out, full[0]), Gate(dyn, *design.p_full), Node("VDD", [P_CONTACT]), Gate(out, *design.p_keep),
-               Node(dyn, [P_CONTACT])]
-    n_items = [Node(out, [N_CONTACT]), Gate(dyn, *design.n_inv), Node("VSS", [N_CONTACT])]
-    if mirror:
-        p_items.reverse()
-        n_items.reverse()
-    cell.strip(left, p_items, along="x")
-    inverter = p_items[3] if mirror else p_items[1]
-    keeper = p_items[1] if mirror else p_items[3]
-    n_left = inverter.x - design.n_inv[2] // 2 - t.CONTACTED_END
-    cell.strip(n_left, n_items, along="x")
-    n_gate = n_items[1]
-    column = (n_gate, inverter)
-    cell.poly(n_gate.left, n_gate.top, n_gate.right, inverter.bottom)
-    out_node = p_items[-1] if mirror else p_items[0]
-    dyn_node = p_items[0] if mirror else p_items[-1]
-    n_rail = n_items[0] if mirror else n_items[-1]
-
-    # dyn: the inverter gate contact on the dyn line, which rises to the keeper drain
-    pad(cell, n_gate, dyn_node.x, design.inverter_pad)
-    # the landings grow towards the keeper, away from the next stage
-    inward = area_length(LANDING_HEIGHT) - VIA_REACH
-    low, high = (dyn_node.x - VIA_REACH, dyn_node.x + inward) if mirror else (dyn_node.x - inward, dyn_node.x + VIA_REACH)
-    for y in (design.inverter_pad, P_CONTACT):
-        via(cell, dyn_node.x, y)
-        cell.m1(low, y - LANDING_HEIGHT // 2, high, y + LANDING_HEIGHT // 2)
-    line(cell, dyn_node.x, design.inverter_pad, P_CONTACT)
-
-    # out: inverter drains, keeper gate and the pin bar on track 4
-    pad(cell, keeper, keeper.x, t.GATE_ROW)
-    cell.vline(out_node.x, N_CONTACT - COVER, P_CONTACT + COVER)
-    bar = (min(out_node.x - HALF, keeper.x - COVER), t.track_y(4) - HALF,
-           max(out_node.x + HALF, keeper.x + COVER), t.track_y(4) + HALF)
-    cell.m1(*bar)
-    cell.label(out, out_node.x - HALF, N_CONTACT - COVER, out_node.x + HALF, P_CONTACT + COVER)
-
-    # rails
-    cell.vline(n_rail.x, 0, N_CONTACT + COVER)
-    vdd = p_items[2]
-    cell.vline(vdd.x, P_CONTACT - COVER, t.HEIGHT)
-    return dyn_node.x, [p_items[1], p_items[3]], column
-
-
 # Gate contacts of a cross-coupled pair sit under it: the true rail's on track 2 and the false rail's on
 # track 4, each joined on Metal1 to the drain of the other rail. Both pins are reached on the pair's one
 # free Metal2 track, so their Via1 landings sit two tracks apart.
@@ -578,7 +492,7 @@ def pair_cuts(gates):
 def pair_lines(design, left, true, false):
     """Line x of each rail of a pair drawn from x = left, as pair() draws them."""
     reach = CONT // 2 + rule("Cnt.c")
-    return {true: left + reach, false: left + design.stage_width - reach}
+    return {true: left + reach, false: left + design.pair_width - reach}
 
 
 def pair_left(left):
@@ -623,33 +537,21 @@ def drains(design, lines, keep_out, fixed, gate_out=(), metal_out=()):
     return best[1], best[2]
 
 
-def sides(design):
-    """(kind, entry) of the blocks left and right of the tree, output stages or cross-coupled pairs."""
-    return ([("stage", entry) for entry in design.left_stages] + [("pair", entry) for entry in design.left_pairs],
-            [("stage", entry) for entry in design.right_stages] + [("pair", entry) for entry in design.right_pairs])
-
-
-def place_sides(design, blocks, start):
+def place_sides(design, pairs, start):
     lefts, x = [], start
-    for kind, _ in blocks:
-        if kind == "pair":
-            x = pair_left(x)
+    for _ in pairs:
+        x = pair_left(x)
         lefts.append(x)
-        x += design.stage_width + t.BREAK
+        x += design.pair_width + t.BREAK
     return lefts
 
 
-def side_lines(design, blocks, lefts, mirror):
-    """{net: (x, [y of its vias])} of the lines that each block takes to the lanes."""
-    reach = CONT // 2 + rule("Cnt.c")
+def side_lines(design, pairs, lefts):
+    """{net: (x, [y of its vias])} of the lines that each pair takes to the lanes."""
     found = {}
-    for (kind, entry), x in zip(blocks, lefts):
-        if kind == "stage":
-            line_x = x + reach if mirror else x + design.stage_width - reach
-            found[entry[1]] = (line_x, [design.inverter_pad, P_CONTACT])
-        else:
-            for net, line_x in pair_lines(design, x, entry[0], entry[1]).items():
-                found[net] = (line_x, [PAIR_Y["true" if net == entry[0] else "false"], P_CONTACT])
+    for entry, x in zip(pairs, lefts):
+        for net, line_x in pair_lines(design, x, entry[0], entry[1]).items():
+            found[net] = (line_x, [PAIR_Y["true" if net == entry[0] else "false"], P_CONTACT])
     return found
 
 
@@ -662,23 +564,23 @@ def arches(design, plan):
 def floorplan(design):
     """Side and tree positions, widened before a node wherever the precharge row over the tree needs room."""
     reach = CONT // 2 + rule("Cnt.c")
-    width = design.stage_width
-    left_blocks, right_blocks = sides(design)
+    width = design.pair_width
+    left_blocks, right_blocks = design.left_pairs, design.right_pairs
     left_lefts = place_sides(design, left_blocks, EDGE)
     tree_left = left_lefts[-1] + width + t.BREAK if left_lefts else EDGE
     extra = {}
     for _ in range(ROOM_TRIES):
         plan = Plan(design, tree_left + reach, extra)
         right_lefts = place_sides(design, right_blocks, plan.right + reach + t.BREAK)
-        fixed = side_lines(design, left_blocks, left_lefts, False)
-        fixed.update(side_lines(design, right_blocks, right_lefts, True))
+        fixed = side_lines(design, left_blocks, left_lefts)
+        fixed.update(side_lines(design, right_blocks, right_lefts))
         lines = {x: net for (_, _, net), x in plan.contact.items() if net not in ("foot", "VSS") + tuple(design.plain)}
         pe_x = plan.gate_x[design.access["PE"]]
         keep_out = [(pe_x - design.tree_l // 2 - rule("Gat.d"), pe_x + design.tree_l // 2 + rule("Gat.d")),
                     (-10 ** 6, tree_left), (right_lefts[0] - t.BREAK if right_lefts else plan.right + reach, 10 ** 6)]
         # the drains keep M1.b to the pairs' drain landings in the same row
         landings = [pair_landing(x)[::2] for blocks, lefts in ((left_blocks, left_lefts), (right_blocks, right_lefts))
-                    for (kind, entry), left in zip(blocks, lefts) if kind == "pair"
+                    for entry, left in zip(blocks, lefts)
                     for x in pair_lines(design, left, entry[0], entry[1]).values()]
         # a precharge gate keeps Gat.b to an arch, which it would otherwise cross on its way to the bar
         gate_out = [(low - rule("Gat.b"), high + rule("Gat.b")) for low, high in arches(design, plan).values()]
@@ -713,32 +615,25 @@ def places_spans(places):
 
 def build(design):
     plan, (left_blocks, left_lefts), (right_blocks, right_lefts), fixed, lines, taken, devices = floorplan(design)
-    width = (right_lefts[-1] + design.stage_width if right_lefts else plan.right + CONT // 2 + rule("Cnt.c")) + EDGE
+    width = (right_lefts[-1] + design.pair_width if right_lefts else plan.right + CONT // 2 + rule("Cnt.c")) + EDGE
     cell = Cell(design.name, -(-width // t.SITE))
     cell.frame()
 
-    # output stages or cross-coupled pairs beside the tree
-    stage_gates, columns, cuts = [], [], []
-    for blocks, lefts, mirror in ((left_blocks, left_lefts, False), (right_blocks, right_lefts, True)):
-        for (kind, entry), x in zip(blocks, lefts):
-            if kind == "stage":
-                out, dyn, *_ = entry
-                line_x, gates, column = stage(cell, design, x, out, dyn, mirror)
-                columns.append(column)
-                drawn = {dyn: line_x}
-            else:
-                drawn, gates = pair(cell, design, x, entry[0], entry[1])
-                cuts += pair_cuts(gates)
+    # cross-coupled pairs beside the tree
+    pair_gates, cuts = [], []
+    for blocks, lefts in ((left_blocks, left_lefts), (right_blocks, right_lefts)):
+        for entry, x in zip(blocks, lefts):
+            drawn, gates = pair(cell, design, x, entry[0], entry[1])
+            cuts += pair_cuts(gates)
             for net, line_x in drawn.items():
                 if line_x != fixed[net][0]:
-                    raise ValueError(f"the {net} line of its block lies at {line_x}, the plan has {fixed[net][0]}")
-            stage_gates += gates
+                    raise ValueError(f"the {net} line of its pair lies at {line_x}, the plan has {fixed[net][0]}")
+            pair_gates += gates
     # neck() rebuilds the whole active layer, so it runs before the tree is drawn
-    neck(cell, stage_gates, columns)
-    if cuts:
-        active = cell.region("Activ") - db.Region([db.Box(*box) for box in cuts])
-        cell.top.shapes(cell.index["Activ"]).clear()
-        cell.top.shapes(cell.index["Activ"]).insert(active)
+    neck(cell, pair_gates, [])
+    active = cell.region("Activ") - db.Region([db.Box(*box) for box in cuts])
+    cell.top.shapes(cell.index["Activ"]).clear()
+    cell.top.shapes(cell.index["Activ"]).insert(active)
 
     # tree
     draw_tree(cell, design, plan)
@@ -782,7 +677,7 @@ def build(design):
         for x in places[net]:
             via2(cell, x, y)
 
-    # Metal2 lines: pad or stage via, lane and drain
+    # Metal2 lines: pad or pair via, lane and drain
     starts = {x: contact_y[strip] for (strip, j, net), x in plan.contact.items()
               if net not in ("foot", "VSS") + tuple(design.plain)}
     for net, xs in places.items():

@@ -76,3 +76,20 @@ def test_device_sizes_for_the_generators():
     assert cdl.device("csa_sum_dr", "MKT").l == 260
     assert set(cdl.sizes("inv_1")) == {"MN", "MP"}
     assert cdl.sizes("csa_sum_dr")["MF"] == (890, 130)
+
+
+def test_shared_size():
+    schematic = cdl.cell("csa_sum_dr")
+    assert schematic.shared_size("MNT", "MNF") == (300, 130)
+    assert schematic.shared_size("MF") == (890, 130)
+
+
+@pytest.mark.parametrize("names", [("MNT", "MIT"), ("MIT", "MNT")])
+def test_shared_size_of_unlike_devices(names):
+    with pytest.raises(cdl.CdlError, match="drawn alike but differ in size"):
+        cdl.cell("csa_sum_dr").shared_size(*names)
+
+
+def test_shared_size_of_a_missing_device():
+    with pytest.raises(cdl.CdlError, match="no device MX9"):
+        cdl.cell("csa_sum_dr").shared_size("MNT", "MX9")

@@ -107,7 +107,7 @@ def test_drawn_width():
 
 
 def test_stage_two_variant_keeps_the_order_and_draws_its_inner_precharges():
-    variant = one_strip("csa_bit_ip_dr")
+    variant = design_of("csa_bit_ip_dr")
     assert (variant.columns, variant.upper, variant.lower) == (DESIGN.columns, DESIGN.upper, DESIGN.lower)
     _, _, _, _, _, taken, _ = tree.floorplan(variant)
     assert sorted(taken.values()) == ["CO_F", "CO_T", "S_F", "S_T", "ka", "la", "x0", "x1"]
@@ -215,29 +215,23 @@ def test_tree_without_a_block_on_the_right_reaches_the_lanes():
                                plain=DESIGN.plain, drain_reach=DESIGN.drain_reach))
 
 
-# one-strip designs of the same generator
-
-def one_strip(name):
+def design_of(name):
     spec = importlib.util.spec_from_file_location(f"{name}_layout", ROOT / "cells" / name / "layout.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module.DESIGN
 
 
-@pytest.mark.parametrize("name, sites", [("csa_carry_dr", 29), ("pp_and_dr", 19)])
-def test_one_strip_widths(name, sites):
-    design = one_strip(name)
-    assert list(design.bands) == ["upper"] and design.bands["upper"] == (t.NMOS_TOP - 600, t.NMOS_TOP)
-    assert tree.build(design).sites == sites
-
-
-def test_one_strip_rail_contact_reaches_the_rail_below_the_free_wire():
-    assert tree.RAIL_VIA + tree.LANDING_HEIGHT // 2 + rule("M1.b") <= t.WIRE[0]
-
-
 def test_strips_of_unequal_node_count_fail():
-    design = one_strip("pp_and_dr")
     with pytest.raises(ValueError, match="one node more"):
-        tree.Design(name=design.name, columns=design.columns[:-1], upper=design.upper, lower=None,
-                    bridged=design.bridged, access=design.access, precharged=design.precharged,
-                    tree=design.tree, left_stages=design.left_stages, right_stages=design.right_stages)
+        tree.Design(name=DESIGN.name, columns=DESIGN.columns[:-1], upper=DESIGN.upper, lower=DESIGN.lower,
+                    bridged=DESIGN.bridged, access=DESIGN.access, precharged=DESIGN.precharged, tree=DESIGN.tree,
+                    left_pairs=DESIGN.left_pairs, right_pairs=DESIGN.right_pairs, arched=DESIGN.arched,
+                    plain=DESIGN.plain, drain_reach=DESIGN.drain_reach)
+
+
+def test_cell_without_pairs_fails():
+    with pytest.raises(ValueError, match="cross-coupled pairs beside its tree"):
+        tree.Design(name=DESIGN.name, columns=DESIGN.columns, upper=DESIGN.upper, lower=DESIGN.lower,
+                    bridged=DESIGN.bridged, access=DESIGN.access, precharged=DESIGN.precharged, tree=DESIGN.tree,
+                    arched=DESIGN.arched, plain=DESIGN.plain, drain_reach=DESIGN.drain_reach)
