@@ -175,6 +175,17 @@ class Cell:
         self.layout.write(str(path))
 
 
+def strip(cell, left, nets, gates, rows, contacts, along="x"):
+    """Node and gate items of one diffusion strip from x = left, nets and gates alternating, drawn in `cell`."""
+    items = []
+    for k, net in enumerate(nets):
+        items.append(Node(net, contacts[k]))
+        if k < len(gates):
+            items.append(Gate(gates[k], *rows[k]))
+    cell.strip(left, items, along=along)
+    return items
+
+
 def neck(cell, gates, columns):
     """Cut the pMOS active back from poly that runs past a shorter gate, so the nodes beside it are dog-bones."""
     space, cap = rule("Gat.d"), rule("Gat.c")

@@ -7,7 +7,7 @@ MACRO csa_carry_dr
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN csa_carry_dr 0 0 ;
-  SIZE 13.920 BY 2.940 ;
+  SIZE 8.640 BY 2.940 ;
   SYMMETRY X Y ;
   SITE eddy_site ;
   PIN A_T
@@ -17,8 +17,7 @@ MACRO csa_carry_dr
       ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.670 1.570 4.930 1.730 ;
-        RECT 4.720 1.730 4.880 2.180 ;
+        RECT 2.245 1.660 3.685 1.820 ;
     END
   END A_T
   PIN A_F
@@ -28,8 +27,7 @@ MACRO csa_carry_dr
       ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 8.030 1.570 8.290 1.730 ;
-        RECT 8.080 1.730 8.240 2.180 ;
+        RECT 4.955 1.660 6.395 1.820 ;
     END
   END A_F
   PIN B_T
@@ -39,8 +37,7 @@ MACRO csa_carry_dr
       ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.230 1.570 3.490 1.730 ;
-        RECT 3.280 1.730 3.440 2.180 ;
+        RECT 2.320 1.180 3.920 1.340 ;
     END
   END B_T
   PIN B_F
@@ -50,8 +47,7 @@ MACRO csa_carry_dr
       ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 9.950 1.570 10.210 1.730 ;
-        RECT 10.000 1.730 10.160 2.180 ;
+        RECT 4.720 1.180 6.320 1.340 ;
     END
   END B_F
   PIN C_T
@@ -61,8 +57,8 @@ MACRO csa_carry_dr
       ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.270 1.570 2.530 1.730 ;
-        RECT 2.320 1.730 2.480 2.180 ;
+        RECT 1.665 1.520 2.000 1.820 ;
+        RECT 1.840 1.820 2.000 2.180 ;
     END
   END C_T
   PIN C_F
@@ -72,19 +68,20 @@ MACRO csa_carry_dr
       ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 11.390 1.570 11.650 1.730 ;
-        RECT 11.440 1.730 11.600 2.180 ;
+        RECT 6.640 1.520 6.975 1.820 ;
+        RECT 6.640 1.820 6.800 2.180 ;
     END
   END C_F
   PIN PE
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.4160 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.2600 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 6.590 1.570 6.850 1.730 ;
-        RECT 6.640 1.730 6.800 2.180 ;
+        RECT 4.240 1.180 4.400 1.600 ;
+        RECT 4.035 1.600 4.605 1.760 ;
+        RECT 4.240 1.760 4.400 2.180 ;
     END
   END PE
   PIN CO_T
@@ -94,16 +91,14 @@ MACRO csa_carry_dr
       ANTENNAGATEAREA 0.0390 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.175 0.615 0.335 0.665 ;
-        RECT 0.125 0.665 0.385 0.825 ;
-        RECT 0.175 0.825 0.335 1.600 ;
-        RECT 0.955 1.570 1.215 1.760 ;
-        RECT 0.175 1.600 0.335 2.080 ;
-        RECT 0.335 1.600 0.955 1.760 ;
+        RECT 0.125 0.650 0.385 0.810 ;
+        RECT 0.175 0.810 0.335 1.600 ;
+        RECT 0.985 1.520 1.145 1.780 ;
+        RECT 0.175 1.600 0.985 1.760 ;
+        RECT 0.175 1.760 0.335 2.080 ;
         RECT 0.125 2.080 0.385 2.240 ;
         RECT 0.175 2.240 0.335 2.420 ;
         RECT 0.125 2.420 0.385 2.580 ;
-        RECT 0.175 2.580 0.335 2.630 ;
     END
   END CO_T
   PIN CO_F
@@ -113,15 +108,14 @@ MACRO csa_carry_dr
       ANTENNAGATEAREA 0.0390 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 13.510 0.615 13.670 0.665 ;
-        RECT 13.460 0.665 13.720 0.825 ;
-        RECT 13.510 0.825 13.670 2.080 ;
-        RECT 12.630 1.570 12.890 1.600 ;
-        RECT 12.630 1.600 13.510 1.760 ;
-        RECT 13.460 2.080 13.720 2.240 ;
-        RECT 13.510 2.240 13.670 2.420 ;
-        RECT 13.460 2.420 13.720 2.580 ;
-        RECT 13.510 2.580 13.670 2.630 ;
+        RECT 8.255 0.650 8.515 0.810 ;
+        RECT 8.305 0.810 8.465 2.080 ;
+        RECT 7.495 1.520 7.655 1.600 ;
+        RECT 7.495 1.600 8.305 1.760 ;
+        RECT 7.495 1.760 7.655 1.780 ;
+        RECT 8.255 2.080 8.515 2.240 ;
+        RECT 8.305 2.240 8.465 2.420 ;
+        RECT 8.255 2.420 8.515 2.580 ;
     END
   END CO_F
   PIN VDD
@@ -130,18 +124,15 @@ MACRO csa_carry_dr
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.685 2.370 0.845 2.420 ;
-        RECT 2.345 2.370 2.505 2.810 ;
-        RECT 3.295 2.370 3.455 2.810 ;
-        RECT 4.890 2.370 5.050 2.810 ;
-        RECT 8.250 2.370 8.410 2.810 ;
-        RECT 10.000 2.370 10.160 2.810 ;
-        RECT 13.000 2.370 13.160 2.420 ;
         RECT 0.635 2.420 0.895 2.580 ;
-        RECT 12.950 2.420 13.210 2.580 ;
+        RECT 1.785 2.420 2.045 2.580 ;
+        RECT 6.595 2.420 6.855 2.580 ;
+        RECT 7.745 2.420 8.005 2.580 ;
         RECT 0.685 2.580 0.845 2.810 ;
-        RECT 13.000 2.580 13.160 2.810 ;
-        RECT 0.000 2.810 13.920 3.070 ;
+        RECT 1.835 2.580 1.995 2.810 ;
+        RECT 6.645 2.580 6.805 2.810 ;
+        RECT 7.795 2.580 7.955 2.810 ;
+        RECT 0.000 2.810 8.640 3.070 ;
     END
   END VDD
   PIN VSS
@@ -150,67 +141,45 @@ MACRO csa_carry_dr
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.130 13.920 0.130 ;
-        RECT 0.685 0.130 0.845 0.665 ;
-        RECT 6.830 0.130 7.120 0.510 ;
-        RECT 13.000 0.130 13.160 0.665 ;
-        RECT 0.635 0.665 0.895 0.825 ;
-        RECT 12.950 0.665 13.210 0.825 ;
-        RECT 0.685 0.825 0.845 0.875 ;
-        RECT 13.000 0.825 13.160 0.875 ;
+        RECT 0.000 -0.130 8.640 0.130 ;
+        RECT 0.685 0.130 0.845 0.650 ;
+        RECT 4.240 0.130 4.400 0.350 ;
+        RECT 7.795 0.130 7.955 0.650 ;
+        RECT 4.190 0.350 4.450 0.510 ;
+        RECT 0.635 0.650 0.895 0.810 ;
+        RECT 7.745 0.650 8.005 0.810 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 3.535 0.770 10.255 0.930 ;
-      RECT 10.255 0.770 10.415 1.110 ;
-      RECT 3.535 0.930 3.695 1.110 ;
-      RECT 6.150 0.930 6.310 1.110 ;
-      RECT 7.405 0.930 7.565 1.110 ;
-      RECT 1.120 1.010 1.550 1.220 ;
-      RECT 12.295 1.010 12.725 1.220 ;
-      RECT 1.750 1.110 2.080 1.390 ;
-      RECT 2.645 1.110 2.975 1.390 ;
-      RECT 3.450 1.110 3.780 1.390 ;
-      RECT 3.960 1.110 4.290 1.390 ;
-      RECT 5.045 1.110 5.375 1.390 ;
-      RECT 5.555 1.110 5.885 1.390 ;
-      RECT 6.065 1.110 6.395 1.390 ;
-      RECT 6.810 1.110 7.140 1.390 ;
-      RECT 7.320 1.110 7.650 1.390 ;
-      RECT 8.405 1.110 8.735 1.390 ;
-      RECT 8.915 1.110 9.245 1.390 ;
-      RECT 9.425 1.110 9.755 1.390 ;
-      RECT 10.170 1.110 10.500 1.390 ;
-      RECT 10.680 1.110 11.010 1.390 ;
-      RECT 11.765 1.110 12.095 1.390 ;
-      RECT 1.745 2.360 2.085 2.630 ;
-      RECT 3.755 2.360 4.270 2.630 ;
-      RECT 5.350 2.360 5.865 2.630 ;
-      RECT 8.710 2.360 9.225 2.630 ;
-      RECT 9.410 2.360 9.750 2.630 ;
-      RECT 10.475 2.360 10.990 2.630 ;
-      RECT 1.120 2.395 1.550 2.605 ;
-      RECT 12.295 2.395 12.725 2.605 ;
-    LAYER Metal2 ;
-      RECT 6.875 0.260 7.075 1.390 ;
-      RECT 1.305 0.275 1.505 2.645 ;
-      RECT 1.815 0.275 2.015 2.645 ;
-      RECT 5.110 0.275 5.310 1.390 ;
-      RECT 8.470 0.275 8.670 1.390 ;
-      RECT 10.745 0.275 10.945 2.645 ;
-      RECT 2.710 0.695 2.910 1.415 ;
-      RECT 5.620 0.695 5.820 2.645 ;
-      RECT 8.980 0.695 9.180 2.645 ;
-      RECT 11.830 0.695 12.030 1.415 ;
-      RECT 12.340 0.695 12.540 2.645 ;
-      RECT 4.025 1.100 4.225 2.645 ;
-      RECT 9.490 1.100 9.690 2.645 ;
-    LAYER Metal3 ;
-      RECT 1.260 0.320 5.355 0.520 ;
-      RECT 8.425 0.320 10.990 0.520 ;
-      RECT 2.665 0.740 5.865 0.940 ;
-      RECT 8.935 0.740 12.585 0.940 ;
+      RECT 1.380 0.310 3.380 0.350 ;
+      RECT 5.260 0.310 7.260 0.350 ;
+      RECT 1.330 0.350 3.170 0.470 ;
+      RECT 3.170 0.350 3.430 0.510 ;
+      RECT 5.210 0.350 7.050 0.470 ;
+      RECT 7.050 0.350 7.310 0.510 ;
+      RECT 1.330 0.470 1.590 0.510 ;
+      RECT 5.210 0.470 5.470 0.510 ;
+      RECT 1.840 0.650 2.100 0.810 ;
+      RECT 2.660 0.650 2.920 0.690 ;
+      RECT 3.680 0.650 3.940 0.690 ;
+      RECT 4.700 0.650 4.960 0.690 ;
+      RECT 5.720 0.650 5.980 0.810 ;
+      RECT 6.540 0.650 6.800 0.810 ;
+      RECT 2.660 0.690 5.720 0.810 ;
+      RECT 1.890 0.810 2.050 1.340 ;
+      RECT 2.710 0.810 5.720 0.850 ;
+      RECT 5.720 0.810 5.930 0.850 ;
+      RECT 6.590 0.810 6.750 1.180 ;
+      RECT 0.515 1.130 0.675 1.180 ;
+      RECT 7.965 1.130 8.125 1.390 ;
+      RECT 0.515 1.180 1.890 1.340 ;
+      RECT 6.590 1.180 7.965 1.340 ;
+      RECT 0.515 1.340 0.675 1.390 ;
+      RECT 1.325 1.340 1.485 2.420 ;
+      RECT 7.155 1.340 7.315 2.420 ;
+      RECT 1.275 2.420 1.535 2.580 ;
+      RECT 7.105 2.420 7.365 2.580 ;
   END
 END csa_carry_dr
 

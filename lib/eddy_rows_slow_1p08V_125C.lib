@@ -120,7 +120,7 @@ library (eddy_rows_slow_1p08V_125C) {
     }
   }
   cell (csa_carry_dr) {
-    area : 40.9248;
+    area : 25.4016;
     dont_use : true;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -134,57 +134,57 @@ library (eddy_rows_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00270071;
-      rise_capacitance : 0.00270071;
-      fall_capacitance : 0.00156642;
+      capacitance : 0.00268045;
+      rise_capacitance : 0.00268045;
+      fall_capacitance : 0.00185077;
     }
     pin (A_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00269644;
-      rise_capacitance : 0.00269644;
-      fall_capacitance : 0.00156256;
+      capacitance : 0.00268047;
+      rise_capacitance : 0.00268047;
+      fall_capacitance : 0.00185077;
     }
     pin (B_T) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00232874;
-      rise_capacitance : 0.00232874;
-      fall_capacitance : 0.00148793;
+      capacitance : 0.00237061;
+      rise_capacitance : 0.00237061;
+      fall_capacitance : 0.00182823;
     }
     pin (B_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.002351;
-      rise_capacitance : 0.002351;
-      fall_capacitance : 0.00149673;
+      capacitance : 0.00237061;
+      rise_capacitance : 0.00237061;
+      fall_capacitance : 0.00182823;
     }
     pin (C_T) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00121447;
-      rise_capacitance : 0.00121447;
-      fall_capacitance : 0.000792666;
+      capacitance : 0.00165174;
+      rise_capacitance : 0.00165174;
+      fall_capacitance : 0.0010478;
     }
     pin (C_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00118098;
-      rise_capacitance : 0.00118098;
-      fall_capacitance : 0.000765144;
+      capacitance : 0.00165174;
+      rise_capacitance : 0.00165174;
+      fall_capacitance : 0.0010478;
     }
     pin (PE) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00577474;
-      rise_capacitance : 0.00577474;
-      fall_capacitance : 0.00566381;
+      capacitance : 0.00403864;
+      rise_capacitance : 0.00403864;
+      fall_capacitance : 0.00391609;
     }
     pin (CO_T) {
       direction : output;
@@ -280,7 +280,7 @@ library (eddy_rows_slow_1p08V_125C) {
     }
   }
   cell (pp_and_dr) {
-    area : 26.8128;
+    area : 14.112;
     dont_use : true;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -294,41 +294,41 @@ library (eddy_rows_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00121859;
-      rise_capacitance : 0.00121859;
-      fall_capacitance : 0.000796122;
+      capacitance : 0.00136058;
+      rise_capacitance : 0.00136058;
+      fall_capacitance : 0.000848994;
     }
     pin (X_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00121652;
-      rise_capacitance : 0.00121652;
-      fall_capacitance : 0.000806945;
+      capacitance : 0.00142277;
+      rise_capacitance : 0.00142277;
+      fall_capacitance : 0.000901387;
     }
     pin (Y_T) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00124333;
-      rise_capacitance : 0.00124333;
-      fall_capacitance : 0.000808868;
+      capacitance : 0.00130962;
+      rise_capacitance : 0.00130962;
+      fall_capacitance : 0.000890361;
     }
     pin (Y_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00123857;
-      rise_capacitance : 0.00123857;
-      fall_capacitance : 0.000804783;
+      capacitance : 0.00146462;
+      rise_capacitance : 0.00146462;
+      fall_capacitance : 0.000933861;
     }
     pin (PE) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00402085;
-      rise_capacitance : 0.00402085;
-      fall_capacitance : 0.00391777;
+      capacitance : 0.00252789;
+      rise_capacitance : 0.00252789;
+      fall_capacitance : 0.00247831;
     }
     pin (P_T) {
       direction : output;

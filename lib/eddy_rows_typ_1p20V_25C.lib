@@ -120,7 +120,7 @@ library (eddy_rows_typ_1p20V_25C) {
     }
   }
   cell (csa_carry_dr) {
-    area : 40.9248;
+    area : 25.4016;
     dont_use : true;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -134,57 +134,57 @@ library (eddy_rows_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00279738;
-      rise_capacitance : 0.00279738;
-      fall_capacitance : 0.00158287;
+      capacitance : 0.00280648;
+      rise_capacitance : 0.00280648;
+      fall_capacitance : 0.0018704;
     }
     pin (A_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00279392;
-      rise_capacitance : 0.00279392;
-      fall_capacitance : 0.00157899;
+      capacitance : 0.00280648;
+      rise_capacitance : 0.00280648;
+      fall_capacitance : 0.0018704;
     }
     pin (B_T) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0024208;
-      rise_capacitance : 0.0024208;
-      fall_capacitance : 0.00150778;
+      capacitance : 0.00248221;
+      rise_capacitance : 0.00248221;
+      fall_capacitance : 0.00184181;
     }
     pin (B_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0024437;
-      rise_capacitance : 0.0024437;
-      fall_capacitance : 0.00151653;
+      capacitance : 0.00248221;
+      rise_capacitance : 0.00248221;
+      fall_capacitance : 0.00184181;
     }
     pin (C_T) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00126567;
-      rise_capacitance : 0.00126567;
-      fall_capacitance : 0.000800928;
+      capacitance : 0.00169927;
+      rise_capacitance : 0.00169927;
+      fall_capacitance : 0.00105698;
     }
     pin (C_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00123187;
-      rise_capacitance : 0.00123187;
-      fall_capacitance : 0.000773401;
+      capacitance : 0.00169927;
+      rise_capacitance : 0.00169927;
+      fall_capacitance : 0.00105698;
     }
     pin (PE) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00597924;
-      rise_capacitance : 0.00597924;
-      fall_capacitance : 0.00586929;
+      capacitance : 0.00418403;
+      rise_capacitance : 0.00418403;
+      fall_capacitance : 0.00406383;
     }
     pin (CO_T) {
       direction : output;
@@ -280,7 +280,7 @@ library (eddy_rows_typ_1p20V_25C) {
     }
   }
   cell (pp_and_dr) {
-    area : 26.8128;
+    area : 14.112;
     dont_use : true;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -294,41 +294,41 @@ library (eddy_rows_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00126634;
-      rise_capacitance : 0.00126634;
-      fall_capacitance : 0.000804343;
+      capacitance : 0.00140828;
+      rise_capacitance : 0.00140828;
+      fall_capacitance : 0.0008596;
     }
     pin (X_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0012644;
-      rise_capacitance : 0.0012644;
-      fall_capacitance : 0.000815674;
+      capacitance : 0.0014702;
+      rise_capacitance : 0.0014702;
+      fall_capacitance : 0.000910617;
     }
     pin (Y_T) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00129022;
-      rise_capacitance : 0.00129022;
-      fall_capacitance : 0.000817719;
+      capacitance : 0.00135679;
+      rise_capacitance : 0.00135679;
+      fall_capacitance : 0.000895367;
     }
     pin (Y_F) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00128608;
-      rise_capacitance : 0.00128608;
-      fall_capacitance : 0.000813543;
+      capacitance : 0.00151206;
+      rise_capacitance : 0.00151206;
+      fall_capacitance : 0.000943067;
     }
     pin (PE) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00417936;
-      rise_capacitance : 0.00417936;
-      fall_capacitance : 0.00407576;
+      capacitance : 0.00261803;
+      rise_capacitance : 0.00261803;
+      fall_capacitance : 0.00256832;
     }
     pin (P_T) {
       direction : output;

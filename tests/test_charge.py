@@ -11,6 +11,8 @@ from eddy_rows.library import cell, corners
 
 ROOT = Path(__file__).resolve().parents[1]
 PP_CDL = ROOT / "cells" / "pp_and_dr" / "pp_and_dr.cdl"
+# the cell as drawn before step 8, whose series node m has a precharge
+PP_PRECHARGED = ROOT / "tests" / "cases" / "pp_and_dr_precharged_m.cdl"
 PP_EXTRACTED = ROOT / "build" / "extracted" / "pp_and_dr.spice"
 VDD = 1.2
 
@@ -53,15 +55,19 @@ def test_logic_cell_raises():
 # netlists
 
 def test_cdl_becomes_kit_instances(pp):
-    netlist = charge.prepared(PP_CDL.read_text(), pp)
+    netlist = charge.prepared(PP_PRECHARGED.read_text(), pp)
     assert netlist.dynamic == {"P_T": "dyn_t", "P_F": "dyn_f"}
     assert netlist.precharges == {"m": 1}
     assert netlist.ports == ("X_T", "X_F", "Y_T", "Y_F", "PE", "P_T", "P_F", "VDD", "VSS")
     assert "\nXMPM m PE VDD VDD sg13_lv_pmos" in netlist.text and "\nM" not in netlist.text
 
 
+def test_drawn_cell_has_no_inner_precharge(pp):
+    assert charge.prepared(PP_CDL.read_text(), pp).precharges == {}
+
+
 def test_precharge_taken_out(pp):
-    netlist = charge.prepared(PP_CDL.read_text(), pp, without=("m",))
+    netlist = charge.prepared(PP_PRECHARGED.read_text(), pp, without=("m",))
     assert "MPM" not in netlist.text and "XMPT dyn_t PE VDD VDD" in netlist.text
     assert netlist.dynamic == {"P_T": "dyn_t", "P_F": "dyn_f"}
 
@@ -69,7 +75,7 @@ def test_precharge_taken_out(pp):
 @pytest.mark.parametrize("node", ["dyn_t", "foot", "x0"])
 def test_only_an_inner_precharge_can_go(pp, node):
     with pytest.raises(ChargeError, match=f"no inner-node precharge on {node}"):
-        charge.prepared(PP_CDL.read_text(), pp, without=(node,))
+        charge.prepared(PP_PRECHARGED.read_text(), pp, without=(node,))
 
 
 def test_wiring_on_every_node(pp):
@@ -532,18 +538,20 @@ def test_unknown_corner_raises():
 
 # one droop against a hand calculation
 #
-# pp_and_dr with the precharge of m and the keeper of dyn_t taken out of its extracted netlist, so that the droop is charge
-# sharing alone. Code 11 leaves m at 0 V, and in code 10 X_T arrives late and joins m to dyn_t.
-# Charge is conserved on the joined node, and the rising X_T adds its overlap charge to both sides:
+# pp_and_dr with the keeper of dyn_t taken out of its extracted netlist, so that the droop is charge sharing alone, and
+# 2 fF added from m to VSS. Since step 8 m is a bare diffusion of about 0.5 fF with no precharge, and on so small a node
+# the channel charge of the turning-on X_T device outweighs the sharing, so the drawn cell alone shows no droop.
+# Code 11 leaves m at 0 V, and in code 10 X_T arrives late and joins m to dyn_t. Charge is conserved on the joined
+# node, and the rising X_T adds its overlap charge to both sides:
 #   V = (C_dyn + C_x) VDD / (C_dyn + C_m)
 # Capacitances, from the extracted netlist and the kit's lv models (sg13g2_moslv_parm.lib):
 #   wiring: every Cw of the node, but the one between dyn_t and m, which stays inside the joined node
 #   junctions: cjorbot area and cjorsti perimeter at zero bias, 0.65 of it on an nMOS diffusion at VDD
 #   gates: the inverter nMOS in inversion (Cox W L and both overlaps), its pMOS by its overlaps
 #   overlap to a rail that does not move: lov W Cox
-# The hand figure ignores the transistor cutting off near VDD - Vt and the subthreshold current, so it
-# is an upper bound for the droop. We accept the bench within 0.6 to 1.1 of it, so a factor of 2
-# either way falls outside.
+# The hand figure leaves out the transistor cutting off near VDD - Vt and the channel charge, which lower the droop,
+# and m dipping below 0 V as X_T and Y_T fall, which raises it. We accept the bench within 0.6 to 1.1 of it, so a
+# factor of 2 either way falls outside.
 OXIDE = {"nmos": 3.9 * 8.854e-12 / 2.2404e-9, "pmos": 3.9 * 8.854e-12 / 1.9704e-9}  # F/m2
 OVERLAP = {"nmos": 29.423e-9 - 9.0e-9, "pmos": 25.254e-9 - 8.85e-9}  # lov at pre_layout=0, m
 JUNCTION = {"nmos": (0.97636e-3, 25.279e-12), "pmos": (0.86306e-3, 31.915e-12)}  # F/m2, F/m
@@ -597,12 +605,12 @@ def test_droop_against_hand_calculation(tmp_path):
     text = PP_EXTRACTED.read_text()
     keeper = [line for line in text.splitlines() if re.match(r"X\d+ dyn_t P_T VDD VDD sg13_lv_pmos", line)]
     precharge = [line for line in text.splitlines() if re.match(r"X\d+ (VDD PE m|m PE VDD) VDD sg13_lv_pmos", line)]
-    assert len(keeper) == len(precharge) == 1
+    assert len(keeper) == 1 and not precharge
     netlist = tmp_path / "pp_and_dr.spice"
-    netlist.write_text(text.replace(keeper[0] + "\n", "").replace(precharge[0] + "\n", ""))
+    netlist.write_text(text.replace(keeper[0] + "\n", "").replace("\n.ends", "\nCw_hand m VSS 2f\n.ends"))
 
     dyn, inner, rise = hand_capacitances(netlist.read_text())
-    assert 1e-15 < inner < dyn < 6e-15
+    assert 2e-15 < inner < dyn < 6e-15
     corner = typical()
     shared = (dyn + rise) * corner.vdd / (dyn + inner)
     hand = (corner.vdd - shared) / corner.vdd

@@ -1,4 +1,4 @@
-* csa_carry_dr: footed dual-rail domino majority with precharged inner nodes
+* csa_carry_dr: footed dual-rail domino majority
 .SUBCKT csa_carry_dr A_T A_F B_T B_F C_T C_F PE CO_T CO_F VDD VSS
 *.PININFO A_T:I A_F:I B_T:I B_F:I C_T:I C_F:I PE:I CO_T:O CO_F:O VDD:B VSS:B
 * foot, one device on each side of the rail contact
@@ -16,13 +16,9 @@ MBF1 ka_f B_F foot VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 MCF dyn_f C_F kc_f VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 MAF2 kc_f A_F foot VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 MBF2 kc_f B_F foot VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
-* precharge of the dynamic and inner nodes
+* precharge of the dynamic nodes
 MPT dyn_t PE VDD VDD sg13_lv_pmos w=0.40u l=0.13u ng=1
 MPF dyn_f PE VDD VDD sg13_lv_pmos w=0.40u l=0.13u ng=1
-MPKAT ka_t PE VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
-MPKCT kc_t PE VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
-MPKAF ka_f PE VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
-MPKCF kc_f PE VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 * keepers
 MKT dyn_t CO_T VDD VDD sg13_lv_pmos w=0.15u l=0.26u ng=1
 MKF dyn_f CO_F VDD VDD sg13_lv_pmos w=0.15u l=0.26u ng=1

@@ -1,10 +1,8 @@
 """csa_sum_dr: footed dual-rail domino XOR3 on 21 sites."""
 import sys
 
-import klayout.db as db
-
 from eddy_rows import cdl
-from eddy_rows.draw import Cell, Gate, Node, neck, pad
+from eddy_rows.draw import Cell, neck, pad, strip
 from tech import template as t
 from tech.template import rule
 
@@ -21,22 +19,13 @@ LANDING = (330, 280)
 # device sizes from the schematic
 SCHEMATIC = cdl.cell("csa_sum_dr")
 
-
-def size(*names):
-    """Width and length shared by devices that are drawn alike."""
-    sizes = {(SCHEMATIC.device(name).w, SCHEMATIC.device(name).l) for name in names}
-    if len(sizes) != 1:
-        raise ValueError(f"{', '.join(names)} are drawn alike but differ in size: {sorted(sizes)}")
-    return sizes.pop()
-
-
-TREE_W, TREE_L = size("MA1", "MA2", "MA3", "MA4", "MB1", "MB2", "MB3", "MB4", "MC0", "MC1")
-FOOT_W, FOOT_L = size("MF")
-INV_N_W, INV_N_L = size("MNT", "MNF")
-INV_P_W, INV_P_L = size("MIT", "MIF")
-DYN_W, DYN_L = size("MPT", "MPF")
-INNER_W, INNER_L = size("MPX0", "MPX1", "MPC0", "MPC1")
-KEEPER_W, KEEPER_L = size("MKT", "MKF")
+TREE_W, TREE_L = SCHEMATIC.shared_size("MA1", "MA2", "MA3", "MA4", "MB1", "MB2", "MB3", "MB4", "MC0", "MC1")
+FOOT_W, FOOT_L = SCHEMATIC.shared_size("MF")
+INV_N_W, INV_N_L = SCHEMATIC.shared_size("MNT", "MNF")
+INV_P_W, INV_P_L = SCHEMATIC.shared_size("MIT", "MIF")
+DYN_W, DYN_L = SCHEMATIC.shared_size("MPT", "MPF")
+INNER_W, INNER_L = SCHEMATIC.shared_size("MPX0", "MPX1", "MPC0", "MPC1")
+KEEPER_W, KEEPER_L = SCHEMATIC.shared_size("MKT", "MKF")
 
 # Metal1 rows
 LOW_TRACK = t.track_y(1)
@@ -83,16 +72,6 @@ VIA1_HALF = rule("V1.a") // 2 + rule("V1.c1")
 
 # x of a strip's first contact from its left edge
 INSET = rule("Cnt.c") + CONT // 2
-
-
-def strip(cell, left, nets, gates, rows, contacts):
-    items = []
-    for k, net in enumerate(nets):
-        items.append(Node(net, contacts[k]))
-        if k < len(gates):
-            items.append(Gate(gates[k], *rows[k]))
-    cell.strip(left, items, along="x")
-    return items
 
 
 def landing(cell, x, y, lift=0):
