@@ -381,3 +381,15 @@ def test_pins_that_can_only_share_one_metal2_column_fail():
     # S_T on track 2 and S_F on track 3 are each clear only at x = 0.96 um
     text = (ROOT / "tests/cases/csa_bit_dr_pair_pins_one_column.lef").read_text()
     assert lef.unusable_pins(text, "csa_bit_dr") != []
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the check takes each pin alone, so two pins that are each clear "
+                                       "on the same two Metal2 columns pass it, although OpenROAD's pin access found "
+                                       "no pattern for them (DRT-0085)")
+def test_pins_that_are_clear_on_the_same_two_columns_fail():
+    # A_T on track 4 and A_F on track 5 are each clear at x = 1.44 and 1.92 um
+    text = (ROOT / "tests/cases/csa_sum_dr_a_pins_two_columns.lef").read_text()
+    access = lef.pin_access(text, "csa_sum_dr")
+    for name in ("A_T", "A_F"):
+        assert sorted({x for x, _ in set(access[name].metal1_clear) & set(access[name].metal2_clear)}) == [1440, 1920]
+    assert lef.unusable_pins(text, "csa_sum_dr") != []
