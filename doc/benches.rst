@@ -58,14 +58,15 @@ a dynamic cell must be given one. The specification's charge_glitch row holds ea
 VDD, which both dynamic-node cells miss after extraction (``doc/cells.rst``).
 
 ``tests/test_charge.py`` checks the droop of one run against a hand calculation. pp_and_dr is taken
-with the precharge of m and the keeper of dyn_t out of its extracted netlist. Code 11 leaves m at
-0 V, and in code 10 the late X_T joins it to dyn_t. From the wiring of the extracted netlist and the
-junction, gate and overlap capacitances of the kit's models, dyn_t has 2.87 fF, m 1.27 fF and the
-overlaps to X_T 0.38 fF, so sharing alone leaves dyn_t at (2.87 + 0.38) / (2.87 + 1.27) of VDD, a
-droop of 21.5 %. In the test's own run the bench measures 15.8 % at the typical corner. The pass
-device nearly cuts off as m rises toward VDD less its threshold, which the hand figure leaves out,
-while m starts at -0.19 V (the falling rails push the floating node below ground), which adds a
-little. The test accepts 0.6 to 1.1 of the hand figure, so a factor of 2 either way fails.
+with the keeper of dyn_t out of its extracted netlist and 2 fF added from m to VSS. Since step 8 m
+is a bare diffusion of about 0.5 fF with no precharge, and on so small a node the channel charge of
+the X_T device that turns on outweighs the sharing. Code 11 leaves m at 0 V, and in code 10 the late
+X_T joins it to dyn_t. From the wiring of the extracted netlist and the junction, gate and overlap
+capacitances of the kit's models, dyn_t has 2.73 fF, m 2.56 fF and the overlaps to X_T 0.38 fF, so
+sharing alone leaves dyn_t at (2.73 + 0.38) / (2.73 + 2.56) of VDD, a droop of 41.3 %. The bench
+measured 44.0 % at the typical corner in the test's run on the netlist of step 8, 1.07 of the hand
+figure. The pass device cutting off near VDD less its threshold lowers the droop, and m dipping below
+0 V as X_T and Y_T fall raises it. The test accepts 0.6 to 1.1 of the hand figure, so a factor of 2 either way fails.
 
 Block bench
 -----------

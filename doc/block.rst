@@ -42,8 +42,8 @@ Flow
 Results
 -------
 
-Every figure on this page was made on the working tree of step 7 (the cells and views of commit 8b96f93) on
-an 8-core machine: ``make block THREADS=2`` (``block/report.py`` and ``block/area.py`` on
+Every figure on this page was made on the working tree of step 8 (the cells and views of the commit that
+carries this page) on an 8-core machine: ``make all THREADS=6`` (``block/report.py`` and ``block/area.py`` on
 ``build/block/final.def`` and ``build/block/flow.log``), and then ``signoff run
 signoff/eddy_rows.toml`` on that build, whose routed item gives the sign-off row.
 
@@ -53,25 +53,24 @@ signoff/eddy_rows.toml`` on that build, whose routed item gives the sign-off row
    * - Figure
      - Value
    * - Die
-     - 50.88 x 49.56 um, 13 rows
+     - 48.48 x 49.56 um, 13 rows
    * - Cells
      - 8 csa_bit_dr, 4 csa_bit_ip_dr, 12 pp_and_st, 4 csa_sum_dr, 4 csa_carry_dr, 4 pp_and_dr, 10 inv_1,
-       33 tap_1 (end caps and taps inside the rows), 226 fill_1
+       33 tap_1 (end caps and taps inside the rows), 241 fill_1
    * - Utilisation
-     - 70 % of the core asked; 79.8 % of the rows, fillers left out, as ``block/report.py`` counts it
+     - 70 % of the core asked; 77.1 % of the rows, fillers left out, as ``block/report.py`` counts it
    * - Tap reach in the row
-     - 20.16 um at most from a point of a cell to the centre of the nearest tap in its own row
-       (pe2_buf1)
+     - 18.96 um at most from a point of a cell to the centre of the nearest tap in its own row
+       (s1_b0_carry)
    * - Routing
-     - 3379 um of wire, 932 vias, 0 violations after the last detailed-routing pass
+     - 3453 um of wire, 975 vias, 0 violations after the last detailed-routing pass
    * - Flow time
-     - 68 s of detailed routing on 2 threads
+     - 5 min 55 s of detailed routing on 6 threads, beside other runs
    * - Sign-off
      - routed item passed (11 of 11 items): DRC with zero errors and LVS clean, every row cell in it
 
 ``tapcell`` places taps at most 36 um apart in a row, besides the end caps. The reach in the row is
-above the kit's 20 um (LU.a), but the kit's deck counts the ties of the neighbouring rows too, and the
-routed DRC with its latch-up rule passes.
+within the kit's 20 um (LU.a) in this placement, and the routed DRC with its latch-up rule passes.
 
 The power straps on Metal4 sit only over the end caps, a pair at each side of the core, each strap a
 quarter of the cap width. A Metal1 to Metal4 via stack on a rail puts Metal2 within 0.15 um of the
@@ -155,21 +154,21 @@ references. On the routed datapath of the run above (``build/block/area.txt``):
    * - Datapath cells
      - 8 csa_bit_dr, 4 csa_bit_ip_dr, 12 pp_and_st, 4 csa_carry_dr, 4 csa_sum_dr, 4 pp_and_dr
    * - Datapath area
-     - 1123.32 um2 over 16 carry-save bits
+     - 1010.42 um2 over 16 carry-save bits
    * - Area a bit
-     - 70.21 um2, 1.27 of the measured static slice's 55.34 um2 a bit
+     - 63.15 um2, 1.14 of the measured static slice's 55.34 um2 a bit
    * - Stage-1 bit (pp_and_dr, csa_sum_dr, csa_carry_dr)
-     - 97.37 um2
+     - 69.15 um2 (97.37 um2 before step 8)
    * - Stage-2 bit (pp_and_st, csa_bit_ip_dr)
      - 64.92 um2
    * - Stage-3 and stage-4 bit, the array bit (pp_and_st, csa_bit_dr)
      - 59.27 um2, 1.09 of the measured full-adder bit's 54.43 um2
 
 A hand sum of the LEF sizes gives the same area: 8 x 52.2144 + 4 x 57.8592 + 12 x 7.056 +
-4 x 40.9248 + 4 x 29.6352 + 4 x 26.8128 = 1123.32 um2. The array bit is 42 sites (37 + 5) against the
-plan's 34, and stage 1 still takes 69 sites a bit, so the area row stays on the miss list
-(``eddy_rows:spec:area_per_bit``). Against the folded cell's datapath (76.20 um2 a bit, with
-csa_bit_dr at 69.15 um2) the block is 5.99 um2 a bit smaller, and the array bit 9.88 um2.
+4 x 25.4016 + 4 x 29.6352 + 4 x 14.112 = 1010.42 um2. Step 8 took stage 1 from 69 to 49 sites a bit
+(csa_carry_dr 18, pp_and_dr 10, csa_sum_dr still 21). The array bit is 42 sites (37 + 5) against the
+plan's 34, so the area row stays on the miss list (``eddy_rows:spec:area_per_bit``). Against the folded cell's datapath (76.20 um2 a bit, with
+csa_bit_dr at 69.15 um2) the block is 13.05 um2 a bit smaller, and the array bit 9.88 um2.
 
 The router reaches every csa_sum_dr pin through the access points listed in ``doc/cells.rst``, and
 every input pin of the other domino and dynamic cells on a gate contact that sits on a Metal2 track.

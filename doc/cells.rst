@@ -99,13 +99,13 @@ sign-off's lef check (``signoff run signoff/eddy_rows.toml``, figure ``CELL.area
    * - csa_carry_dr
      - 7.76 um, 17 sites (the first review's count)
      - 19 sites
-     - 29 sites, 13.92 um
-     - 40.92 um2
+     - 18 sites, 8.64 um
+     - 25.40 um2
    * - pp_and_dr
      - 10 sites
      - 10 sites
-     - 19 sites, 9.12 um
-     - 26.81 um2
+     - 10 sites, 4.80 um
+     - 14.11 um2
    * - pp_and_st
      - 2.04 um, 5 sites
      - 5 sites
@@ -129,13 +129,15 @@ sign-off's lef check (``signoff run signoff/eddy_rows.toml``, figure ``CELL.area
 
 The widths above are from the sign-off run on the redrawn cells at the 1.65 um edge
 (``signoff run signoff/eddy_rows.toml``). tap_1, fill_1, inv_1 and csa_sum_dr kept their widths. The
-rows of pp_and_st, csa_bit_dr and csa_bit_ip_dr are from the sign-off run of step 7, and the folded
-cell's from the run before it was replaced.
+rows of pp_and_st, csa_bit_dr and csa_bit_ip_dr are from the sign-off run of step 7, those of
+csa_carry_dr and pp_and_dr from the sign-off run of step 8, and the folded cell's from the run before
+it was replaced.
 
 By count alone the three separate datapath cells take 17 + 17 + 10 = 44 sites, or 62.1 um2 a
-carry-save bit, against 59.9 um2 for the kit's two xor2_1, one a21o_1 and two and2_1, and the drawn
-csa_sum_dr is four sites over its count. The area row of the specification therefore rests on the
-merged cell csa_bit_dr, counted below.
+carry-save bit, against 59.9 um2 for the kit's two xor2_1, one a21o_1 and two and2_1. As drawn in
+step 8 they take 21 + 18 + 10 = 49 sites, 69.15 um2 a bit, and csa_sum_dr is four sites over its
+count. The area row of the specification
+therefore rests on the merged cell csa_bit_dr, counted below.
 
 csa_bit_dr count and the well edge (folded form)
 ------------------------------------------------
@@ -211,41 +213,52 @@ its place.
 csa_carry_dr and pp_and_dr
 --------------------------
 
-The two other cells of stage 1 come from the same generator as csa_bit_dr (``eddy_rows/tree.py``),
-with their tree in one strip of W = 0.60 um (y = 0.74 to 1.34 um) under the upper pad row. The
-generator takes a cell's gate columns, the nets of the nodes between them, the bridged inputs, the
-column where each pin is reached, the precharged nets and the output stages, and reads every size
-from the CDL. A one-strip cell reaches VSS from its rail contact on a Metal2 line down to a Via1 on
-a Metal1 tab of the rail, below the free wire that joins the foot.
-
-csa_carry_dr is the dual-rail majority, A.B in parallel with C.(A + B) on each rail, with
-precharges on its four inner nodes (ka_t, kc_t, ka_f, kc_f). pp_and_dr is the dual-rail AND, X_T in
-series with Y_T on the true rail and X_F in parallel with Y_F on the false one, with the series node
-m precharged. Both have two foot devices of W = 0.60 um, one on each side of the rail contact in the
-middle of the strip, instead of the plan's single 0.89 um foot, which the strip cannot hold. The
-orders, with a comma for an active break:
+Step 5 drew the two cells with the tree generator, their tree in one strip of W = 0.60 um, a Metal2
+line from every lined contact to Metal3 lanes and the output stages beside the tree, on 29 and 19
+sites. Step 8 redrew both by hand on 18 and 10 sites, with no Metal3. Each shares the inverter's gate
+column between the nMOS and pMOS rows, runs PE from the foot up to the precharge gates, and wires the
+tree in Metal1 and poly. The charge bench of step 6 let both lose every inner-node precharge (see
+"Charge sharing and the inner-node precharges"), so ka_t, kc_t, ka_f, kc_f and m have none, and ka_t,
+ka_f and m have no contact at all.
 
 .. code-block:: text
 
-   csa_carry_dr: dyn_t C_T kc_t B_T foot B_T ka_t A_T dyn_t,kc_t A_T foot PE VSS PE foot A_F kc_f,dyn_f A_F ka_f B_F foot B_F kc_f C_F dyn_f
-   pp_and_dr:    dyn_t X_T m Y_T foot PE VSS PE foot Y_F dyn_f X_F foot
+   csa_carry_dr nMOS:  CO_T dyn_t VSS | kc_t C_T dyn_t A_T ka_t B_T foot B_T kc_t A_T foot PE VSS PE foot
+                       A_F kc_f B_F foot B_F ka_f A_F dyn_f C_F kc_f | VSS dyn_f CO_F
+   csa_carry_dr pMOS:  CO_T dyn_t VDD CO_T dyn_t PE VDD | ... the same mirrored on the false side
+   pp_and_dr nMOS:     P_T dyn_t VSS | dyn_t X_T m Y_T foot X_F dyn_f Y_F foot PE VSS dyn_f P_F
+   pp_and_dr pMOS:     P_T dyn_t VDD P_T dyn_t PE VDD P_F dyn_f PE VDD dyn_f P_F
 
-In csa_carry_dr both columns of every input pair are neighbours, so each pair shares one gate
-contact on a poly bridge and no input joins on Metal1. The pins are reached on track 4 at x = 2.40
-(C_T), 3.36 (B_T), 4.80 (A_T), 8.16 (A_F), 10.08 (B_F) and 11.52 um (C_F), and PE on track 5 at
-6.72 um. pp_and_dr's pins are reached at 2.40 (X_T), 3.36 (Y_T), 5.76 (Y_F) and 6.72 um (X_F) on
-track 4, and PE at 4.32 um on track 5. A bridged pin that no track-5 join crosses reaches up to
-track 5 like a single one, because the rail line beside the PE column blocks track 4 there.
+(gate nets between the node nets, a bar for a diffusion break). csa_carry_dr is drawn as its true
+half and mirrored about the rail contact in the middle. In a majority tree the two kc nodes and the
+two foot nodes interleave in every order, so kc_t and kc_f each join on a Metal1 wire under the
+tree and the four foot contacts on one over it. Its foot keeps two devices of 0.60 um. pp_and_dr
+has one foot device of 0.60 um (MF2 is gone), because a second does not fit in 10 sites, and its two
+foot nodes join on Metal1 under the tree. Its only Metal2 is one short piece of P_F from the F keeper
+gate over the dyn_f riser to the P_F drains, inside the pMOS band.
 
-Both cells are over their budgets and listed (``release1:csa_carry_dr_width``,
-``release1:pp_and_dr_width``). csa_carry_dr takes 10.3 um for its tree, where every reached gate
-sits on a routing track with Metal2 lines 0.41 um clear of it, and 3.3 um for its two output stages.
-In pp_and_dr the two output stages take 3.3 of its 9.12 um, which the plan's count of 10 sites
-shared with the tree.
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Counted (span rule, this order)
+     - Step 5
+     - Step 8
+   * - csa_carry_dr
+     - 8.27 um, 18 sites
+     - 29 sites, 40.92 um2
+     - 18 sites, 25.40 um2
+   * - pp_and_dr
+     - 4.39 um, 10 sites
+     - 19 sites, 26.81 um2
+     - 10 sites, 14.11 um2
+
+csa_carry_dr's order counts 17.2 sites. The plan's 17 puts the inverters next to the foot, which
+needs the true and false foot nodes joined by a Metal2 line under the whole tree, so it was not drawn.
 
 The stage delay from PE to the rising output, worst over every code, with 1 fF on each dynamic node
 and 3 fF on each output (``cells/csa_carry_dr/stage_delay.txt``, ``cells/pp_and_dr/stage_delay.txt``,
-from ``eddy_rows/stage_delay.py`` on the schematic and on the extracted netlist):
+written by the commands in their first lines):
 
 .. list-table::
    :header-rows: 1
@@ -255,18 +268,56 @@ from ``eddy_rows/stage_delay.py`` on the schematic and on the extracted netlist)
      - Schematic, slow
      - Extracted, typical
      - Extracted, slow
-   * - csa_carry_dr (CO_T, ABC = 101)
-     - 148 ps
-     - 238 ps
-     - 162 ps
-     - 264 ps
-   * - pp_and_dr (P_T, XY = 11)
-     - 109 ps
-     - 171 ps
-     - 118 ps
-     - 188 ps
+   * - csa_carry_dr, step 5 (CO_T, ABC = 101)
+     - 148.0 ps
+     - 237.5 ps
+     - 162.1 ps
+     - 264.4 ps
+   * - csa_carry_dr, step 8 (CO_T, ABC = 101)
+     - 136.3 ps
+     - 217.0 ps
+     - 134.8 ps
+     - 214.3 ps
+   * - pp_and_dr, step 5 (P_T, XY = 11)
+     - 109.2 ps
+     - 171.0 ps
+     - 117.6 ps
+     - 187.7 ps
+   * - pp_and_dr, step 8 (P_T, XY = 11)
+     - 122.2 ps
+     - 192.0 ps
+     - 125.7 ps
+     - 199.1 ps
 
-Their short trees gain only 8 to 11 % from layout, where the folded csa_bit_dr gained 67 %.
+csa_carry_dr is 17 % faster than before, because it lost four precharge drains and most of its
+wiring. pp_and_dr is 7 % slower, all of it from the single foot: in the schematic two foot devices
+give 105.2 and 163.7 ps, and layout adds only 3.5 ps typical where step 5's drawing added 8.4. Stage 1
+has two taps, PE0 for pp_and_dr and PE1 for the other two cells, and the plan gives each its own
+delay. pp_and_dr is over its 118 and 188 ps (``release1:stage1_delay``). csa_carry_dr and csa_sum_dr
+(222.8 and 365.6 ps) are within the second tap's 223 and 366 ps.
+
+The charge bench on the extracted cells (``python -m eddy_rows.charge csa_carry_dr`` and the same for
+pp_and_dr, every code pair, each rail late) gives a worst output glitch of 0.43 % typical and 0.71 %
+slow for csa_carry_dr and 0.51 and 0.78 % for pp_and_dr, and a worst droop of 13.19 and 14.42 % and
+0.70 and 0.67 %. csa_carry_dr droops less than step 5's drawing did with every precharge in place
+(16.98 and 17.05 %). m of pp_and_dr is now a bare diffusion of about 0.5 fF, so its charge is smaller
+than the channel charge of the X_T device that joins it to dyn_t.
+
+The pins are reached on the columns below. pp_and_dr's X_T and Y_T share the column at 1.92 um on
+tracks 3 and 4, which the router takes with Via1 landings long in x.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin access points (x, y in um)
+   * - csa_carry_dr
+     - A_T 2.40 to 3.36 and A_F 5.28 to 6.24 on track 4, B_T 2.40 to 3.84 and B_F 4.80 to 6.24 on
+       track 3, C_T 1.92 and C_F 6.72 on tracks 4 and 5, PE 4.32 on tracks 3 to 5, CO_T 0.48 and
+       0.96, CO_F 7.68 and 8.16 on track 4
+   * - pp_and_dr
+     - X_T (1.92, 1.26), X_F (2.40, 1.26), Y_T (1.92, 1.68), Y_F (3.36, 1.26), PE (3.84, 1.26),
+       P_T (0.48, 1.26), P_F (4.32, 0.84) and (4.32, 1.26)
 
 csa_sum_dr floorplan
 --------------------
@@ -350,6 +401,71 @@ and keep M1.b to other nets (``tests/test_lef.py``):
 On track 3 only the Via1 landings long in x fit. A_F, A_T, B_T and PE have one point each, because
 the Metal2 risers block their other columns. Router wires cannot cross the cell on Metal2 between
 x = 2.4 and 7.7 um, where the Metal2 track of x0 and c1 runs, so they pass over it on Metal4.
+
+A 17-site drawing of csa_sum_dr stands in ``study/csa_sum_dr/`` (``layout.py`` and its schematic,
+which leaves out the precharges of c0 and c1, as the charge bench allows). It is not in the library,
+because the routed datapath with it does not close (below).
+
+.. code-block:: text
+
+   nMOS:  S_T dyn_t VSS | c1 B_T x0 A_T dyn_t A_F x1 A_T dyn_f A_F x0 B_F c0 B_T x1 B_F c1 C_T foot C_F c0
+          | foot PE VSS dyn_f S_F
+   pMOS:  S_T dyn_t VDD S_T dyn_t PE VDD | x1 PE VDD | x0 PE VDD | VDD S_F dyn_f PE VDD dyn_f S_F
+
+(gate nets between the node nets, a bar for a diffusion break). The nMOS row holds strips of 1, 10
+and 2 gates (8.16 um, the count), and the tree strip of W = 0.60 um sits at the top of the nMOS band,
+so that three wiring tracks fit under it and two rows of gate pads over it. Each input's two gates
+sit on one pad row and one Metal1 bar joins them, which is the pin. Under the tree, x0 and c0 run on
+Metal1, x1 on a Metal2 track, and c1 and the foot on a second Metal2 track at the cell's lower edge.
+dyn_t and dyn_f rise on Metal2 to a track over the pMOS row (2.60 um) and run on it to their
+inverter gates and precharge drains. No Metal3 is drawn.
+
+A sign-off run on the drawing alone (``signoff run`` on a configuration holding tap_1 and this cell,
+``--only drc,abutment,lvs,lef,original,logic,pex``) passed every item at both corners. Its stage
+delay and charge bench were run as for the library cells:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - Schematic, typical
+     - Schematic, slow
+     - Extracted, typical
+     - Extracted, slow
+   * - library, 21 sites
+     - 178.6 ps (001)
+     - 289.3 ps (001)
+     - 222.8 ps (S_F, 101)
+     - 365.6 ps (S_F, 101)
+   * - study, 17 sites
+     - 173.5 ps (001)
+     - 280.1 ps (001)
+     - 193.2 ps (S_F, 110)
+     - 313.8 ps (S_F, 110)
+
+The charge bench on the extracted study cell (every code pair, each rail late) gave a worst output
+glitch of 1.34 % typical and 2.04 % slow (S_F, 000 then 010) and a worst droop of 7.67 and 7.49 %
+(dyn_f), against 0.66 and 1.03 % and 9.25 and 9.00 % for the library cell.
+
+The first 17-site drawing had no pin access pattern (``DRT-0085`` in ``make block``). A_T and A_F
+were each clear at 1.44 and 1.92 um, and the router found a pattern on copies of the LEF in which
+either pin reached only one of the two columns. A Metal2 stub of the dyn_t track, down to 2.40 um
+over the column at 1.92 um, now leaves that column to A_T, and the router reaches A_F at 1.44 um.
+Our pin check judges each pin alone and passes that drawing, which is the listed miss
+``tests/test_lef.py::test_pins_that_are_clear_on_the_same_two_columns_fail`` (on
+``tests/cases/csa_sum_dr_a_pins_two_columns.lef``). With the stub the router then ended with Metal2
+spacing errors at the A pins, whose Metal2 could not leave their columns downward past the dyn_t
+Via1, so that Via1 moved right of its contact, under the riser. PE and S_F were both clear only at
+x = 7.20 um, and the F inverter's gate pad and the dyn_f Via1 moved up by 80 nm to clear S_F at
+7.68 um as well. A copy without this move but with the stub also found a pattern, so the router had
+managed the shared column.
+
+With all three changes, ``make block`` on a copy of the project with the study cell in place of the
+library's (70 % utilisation, 64 detailed-routing iterations) ended with one violation, a Metal2 short
+between the net from s1_b0_carry's CO_T and s2_b0, a csa_bit_ip_dr whose B_T pin is reached only at
+x = 11.52 um under its Metal3 lanes. The 17-site cells make the die 0.48 um narrower, and in that
+placement the router did not clear the short in 64 iterations. The cell waits for csa_bit_ip_dr's lanes to leave
+Metal3 (``release1:csa_sum_dr_width``).
 
 csa_bit_dr in its dynamic-node form, before layout
 --------------------------------------------------

@@ -384,10 +384,10 @@ Found while drawing csa_carry_dr and pp_and_dr
    * - Drawn by the tree generator, csa_carry_dr takes 29 sites (budget 19) and pp_and_dr 19 (budget
        10), and the routed datapath is 1.39 of the smaller static reference
      - high
-     - None in this step. Both are kept and listed, and the area figure is now measured on the routed
-       datapath, which is where the plan's levers start.
-     - pending (``release1:csa_carry_dr_width``, ``release1:pp_and_dr_width``, ``area_per_bit``);
-       ``doc/block.rst``
+     - None in step 5. Step 8 redrew both by hand on 18 and 10 sites, in Metal1 and poly but for one
+       short Metal2 piece, without inner-node precharges.
+     - sign-off lef item (widths), ``doc/cells.rst``; the area figure of the routed datapath in
+       ``doc/block.rst`` and pending (``area_per_bit``)
    * - The routed datapath's tap reach in a row is 26.2 um against LU.a 20 um
      - medium
      - None. The kit's deck counts the ties of the neighbouring rows and passes. A tap distance under
@@ -587,3 +587,90 @@ Drawing and routing the dynamic-node cells found two faults of the floorplan tha
        routed item); ``tests/test_lef.py`` keeps the first drawing as a listed miss of our pin check,
        which takes each pin alone
 
+Findings of step 8
+------------------
+
+Redrawing the stage-1 cells within their counts found the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The first 17-site csa_sum_dr passed every drawn-cell check, but the router found no pin access
+       pattern for it (DRT-0085). A_T and A_F were each clear on the same two Metal2 columns
+     - high
+     - A Metal2 stub of the dyn_t track over one column leaves it to A_T alone, and the dyn_t Via1
+       moved so that the A pins' Metal2 can leave downward. The datapath with the 17-site cell then
+       ended with one Metal2 short at a csa_bit_ip_dr pin under its Metal3 lanes, so the library keeps
+       the 21-site cell and the 17-site one stays in ``study/csa_sum_dr/``. Our pin check still takes
+       each pin alone.
+     - pending (``release1:csa_sum_dr_width``); ``doc/cells.rst``; ``tests/test_lef.py`` keeps the
+       first drawing as a listed miss of our pin check
+   * - A second foot device of 0.60 um does not fit in pp_and_dr's 10 sites, and with one the cell
+       takes 125.7 ps typical and 199.1 ps slow, over the plan's 118 and 188 ps for stage 1's first tap
+     - medium
+     - None yet. A wider foot needs a step in the tree's active, where the foot nodes join on Metal1.
+       csa_sum_dr and csa_carry_dr sit on the second tap, so time they save cannot pay for pp_and_dr.
+     - ``cells/pp_and_dr/stage_delay.txt``; pending (``release1:stage1_delay``); the cascade bench of
+       step 10
+   * - Without the precharges of c0 and c1, the 17-site csa_sum_dr's worst output glitch doubles
+       (0.66 to 1.34 % typical, 1.03 to 2.04 % slow)
+     - low
+     - None. It stays far below the 5 % of the plan's rule and the specification's 10 %, and the
+       dynamic nodes droop less than before (7.67 % against 9.25 % typical).
+     - the charge bench on the study cell (``doc/cells.rst``)
+
+Review of step 8
+----------------
+
+A review of step 8 read the plan and its design review, the schematics, descriptions, LEFs and
+stage-delay files of the three redrawn cells, the sections of ``doc/cells.rst`` on them,
+``doc/block.rst`` and the pending list. It did not see the generators or the tests. It read the
+17-site csa_sum_dr while that cell stood in ``cells/``, before the routed run sent it back to
+``study/``. Its own pre-layout ngspice bench (kit models, both corners, every code pair with up to
+three input groups late) found the logic of all three schematics right, both outputs low while PE is
+low, no sneak path through x0, x1, c0, c1 or the shared foot, a worst glitch of 0.37 % and a worst
+droop of 11.6 % (csa_carry_dr with C late). It also found sound the widths (45 sites a bit with the
+17-site cell), the gate areas in the LEFs, the pins on the track grid in every flip and the figures
+of ``doc/cells.rst``. The bench stays outside the repository, so its figures below are the
+reviewer's, not a committed run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The 17-site csa_sum_dr was not yet routed in the datapath, while the cell pages gave it as
+       the library's cell
+     - high
+     - It was routed on a copy of the project and left one violation, so it went back to
+       ``study/csa_sum_dr/``, and the pages, block figures and pending rows give the 21-site cell.
+     - ``doc/cells.rst``; pending (``release1:csa_sum_dr_width``)
+   * - pp_and_dr misses its own line of the stage-1 delay budget, which the time gained in
+       csa_sum_dr cannot pay for
+     - medium
+     - Listed, see the row above in "Findings of step 8".
+     - pending (``release1:stage1_delay``)
+   * - The precharge edge is not measured, and without its four inner precharges csa_carry_dr's reset
+       (PE fall to the output at 50 %) slows from 191 to 291 ps at the slow corner before layout
+     - low
+     - None in this step. The ACK fall of the block must cover the slowest reset.
+     - the cascade bench of step 10 and the block bench of step 13
+   * - In the 17-site csa_sum_dr, A_F had one access point whose Metal2 minimum-area patch fitted with
+       no margin under the dyn_t track, and PE takes only Via1 landings long in y
+     - low
+     - The dyn_t Via1 moved right of its contact, so router Metal2 on A_T and A_F can run down their
+       columns.
+     - the routed copy of ``doc/cells.rst``, where the A pins no longer fail
+   * - The 17-site csa_sum_dr's Metal2 runs across the top and the bottom of the cell, so router
+       Metal2 crosses it only at its edges
+     - low
+     - None. Both are within the rules, and the router crosses on Metal3 and Metal4.
+     - the routed copy of ``doc/cells.rst``

@@ -26,14 +26,15 @@ SIGNOFF PASS is signed off. Items that are not met yet are listed, each with its
 | fill_1 | 1 | rails and wells |
 | inv_1 | 3 | Y = !A |
 | csa_sum_dr | 21 | dual-rail XOR3 sum, footed domino, both rails low while PE is low |
-| csa_carry_dr | 29 | dual-rail majority CO of A, B and C, footed domino |
-| pp_and_dr | 19 | dual-rail AND P = X & Y, footed domino |
+| csa_carry_dr | 18 | dual-rail majority CO of A, B and C, footed domino |
+| pp_and_dr | 10 | dual-rail AND P = X & Y, footed domino |
 | pp_and_st | 5 | static partial product P_T = X & Y and P_F = !(X & Y), a NAND2 and an inverter |
 | csa_bit_dr | 37 | carry-save bit S = P ^ A ^ B, CO = majority(P, A, B); the outputs are the dynamic nodes, both rails high while PE is low, held by cross-coupled pMOS |
 | csa_bit_ip_dr | 41 | csa_bit_dr with its inner nodes x0, x1, ka and la precharged too, for stage 2, whose inputs are low while they precharge |
 
-csa_carry_dr, pp_and_dr, csa_bit_dr and csa_bit_ip_dr are drawn by one generator (`eddy_rows/tree.py`)
-and use Metal3 inside. The sign-off and the LEF tests take the cells that have a layout generator.
+csa_bit_dr and csa_bit_ip_dr are drawn by one generator (`eddy_rows/tree.py`) and use Metal3 inside.
+csa_sum_dr, csa_carry_dr and pp_and_dr are drawn by hand in their `layout.py`, with no Metal3;
+csa_carry_dr and pp_and_dr in Metal1 and poly alone but for one short Metal2 piece of pp_and_dr. The sign-off and the LEF tests take the cells that have a layout generator.
 
 The row template, the rule table and the drawn widths are described in `doc/cells.rst`.
 
@@ -63,7 +64,7 @@ The cells are listed by role in that order and then by name.
 | eddy_rows/ | drawing helpers, LEF writer, Liberty writer, pin capacitance, stage delay and charge-sharing runs, coupling in extracted netlists |
 | block/ | block generator, stage descriptions (the demonstrator's datapath, which `make` routes, and an earlier chain), reference model, OpenROAD flow, GDS merge, block and area figures, picture (`doc/block.rst`) |
 | reference/ | the static reference slice in Verilog and its mapping by Yosys and ABC on the kit's typical Liberty (`make reference`) |
-| study/ | schematics, descriptions and Verilog models of cells sized before they are drawn, with their runs, the span-rule count of csa_bit_dr and pp_and_st (`study/count_csa_bit.py`) and the search for csa_bit_dr's gate order (`study/order_csa_bit.py`); `make study` runs the sign-off's logic check on them |
+| study/ | schematics, descriptions and Verilog models of cells sized before they are drawn, with their runs; the span-rule count of csa_bit_dr and pp_and_st (`study/count_csa_bit.py`), the search for csa_bit_dr's gate order (`study/order_csa_bit.py`) and a 17-site drawing of csa_sum_dr that does not yet route in the datapath (`study/csa_sum_dr/`); `make study` runs the sign-off's logic check on them |
 | lef/, lib/ | committed views, written by `make views` |
 | signoff/ | sign-off configuration, locked specification, pending list |
 | tests/ | unit tests; tests/cases holds our own inputs, tests/faults the planted bugs |
