@@ -1123,5 +1123,6 @@ Build and sign-off time
 On a clean clone with 8 cores, ``.ci/run`` took 8 min 31 s at commit 8cdc671 (pip install, cell
 generation, extraction, the pin capacitance runs, the routed datapath, 838 unit tests and the whole
 sign-off run with its three planted faults). The sign-off's charge bench takes 4 min 37 s of it, for
-both corners together. At commit 448c3f0, before the charge bench, it took 4 min 0 s. The plan's CI budget assumed far more, because the
+both corners together. At commit 448c3f0, before the charge bench, it took 4 min 0 s. At commit
+c364352 (step 8) it took 10 min 47 s with 1044 unit tests. That run was not split into its parts. The plan's CI budget assumed far more, because the
 reference and the block simulation do not exist yet.
