@@ -33,8 +33,8 @@ GATE_TOP = t.UPPER_STRIP[1] + rule("Gat.c")
 
 # pMOS precharge row over the tree, gates from a PE bar along the top
 P_CONTACT = t.CONTACT_HIGH
-P_TOP = P_CONTACT + CONT // 2 + rule("Cnt.c")
-BAR = (P_TOP + rule("Gat.d"), t.HEIGHT - rule("Gat.b") // 2)
+P_TOP = t.PRECHARGE_TOP
+BAR = t.PE_BAR
 DEVICE_REACH = CONT // 2 + rule("Cnt.f") + t.L_MIN // 2
 SHIFT = 240
 VIA_REACH = rule("V1.a") // 2 + rule("V1.c1")

@@ -127,6 +127,12 @@ CONTACT_HIGH = HEIGHT - CONTACT_LOW
 # side keep-outs, split between neighbours
 ACTIVE_SIDE = rule("Act.b") // 2
 POLY_SIDE = rule("Gat.b") // 2
+
+# pMOS precharge row: contacts on CONTACT_HIGH with a second row one contact below, the active
+# Cnt.c over them and the PE bar Gat.d above the active
+CONTACT_BELOW_HIGH = CONTACT_HIGH - rule("Cnt.a") - rule("Cnt.b")
+PRECHARGE_TOP = CONTACT_HIGH + rule("Cnt.a") // 2 + rule("Cnt.c")
+PE_BAR = (PRECHARGE_TOP + rule("Gat.d"), HEIGHT - POLY_SIDE)
 M1_SIDE = rule("M1.b") // 2
 M2_SIDE = rule("M2.b") // 2 + rule("M2.b") % 2
 # wells reach past the side so a lone cell encloses its own devices

@@ -93,6 +93,14 @@ def test_two_strip_rows():
     assert (t.LOWER_CONTACT, t.UPPER_CONTACT) == ((430, 590), (1110, 1270))
 
 
+def test_precharge_row():
+    # contacts at 2940 - 130 - 180 - 50 - 80 = 2500, the second row 160 + 180 below, the active 80 + 70 above,
+    # and the PE bar from Gat.d over the active to half of Gat.b under the cell top
+    assert (t.CONTACT_HIGH, t.CONTACT_BELOW_HIGH, t.PRECHARGE_TOP) == (2500, 2160, 2650)
+    assert t.PE_BAR == (2720, 2850)
+    assert t.PE_BAR[1] - t.PE_BAR[0] >= t.rule("Gat.a")
+
+
 def test_area_rules_are_areas():
     assert t.rule("M1.d") == 90000
     assert t.rule("pSD.k") == 250000

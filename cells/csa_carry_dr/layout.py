@@ -45,9 +45,9 @@ OUT_ROW = t.track_y(4)
 
 # pMOS as in csa_sum_dr: contacts on the highest row that clears VDD, precharges joined by a poly bar
 P_CONTACT = t.CONTACT_HIGH
-P_CONTACT_LOW = P_CONTACT - CONT - rule("Cnt.b")
-P_TOP = P_CONTACT + CONT // 2 + rule("Cnt.c")
-BAR = (P_TOP + rule("Gat.d"), t.HEIGHT - rule("Gat.b") // 2)
+P_CONTACT_LOW = t.CONTACT_BELOW_HIGH
+P_TOP = t.PRECHARGE_TOP
+BAR = t.PE_BAR
 P_FULL = (t.PMOS_TOP - INV_P_W, t.PMOS_TOP, INV_P_L)
 P_DYN = (P_TOP - DYN_W, P_TOP, DYN_L)
 P_KEEP = (t.PMOS_BOTTOM, t.PMOS_BOTTOM + KEEPER_W, KEEPER_L)

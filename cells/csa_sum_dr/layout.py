@@ -54,9 +54,9 @@ PE_PAD = N_FOOT[1] + rule("Cnt.e") + CONT // 2
 # The row cannot go lower: beside a keeper the contact is only 40 nm from the neck in x, so it needs
 # 60 nm above the neck top for Cnt.c, which the deck measures Euclidean.
 P_CONTACT = t.CONTACT_HIGH
-P_CONTACT_LOW = P_CONTACT - CONT - rule("Cnt.b")
-P_TOP = P_CONTACT + CONT // 2 + rule("Cnt.c")
-BAR = (P_TOP + rule("Gat.d"), t.HEIGHT - rule("Gat.b") // 2)
+P_CONTACT_LOW = t.CONTACT_BELOW_HIGH
+P_TOP = t.PRECHARGE_TOP
+BAR = t.PE_BAR
 P_FULL = (t.PMOS_TOP - INV_P_W, t.PMOS_TOP, INV_P_L)
 P_PRE = (P_TOP - INNER_W, P_TOP, INNER_L)
 P_DYN = (P_TOP - DYN_W, P_TOP, DYN_L)

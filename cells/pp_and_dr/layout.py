@@ -44,13 +44,13 @@ LOW_ROW = N_TOP + rule("Cnt.e") + CONT_HALF
 HIGH_ROW = t.PMOS_BOTTOM - rule("Cnt.e") - CONT_HALF
 
 # pMOS: keepers on the band bottom, precharges under the PE bar, inverters across the band
-P_TOP = t.CONTACT_HIGH + CONT_HALF + rule("Cnt.c")
+P_TOP = t.PRECHARGE_TOP
 KEEP = (t.PMOS_BOTTOM, t.PMOS_BOTTOM + KEEP_W)
 PRE = (P_TOP - PRE_W, P_TOP)
 FULL = (t.PMOS_TOP - INV_P_W, t.PMOS_TOP)
-BAR = (P_TOP + POLY_ACTIVE, t.HEIGHT - t.POLY_SIDE)
+BAR = t.PE_BAR
 P_LOW = t.PMOS_BOTTOM + rule("Cnt.c") + CONT_HALF
-P_MID = t.CONTACT_HIGH - rule("Cnt.a") - rule("Cnt.b")
+P_MID = t.CONTACT_BELOW_HIGH
 P_HIGH = t.CONTACT_HIGH
 
 TRACK3 = t.track_y(3)
