@@ -37,7 +37,9 @@ outputs are the dynamic nodes themselves (no inverter), an output glitches by it
      - Effect
    * - ``--inputs high``
      - the rails are both high while precharging, as after a csa_bit_dr stage, and the rail of the
-       other value falls to 25 % of VDD as PE is at half; no rail can be late
+       other value falls to 25 % of VDD as PE is at half; no rail can be late. The rails return high
+       before PE falls, which csa_bit_dr's legal expression forbids, so this mode gives csa_bit_dr
+       less droop than the block does.
    * - ``--static P``
      - the pair holds its code through precharge and changes while PE is low, as pp_and_st does
    * - ``--margin-ps N``

@@ -878,8 +878,8 @@ Coupling on the dynamic outputs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The outputs are the dynamic nodes, so a droop of the one that must stay high reaches the next stage
-unbuffered. The charge bench (``doc/benches.rst``) ran the extracted netlists in the block's
-conditions, csa_bit_dr with its inputs high while precharging and P static (``python -m
+unbuffered. The charge bench (``doc/benches.rst``) ran the extracted netlists, csa_bit_dr with its
+inputs high while precharging and back high before PE falls, and P static (``python -m
 eddy_rows.charge csa_bit_dr --netlist build/extracted/csa_bit_dr.spice --inputs high --static P``),
 csa_bit_ip_dr with its inputs low (``--inputs low --static P``). ``eddy_rows/coupling.py`` lists the
 coupling between signal nets of each extracted netlist and writes a copy with every such capacitor
@@ -908,6 +908,9 @@ of VDD:
    * - csa_bit_ip_dr, extracted, coupling to VSS
      - 0.43
      - 0.39
+
+With its inputs back high only after PE falls, as in the block, csa_bit_dr droops further than the
+table shows.
 
 So the droop is coupling. The sum and carry nets run side by side on neighbouring Metal3 lanes over
 most of the cell, and in every code some of them fall while the output that stays high floats, joined
