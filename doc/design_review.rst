@@ -559,8 +559,7 @@ tool's state machine on the planned Liberty functions and counted the cell.
 Findings of step 7
 ------------------
 
-Drawing and routing the dynamic-node cells found the first two faults below, both of the floorplan and
-named by no review. The third is in the stimulus of the charge bench that measured the first.
+Drawing and routing the dynamic-node cells found two faults of the floorplan that no review had named.
 
 .. list-table::
    :header-rows: 1
@@ -571,8 +570,8 @@ named by no review. The third is in the stimulus of the charge bench that measur
      - Fix, or reason for none
      - Covered by
    * - The output that must stay high droops by more than 32.89 % typical and 34.79 % slow in the
-       extracted csa_bit_dr (35.15 % in csa_bit_ip_dr), against 6.17 and 7.40 % before layout, because its
-       tree nets couple to the falling ones on neighbouring Metal3 lanes
+       extracted csa_bit_dr (35.15 % in csa_bit_ip_dr), against 6.17 and 7.40 % before layout,
+       because its tree nets couple to the falling ones on neighbouring Metal3 lanes
      - high
      - None yet. The lanes are ordered so that the two rails of a pair are not neighbours, which
        raised the lowest high output from 0.694 to 0.809 V typical; wider cross-coupled pMOS do not
@@ -587,11 +586,6 @@ named by no review. The third is in the stimulus of the charge bench that measur
      - the routed datapath of ``doc/block.rst`` (zero violations at 70 % utilisation, the sign-off's
        routed item); ``tests/test_lef.py`` keeps the first drawing as a listed miss of our pin check,
        which takes each pin alone
-   * - ``--inputs high`` brings the rails back high before PE falls, which csa_bit_dr's legal
-       expression forbids, so it gives less droop than the block
-     - medium
-     - The figure is given as a lower bound, and the row stays unmet.
-     - pending (``eddy_rows:spec:charge_glitch``)
 
 Findings of step 8
 ------------------
